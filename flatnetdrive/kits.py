@@ -1,0 +1,194 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def extrapolated(self):
+        return not -40.0 <= self.temp <= 125.0
+
+
+@dataclass
+class Kit:
+    name: str
+    pdk: str
+    library: str
+    lib_name: str
+    cells: list
+    corners: list
+    nominal: str
+    shipped: list
+    slew_range_ns: tuple
+    load_min_pf: float
+    max_transition_ns: float
+    shipped_pattern: str
+    verilog_files: tuple
+    process_sections: dict = field(default_factory=dict)
+
+    @property
+    def pdk_root(self):
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        return Path(root) / self.pdk
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise KitError(f"{self.name} has no corner {name!r}")
+
+    def model_files(self):
+        base = self.pdk_root / "libs.tech"
+        if self.name == "ihp-sg13g2":
+            return [base / "ngspice/models/cornerMOSlv.lib"], [
+                base / "ngspice/osdi" / f for f in
+                ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        return [base / "combined/sky130.lib.spice"], []
+
+    def model_lines(self, corner):
+        libs, osdi = self.model_files()
+        lines = []
+        if osdi:
+            lines.append(".control")
+            lines += [f"pre_osdi {path}" for path in osdi]
+            lines.append(".endc")
+        section = self.process_sections[corner.process]
+        lines += [f".lib {path} {section}" for path in libs]
+        return lines
+
+    def shipped_liberty(self):
+        folder = self.pdk_root / "libs.ref" / self.library / "lib"
+        path = folder / self.shipped_pattern.format(library=self.library, corner=self.nominal)
+        if not path.exists():
+            raise KitError(f"shipped Liberty header not found: {path}")
+        return path
+
+    def lef(self):
+        path = self.pdk_root / "libs.ref" / self.library / "lef" / f"{self.library}.lef"
+        if not path.exists():
+            raise KitError(f"cell LEF not found: {path}")
+        return path
+
+    def verilog(self):
+        folder = self.pdk_root / "libs.ref" / self.library / "verilog"
+        files = [folder / name.format(library=self.library) for name in self.verilog_files]
+        missing = [str(path) for path in files if not path.exists()]
+        if missing:
+            raise KitError(f"Verilog models not found: {', '.join(missing)}")
+        return files
+
+
+def _corners(limits):
+    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+            for c in limits["corner"]]
+
+
+def load_kit(name, root=ROOT):
+    if name not in _KITS:
+        raise KitError(f"unknown kit {name!r}; known kits: {', '.join(sorted(_KITS))}")
+    limits_path = Path(root) / "signoff" / f"{name}.limits.toml"
+    if not limits_path.exists():
+        raise KitError(f"locked limits not found: {limits_path}")
+    with open(limits_path, "rb") as handle:
+        limits = tomllib.load(handle)
+    if limits.get("kit") != name:
+        raise KitError(f"{limits_path} is for kit {limits.get('kit')!r}, not {name!r}")
+    return Kit(cells=list(limits["library"]["cells"]), corners=_corners(limits), **_KITS[name])
+
+
+_KITS = {
+    "ihp-sg13g2": dict(
+        name="ihp-sg13g2", pdk="ihp-sg13g2", library="sg13g2_stdcell",
+        lib_name="flatnetdrive_sg13g2", nominal="typ_1p20V_25C",
+        shipped=["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"],
+        slew_range_ns=(0.01, 2.6), load_min_pf=0.0005, max_transition_ns=1.3,
+        shipped_pattern="{library}_{corner}.lib",
+        verilog_files=("{library}.v", "sg13g2_udp.v"),
+        process_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}),
+    "sky130hd": dict(
+        name="sky130hd", pdk="sky130A", library="sky130_fd_sc_hd",
+        lib_name="flatnetdrive_sky130hd", nominal="tt_025C_1v80",
+        shipped=["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v40"],
+        slew_range_ns=(0.01, 1.6), load_min_pf=0.0005, max_transition_ns=0.8,
+        shipped_pattern="{library}__{corner}.lib",
+        verilog_files=("primitives.v", "{library}.v"),
+        process_sections={"tt": "tt", "ss": "ss", "ff": "ff"}),
+}
+
+KIT_NAMES = sorted(_KITS)
+
+
+def liberty_header(path):
+    """Threshold attributes of a Liberty header, read up to the first cell."""
+    wanted = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+              "slew_derate_from_library")
+    found = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            match = re.match(r"\s*(\w+)\s*:\s*([-0-9.eE+]+)\s*;", line)
+            if match and match.group(1) in wanted:
+                found[match.group(1)] = float(match.group(2))
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise KitError(f"{path} header lacks {', '.join(missing)}")
+    return Thresholds(**found)
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+
+    def slew_levels(self, rising):
+        if rising:
+            return self.slew_lower_threshold_pct_rise / 100, self.slew_upper_threshold_pct_rise / 100
+        return self.slew_lower_threshold_pct_fall / 100, self.slew_upper_threshold_pct_fall / 100
+
+    def input_level(self, rising):
+        return (self.input_threshold_pct_rise if rising else self.input_threshold_pct_fall) / 100
+
+    def output_level(self, rising):
+        return (self.output_threshold_pct_rise if rising else self.output_threshold_pct_fall) / 100
+
+
+def lef_sizes(path):
+    sizes = {}
+    macro = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0] == "MACRO":
+                macro = words[1]
+            elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+                sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
+            elif macro and words[:2] == ["END", macro]:
+                macro = None
+    return sizes

@@ -1,0 +1,333 @@
+import itertools
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import __version__
+from .arcs import find_arcs, solve_edge
+
+HALF_BOUND_SHARE = 0.025
+HALF_BOUND_FLOOR = 1e-12
+MAX_POINTS = 24
+START_POINTS = 7
+TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+@dataclass
+class ArcTables:
+    arc: object
+    slews: np.ndarray
+    loads: np.ndarray
+    values: dict                    # name -> (slews, loads) array
+    worst_centre: float = 0.0       # worst centre error as a share of the half bound
+    input_cap: dict = field(default_factory=dict)
+
+
+class ArcSolver:
+    """Solves one arc at (slew, load) points, both input edges, and remembers the results."""
+
+    def __init__(self, model, arc, thresholds):
+        self.model = model
+        self.arc = arc
+        self.thresholds = thresholds
+        self.known = {}
+
+    def __call__(self, slews, loads):
+        points = list(zip(np.ravel(slews), np.ravel(loads)))
+        fresh = sorted({p for p in points if p not in self.known})
+        if fresh:
+            s = np.array([p[0] for p in fresh])
+            c = np.array([p[1] for p in fresh])
+            results = {}
+            for input_rising in (True, False):
+                edge = solve_edge(self.model, self.arc, self.thresholds, s, c, input_rising)
+                output_rising = input_rising == (self.arc.sense == "positive_unate")
+                word = "rise" if output_rising else "fall"
+                results[f"cell_{word}"] = edge.delay
+                results[f"{word}_transition"] = edge.transition
+                results[f"{word}_power"] = edge.energy
+                results[f"charge_{'rise' if input_rising else 'fall'}"] = edge.input_charge
+            for number, point in enumerate(fresh):
+                self.known[point] = {name: float(values[number]) for name, values in results.items()}
+        shape = np.shape(slews)
+        names = self.known[points[0]].keys()
+        return {name: np.array([self.known[p][name] for p in points]).reshape(shape) for name in names}
+
+
+def half_bound(value):
+    return np.maximum(HALF_BOUND_SHARE * np.abs(value), HALF_BOUND_FLOOR)
+
+
+def refine(solver, slews, loads, max_points=MAX_POINTS):
+    """Add index points until the bilinear value at every cell centre is within half the bound."""
+    slews = np.array(sorted(slews), float)
+    loads = np.array(sorted(loads), float)
+    while True:
+        grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
+        corners = solver(grid_s, grid_l)
+        mid_s = 0.5 * (slews[:-1] + slews[1:])
+        mid_l = 0.5 * (loads[:-1] + loads[1:])
+        cs, cl = np.meshgrid(mid_s, mid_l, indexing="ij")
+        centre = solver(cs, cl)
+        worst = np.zeros(cs.shape)
+        for name in TIMING:
+            v = corners[name]
+            bilinear = 0.25 * (v[:-1, :-1] + v[1:, :-1] + v[:-1, 1:] + v[1:, 1:])
+            worst = np.maximum(worst, np.abs(bilinear - centre[name]) / half_bound(centre[name]))
+        failing = np.argwhere(worst > 1.0)
+        if failing.size == 0:
+            return slews, loads, float(worst.max())
+        # choose the axis by the error at the edge midpoints of each failing cell
+        add_s = set()
+        add_l = set()
+        es, el = np.meshgrid(mid_s, loads, indexing="ij")
+        edge_s = solver(es, el)
+        fs, fl = np.meshgrid(slews, mid_l, indexing="ij")
+        edge_l = solver(fs, fl)
+        for i, j in failing:
+            error_s = error_l = 0.0
+            for name in TIMING:
+                v = corners[name]
+                along_s = 0.5 * (v[i, j] + v[i + 1, j])
+                error_s = max(error_s, abs(along_s - edge_s[name][i, j]) / half_bound(edge_s[name][i, j]))
+                along_l = 0.5 * (v[i, j] + v[i, j + 1])
+                error_l = max(error_l, abs(along_l - edge_l[name][i, j]) / half_bound(edge_l[name][i, j]))
+            if error_s >= error_l:
+                add_s.add(i)
+            else:
+                add_l.add(j)
+        if len(slews) + len(add_s) > max_points:
+            add_s = set(sorted(add_s, key=lambda i: -worst[i].max())[:max(0, max_points - len(slews))])
+        if len(loads) + len(add_l) > max_points:
+            add_l = set(sorted(add_l, key=lambda j: -worst[:, j].max())[:max(0, max_points - len(loads))])
+        if not add_s and not add_l:
+            return slews, loads, float(worst.max())
+        slews = np.sort(np.concatenate([slews, mid_s[sorted(add_s)]]))
+        loads = np.sort(np.concatenate([loads, mid_l[sorted(add_l)]]))
+
+
+def start_index(low, high, points=START_POINTS):
+    return np.geomspace(low, high, points)
+
+
+def max_load(model, arc, thresholds, slew, target_transition):
+    """Load at which the slower output transition reaches the target, by bisection on a log scale."""
+    low, high = 1e-15, 20e-12
+    for _ in range(12):
+        middle = np.sqrt(low * high)
+        worst = 0.0
+        for input_rising in (True, False):
+            edge = solve_edge(model, arc, thresholds, np.array([slew]), np.array([middle]), input_rising)
+            worst = max(worst, float(edge.transition[0]))
+        if worst > target_transition:
+            high = middle
+        else:
+            low = middle
+    return float(np.sqrt(low * high))
+
+
+def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range=None):
+    """Liberty tables of every arc of a cell. `index` maps an arc's name to a starting index."""
+    tables = []
+    for arc in find_arcs(model):
+        solver = ArcSolver(model, arc, thresholds)
+        name = arc_name(arc)
+        if index and name in index:
+            slews, loads = index[name]
+        else:
+            slews = start_index(*slew_range)
+            loads = start_index(*load_range)
+        slews, loads, worst = refine(solver, slews, loads)
+        grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
+        values = solver(grid_s, grid_l)
+        reference = solver(np.array([REFERENCE_SLEW]), np.array([REFERENCE_LOAD]))
+        cap = {"rise": float(reference["charge_rise"][0]) / model.vdd,
+               "fall": -float(reference["charge_fall"][0]) / model.vdd}
+        tables.append(ArcTables(arc, slews, loads, values, worst, cap))
+    return tables
+
+
+REFERENCE_SLEW = 0.1e-9
+REFERENCE_LOAD = 5e-15
+
+
+def arc_name(arc):
+    side = "".join(f"_{pin}{level}" for pin, level in arc.side)
+    return f"{arc.related}_{arc.output}{side}"
+
+
+def function_string(inputs, outputs, truth, output):
+    """Sum of products of the output's ones, merged by the Quine-McCluskey method."""
+    column = outputs.index(output)
+    ones = [v for v, levels in truth.items() if levels[column] == 1]
+    if not ones:
+        return "0"
+    if len(ones) == 2 ** len(inputs):
+        return "1"
+    terms = {tuple(v) for v in ones}
+    primes = set()
+    while terms:
+        merged = set()
+        used = set()
+        for a, b in itertools.combinations(sorted(terms, key=str), 2):
+            diff = [k for k in range(len(a)) if a[k] != b[k]]
+            if len(diff) == 1 and "-" not in (a[diff[0]], b[diff[0]]):
+                term = list(a)
+                term[diff[0]] = "-"
+                merged.add(tuple(term))
+                used.update((a, b))
+        primes |= terms - used
+        terms = merged
+    cover = _cover(sorted(primes, key=lambda t: (-t.count("-"), str(t))), ones)
+    products = []
+    for term in cover:
+        literals = [name if value == 1 else f"!{name}" for name, value in zip(inputs, term) if value != "-"]
+        products.append(literals[0] if len(literals) == 1 else "(" + " & ".join(literals) + ")")
+    text = " | ".join(products)
+    return f"({text})" if len(products) > 1 else text
+
+
+def _cover(primes, ones):
+    def covers(term, vector):
+        return all(t == "-" or t == v for t, v in zip(term, vector))
+    chosen = []
+    left = set(map(tuple, ones))
+    while left:
+        best = max(primes, key=lambda p: sum(covers(p, v) for v in left))
+        chosen.append(best)
+        left = {v for v in left if not covers(best, v)}
+    return chosen
+
+
+def _fmt(value):
+    return f"{value:.6g}"
+
+
+def _row_text(values, scale):
+    return ", ".join(_fmt(v * scale) for v in values)
+
+
+def write_library(path, kit, corner, thresholds, cells, extrapolated=False):
+    """Write one corner's Liberty. `cells` is a list of (model, arc tables, area)."""
+    name = f"{kit.lib_name}_{corner.name}"
+    note = "extrapolation: the temperature lies outside -40 to 125 C; " if extrapolated else ""
+    lines = [
+        f"/* flatnetdrive {__version__}, {kit.name} {corner.name}, written by `flatnetdrive build`;"
+        " every value comes from the project's ngspice runs */",
+        f"library ({name}) {{",
+        f'  comment : "{note}current-source models of {kit.library} solved with straight ramps";',
+        "  delay_model : table_lookup;",
+        "  in_place_swap_mode : match_footprint;",
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1uA";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  leakage_power_unit : "1pW";',
+        "  capacitive_load_unit (1, pf);",
+        "  nom_process : 1;",
+        f"  nom_temperature : {_fmt(corner.temp)};",
+        f"  nom_voltage : {_fmt(corner.vdd)};",
+    ]
+    for key, value in sorted(vars(thresholds).items()):
+        lines.append(f"  {key} : {_fmt(value)};")
+    lines += [
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {_fmt(corner.temp)};",
+        f"    voltage : {_fmt(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+    ]
+    shapes = sorted({(len(t.slews), len(t.loads)) for _, arcs, _ in cells for t in arcs})
+    for rows, columns in shapes:
+        lines += [
+            f"  lu_table_template (delay_{rows}x{columns}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
+            f'    index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
+            "  }",
+            f"  power_lut_template (energy_{rows}x{columns}) {{",
+            "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
+            f'    index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
+            "  }",
+        ]
+    for model, arc_tables, area in cells:
+        lines += _cell_lines(model, arc_tables, area)
+    lines.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _cell_lines(model, arc_tables, area):
+    vdd = model.vdd
+    leakage = {vector: power for vector, power in model.leakage_w.items()}
+    lines = [f"  cell ({model.cell}) {{", f"    area : {_fmt(area)};",
+             f"    cell_leakage_power : {_fmt(np.mean(list(leakage.values())) * 1e12)};"]
+    for vector, power in sorted(leakage.items()):
+        when = " & ".join(p if v else f"!{p}" for p, v in zip(model.inputs, vector))
+        lines += ["    leakage_power () {", f'      when : "{when}";',
+                  f"      value : {_fmt(power * 1e12)};", "    }"]
+    for pin in model.inputs:
+        caps = [t.input_cap for t in arc_tables if t.arc.related == pin]
+        if not caps:
+            raise LibertyError(f"{model.cell}: input {pin} has no arc to measure its capacitance on")
+        rise = float(np.mean([c["rise"] for c in caps]))
+        fall = float(np.mean([c["fall"] for c in caps]))
+        slew_max = max(float(t.slews[-1]) for t in arc_tables if t.arc.related == pin)
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {_fmt(0.5 * (rise + fall) * 1e12)};",
+                  f"      rise_capacitance : {_fmt(rise * 1e12)};",
+                  f"      fall_capacitance : {_fmt(fall * 1e12)};",
+                  f"      max_transition : {_fmt(slew_max * 1e9)};", "    }"]
+    for output in model.outputs:
+        function = function_string(model.inputs, model.outputs, model.truth, output)
+        mine = [t for t in arc_tables if t.arc.output == output]
+        load_max = min(float(t.loads[-1]) for t in mine)
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{function}";',
+                  f"      max_capacitance : {_fmt(load_max * 1e12)};"]
+        for tables in mine:
+            lines += _timing_lines(tables)
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def _table(kind, name, tables, scale):
+    rows, columns = len(tables.slews), len(tables.loads)
+    values = tables.values[name]
+    out = [f"        {name} ({kind}_{rows}x{columns}) {{",
+           f'          index_1 ("{_row_text(tables.slews, 1e9)}");',
+           f'          index_2 ("{_row_text(tables.loads, 1e12)}");',
+           "          values ( \\"]
+    for row in range(rows):
+        end = ", \\" if row < rows - 1 else " \\"
+        out.append(f'            "{_row_text(values[row], scale)}"{end}')
+    out += ["          );", "        }"]
+    return out
+
+
+def _timing_lines(tables):
+    arc = tables.arc
+    lines = ["      timing () {", f'        related_pin : "{arc.related}";',
+             f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+    if arc.side:
+        lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";']
+    for name in TIMING:
+        lines += _table("delay", name, tables, 1e9)
+    lines.append("      }")
+    lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+    if arc.side:
+        lines.append(f'        when : "{arc.when}";')
+    for name in POWER:
+        lines += _table("energy", name, tables, 1e12)
+    lines.append("      }")
+    return lines

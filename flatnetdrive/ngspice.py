@@ -1,0 +1,168 @@
+import hashlib
+import os
+import re
+import subprocess
+import tempfile
+from functools import lru_cache
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from .kits import ROOT
+
+PARSER_VERSION = 3
+DECKS = Path(__file__).resolve().parent / "decks"
+ERROR_LINE = re.compile(r"^\s*(error|fatal|.*\berror:|.*\bnot found\b|.*could not find)", re.IGNORECASE)
+IGNORED_LINES = re.compile(r"(Unknown model type|ignored|no dc path|ERROR: \(ignored\))", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    def __init__(self, message, deck=None, log=None):
+        where = "".join(f"\n  {label}: {path}" for label, path in (("deck", deck), ("log", log)) if path)
+        super().__init__(message + where)
+        self.deck = deck
+        self.log = log
+
+
+@lru_cache(maxsize=None)
+def ngspice_version(binary="ngspice"):
+    try:
+        out = subprocess.run([binary, "--version"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError as error:
+        raise SpiceError(f"{binary} is not installed") from error
+    match = re.search(r"ngspice-(\S+)", out.stdout)
+    if not match:
+        raise SpiceError(f"cannot read the version of {binary}: {out.stdout.strip()[:200]}")
+    return match.group(1)
+
+
+@lru_cache(maxsize=None)
+def _digest_cached(path, mtime, size):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def file_digest(path):
+    stat = os.stat(path)
+    return _digest_cached(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+def render(template_name, **values):
+    text = (DECKS / template_name).read_text()
+    return Template(text).substitute(**values)
+
+
+def deck_header(title, files):
+    """Title line and the provenance comment that keys the cache."""
+    lines = [title.replace("\n", " "), f"* ngspice {ngspice_version()} parser {PARSER_VERSION}"]
+    for path in files:
+        lines.append(f"* sha256 {file_digest(path)} {Path(path).name}")
+    return "\n".join(lines)
+
+
+def deck_key(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def cache_dir():
+    return Path(os.environ.get("FLATNETDRIVE_BUILD", ROOT / "build")) / "cache"
+
+
+def run_folder(kit):
+    folder = cache_dir().parent / "run" / kit / f"w{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck_text, kit, outputs, cache=True, binary="ngspice"):
+    """Run one deck in batch mode and return {output name: table}.
+
+    `outputs` names the wrdata files that the deck writes into its folder.
+    Each is parsed into a dict of column name to array.
+    """
+    key = deck_key(deck_text)
+    cached = cache_dir() / key[:2] / f"{key}.npz"
+    if cache and cached.exists():
+        return _load_cached(cached, outputs)
+
+    folder = run_folder(kit) / key[:16]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.sp"
+    log = folder / "deck.log"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run([binary, "-b", str(deck)], cwd=folder, stdout=open(log, "w"),
+                              stderr=subprocess.STDOUT, env=env, timeout=3600)
+    except FileNotFoundError as error:
+        raise SpiceError(f"{binary} is not installed", deck) from error
+    log_text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exited with {proc.returncode}", deck, log)
+    check_log(log_text, deck, log)
+
+    tables = {}
+    for name in outputs:
+        tables[name] = parse_wrdata(folder / name, deck, log)
+    for name in outputs:
+        (folder / name).unlink()
+    if cache:
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        flat = {f"{name}\x1f{column}": values for name, table in tables.items()
+                for column, values in table.items()}
+        flat["\x1flog_tail"] = np.array("\n".join(log_text.splitlines()[-20:]))
+        handle, temporary = tempfile.mkstemp(dir=cached.parent, suffix=".npz")
+        os.close(handle)
+        np.savez(temporary, **flat)
+        os.replace(temporary, cached)
+    return tables
+
+
+def _load_cached(path, outputs):
+    data = np.load(path)
+    tables = {name: {} for name in outputs}
+    for key in data.files:
+        name, column = key.split("\x1f")
+        if name in tables:
+            tables[name][column] = data[key]
+    for name in outputs:
+        if not tables[name]:
+            raise SpiceError(f"cache entry {path} lacks {name}")
+    return tables
+
+
+def check_log(text, deck=None, log=None):
+    for line in text.splitlines():
+        if ERROR_LINE.match(line) and not IGNORED_LINES.search(line):
+            raise SpiceError(f"ngspice reported: {line.strip()}", deck, log)
+        if "simulation(s) aborted" in line or "Transient solution failed" in line:
+            raise SpiceError(f"ngspice reported: {line.strip()}", deck, log)
+
+
+def parse_wrdata(path, deck=None, log=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"ngspice wrote no {path.name}", deck, log)
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SpiceError(f"{path.name} holds no data", deck, log)
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SpiceError(f"{path.name}:{number}: {len(fields)} fields, header has {len(names)}",
+                             deck, log)
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise SpiceError(f"{path.name}:{number}: {error}", deck, log) from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path.name} holds a NaN or infinite value", deck, log)
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
