@@ -106,9 +106,9 @@ def nominal_index(kit, cell, thresholds):
     return result
 
 
-def build(kit_name, cells=None, corners=None, jobs=None, log=print):
+def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path=None):
     kit = kits.load_kit(kit_name)
-    pending = read_pending(kits.ROOT / "signoff" / "pending")
+    pending = read_pending(pending_path or kits.ROOT / "signoff" / "pending")
     corners = corners or [c.name for c in kit.corners]
     for name in corners:
         kit.corner(name)
@@ -179,3 +179,35 @@ def _json_default(value):
     if isinstance(value, np.ndarray):
         return value.tolist()
     raise TypeError(type(value))
+
+
+GATE_CHECKS = ("arcs", "reference")
+
+
+def accuracy_gates(rows, gated_specs=()):
+    """Pending rows that would stand on an accuracy gate, which the pending list may never hold."""
+    found = []
+    for key, reason in rows:
+        parts = key.split(":")
+        if len(parts) < 2:
+            raise BuildError(f"pending key {key!r} has no check")
+        check = parts[1]
+        if check in GATE_CHECKS:
+            found.append(key)
+        elif check == "goals" and len(parts) > 2 and "median" in parts[2]:
+            found.append(key)
+        elif check == "spec" and len(parts) > 2 and any(
+                fnmatch.fnmatchcase(spec, parts[2].split("/")[0]) for spec in gated_specs):
+            found.append(key)
+    return found
+
+
+def gated_specs(config_paths):
+    """Names of the [[spec]] rows that gate: every row without stretch = true."""
+    import tomllib
+    names = []
+    for path in config_paths:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        names += [row["name"] for row in config.get("spec", []) if not row.get("stretch", False)]
+    return names

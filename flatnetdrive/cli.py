@@ -16,7 +16,12 @@ def main(argv=None):
     build.add_argument("--corner", action="append", help="build only this corner")
     build.add_argument("--jobs", type=int, help="worker processes (default: the core count)")
 
+    pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
+    pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
+
     args = parser.parse_args(argv)
+    if args.command == "pending":
+        return _pending(args.file)
     if args.command == "build":
         chosen = args.kit or [k for k in kits.KIT_NAMES
                               if (kits.ROOT / "signoff" / f"{k}.toml").exists()]
@@ -26,6 +31,23 @@ def main(argv=None):
             except (kits.KitError, builder.BuildError) as error:
                 print(f"flatnetdrive: {error}", file=sys.stderr)
                 return 2
+    return 0
+
+
+def _pending(path):
+    try:
+        rows = builder.read_pending(path)
+        configs = [p for p in (kits.ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml")]
+        gates = builder.accuracy_gates(rows, builder.gated_specs(configs))
+    except (OSError, builder.BuildError) as error:
+        print(f"flatnetdrive: {error}", file=sys.stderr)
+        return 2
+    print(f"signoff/pending: {len(rows)} rows")
+    for key, reason in rows:
+        print(f"  {key}  {reason}")
+    if gates:
+        print("flatnetdrive: the pending list holds accuracy-gate rows: " + ", ".join(gates), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,14 +4,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RectBivariateSpline
+from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from . import ngspice
 from .netlist import POSITIVE, SUPPLIES, find_stages, parse_cell
 
 GRID_DIVISIONS = 40          # table step is vdd / 40
 CAP_HELD = 13                # held output values in the input bank
-FINE_DIVISIONS = 400         # 1-d dc sweep along the ramps
+SWEEP_DIVISIONS = 80         # dc sweep along the ramps, vdd / 80 steps
 RAMP_SPAN = (-0.2, 1.2)      # ramps start and end outside the tables
 RAMP_ROUNDING = 40e-12       # parabolic corners, so that gear steps do not collapse
 TABLE_SPAN = (-0.1, 1.1)
@@ -245,9 +245,7 @@ class SessionDeck:
         self.vdd = corner.vdd
         self.lines = []
         self.state_vectors = []
-        self.outbank_vectors = []
-        self.inbank_vectors = []
-        self.ramp_vectors = []
+        self.vectors = []
         self.includes = []
         self.held_out = grid(self.vdd, (CAP_HELD - 1) / (TABLE_SPAN[1] - TABLE_SPAN[0]))
         self.axis = grid(self.vdd, GRID_DIVISIONS)
@@ -261,7 +259,12 @@ class SessionDeck:
                 tag = f"c{number}v{index}{mode}"
                 nets = []
                 for port in cell.ports:
-                    if port in levels:
+                    if port in levels and levels[port] and mode == "f":
+                        # own source, so that gate leakage from a high input counts as leakage
+                        nets.append(f"{tag}_{port}")
+                        self.lines.append(f"V{tag}I{port} {tag}_{port} 0 {self.vdd}")
+                        self.state_vectors.append(f"i(V{tag}I{port})")
+                    elif port in levels:
                         nets.append("vhi" if levels[port] else "0")
                     elif port in POSITIVE:
                         nets.append(f"{tag}_vdd")
@@ -309,20 +312,16 @@ class SessionDeck:
                 self.lines.append(f"V{tag}SS {tag}_vss 0 0")
                 if bank == "o":
                     self.lines.append(f"V{tag}IN {tag}_in 0 {held:.9g}")
-                    self.lines.append(f"V{tag}OUT {tag}_out rampo 0")
-                    vectors = self.outbank_vectors
+                    self.lines.append(f"V{tag}OUT {tag}_out ramp 0")
                 else:
-                    self.lines.append(f"V{tag}IN {tag}_in rampi 0")
+                    self.lines.append(f"V{tag}IN {tag}_in ramp 0")
                     self.lines.append(f"V{tag}OUT {tag}_out 0 {held:.9g}")
-                    vectors = self.inbank_vectors
-                names = [f"i(V{tag}{terminal})" for terminal in ("IN", "OUT", "DD", "SS")]
-                vectors += names
-                self.ramp_vectors += names
+                self.vectors += [f"i(V{tag}{terminal})" for terminal in ("IN", "OUT", "DD", "SS")]
 
     def ramp(self):
         """Timing of the slow ramps: hold, ramp, hold."""
         low, high = RAMP_SPAN[0] * self.vdd, RAMP_SPAN[1] * self.vdd
-        duration = 2e-9 * self.vdd / 1.2
+        duration = 1e-9
         start = 0.1e-9
         return low, high, start, duration
 
@@ -345,21 +344,20 @@ class SessionDeck:
         stop = start + duration + 2 * RAMP_ROUNDING
         pwl = self.pwl()
         netlist = [f".include {path}" for path in cell_paths]
-        netlist += [f"VHI vhi 0 {self.vdd}", f"VRAMPO rampo 0 dc 0 {pwl}", f"VRAMPI rampi 0 dc 0 {pwl}"]
+        netlist += [f"VHI vhi 0 {self.vdd}", f"VRAMP ramp 0 dc 0 {pwl}"]
         netlist += self.lines
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(
             f"flatnetdrive characterisation {self.kit.name} {self.corner.name}",
             list(models) + list(osdi) + list(cell_paths))
-        fine = self.vdd / FINE_DIVISIONS
+        step = self.vdd / SWEEP_DIVISIONS
         return ngspice.render(
             "corner_session.sp", header=header, models="\n".join(self.kit.model_lines(self.corner)),
             temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
             state_vectors=" ".join(self.state_vectors) or "v(vhi)",
             low=f"{RAMP_SPAN[0] * self.vdd:.9g}", high=f"{RAMP_SPAN[1] * self.vdd:.9g}",
-            fine=f"{fine:.9g}", outbank_vectors=" ".join(self.outbank_vectors),
-            inbank_vectors=" ".join(self.inbank_vectors), ramp_vectors=" ".join(self.ramp_vectors),
-            tstep="2p", tstop=f"{stop:.6g}", tmax="2p")
+            step=f"{step:.9g}", vectors=" ".join(self.vectors),
+            tstep="5p", tstop=f"{stop:.6g}", tmax="5p")
 
 
 def characterise(kit, corner, cell_paths, verilog_truths=None):
@@ -387,7 +385,7 @@ def characterise(kit, corner, cell_paths, verilog_truths=None):
             bias_number += 1
 
     text = deck.text(list(cell_paths.values()))
-    tables = ngspice.run(text, kit.name, ["states.txt", "outbank.txt", "inbank.txt", "ramps.txt"])
+    tables = ngspice.run(text, kit.name, ["states.txt", "banks.txt", "ramps.txt"])
 
     models = {}
     for name, (number, cell, stages) in cells.items():
@@ -416,6 +414,8 @@ def _read_states(table, number, cell, vdd):
     for index, vector in enumerate(vectors):
         tag = f"c{number}v{index}"
         supply = -float(table[f"i(v{tag}fdd)"][0])
+        supply -= sum(float(table[f"i(v{tag}fi{pin.lower()})"][0])
+                      for pin, level in zip(cell.inputs, vector) if level)
         leakage[vector] = supply * vdd
         free[vector] = [float(table[f"v({tag}f_{o.lower()})"][0]) for o in cell.outputs]
         forced[vector] = {mode: [-float(table[f"i(v{tag}{mode}{o.lower()})"][0]) for o in cell.outputs]
@@ -448,15 +448,14 @@ def _currents(table, tag):
 
 def _stage_tables(deck, tables, number, vdd):
     axis = deck.axis
-    outbank = tables["outbank.txt"]
-    inbank = tables["inbank.txt"]
+    banks = tables["banks.txt"]
     ramps = tables["ramps.txt"]
-    swept = outbank["v(rampo)"]
+    swept = banks["v(ramp)"]
 
     pull_down = np.empty((len(axis), len(axis)))
     pull_up = np.empty((len(axis), len(axis)))
     for k in range(len(axis)):
-        current = _currents(outbank, f"b{number}o{k}")
+        current = _currents(banks, f"b{number}o{k}")
         pull_down[k] = np.interp(axis, swept, -current["ss"])
         pull_up[k] = np.interp(axis, swept, current["dd"])
     # pull-up table in its own rail-referenced coordinates (vdd - vin, vdd - vout)
@@ -472,18 +471,15 @@ def _stage_tables(deck, tables, number, vdd):
 
     caps = {}
     cap_axes = {}
-    for bank, driven, dc_table, ramp_node, held_values in (
-            ("o", "out", outbank, "v(rampo)", deck.axis),
-            ("i", "in", inbank, "v(rampi)", deck.held_out)):
-        voltage = ramps[ramp_node][inside]
-        dc_voltage = dc_table[ramp_node]
+    voltage = ramps["v(ramp)"][inside]
+    for bank, driven, held_values in (("o", "out", deck.axis), ("i", "in", deck.held_out)):
         result = {t: np.empty((len(held_values), len(cap_axis))) for t in ("in", "out", "vdd", "vss")}
         for k in range(len(held_values)):
             tag = f"b{number}{bank}{k}"
             transient = _currents(ramps, tag)
-            static = _currents(dc_table, tag)
+            static = _currents(banks, tag)
             for terminal, label in (("in", "in"), ("out", "out"), ("dd", "vdd"), ("ss", "vss")):
-                dc_line = np.interp(voltage, dc_voltage, static[terminal])
+                dc_line = CubicSpline(swept, static[terminal])(voltage)
                 samples = (transient[terminal][inside] - dc_line) / slope
                 result[label][k] = _window_average(voltage, samples, cap_axis, window)
         for terminal, values in result.items():

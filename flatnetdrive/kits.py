@@ -182,9 +182,16 @@ class Thresholds:
 def lef_sizes(path):
     sizes = {}
     macro = None
+    properties = False
     with open(path) as handle:
         for line in handle:
             words = line.split()
+            if words[:1] == ["PROPERTYDEFINITIONS"]:
+                properties = True
+            elif words[:2] == ["END", "PROPERTYDEFINITIONS"]:
+                properties = False
+            if properties:
+                continue
             if len(words) >= 2 and words[0] == "MACRO":
                 macro = words[1]
             elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":

@@ -164,6 +164,9 @@ def arc_name(arc):
 def function_string(inputs, outputs, truth, output):
     """Sum of products of the output's ones, merged by the Quine-McCluskey method."""
     column = outputs.index(output)
+    vectors = set(itertools.product((0, 1), repeat=len(inputs)))
+    if set(map(tuple, truth)) != vectors or any(len(levels) != len(outputs) for levels in truth.values()):
+        raise LibertyError(f"the truth table of {output} does not hold every input vector exactly once")
     ones = [v for v, levels in truth.items() if levels[column] == 1]
     if not ones:
         return "0"

@@ -93,11 +93,13 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     log = folder / "deck.log"
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         proc = subprocess.run([binary, "-b", str(deck)], cwd=folder, stdout=open(log, "w"),
-                              stderr=subprocess.STDOUT, env=env, timeout=3600)
+                              stderr=subprocess.STDOUT, env=env)
     except FileNotFoundError as error:
         raise SpiceError(f"{binary} is not installed", deck) from error
     log_text = log.read_text(errors="replace")

@@ -12,12 +12,11 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata states.txt ${state_vectors}
-dc VRAMPO ${low} ${high} ${fine}
-wrdata outbank.txt v(rampo) ${outbank_vectors}
-dc VRAMPI ${low} ${high} ${fine}
-wrdata inbank.txt v(rampi) ${inbank_vectors}
+dc VRAMP ${low} ${high} ${step}
+wrdata banks.txt v(ramp) ${vectors}
+option reltol=1e-5
 tran ${tstep} ${tstop} 0 ${tmax}
-wrdata ramps.txt v(rampo) v(rampi) ${ramp_vectors}
+wrdata ramps.txt v(ramp) ${vectors}
 quit
 .endc
 .end

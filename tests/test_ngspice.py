@@ -1,0 +1,159 @@
+import numpy as np
+import pytest
+
+from flatnetdrive import ngspice
+from flatnetdrive.ngspice import SpiceError, check_log, parse_wrdata
+
+GOOD_DATA = "time v(out)\n0 0.0\n1e-12 0.25\n2e-12 1.2\n"
+DECK = "* test deck\nV1 a 0 1\n.end\n"
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    folder = tmp_path / "build"
+    monkeypatch.setenv("FLATNETDRIVE_BUILD", str(folder))
+    return folder
+
+
+def fake_ngspice(tmp_path, body):
+    """A stand-in for ngspice that counts its runs in `runs`, then runs `body` in the deck folder."""
+    script = tmp_path / "ngspice"
+    script.write_text(f"#!/bin/sh\necho run >> {tmp_path / 'runs'}\n{body}\n")
+    script.chmod(0o755)
+    return script
+
+
+def run_count(tmp_path):
+    path = tmp_path / "runs"
+    return len(path.read_text().splitlines()) if path.exists() else 0
+
+
+def cached_files(build):
+    return [path for path in (build / "cache").rglob("*") if path.is_file()]
+
+
+def write(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    return path
+
+
+def test_parse(tmp_path):
+    table = parse_wrdata(write(tmp_path, "time V(OUT)\n0 1.5\n1e-12 -2e-3\n"))
+    assert list(table) == ["time", "v(out)"]
+    assert np.array_equal(table["v(out)"], [1.5, -2e-3])
+
+
+def test_parse_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="wrote no out.txt"):
+        parse_wrdata(tmp_path / "out.txt")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(out)\n0 0.0\n1e-12 nan\n", "NaN or infinite"),
+    ("time v(out)\n0 0.0\n1e-12 inf\n", "NaN or infinite"),
+    ("time v(out)\n0 0.0\n1e-12 0.2 0.3\n", "out.txt:3: 3 fields"),
+    ("time v(out)\n0 0.0\n1e-12\n", "out.txt:3: 1 fields"),
+    ("time v(out)\n0 0.0\n1e-12 0.2x\n", "out.txt:3:"),
+    ("time v(out)\n", "holds no data"),
+    ("", "holds no data"),
+])
+def test_parse_bad_file(tmp_path, text, message):
+    with pytest.raises(SpiceError, match=message):
+        parse_wrdata(write(tmp_path, text))
+
+
+def test_check_log_passes_clean_and_ignored_lines():
+    check_log("Circuit: test deck\nWarning: model type ignored\nERROR: (ignored) x\nNo. of Data Rows : 3\n")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xinv",
+    "  error on line 3",
+    "Fatal error in transient",
+    "Error on line 4: could not find a valid modelname",
+    "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted",
+    "Transient solution failed",
+])
+def test_check_log_raises(line):
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        check_log(f"Circuit: test deck\n{line}\nNo. of Data Rows : 3\n")
+
+
+@pytest.mark.parametrize("body, message", [
+    (f"printf '{GOOD_DATA}' > out.txt\nexit 1", "exited with 1"),
+    (f"printf '{GOOD_DATA}' > out.txt\necho 'Error: unknown subckt'", "unknown subckt"),
+    ("true", "wrote no out.txt"),
+    ("printf 'time v(out)\\n0 nan\\n' > out.txt", "NaN"),
+])
+def test_run_fails_without_caching(tmp_path, build, body, message):
+    binary = fake_ngspice(tmp_path, body)
+    with pytest.raises(SpiceError, match=message):
+        ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
+    assert run_count(tmp_path) == 1
+    assert not cached_files(build)
+
+
+def test_run_missing_binary(tmp_path, build):
+    with pytest.raises(SpiceError, match="not installed"):
+        ngspice.run(DECK, "kit", ["out.txt"], binary=str(tmp_path / "absent"))
+
+
+def test_run_caches(tmp_path, build):
+    binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt")
+    first = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
+    assert len(cached_files(build)) == 1
+
+    second = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
+    assert run_count(tmp_path) == 1
+    assert np.array_equal(first["out.txt"]["v(out)"], [0.0, 0.25, 1.2])
+    assert np.array_equal(second["out.txt"]["v(out)"], first["out.txt"]["v(out)"])
+    assert np.array_equal(second["out.txt"]["time"], first["out.txt"]["time"])
+
+    ngspice.run(DECK + "* another\n", "kit", ["out.txt"], binary=str(binary))
+    assert run_count(tmp_path) == 2
+
+
+def test_run_without_cache(tmp_path, build):
+    binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt")
+    for _ in range(2):
+        ngspice.run(DECK, "kit", ["out.txt"], cache=False, binary=str(binary))
+    assert run_count(tmp_path) == 2
+    assert not (build / "cache").exists()
+
+
+def test_run_ignores_output_of_an_earlier_run(tmp_path, build):
+    failing = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt\necho 'Error: unknown subckt'")
+    with pytest.raises(SpiceError):
+        ngspice.run(DECK, "kit", ["out.txt"], binary=str(failing))
+
+    silent = fake_ngspice(tmp_path, "true")
+    with pytest.raises(SpiceError, match="wrote no out.txt"):
+        ngspice.run(DECK, "kit", ["out.txt"], binary=str(silent))
+
+
+def test_deck_header_follows_model_content(tmp_path):
+    model = tmp_path / "models.lib"
+    model.write_text(".model nch nmos level=1 vto=0.4\n")
+    before = ngspice.deck_header("title", [model])
+    assert f"parser {ngspice.PARSER_VERSION}" in before
+
+    model.write_text(".model nch nmos level=1 vto=0.45\n")
+    after = ngspice.deck_header("title", [model])
+    assert after != before
+    assert ngspice.deck_key(after) != ngspice.deck_key(before)
+
+
+def test_deck_header_follows_parser_version(tmp_path, monkeypatch):
+    model = tmp_path / "models.lib"
+    model.write_text(".model nch nmos level=1 vto=0.4\n")
+    before = ngspice.deck_header("title", [model])
+    monkeypatch.setattr(ngspice, "PARSER_VERSION", ngspice.PARSER_VERSION + 1)
+    after = ngspice.deck_header("title", [model])
+    assert after != before
+    assert ngspice.deck_key(after) != ngspice.deck_key(before)
+
+
+def test_deck_header_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ngspice.deck_header("title", [tmp_path / "absent.lib"])
