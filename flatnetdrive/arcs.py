@@ -90,10 +90,9 @@ def solve_edge(model, arc, thresholds, slews, loads, input_rising):
         t_low = crossing(time, out, low * vdd, output_rising)
         t_high = crossing(time, out, high * vdd, output_rising)
         transition[case] = abs(t_high - t_low) / thresholds.slew_derate_from_library
-        leakage = waves.supply[case][0]
-        drawn = np.trapezoid(waves.supply[case] - leakage, time) * vdd
+        drawn = (waves.supply_charge[case][-1] - waves.leakage[case] * time[-1]) * vdd
         if output_rising:
             drawn -= loads[case] * vdd * (out[-1] - out[0])
         energy[case] = drawn
-        charge[case] = np.trapezoid(waves.input[case], time)
+        charge[case] = waves.input_charge[case][-1]
     return EdgeResult(delay, transition, energy, charge)

@@ -80,6 +80,10 @@ def _liberty_corner(kit_name, corner_name, cells, index):
     report = {}
     for cell in cells:
         model = csm.CellModel.load(model_path(kit_name, corner_name, cell))
+        error = csm.op_check_error(csm.recheck_operating_point(model))
+        if error > OP_CHECK_LIMIT:
+            raise BuildError(f"{cell} at {corner_name}: model current differs from the ngspice "
+                             f"operating point by {error:.1%}")
         tables = liberty.characterise_arcs(model, thresholds, index=index.get(cell))
         width, height = sizes[cell]
         written.append((model, tables, width * height))

@@ -517,6 +517,15 @@ def _op_check(model, op_currents, plan, stages):
     return results
 
 
+def recheck_operating_point(model):
+    """Model currents of the operating-point check taken afresh from the tables as they are now."""
+    vdd = np.array(model.vdd)
+    for key, entry in model.op_check.items():
+        current, _, _ = model.biases[key].current(vdd, vdd / 2)
+        entry["model_a"] = -float(current)
+    return model
+
+
 def op_check_error(model):
     """Worst relative difference of the operating-point check."""
     worst = 0.0

@@ -103,36 +103,38 @@ class ArcModel:
         cap[:, -1, -1] += load
         return current, jacobian, cap
 
-    def supply_current(self, voltages, rates):
-        """Current out of the supply: pull-up currents and the supply terminals' charge."""
-        total = rates @ self.wire_vdd
+    def pull_up(self, voltages):
+        total = np.zeros(voltages.shape[0])
         for a, b, tables in self.stages:
-            vin = voltages[:, a]
-            vout = voltages[:, b]
-            total = total + tables.pull_up_current(vin, vout)
-            total = total + tables.cap("vdd_in", vin, vout) * rates[:, a]
-            total = total + tables.cap("vdd_out", vin, vout) * rates[:, b]
+            total = total + tables.pull_up_current(voltages[:, a], voltages[:, b])
         return total
 
-    def input_current(self, voltages, rates):
-        """Charge current into the driven input."""
-        total = rates @ self.wire[0]
+    def step_charges(self, v0, v1, step):
+        """Charge drawn from the supply and into the driven input over one step.
+
+        The capacitances are taken at the step's midpoint and the pull-up current by the
+        trapezoidal rule, as in the step itself, so the sums hold across ramp corners.
+        """
+        middle = 0.5 * (v0 + v1)
+        change = v1 - v0
+        _, _, cap = self.evaluate(middle, np.zeros(v0.shape[0]), want_jacobian=False)
+        into_input = np.einsum("bj,bj->b", cap[:, 0, :], change)
+        supply = change @ self.wire_vdd + 0.5 * step * (self.pull_up(v0) + self.pull_up(v1))
         for a, b, tables in self.stages:
-            if a != 0:
-                continue
-            vin = voltages[:, a]
-            vout = voltages[:, b]
-            total = total + tables.cap("in_in", vin, vout) * rates[:, 0]
-            total = total + tables.cap("in_out", vin, vout) * rates[:, b]
-        return total
+            vin = middle[:, a]
+            vout = middle[:, b]
+            supply = supply + tables.cap("vdd_in", vin, vout) * change[:, a]
+            supply = supply + tables.cap("vdd_out", vin, vout) * change[:, b]
+        return supply, into_input
 
 
 @dataclass
 class Waveforms:
-    time: list        # per case, array of time points
-    voltage: list     # per case, array (points, nodes)
-    supply: list      # per case, supply current at each point
-    input: list       # per case, input charge current at each point
+    time: list            # per case, array of time points
+    voltage: list         # per case, array (points, nodes)
+    supply_charge: list   # per case, charge drawn from the supply up to each point
+    input_charge: list    # per case, charge into the driven input up to each point
+    leakage: np.ndarray   # per case, static supply current at the start
 
 
 def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=None, max_steps=MAX_STEPS):
@@ -164,10 +166,11 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
 
     times = [[0.0] for _ in range(batch)]
     volts = [[voltage[i].copy()] for i in range(batch)]
-    supply = arc.supply_current(voltage, rate)
-    charge = arc.input_current(voltage, rate)
-    supplies = [[supply[i]] for i in range(batch)]
-    inputs = [[charge[i]] for i in range(batch)]
+    leakage = arc.pull_up(voltage)
+    supply_total = np.zeros(batch)
+    input_total = np.zeros(batch)
+    supplies = [[0.0] for _ in range(batch)]
+    inputs = [[0.0] for _ in range(batch)]
 
     for _ in range(max_steps):
         if not np.any(active):
@@ -232,20 +235,21 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
             step[index[at_break & accept]] = np.maximum(step[index[at_break & accept]],
                                                         waveform.duration[index[at_break & accept]] / 50)
         if np.any(accept):
-            supply = arc.supply_current(v1[accept], r1[accept])
-            charge = arc.input_current(v1[accept], r1[accept])
+            supply, charge = arc.step_charges(v0[accept], v1[accept], h[accept])
+            supply_total[taken] += supply
+            input_total[taken] += charge
             for position, case in enumerate(taken):
                 times[case].append(t1[accept][position])
                 volts[case].append(v1[accept][position].copy())
-                supplies[case].append(supply[position])
-                inputs[case].append(charge[position])
+                supplies[case].append(supply_total[case])
+                inputs[case].append(input_total[case])
         done = (t >= waveform.end) & (np.abs(voltage[:, -1] - final_level) <= settle_level)
         active &= ~done
     else:
         raise SolverError(f"{int(active.sum())} cases did not settle within {max_steps} steps")
 
     return Waveforms([np.array(x) for x in times], [np.array(x) for x in volts],
-                     [np.array(x) for x in supplies], [np.array(x) for x in inputs])
+                     [np.array(x) for x in supplies], [np.array(x) for x in inputs], leakage)
 
 
 def waveform_value(waveform, t, index):

@@ -47,7 +47,7 @@ def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases):
     text = ngspice.render("arc_transient.sp", header=header,
                           models="\n".join(kit.model_lines(corner)), temp=f"{corner.temp:g}",
                           netlist=netlist_path, instances="\n".join(lines), vdd=vdd,
-                          tstep="1p", tstop=f"{stop:.6g}", tmax=f"{max(1e-12, min(c[0] for c in cases) / 20):.3g}",
+                          tstep="1p", tstop=f"{stop:.6g}", tmax="1p",
                           vectors=" ".join(vectors))
     table = ngspice.run(text, kit.name, ["edges.txt"])["edges.txt"]
     time = table["time"]

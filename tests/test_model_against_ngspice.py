@@ -5,8 +5,7 @@ import pytest
 
 from flatnetdrive import arcs, kits, liberty, solver, transient
 
-# arc_edges limits its step by the smallest slew of a call, so the 10 ps case
-# sets 1 ps for its group; the 1.2 pF case runs alone to keep the run short
+# the 1.2 pF case runs alone to keep the other runs short
 GROUPS = [[(10e-12, 0.5e-15), (200e-12, 1e-15), (2.5e-9, 100e-15)], [(50e-12, 1.2e-12)]]
 POINTS = [point for group in GROUPS for point in group]
 EDGES = [True, False]
@@ -110,9 +109,6 @@ def test_internal_energy_per_edge(energies, corner, rising):
 FINE_STEP = 0.2e-12
 
 
-@pytest.mark.xfail(strict=True, reason="arc_edges takes its step limit from the input slew alone (10 ps "
-                                       "here), so a 35 ps output edge is crossed in a few steps: transitions "
-                                       "35.24 and 38.41 ps against 33.95 and 37.19 ps at 0.2 ps steps")
 def test_transistor_edges_resolve_a_fast_output(spice, reference_models, kit, corner, inverter_netlist,
                                                 inverter_arc, thresholds):
     slew, load, vdd = 200e-12, 1e-15, corner.vdd

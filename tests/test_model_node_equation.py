@@ -80,17 +80,13 @@ def test_input_is_the_driven_ramp(waves):
     assert np.abs(waves.voltage[0][:, 0] - expected).max() < 1e-9
 
 
-def test_no_supply_current_without_pull_up(waves):
-    assert np.abs(waves.supply[0]).max() == 0.0
+def test_no_supply_charge_without_pull_up(waves):
+    assert np.abs(waves.supply_charge[0]).max() == 0.0
 
 
-@pytest.mark.xfail(strict=True, reason="simulate records only the rate after each ramp corner, so the "
-                                       "trapezoid across the corner steps gives 5.767 fC against a charge "
-                                       "balance of 5.999 fC (-3.9%)")
 def test_input_charge_is_conserved(waves):
-    time = waves.time[0]
     output = waves.voltage[0][:, 1]
-    charge = np.trapezoid(waves.input[0], time)
+    charge = waves.input_charge[0][-1]
     exact = INPUT_CAP * VDD - COUPLING * (output[-1] - output[0])
     assert abs(charge / exact - 1) < 5e-3, \
         f"input charge {charge * 1e15:.4f} fC, charge balance {exact * 1e15:.4f} fC"
