@@ -215,3 +215,39 @@ def gated_specs(config_paths):
             config = tomllib.load(handle)
         names += [row["name"] for row in config.get("spec", []) if not row.get("stretch", False)]
     return names
+
+
+def benchmark(kit_name, corner_name, log=print):
+    """Budget figures on one core: an uncached session, the nominal index, one corner's tables."""
+    kit = kits.load_kit(kit_name)
+    corner = kit.corner(corner_name)
+    pending = read_pending(kits.ROOT / "signoff" / "pending")
+    cells = [c for c in kit.cells if not left_out(pending, kit.name, c, corner_name)]
+    if not cells:
+        raise BuildError(f"every {kit.name} cell is left out at {corner_name}")
+    paths = netlist.extract(kit, cells)
+    truths = {}
+    for cell in cells:
+        parsed = netlist.parse_cell(paths[cell], cell)
+        truths[cell] = netlist.verilog_truth(kit, cell, parsed.inputs, parsed.outputs)
+
+    start = time.perf_counter()
+    models = csm.characterise(kit, corner, paths, truths, cache=False)
+    session = time.perf_counter() - start
+    for name, model in models.items():
+        model.save(model_path(kit.name, corner_name, name))
+    if corner_name != kit.nominal:
+        for name, model in csm.characterise(kit, kit.corner(kit.nominal), paths, truths).items():
+            model.save(model_path(kit.name, kit.nominal, name))
+
+    thresholds = kits.liberty_header(kit.shipped_liberty())
+    start = time.perf_counter()
+    index = {cell: nominal_index(kit, cell, thresholds) for cell in cells}
+    refine_time = time.perf_counter() - start
+    _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index)
+    figures = dict(cells=len(cells), session_s=session, nominal_index_s=refine_time,
+                   liberty_corner_s=tables_time)
+    log(f"benchmark {kit.name} {corner_name}, one core, {len(cells)} cells: "
+        f"characterisation session {session:.1f} s (uncached), nominal index {refine_time:.1f} s, "
+        f"Liberty tables of the corner {tables_time:.1f} s")
+    return figures

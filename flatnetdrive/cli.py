@@ -16,12 +16,23 @@ def main(argv=None):
     build.add_argument("--corner", action="append", help="build only this corner")
     build.add_argument("--jobs", type=int, help="worker processes (default: the core count)")
 
+    bench = commands.add_parser("benchmark", help="time one session and one corner's tables on one core")
+    bench.add_argument("--kit", required=True, choices=kits.KIT_NAMES)
+    bench.add_argument("--corner", required=True)
+
     pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
 
     args = parser.parse_args(argv)
     if args.command == "pending":
         return _pending(args.file)
+    if args.command == "benchmark":
+        try:
+            builder.benchmark(args.kit, args.corner)
+        except (kits.KitError, builder.BuildError) as error:
+            print(f"flatnetdrive: {error}", file=sys.stderr)
+            return 2
+        return 0
     if args.command == "build":
         chosen = args.kit or [k for k in kits.KIT_NAMES
                               if (kits.ROOT / "signoff" / f"{k}.toml").exists()]

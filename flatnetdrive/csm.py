@@ -360,7 +360,7 @@ class SessionDeck:
             tstep="5p", tstop=f"{stop:.6g}", tmax="5p")
 
 
-def characterise(kit, corner, cell_paths, verilog_truths=None):
+def characterise(kit, corner, cell_paths, verilog_truths=None, cache=True):
     """Run one session for all cells at a corner and return their CellModels."""
     deck = SessionDeck(kit, corner)
     cells = {}
@@ -385,7 +385,7 @@ def characterise(kit, corner, cell_paths, verilog_truths=None):
             bias_number += 1
 
     text = deck.text(list(cell_paths.values()))
-    tables = ngspice.run(text, kit.name, ["states.txt", "banks.txt", "ramps.txt"])
+    tables = ngspice.run(text, kit.name, ["states.txt", "banks.txt", "ramps.txt"], cache=cache)
 
     models = {}
     for name, (number, cell, stages) in cells.items():
