@@ -125,7 +125,7 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
     if not needed:
         log("every requested cell is left out by signoff/pending; nothing to build")
         return {}
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0))
     times = {"start": time.perf_counter()}
 
     paths = netlist.extract(kit, needed)

@@ -38,6 +38,17 @@ class Table2D:
         degree_y = min(degree, len(self.y) - 1)
         self.spline = RectBivariateSpline(self.x, self.y, self.values, kx=degree_x, ky=degree_y, s=0)
 
+    def evaluate(self, x, y):
+        """Value and the derivatives by x and by y, continued linearly past the axes."""
+        x = np.asarray(x, float)
+        y = np.asarray(y, float)
+        xc = np.clip(x, self.x[0], self.x[-1])
+        yc = np.clip(y, self.y[0], self.y[-1])
+        value = self.spline.ev(xc, yc)
+        gradient_x = self.spline.ev(xc, yc, dx=1)
+        gradient_y = self.spline.ev(xc, yc, dy=1)
+        return value + gradient_x * (x - xc) + gradient_y * (y - yc), gradient_x, gradient_y
+
     def __call__(self, x, y, dx=0, dy=0):
         x = np.asarray(x, float)
         y = np.asarray(y, float)
@@ -48,18 +59,15 @@ class Table2D:
         value = self.spline.ev(xc, yc)
         outside_x = x != xc
         outside_y = y != yc
-        if np.any(outside_x):
+        if outside_x.any():
             value = value + np.where(outside_x, self.spline.ev(xc, yc, dx=1) * (x - xc), 0.0)
-        if np.any(outside_y):
+        if outside_y.any():
             value = value + np.where(outside_y, self.spline.ev(xc, yc, dy=1) * (y - yc), 0.0)
         return value
 
     def gradient(self, x, y):
-        x = np.asarray(x, float)
-        y = np.asarray(y, float)
-        xc = np.clip(x, self.x[0], self.x[-1])
-        yc = np.clip(y, self.y[0], self.y[-1])
-        return self.spline.ev(xc, yc, dx=1), self.spline.ev(xc, yc, dy=1)
+        _, gradient_x, gradient_y = self.evaluate(x, y)
+        return gradient_x, gradient_y
 
 
 @dataclass
@@ -100,10 +108,8 @@ class StageTables:
     def current(self, vin, vout):
         """Current into the load at the output, with its derivatives by vin and vout."""
         vdd = self.vdd
-        pd = self.pd_table(vin, vout)
-        pu = self.pu_table(vdd - vin, vdd - vout)
-        pd_in, pd_out = self.pd_table.gradient(vin, vout)
-        pu_in, pu_out = self.pu_table.gradient(vdd - vin, vdd - vout)
+        pd, pd_in, pd_out = self.pd_table.evaluate(vin, vout)
+        pu, pu_in, pu_out = self.pu_table.evaluate(vdd - vin, vdd - vout)
         return pu - pd, -pu_in - pd_in, -pu_out - pd_out
 
     def pull_up_current(self, vin, vout):

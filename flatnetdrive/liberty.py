@@ -220,7 +220,7 @@ def write_library(path, kit, corner, thresholds, cells, extrapolated=False):
     name = f"{kit.lib_name}_{corner.name}"
     note = "extrapolation: the temperature lies outside -40 to 125 C; " if extrapolated else ""
     lines = [
-        f"/* flatnetdrive {__version__}, {kit.name} {corner.name}, written by `flatnetdrive build`;"
+        f"/* flatnetdrive {__version__}, {kit.name} {corner.name}, written by `flatnetdrive build --kit {kit.name}`;"
         " every value comes from the project's ngspice runs */",
         f"library ({name}) {{",
         f'  comment : "{note}current-source models of {kit.library} solved with straight ramps";',

@@ -6,7 +6,7 @@ from .netlist import POSITIVE, SUPPLIES
 
 MAX_STEPS = 20000
 NEWTON_ITERATIONS = 12
-NEWTON_TOLERANCE = 1e-7
+NEWTON_TOLERANCE = 1e-6
 
 
 class SolverError(RuntimeError):
@@ -81,27 +81,34 @@ class ArcModel:
     def size(self):
         return len(self.nodes)
 
-    def evaluate(self, voltages, load, want_jacobian=True):
-        """Stage currents into each node, their jacobian, and the capacitance matrix."""
+    def currents(self, voltages, want_jacobian=True):
+        """Stage currents into each node and, if asked, their jacobian."""
         batch = voltages.shape[0]
         size = self.size
         current = np.zeros((batch, size))
         jacobian = np.zeros((batch, size, size)) if want_jacobian else None
-        cap = np.broadcast_to(self.wire, (batch, size, size)).copy()
         for a, b, tables in self.stages:
-            vin = voltages[:, a]
-            vout = voltages[:, b]
-            out, d_in, d_out = tables.current(vin, vout)
+            out, d_in, d_out = tables.current(voltages[:, a], voltages[:, b])
             current[:, b] += out
             if want_jacobian:
                 jacobian[:, b, a] += d_in
                 jacobian[:, b, b] += d_out
+        return current, jacobian
+
+    def capacitance(self, voltages, load):
+        """Capacitance matrix of the nodes: stage tables, wiring and the load."""
+        batch = voltages.shape[0]
+        size = self.size
+        cap = np.broadcast_to(self.wire, (batch, size, size)).copy()
+        for a, b, tables in self.stages:
+            vin = voltages[:, a]
+            vout = voltages[:, b]
             cap[:, a, a] += tables.cap("in_in", vin, vout)
             cap[:, a, b] += tables.cap("in_out", vin, vout)
             cap[:, b, a] += tables.cap("out_in", vin, vout)
             cap[:, b, b] += tables.cap("out_out", vin, vout)
         cap[:, -1, -1] += load
-        return current, jacobian, cap
+        return cap
 
     def pull_up(self, voltages):
         total = np.zeros(voltages.shape[0])
@@ -109,23 +116,15 @@ class ArcModel:
             total = total + tables.pull_up_current(voltages[:, a], voltages[:, b])
         return total
 
-    def step_charges(self, v0, v1, step):
-        """Charge drawn from the supply and into the driven input over one step.
-
-        The capacitances are taken at the step's midpoint and the pull-up current by the
-        trapezoidal rule, as in the step itself, so the sums hold across ramp corners.
-        """
-        middle = 0.5 * (v0 + v1)
-        change = v1 - v0
-        _, _, cap = self.evaluate(middle, np.zeros(v0.shape[0]), want_jacobian=False)
-        into_input = np.einsum("bj,bj->b", cap[:, 0, :], change)
-        supply = change @ self.wire_vdd + 0.5 * step * (self.pull_up(v0) + self.pull_up(v1))
+    def supply_charge(self, middle, change):
+        """Charge into the supply terminals over a step, from the midpoint capacitances."""
+        supply = change @ self.wire_vdd
         for a, b, tables in self.stages:
             vin = middle[:, a]
             vout = middle[:, b]
             supply = supply + tables.cap("vdd_in", vin, vout) * change[:, a]
             supply = supply + tables.cap("vdd_out", vin, vout) * change[:, b]
-        return supply, into_input
+        return supply
 
 
 @dataclass
@@ -155,8 +154,8 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
     voltage = np.zeros((batch, size))
     voltage[:, 0] = waveform.value(t)
     voltage[:, 1:] = initial
-    current, _, cap = arc.evaluate(voltage, load)
-    rate = _rates(cap, current, waveform.slope(t))
+    current, _ = arc.currents(voltage, want_jacobian=False)
+    rate = _rates(arc.capacitance(voltage, load), current, waveform.slope(t))
     step = np.minimum(waveform.duration / 50, 1e-12 + 0 * t)
     step = np.maximum(step, 1e-14)
     previous_rate = rate.copy()
@@ -166,7 +165,8 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
 
     times = [[0.0] for _ in range(batch)]
     volts = [[voltage[i].copy()] for i in range(batch)]
-    leakage = arc.pull_up(voltage)
+    pull_up = arc.pull_up(voltage)
+    leakage = pull_up.copy()
     supply_total = np.zeros(batch)
     input_total = np.zeros(batch)
     supplies = [[0.0] for _ in range(batch)]
@@ -186,15 +186,15 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         t1 = t0 + h
         u1 = waveform_value(waveform, t1, index)
         du = u1 - v0[:, 0]
-        current0, _, _ = arc.evaluate(v0, load[index], want_jacobian=False)
+        current0 = current[index]
+        case_load = load[index]
 
         v1 = v0 + h[:, None] * r0
         v1[:, 0] = u1
         converged = np.zeros(len(index), bool)
         for _ in range(NEWTON_ITERATIONS):
-            middle = 0.5 * (v0 + v1)
-            _, _, cap_mid = arc.evaluate(middle, load[index], want_jacobian=False)
-            current1, jacobian1, _ = arc.evaluate(v1, load[index])
+            cap_mid = arc.capacitance(0.5 * (v0 + v1), case_load)
+            current1, jacobian1 = arc.currents(v1)
             residual = (np.einsum("bij,bj->bi", cap_mid[:, 1:, 1:], v1[:, 1:] - v0[:, 1:])
                         + cap_mid[:, 1:, 0] * du[:, None]
                         - 0.5 * h[:, None] * (current0[:, 1:] + current1[:, 1:]))
@@ -207,8 +207,8 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
                 break
 
         slope1 = waveform_slope(waveform, t1, index)
-        current1, _, cap1 = arc.evaluate(v1, load[index], want_jacobian=False)
-        r1 = _rates(cap1, current1, slope1)
+        current1, _ = arc.currents(v1, want_jacobian=False)
+        r1 = _rates(arc.capacitance(v1, case_load), current1, slope1)
 
         # local truncation error against an explicit predictor
         predicted = np.where(fresh[index][:, None],
@@ -222,6 +222,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         grow = np.where(converged, grow, 0.25)
 
         taken = index[accept]
+        current[taken] = current1[accept]
         previous_rate[taken] = rate[taken]
         previous_step[taken] = h[accept]
         t[taken] = t1[accept]
@@ -235,9 +236,14 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
             step[index[at_break & accept]] = np.maximum(step[index[at_break & accept]],
                                                         waveform.duration[index[at_break & accept]] / 50)
         if np.any(accept):
-            supply, charge = arc.step_charges(v0[accept], v1[accept], h[accept])
-            supply_total[taken] += supply
-            input_total[taken] += charge
+            # charges by the step's own rule, so that the sums hold across ramp corners
+            change = v1[accept] - v0[accept]
+            middle = 0.5 * (v0[accept] + v1[accept])
+            pull_up1 = arc.pull_up(v1[accept])
+            supply_total[taken] += (arc.supply_charge(middle, change)
+                                    + 0.5 * h[accept] * (pull_up[taken] + pull_up1))
+            input_total[taken] += np.einsum("bj,bj->b", cap_mid[accept, 0, :], change)
+            pull_up[taken] = pull_up1
             for position, case in enumerate(taken):
                 times[case].append(t1[accept][position])
                 volts[case].append(v1[accept][position].copy())

@@ -1,4 +1,4 @@
-/* flatnetdrive 0.1.0, ihp-sg13g2 typ_1p20V_25C, written by `flatnetdrive build`; every value comes from the project's ngspice runs */
+/* flatnetdrive 0.1.0, ihp-sg13g2 typ_1p20V_25C, written by `flatnetdrive build --kit ihp-sg13g2`; every value comes from the project's ngspice runs */
 library (flatnetdrive_sg13g2_typ_1p20V_25C) {
   comment : "current-source models of sg13g2_stdcell solved with straight ramps";
   delay_model : table_lookup;
