@@ -44,7 +44,7 @@ All cells of a kit at one corner are characterised in a single ngspice session, 
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 26 30 30
+   :widths: 14 28 30 28
 
    * - group
      - instances
@@ -55,49 +55,48 @@ All cells of a kit at one corner are characterised in a single ngspice session, 
      - inputs at the rails, output free (1e15 Ohm to ground) or forced to 0.3, 0.7 and 0.5 of the supply
      - logic level, high impedance, leakage, operating point
    * - output bank
-     - one copy of the stage per held input value on the table axis (49 values)
-     - input held by a source, output tied through an ammeter source to the swept or ramped source VRAMPO
-     - current tables, and C_oo, C_io and C_vo from the output ramp
+     - one copy of the stage for every held input value on the current-table axis (49 copies per bias)
+     - input held by a source, output tied through an ammeter source to node ``ramp``
+     - current tables, DC lines, C_oo, C_io and C_vo
    * - input bank
-     - one copy of the stage per held output value (13 values)
-     - output held by a source, input tied through an ammeter source to VRAMPI
-     - C_ii, C_oi and C_vi from the input ramp
+     - one copy of the stage for every held output value (13 copies per bias)
+     - output held by a source, input tied through an ammeter source to node ``ramp``
+     - DC lines, C_ii, C_oi and C_vi
 
 A stage copy in a bank holds only the stage's transistors, with its own supply and ground sources, so that the pull-up current (from the stage supply) and the pull-down current (into the stage ground) are read apart. The stage's side inputs are tied to the supply or to ground as its bias demands. The wiring capacitors are left out of the banks and added as constants later.
 
-The session runs four analyses in this order.
+Both banks hang on one source, ``VRAMP`` on node ``ramp``. The DC analysis sweeps it, and the transient analysis plays its ramp. The session runs three analyses in this order.
 
-============ ================================================================ ===============
-analysis     sweep                                                            output file
-============ ================================================================ ===============
-``op``       none                                                             ``states.txt``
-``dc``       VRAMPO from -0.2 to 1.2 times the supply in steps of vdd/400     ``outbank.txt``
-``dc``       VRAMPI over the same range                                       ``inbank.txt``
-``tran``     VRAMPO and VRAMPI ramp together, 2 ps maximum step               ``ramps.txt``
-============ ================================================================ ===============
+============ ====================================================================== ===============
+analysis     source ``VRAMP``                                                       output file
+============ ====================================================================== ===============
+``op``       not used                                                               ``states.txt``
+``dc``       swept from -0.2 to 1.2 times the supply in steps of vdd/80             ``banks.txt``
+``tran``     ramped over the same span in 1 ns, 5 ps steps                          ``ramps.txt``
+============ ====================================================================== ===============
 
-The options are ``reltol=1e-6``, ``abstol=1e-12``, ``vntol=1e-9``, ``chgtol=1e-16``, ``gmin=1e-15``, ``method=gear`` and ``maxord=2``. The voltages of the session scale with the supply as follows.
+The options are ``reltol=1e-6``, ``abstol=1e-12``, ``vntol=1e-9``, ``chgtol=1e-16``, ``gmin=1e-15``, ``method=gear``, ``maxord=2``, ``itl1=500`` and ``itl2=200``. Before the transient analysis ``reltol`` is set to 1e-5. The voltages of the session scale with the supply as follows.
 
-============================================= ================================================
+============================================= ====================================================
 quantity                                      value
-============================================= ================================================
-current table axis (held inputs, output bank) -0.1 to 1.1 times vdd in steps of vdd/40, 49 points
+============================================= ====================================================
+current-table axis (held inputs, output bank) -0.1 to 1.1 times vdd in steps of vdd/40, 49 points
 held outputs, input bank                      -0.1 to 1.1 times vdd in steps of vdd/10, 13 values
-DC sweeps                                     -0.2 to 1.2 times vdd in steps of vdd/400
-slow ramp                                     -0.2 to 1.2 times vdd in 2 ns times vdd / 1.2 V
-ramp corners                                  parabolas reaching 40 ps to either side of each corner
-ramp samples used                             the straight part, 60 ps clear of each corner
+DC sweep                                      -0.2 to 1.2 times vdd in steps of vdd/80
+ramp                                          -0.2 to 1.2 times vdd in 1 ns, starting at 0.1 ns
+ramp corners                                  parabolas from 40 ps before to 40 ps after each corner
+ramp samples used                             those more than 60 ps from each corner
 capacitance axis along the ramp               -0.1 to 1.1 times vdd in steps of vdd/80, 97 points
 averaging window                              vdd/160 to either side of each capacitance point
-============================================= ================================================
+============================================= ====================================================
 
-The ramp spans 1.4 times the supply, so its slope is 0.84 V/ns at every supply. It starts and ends outside the tables, so that every table entry lies on its straight part.
+The ramp spans 1.4 times the supply in 1 ns, so its slope is 1.4 vdd per ns (1.68 V/ns at 1.2 V). It starts and ends outside the tables, so that every table entry lies on its straight part.
 
 
 Current tables
 ==============
 
-The output bank's DC sweep gives, for every held input value, the current of each stage copy as a function of its output voltage. The current into the stage ground is the pull-down current and the current out of the stage supply is the pull-up current. Both are sampled onto the table axis by linear interpolation of the vdd/400 sweep.
+The DC sweep gives, for every copy of the output bank, the current of each terminal as a function of the output voltage. The current into the stage ground is the pull-down current and the current out of the stage supply is the pull-up current. The table axis steps by vdd/40 and falls on every second point of the sweep, so the tables are the sweep's values at those points.
 
 ============ =============================== =====================================
 table        axes                            current
@@ -112,12 +111,12 @@ Each table is held in its own rail-referenced coordinates. Both tables therefore
 Capacitance tables
 ==================
 
-The capacitances are the charge derivatives of the stage with respect to its own input and output voltage. They come from one slow ramp of each bank. In the output bank the output ramps with the input held at each table value, and in the input bank the input ramps with the output held at each of the 13 values. For every terminal of every copy the DC current at the same voltage is subtracted from the ramp current, and the rest is divided by the ramp's slope.
+The capacitances are the charge derivatives of the stage with respect to its own input and output voltage. They come from the one ramp of the session. In the output bank the output follows the ramp with the input held at each table value, and in the input bank the input follows it with the output held at each of the 13 values. For every terminal of every copy the DC current at the same voltage is subtracted from the ramp current, and the rest is divided by the ramp's slope.
 
-The DC current subtracted is taken from the 1-D DC sweep of the same copy along the same line, interpolated at the ramp voltage. The 2-D current table is not used for this, because its interpolation error is larger than a capacitive current of a few microamperes. Single samples of the capacitive current scatter near the rails, where the output conductance is largest, so each table entry is the mean of the samples within vdd/160 of its point on a vdd/80 grid. The ramp's corners are rounded by parabolas of 40 ps to either side because the gear steps of ngspice collapse at a sharp corner, and the samples within 60 ps of a corner are not used.
+The DC current subtracted is that of the same copy in the DC sweep, which runs along the same line, interpolated at the ramp voltage by a cubic spline (scipy's ``CubicSpline``). The 2-D current table is not used for this, because its interpolation error is larger than a capacitive current of a few microamperes. Single samples of the capacitive current scatter near the rails, where the output conductance is largest, so each table entry is the mean of the samples within vdd/160 of its point on a vdd/80 grid. The ramp's corners are rounded by parabolas because the gear steps of ngspice collapse at a sharp corner, and the samples within 60 ps of a corner are not used.
 
 ========= ======================= =========== ===========================================
-table     quantity                ramp        axes
+table     quantity                bank        axes
 ========= ======================= =========== ===========================================
 C_oo      dQ_out / dV_out         output      vin on the 49-point axis, vout on 97 points
 C_io      dQ_in / dV_out          output      as C_oo

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from . import ngspice
-from .netlist import POSITIVE, SUPPLIES, find_stages, parse_cell
+from .netlist import POSITIVE, SUPPLIES, find_stages, instance_nets, parse_cell
 
 GRID_DIVISIONS = 40          # table step is vdd / 40
 CAP_HELD = 13                # held output values in the input bank
@@ -263,21 +263,15 @@ class SessionDeck:
             levels = dict(zip(cell.inputs, vector))
             for mode, forced in (("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)):
                 tag = f"c{number}v{index}{mode}"
-                nets = []
-                for port in cell.ports:
-                    if port in levels and levels[port] and mode == "f":
-                        # own source, so that gate leakage from a high input counts as leakage
-                        nets.append(f"{tag}_{port}")
-                        self.lines.append(f"V{tag}I{port} {tag}_{port} 0 {self.vdd}")
-                        self.state_vectors.append(f"i(V{tag}I{port})")
-                    elif port in levels:
-                        nets.append("vhi" if levels[port] else "0")
-                    elif port in POSITIVE:
-                        nets.append(f"{tag}_vdd")
-                    elif port in SUPPLIES:
-                        nets.append("0")
-                    else:
-                        nets.append(f"{tag}_{port}")
+                named = {}
+                if mode == "f":
+                    # own sources, so that gate leakage from a high input counts as leakage
+                    for port in cell.inputs:
+                        if levels[port]:
+                            named[port] = f"{tag}_{port}"
+                            self.lines.append(f"V{tag}I{port} {tag}_{port} 0 {self.vdd}")
+                            self.state_vectors.append(f"i(V{tag}I{port})")
+                nets = instance_nets(cell, tag, levels, named)
                 self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
                 self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
                 self.state_vectors.append(f"i(V{tag}DD)")

@@ -32,7 +32,6 @@ class Kit:
     cells: list
     corners: list
     nominal: str
-    shipped: list
     slew_range_ns: tuple
     load_min_pf: float
     max_transition_ns: float
@@ -116,7 +115,6 @@ _KITS = {
     "ihp-sg13g2": dict(
         name="ihp-sg13g2", pdk="ihp-sg13g2", library="sg13g2_stdcell",
         lib_name="flatnetdrive_sg13g2", nominal="typ_1p20V_25C",
-        shipped=["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"],
         slew_range_ns=(0.01, 2.6), load_min_pf=0.0005, max_transition_ns=1.3,
         shipped_pattern="{library}_{corner}.lib",
         verilog_files=("{library}.v", "sg13g2_udp.v"),
@@ -124,7 +122,6 @@ _KITS = {
     "sky130hd": dict(
         name="sky130hd", pdk="sky130A", library="sky130_fd_sc_hd",
         lib_name="flatnetdrive_sky130hd", nominal="tt_025C_1v80",
-        shipped=["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v40"],
         slew_range_ns=(0.01, 1.6), load_min_pf=0.0005, max_transition_ns=0.8,
         shipped_pattern="{library}__{corner}.lib",
         verilog_files=("primitives.v", "{library}.v"),

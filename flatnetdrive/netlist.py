@@ -113,6 +113,26 @@ def _spice_number(text):
     return float(match.group(1)) * _SCALE.get(match.group(2) or "", 1.0)
 
 
+def instance_nets(cell, tag, levels=None, named=None):
+    """Nets of an instance's ports: named ports first, logic levels on the rails,
+    the supply on the instance's own node, grounds on 0, the rest on tagged nodes."""
+    levels = levels or {}
+    named = named or {}
+    nets = []
+    for port in cell.ports:
+        if port in named:
+            nets.append(named[port])
+        elif port in levels:
+            nets.append("vhi" if levels[port] else "0")
+        elif port in POSITIVE:
+            nets.append(f"{tag}_vdd")
+        elif port in SUPPLIES:
+            nets.append("0")
+        else:
+            nets.append(f"{tag}_{port}")
+    return nets
+
+
 def find_stages(cell):
     """Channel-connected stages: transistors joined through drain and source, never a supply."""
     parent = {}

@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import ngspice
-from .netlist import POSITIVE, SUPPLIES, parse_cell
+from .netlist import instance_nets, parse_cell
 from .solver import crossing
 
 
@@ -22,18 +22,7 @@ def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases):
         duration = slew * thresholds.slew_derate_from_library / (upper - lower)
         start = 20e-12
         v0, v1 = (0.0, vdd) if input_rising else (vdd, 0.0)
-        nets = []
-        for port in cell.ports:
-            if port == arc.related:
-                nets.append(f"k{number}_in")
-            elif port in side:
-                nets.append("vhi" if side[port] else "0")
-            elif port in POSITIVE:
-                nets.append(f"k{number}_vdd")
-            elif port in SUPPLIES:
-                nets.append("0")
-            else:
-                nets.append(f"k{number}_{port}")
+        nets = instance_nets(cell, f"k{number}", side, {arc.related: f"k{number}_in"})
         lines.append(f"Xk{number} {' '.join(nets)} {cell_name}")
         lines.append(f"Vk{number}IN k{number}_in 0 pwl(0 {v0} {start:.6g} {v0} {start + duration:.6g} {v1})")
         lines.append(f"Vk{number}DD k{number}_vdd 0 {vdd}")

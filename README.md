@@ -1,55 +1,60 @@
 # flatnetdrive
 
-flatnetdrive characterises standard cells as current-source driver models, measured with ngspice at every supply and temperature of interest instead of being derated from the nominal corner. From these models its own solver computes every timing arc, and the results are written as Liberty that OpenSTA, Yosys and the `signoff` command read.
+flatnetdrive characterises standard cells as current-source driver models, measured with ngspice at every supply and temperature of interest instead of being derated from the nominal corner. From these models its own solver computes every timing arc, and the results are written as Liberty that OpenSTA, Yosys and the `signoff` command read. The method is described in "Characterisation method", and the findings of the design review with the tests that cover them in "Design review".
 
 ## Requirements
 
 | tool | use |
 |---|---|
-| ngspice 45 | every characterisation run |
+| ngspice 45 | every characterisation run and the transistor-level reference runs of the tests |
 | ihp-sg13g2 and sky130A under `$PDK_ROOT` | device models, shipped Liberty headers, LEF and Verilog models |
 | Icarus Verilog (`iverilog`, `vvp`) | truth tables of the kit's Verilog models |
-| Python 3.11 with numpy, scipy, pandas and matplotlib | the package |
+| Python 3.11 with venv, numpy, scipy, pandas and matplotlib | the package |
 | pytest | the tests |
+| GNU make | the Makefile |
 | `signoff` | netlist extraction and the sign-off of every written library |
-| Magic | writes the extracted netlists, and `.ci/run` stops without it |
+| Magic | writes the extracted netlists for `signoff extract` |
 
-The project needs `signoff` as a tool. A library is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and it exits with 0.
+The project needs `signoff` as a tool. A library is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every item that failed stands in `signoff/pending`, and signoff then exits with 0.
 
 ## Building and testing
 
-On a fresh machine the Makefile creates the environment itself with `python3 -m venv .venv && .venv/bin/pip install -e '.[test]'`.
+On a fresh machine `make` creates the Python environment itself (`python3 -m venv .venv`, then `pip install -e '.[test]'` into it) and installs again whenever `pyproject.toml` changes.
 
 | command | does |
 |---|---|
 | `make` | runs `flatnetdrive build` for every kit that has a signoff configuration, writing `build/lib/KIT/*.lib` |
-| `make test` | runs `make`, the pytest tests and `signoff run signoff/ihp-sg13g2.toml` whole, and fails when any of them fails |
-| `make pending` | prints `signoff/pending` and fails if it holds an accuracy-gate row |
+| `make test` | runs `make`, then the pytest tests, then `signoff run signoff/KIT.toml` whole for every such kit, and fails when any of them fails |
+| `make pending` | runs `flatnetdrive pending`, which prints `signoff/pending` and fails if the list holds an accuracy-gate row |
 | `make clean` | removes `build/` |
-| `.ci/run` | installs what it uses with apt and pip, calls `make test` after `make`, prints `signoff/pending`, and fails if the pending list holds an accuracy-gate row |
+| `.ci/run` | the CI job, described below |
 
 Note that `make test` passes on `SIGNOFF OPEN`, because signoff exits with 0 then. Read the verdict on the last line of the signoff output.
 
 An accuracy-gate row is a pending row under signoff's `arcs` or `reference` check, under a goal on a median, or under a `[[spec]]` row that is not a stretch row.
 
+`.ci/run` installs with apt only those of make, Icarus Verilog, ngspice and python3-venv that the machine lacks. It stops when `signoff` or `magic` is not installed or `PDK_ROOT` is not set. It then runs `make test` and `make pending`, and fails when either of them fails. The Python packages come from the Makefile's environment.
+
 The command line is
 
     flatnetdrive build [--kit K] [--cell C] [--corner X] [--jobs N]
+    flatnetdrive benchmark --kit K --corner X
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the core count. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive benchmark` characterises the kit's cells at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
-sg13g2_inv_4 is characterised and written at all eleven IHP corners. The other four IHP cells of the configuration are left out by rows of `signoff/pending`, so `signoff run signoff/ihp-sg13g2.toml` ends with `SIGNOFF OPEN`. sky130 has no signoff configuration yet, because signoff refuses a models run in which no corner has a Liberty file.
+sg13g2_inv_4 is characterised and written at all eleven IHP corners. The other four IHP cells of the configuration are left out by rows of `signoff/pending`, so `signoff run signoff/ihp-sg13g2.toml` ends with `SIGNOFF OPEN`. The Liberty of the nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built. sky130 has no signoff configuration yet, because signoff refuses a models run in which no corner has a Liberty file.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `flatnetdrive/` | the package (`kits`, `netlist`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `build`, `cli`) |
-| `flatnetdrive/decks/` | ngspice deck templates: the characterisation session of one corner and a transistor-level arc edge |
+| `flatnetdrive/decks/` | ngspice deck templates for the characterisation session of one corner and for the transistor-level edges of an arc |
 | `signoff/` | the IHP signoff configuration, the locked limits of both kits, and `pending` |
+| `lib/` | the committed Liberty sample, written by `flatnetdrive build --kit ihp-sg13g2` |
 | `tests/` | pytest tests |
 | `doc/` | the method reference and the design review table |
 | `Makefile`, `.ci/run` | build, tests and CI |
