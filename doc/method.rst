@@ -65,14 +65,14 @@ All cells of a kit at one corner are characterised in a single ngspice session, 
 
 A stage copy in a bank holds only the stage's transistors, with its own supply and ground sources, so that the pull-up current (from the stage supply) and the pull-down current (into the stage ground) are read apart. The stage's side inputs are tied to the supply or to ground as its bias demands. The wiring capacitors are left out of the banks and added as constants later.
 
-Both banks hang on one source, ``VRAMP`` on node ``ramp``. The DC analysis sweeps it, and the transient analysis plays its ramp. The session runs three analyses in this order.
+Both banks are tied to one source, ``VRAMP`` on node ``ramp``. The DC analysis sweeps it, and the transient analysis drives its ramp. The session runs three analyses in this order.
 
 ============ ====================================================================== ===============
 analysis     source ``VRAMP``                                                       output file
 ============ ====================================================================== ===============
 ``op``       not used                                                               ``states.txt``
 ``dc``       swept from -0.2 to 1.2 times the supply in steps of vdd/80             ``banks.txt``
-``tran``     ramped over the same span in 1 ns, 5 ps steps                          ``ramps.txt``
+``tran``     ramped over the same span in 1 ns, steps of at most 5 ps               ``ramps.txt``
 ============ ====================================================================== ===============
 
 The options are ``reltol=1e-6``, ``abstol=1e-12``, ``vntol=1e-9``, ``chgtol=1e-16``, ``gmin=1e-15``, ``method=gear``, ``maxord=2``, ``itl1=500`` and ``itl2=200``. Before the transient analysis ``reltol`` is set to 1e-5. The voltages of the session scale with the supply as follows.
@@ -144,13 +144,15 @@ Operating-point check
 
 Each bias of a stage that drives a cell output is checked at one point against ngspice. The switching input is held at the supply, the side inputs at their levels, and the output forced to half the supply in the cell-state instances. The model's output current at vin = vdd, vout = vdd/2 is compared with the current of that operating point. The build stops when the two differ by more than 1%, and also when the operating point carries no current. The check catches a swapped or mis-signed table on a value.
 
+The check is made once after the session and again before the cell's Liberty is written. The second time the model current is taken afresh from the stored tables, so a model that changed after characterisation is caught as well.
+
 
 Logic function and high impedance
 =================================
 
 The logic function is found by the DC operating point of the whole extracted cell at every input vector. An output is high impedance for a vector when, with the output forced to 0.3 and to 0.7 of the supply, its current stays below 1% of the drive current, which is the largest forced current over every vector. Otherwise the free output must settle above 90% of the supply (a one) or below 10% (a zero), and any other level stops the build. A floating output is never read from its settled voltage, because leakage can park it anywhere between the rails.
 
-The kit's Verilog model is run in Icarus Verilog over every input vector (``-DFUNCTIONAL``, zero unit delay), where x and z both count as high impedance. The arcs are planned from the Verilog truth table, and the transistors must give the same table at every corner or the build stops. The Liberty ``function`` is the sum of products of the output's ones, merged by the Quine-McCluskey method.
+The kit's Verilog model is run in Icarus Verilog over every input vector (``-DFUNCTIONAL``, zero unit delay), where x and z both count as high impedance. The arcs are planned from the Verilog truth table, and the transistors must give the same table at every corner or the build stops. The Liberty ``function`` is the sum of products of the output's ones, merged by the Quine-McCluskey method. A truth table that lacks an input vector stops the Liberty writer with an error.
 
 
 Leakage
@@ -180,7 +182,7 @@ and solves it for the new state by Newton iteration.
 ========================== ==========================================================================
 item                       value
 ========================== ==========================================================================
-Newton iteration           at most 12 iterations, each update limited to 0.2 vdd, converged below 0.1 uV
+Newton iteration           at most 12 iterations, each update limited to 0.2 vdd, converged below 1 uV
 Newton matrix              C at the midpoint less h/2 times the current derivatives at the new point
 step error                 1/6 of the difference from an explicit second-order predictor
 first step after a break   forward Euler predictor, 1/2 of the difference
@@ -194,6 +196,8 @@ step-count limit           20,000 step attempts per batch, after which the solve
 ========================== ==========================================================================
 
 After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table, and each case keeps its own time and step.
+
+The supply charge and the input charge are summed over the accepted steps by the step's own rule. The capacitances are taken at the step's midpoint and the pull-up current by the trapezoidal rule, so that the sums hold across the corners of the input ramp.
 
 For a Liberty edge the input ramps from rail to rail, starting at 5 ps, over the slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds. Every state node starts at the output's level before the edge.
 
@@ -229,7 +233,7 @@ The supply current of the model is the pull-up current plus C_vi and C_vo times 
 
 The last term applies only to the edge on which the output rises. The energies are written as ``rise_power`` and ``fall_power`` of ``internal_power``, by the output's direction.
 
-The input charge is the integral of the input current, which is C_ii and C_io times the node rates plus the wiring capacitors at the input. The input capacitance of a rising input is that charge over the supply, and of a falling input its negative over the supply. The pin's ``rise_capacitance`` and ``fall_capacitance`` are the means over the pin's arcs, and its ``capacitance`` is the mean of the two.
+The input charge is the integral of the input current, which is C_ii and C_io times the node rates plus the current of the wiring capacitors at the input. The input capacitance of a rising input is that charge over the supply, and of a falling input its negative over the supply. The pin's ``rise_capacitance`` and ``fall_capacitance`` are the means over the pin's arcs, and its ``capacitance`` is the mean of the two.
 
 
 Liberty index
@@ -252,7 +256,7 @@ The top load is found at the nominal corner by bisection on a log scale between 
 
 The index of every arc is refined once at the nominal corner. At every other corner the refinement starts from the nominal index and adds points only where that corner needs them. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
 
-For sg13g2_inv_4 the refined index has 13 slew points and 14 load points at ten corners and 14 slew points at typ_1p08V_125C, and its worst centre share over the eleven corners is 0.995 at typ_1p20V_m40C (figure from the build report).
+For sg13g2_inv_4 the refined index has 13 slew points and 14 load points at all eleven corners (build report of ``flatnetdrive build --kit ihp-sg13g2``).
 
 
 Liberty file
@@ -266,7 +270,7 @@ part                    content
 first line              comment naming the generator, its version, the kit and the corner
 header                  ``delay_model : table_lookup``, units, the corner's voltage and temperature, the thresholds copied from the kit's header
 templates               one delay and one energy template per table shape
-cell                    area from the kit's LEF, ``cell_leakage_power`` and one ``leakage_power`` per input state
+cell                    area from the ``SIZE`` of the cell's ``MACRO`` in the kit's LEF, ``cell_leakage_power`` and one ``leakage_power`` per input state
 input pin               ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` at the last slew point
 output pin              ``function``, ``max_capacitance`` at the smallest last load point of its arcs
 ``timing``              per arc, with ``when`` and ``sdf_cond`` for a side state, and the four timing tables
@@ -281,26 +285,78 @@ ngspice runs and the cache
 
 Decks are rendered from templates in ``flatnetdrive/decks/`` with ``string.Template``. Each deck begins with its title line and a comment that names the ngspice version, the version of the output parser and the sha256 of every model, OSDI and netlist file it loads, so that the deck text changes whenever any of them does. The cache key is the sha256 of the deck text. The parsed results and the last lines of the log are stored under ``build/cache/`` and written to a temporary name before they are renamed into place.
 
-Every worker process has its own run folder for each kit (``build/run/KIT/wPID/``). The IHP OSDI libraries are loaded by lines in the deck, never from a ``.spiceinit``, because a stray ``.spiceinit`` of the other kit makes every sky130 run fail. ngspice runs with one thread. A run fails, and is not cached, on a non-zero exit, an error line in the log, an aborted analysis, a missing output file or a NaN, and the error names the deck and the log. The call to ngspice also carries a time-out of 3600 s.
+Every worker process has its own run folder for each kit (``build/run/KIT/wPID/``). The IHP OSDI libraries are loaded by lines in the deck, never from a ``.spiceinit``, because a stray ``.spiceinit`` of the other kit makes every sky130 run fail. ngspice runs with one thread. The output files of a run are deleted before ngspice starts, so a file left by an earlier failed run is never read. A run fails, and is not cached, on a non-zero exit, an error line in the log, an aborted analysis, a missing output file or a NaN, and the error names the deck and the log.
 
-The build runs one process per corner for the sessions and for the Liberty tables, with as many workers as ``--jobs`` (the core count by default). The nominal index is refined in between, one process per cell.
+A run has no time-out. Its limits are counts, namely the iteration limits of the deck (``itl1`` and ``itl2``) and the solver's limit on step attempts.
+
+The build runs one process per corner for the sessions and for the Liberty tables, with as many workers as ``--jobs``. The nominal index is refined in between, one process per cell.
+
+
+Transistor-level edges
+======================
+
+The module ``transient`` runs the edges of an arc on the whole extracted cell in ngspice, one instance per case, under the same straight input ramp (starting at 20 ps) and a lumped load. The side inputs are held at the arc's side state. The deck uses ``reltol=1e-5``, ``abstol=1e-14``, ``method=gear`` and a fixed step limit of 1 ps. Each case gives the delay, the output transition, the input charge and the supply charge beyond the initial supply current. The tests compare the model with these runs, and one test checks that the 1 ps limit gives the output transition within 1% of a run with 0.2 ps steps.
 
 
 Build report
 ============
 
-``flatnetdrive build`` writes ``build/reports/build_KIT.json`` with the time of each corner's session, of the nominal refinement and of each corner's Liberty tables, the total time, the cells written at each corner, and for every arc its index size and worst centre share. The times are wall-clock times measured inside each worker. For IHP the session of one corner took between 1.0 and 2.4 s, and the Liberty tables of one corner between 7.6 and 15.8 s (figure from the build report).
+``flatnetdrive build`` writes ``build/reports/build_KIT.json`` with the time of each corner's session, of the nominal refinement and of each corner's Liberty tables, the total time, the cells written at each corner, and for every arc its index size and worst centre share. The times are wall-clock times measured inside each worker.
+
+
+Run times
+=========
+
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner C`` with the one cell built, sg13g2_inv_4.
+
+=================================== ============== ==============
+step                                typ_1p20V_25C  typ_0p96V_m40C
+=================================== ============== ==============
+characterisation session, uncached  11.6 s         12.9 s
+nominal index                       9.4 s          9.2 s
+Liberty tables of the corner        3.4 s          3.6 s
+=================================== ============== ==============
+
+The whole IHP build (``flatnetdrive build --kit ihp-sg13g2``, eleven corners, 8 workers) took 66.9 s with an empty run cache. A fresh clone with an empty HOME passed ``.ci/run`` in 3 min 25 s on 8 cores. On two cores (``taskset -c 0,1 bash .ci/run`` on a fresh clone) it took 4 min 4 s, of which the build took 111 s, the tests 54 s and signoff about 30 s.
+
+
+Results
+=======
+
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` on the build of all eleven corners. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference, lock and rebuilt pass. The liberty check passes except for the ``present`` items of the four cells not built, which stand under their pending rows. The checks spec, goals and faults do not apply yet. All 143 items of the arcs check pass.
+
+The table gives, for each corner, the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), over the grid and between-grid items of the arcs check.
+
+=============== ===== ==========================================
+corner          ratio worst item
+=============== ===== ==========================================
+typ_1p20V_m40C  0.242 ``rise_transition`` between grid points
+typ_1p20V_25C   0.152 ``cell_fall`` between grid points
+typ_1p20V_125C  0.283 ``cell_rise`` between grid points
+typ_1p08V_m40C  0.323 ``cell_fall`` between grid points
+typ_1p08V_25C   0.166 ``fall_transition`` between grid points
+typ_1p08V_125C  0.127 ``fall_transition`` between grid points
+typ_0p96V_m40C  0.071 ``rise_transition`` on a grid point
+typ_0p96V_25C   0.229 ``cell_fall`` between grid points
+typ_0p96V_125C  0.503 ``cell_rise`` between grid points
+slow_1p08V_125C 0.047 ``rise_transition`` on a grid point
+fast_1p32V_m40C 0.180 ``cell_fall`` between grid points
+=============== ===== ==========================================
+
+The worst item overall is ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.355 fF, where the table gives 116.3 ps and ngspice 119.3 ps. The leakage of every input state agrees with signoff's ngspice figure, taken over all sources, to the printed digits at every corner (314.1 pW for state A at typ_1p20V_25C). At typ_1p20V_25C the switching energy is 10.68 fJ against 10.67 fJ from ngspice (slew 10 ps, load 0.5 fF), and the pin capacitance 12.20 fF against 12.21 fF.
+
+The reference check compares the written tables with the kit's shipped Liberty at the three corners that the kit ships, over 528 entries at each, and its limit is a median error of 10%.
+
+=============== ============
+corner          median error
+=============== ============
+typ_1p20V_25C   8.55%
+slow_1p08V_125C 7.10%
+fast_1p32V_m40C 8.56%
+=============== ============
 
 
 Present limits
 ==============
 
 The build stops on an arc that crosses more than one stage, so sg13g2_buf_1 and sg13g2_mux2_1 stand in signoff/pending. The 2-D tables cannot hold a stack node that an arc moves, so sg13g2_nor2_2 and sg13g2_nand2_1 stand there too until stack nodes become model states. sky130hd is left out whole by a pending row and has no signoff configuration. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
-
-Three tests are written as strict expected failures, because each shows a defect that is not mended yet.
-
-* ``function_string`` returns an expression for a truth table that lacks a vector, where it should raise an error (``tests/test_function.py``).
-* ``lef_sizes`` files the site size of a LEF that opens with property definitions under the property name ``CatenaDesignType``, as in the shipped sg13g2 LEF (``tests/test_kits.py``).
-* ``ngspice.run`` returns and caches an output file left in the run folder by an earlier failed run of the same deck, when the second run writes none (``tests/test_ngspice.py``).
-
-The module ``transient`` runs the transistor-level edge of an arc in ngspice under the same straight ramp and lumped load, but neither the build nor a test calls it yet.

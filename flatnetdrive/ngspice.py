@@ -28,7 +28,7 @@ class SpiceError(RuntimeError):
 @lru_cache(maxsize=None)
 def ngspice_version(binary="ngspice"):
     try:
-        out = subprocess.run([binary, "--version"], capture_output=True, text=True, timeout=60)
+        out = subprocess.run([binary, "--version"], capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SpiceError(f"{binary} is not installed") from error
     match = re.search(r"ngspice-(\S+)", out.stdout)

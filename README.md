@@ -41,7 +41,7 @@ The command line is
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive benchmark` characterises the kit's cells at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
