@@ -270,8 +270,7 @@ def write_library(path, kit, corner, thresholds, cells, extrapolated=False):
 
 
 def _cell_lines(model, arc_tables, area):
-    vdd = model.vdd
-    leakage = {vector: power for vector, power in model.leakage_w.items()}
+    leakage = model.leakage_w
     lines = [f"  cell ({model.cell}) {{", f"    area : {_fmt(area)};",
              f"    cell_leakage_power : {_fmt(np.mean(list(leakage.values())) * 1e12)};"]
     for vector, power in sorted(leakage.items()):

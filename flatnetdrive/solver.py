@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .netlist import POSITIVE, SUPPLIES
+from .netlist import POSITIVE
 
 MAX_STEPS = 20000
 NEWTON_ITERATIONS = 12

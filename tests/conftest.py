@@ -12,6 +12,13 @@ CELL = "sg13g2_inv_4"
 CORNER = "typ_1p20V_25C"
 
 
+@pytest.fixture
+def build_folder(tmp_path, monkeypatch):
+    folder = tmp_path / "build"
+    monkeypatch.setenv("FLATNETDRIVE_BUILD", str(folder))
+    return folder
+
+
 @pytest.fixture(scope="session")
 def kit():
     return kits.load_kit(KIT)

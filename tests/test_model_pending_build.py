@@ -9,13 +9,6 @@ KEY = f"{KIT}:liberty:{CELL}/{CORNER}/present"
 REASON = "left out for the test"
 
 
-@pytest.fixture
-def build_folder(tmp_path, monkeypatch):
-    folder = tmp_path / "build"
-    monkeypatch.setenv("FLATNETDRIVE_BUILD", str(folder))
-    return folder
-
-
 def pending_file(tmp_path, text):
     path = tmp_path / "pending"
     path.write_text(text + "\n")

@@ -8,13 +8,6 @@ GOOD_DATA = "time v(out)\n0 0.0\n1e-12 0.25\n2e-12 1.2\n"
 DECK = "* test deck\nV1 a 0 1\n.end\n"
 
 
-@pytest.fixture
-def build(tmp_path, monkeypatch):
-    folder = tmp_path / "build"
-    monkeypatch.setenv("FLATNETDRIVE_BUILD", str(folder))
-    return folder
-
-
 def fake_ngspice(tmp_path, body):
     """A stand-in for ngspice that counts its runs in `runs`, then runs `body` in the deck folder."""
     script = tmp_path / "ngspice"
@@ -28,8 +21,8 @@ def run_count(tmp_path):
     return len(path.read_text().splitlines()) if path.exists() else 0
 
 
-def cached_files(build):
-    return [path for path in (build / "cache").rglob("*") if path.is_file()]
+def cached_files(build_folder):
+    return [path for path in (build_folder / "cache").rglob("*") if path.is_file()]
 
 
 def write(tmp_path, text):
@@ -86,23 +79,23 @@ def test_check_log_raises(line):
     ("true", "wrote no out.txt"),
     ("printf 'time v(out)\\n0 nan\\n' > out.txt", "NaN"),
 ])
-def test_run_fails_without_caching(tmp_path, build, body, message):
+def test_run_fails_without_caching(tmp_path, build_folder, body, message):
     binary = fake_ngspice(tmp_path, body)
     with pytest.raises(SpiceError, match=message):
         ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
     assert run_count(tmp_path) == 1
-    assert not cached_files(build)
+    assert not cached_files(build_folder)
 
 
-def test_run_missing_binary(tmp_path, build):
+def test_run_missing_binary(tmp_path, build_folder):
     with pytest.raises(SpiceError, match="not installed"):
         ngspice.run(DECK, "kit", ["out.txt"], binary=str(tmp_path / "absent"))
 
 
-def test_run_caches(tmp_path, build):
+def test_run_caches(tmp_path, build_folder):
     binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt")
     first = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
-    assert len(cached_files(build)) == 1
+    assert len(cached_files(build_folder)) == 1
 
     second = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
     assert run_count(tmp_path) == 1
@@ -114,15 +107,15 @@ def test_run_caches(tmp_path, build):
     assert run_count(tmp_path) == 2
 
 
-def test_run_without_cache(tmp_path, build):
+def test_run_without_cache(tmp_path, build_folder):
     binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt")
     for _ in range(2):
         ngspice.run(DECK, "kit", ["out.txt"], cache=False, binary=str(binary))
     assert run_count(tmp_path) == 2
-    assert not (build / "cache").exists()
+    assert not (build_folder / "cache").exists()
 
 
-def test_run_ignores_output_of_an_earlier_run(tmp_path, build):
+def test_run_ignores_output_of_an_earlier_run(tmp_path, build_folder):
     failing = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt\necho 'Error: unknown subckt'")
     with pytest.raises(SpiceError):
         ngspice.run(DECK, "kit", ["out.txt"], binary=str(failing))
