@@ -1,8 +1,8 @@
-import itertools
 from dataclasses import dataclass
 
 import numpy as np
 
+from .csm import sensitising_states
 from .solver import ArcModel, Ramp, crossing, simulate
 
 SETTLE_SHARE = 0.005
@@ -29,24 +29,15 @@ class Arc:
 def find_arcs(model):
     arcs = []
     keys = list(model.biases)
-    for output in model.outputs:
-        for pin in model.inputs:
-            others = [p for p in model.inputs if p != pin]
-            for side in itertools.product((0, 1), repeat=len(others)):
-                state = dict(zip(others, side))
-                low = model.truth[tuple(state.get(p, 0) for p in model.inputs)][model.outputs.index(output)]
-                high = model.truth[tuple(state.get(p, 1) for p in model.inputs)][model.outputs.index(output)]
-                if low == high or "z" in (low, high):
-                    continue
-                sense = "positive_unate" if high == 1 else "negative_unate"
-                chain = []
-                for key in keys:
-                    _, stage, switching, held = key.split("/", 3)
-                    held_levels = dict(item.split("=") for item in held.split(",") if item)
-                    if switching == pin and all(int(v) == state[n] for n, v in held_levels.items()
-                                                if n in state):
-                        chain.append(key)
-                arcs.append(Arc(pin, output, tuple(sorted(state.items())), sense, tuple(chain)))
+    for output, pin, state, positive in sensitising_states(model.inputs, model.outputs, model.truth):
+        chain = []
+        for key in keys:
+            _, _, switching, held = key.split("/", 3)
+            held_levels = dict(item.split("=") for item in held.split(",") if item)
+            if switching == pin and all(int(v) == state[n] for n, v in held_levels.items() if n in state):
+                chain.append(key)
+        sense = "positive_unate" if positive else "negative_unate"
+        arcs.append(Arc(pin, output, tuple(sorted(state.items())), sense, tuple(chain)))
     return arcs
 
 

@@ -200,9 +200,8 @@ def grid(vdd, divisions, span=TABLE_SPAN):
     return np.linspace(span[0] * vdd, span[1] * vdd, count)
 
 
-def arc_biases(cell_name, stages, inputs, outputs, truth):
-    """Biases needed by every arc: each sensitising side state of each input."""
-    biases = []
+def sensitising_states(inputs, outputs, truth):
+    """Every (output, input, side state, positive) for which the output follows the input."""
     for output in outputs:
         column = outputs.index(output)
         for pin in inputs:
@@ -211,15 +210,21 @@ def arc_biases(cell_name, stages, inputs, outputs, truth):
                 state = dict(zip(others, side))
                 low = truth[tuple(state.get(p, 0) for p in inputs)][column]
                 high = truth[tuple(state.get(p, 1) for p in inputs)][column]
-                if low == high or "z" in (low, high):
-                    continue
-                path = stage_path(stages, pin, output)
-                if len(path) != 1:
-                    raise ModelError(f"{cell_name}: arc {pin} to {output} crosses {len(path)} stages; "
-                                     "multi-stage arcs are not modelled yet")
-                stage = path[0]
-                held = {net: state[net] for net in stage.inputs if net != pin}
-                biases.append(Bias(cell_name, stage.index, pin, held))
+                if low != high and "z" not in (low, high):
+                    yield output, pin, state, high == 1
+
+
+def arc_biases(cell_name, stages, inputs, outputs, truth):
+    """Biases needed by every arc: each sensitising side state of each input."""
+    biases = []
+    for output, pin, state, _ in sensitising_states(inputs, outputs, truth):
+        path = stage_path(stages, pin, output)
+        if len(path) != 1:
+            raise ModelError(f"{cell_name}: arc {pin} to {output} crosses {len(path)} stages; "
+                             "multi-stage arcs are not modelled yet")
+        stage = path[0]
+        held = {net: state[net] for net in stage.inputs if net != pin}
+        biases.append(Bias(cell_name, stage.index, pin, held))
     unique = {}
     for bias in biases:
         unique.setdefault(bias.key, bias)
@@ -252,7 +257,6 @@ class SessionDeck:
         self.lines = []
         self.state_vectors = []
         self.vectors = []
-        self.includes = []
         self.held_out = grid(self.vdd, (CAP_HELD - 1) / (TABLE_SPAN[1] - TABLE_SPAN[0]))
         self.axis = grid(self.vdd, GRID_DIVISIONS)
 

@@ -25,16 +25,20 @@ class Ramp:
     start: np.ndarray
     duration: np.ndarray
 
-    def value(self, t):
-        share = np.clip((t - self.start) / self.duration, 0.0, 1.0)
-        return self.v0 + (self.v1 - self.v0) * share
+    def _select(self, index):
+        if index is None:
+            return self.v0, self.v1, self.start, self.duration
+        return self.v0[index], self.v1[index], self.start[index], self.duration[index]
 
-    def slope(self, t, after=True):
-        if after:
-            moving = (t >= self.start) & (t < self.start + self.duration)
-        else:
-            moving = (t > self.start) & (t <= self.start + self.duration)
-        return np.where(moving, (self.v1 - self.v0) / self.duration, 0.0)
+    def value(self, t, index=None):
+        v0, v1, start, duration = self._select(index)
+        return v0 + (v1 - v0) * np.clip((t - start) / duration, 0.0, 1.0)
+
+    def slope(self, t, index=None):
+        """Slope after t, so that a step starting on a corner sees the new segment."""
+        v0, v1, start, duration = self._select(index)
+        moving = (t >= start) & (t < start + duration)
+        return np.where(moving, (v1 - v0) / duration, 0.0)
 
     def breakpoints(self):
         return [self.start, self.start + self.duration]
@@ -156,8 +160,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
     voltage[:, 1:] = initial
     current, _ = arc.currents(voltage, want_jacobian=False)
     rate = _rates(arc.capacitance(voltage, load), current, waveform.slope(t))
-    step = np.minimum(waveform.duration / 50, 1e-12 + 0 * t)
-    step = np.maximum(step, 1e-14)
+    step = np.clip(waveform.duration / 50, 1e-14, 1e-12)
     previous_rate = rate.copy()
     previous_step = step.copy()
     fresh = np.ones(batch, bool)
@@ -184,7 +187,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         upcoming = np.where(breaks[index] > t0[:, None] + 1e-18, breaks[index], np.inf).min(axis=1)
         h = np.where(t0 + h > upcoming, upcoming - t0, h)
         t1 = t0 + h
-        u1 = waveform_value(waveform, t1, index)
+        u1 = waveform.value(t1, index)
         du = u1 - v0[:, 0]
         current0 = current[index]
         case_load = load[index]
@@ -206,7 +209,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
             if np.all(converged):
                 break
 
-        slope1 = waveform_slope(waveform, t1, index)
+        slope1 = waveform.slope(t1, index)
         current1, _ = arc.currents(v1, want_jacobian=False)
         r1 = _rates(arc.capacitance(v1, case_load), current1, slope1)
 
@@ -256,18 +259,6 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
 
     return Waveforms([np.array(x) for x in times], [np.array(x) for x in volts],
                      [np.array(x) for x in supplies], [np.array(x) for x in inputs], leakage)
-
-
-def waveform_value(waveform, t, index):
-    return (waveform.v0[index] + (waveform.v1[index] - waveform.v0[index])
-            * np.clip((t - waveform.start[index]) / waveform.duration[index], 0.0, 1.0))
-
-
-def waveform_slope(waveform, t, index):
-    start = waveform.start[index]
-    duration = waveform.duration[index]
-    moving = (t >= start) & (t < start + duration)
-    return np.where(moving, (waveform.v1[index] - waveform.v0[index]) / duration, 0.0)
 
 
 def _rates(cap, current, input_slope):
