@@ -1,12 +1,13 @@
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from flatnetdrive import arcs, kits, liberty, solver, transient
 
-# the 1.2 pF case runs alone to keep the other runs short
-GROUPS = [[(10e-12, 0.5e-15), (200e-12, 1e-15), (2.5e-9, 100e-15)], [(50e-12, 1.2e-12)]]
+with open(Path(__file__).parent / "cases" / "inv_4_edges.toml", "rb") as handle:
+    GROUPS = [[tuple(point) for point in group["points"]] for group in tomllib.load(handle)["group"]]
 POINTS = [point for group in GROUPS for point in group]
 EDGES = [True, False]
 
