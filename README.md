@@ -55,7 +55,7 @@ sg13g2_inv_4 is characterised and written at all eleven IHP corners. The other f
 | `flatnetdrive/decks/` | ngspice deck templates for the characterisation session of one corner and for the transistor-level edges of an arc |
 | `signoff/` | the IHP signoff configuration, the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty sample, written by `flatnetdrive build --kit ihp-sg13g2` |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, with own inputs in `tests/cases/` and extracted netlists from `signoff extract` in `tests/fixtures/` |
 | `doc/` | the method reference and the design review table |
 | `Makefile`, `.ci/run` | build, tests and CI |
 | `build/` | generated and never committed: `extracted/` netlists, `models/KIT/CORNER/CELL.npz`, `lib/KIT/`, `reports/`, the run cache in `cache/` and `run/`, and signoff's output in `signoff/` |
