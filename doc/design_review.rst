@@ -141,7 +141,7 @@ A second review of the plan raised four cases. Two are fixed in the build, and t
      - The reason of the pending row ``flatnetdrive:subckt`` requires the blocking side states (nand2_1 with B = 0 holds Y high) and the selection by side-input voltages. The reason of ``flatnetdrive:bench:playback`` requires playback cases with a blocking side input and with a side input that changes during the run.
    * - 3
      - The five-corner fallback for a build over its budget would leave six locked corners per kit out of CI.
-     - Fixed. There is no corner sample, and CI builds and judges all eleven corners of each kit. The IHP build (``flatnetdrive build --kit ihp-sg13g2``, eleven corners) took 66.9 s on 8 workers with an empty run cache.
+     - Fixed. There is no corner sample, and CI builds and judges all eleven corners of each kit. In ``.ci/run`` on a fresh clone the IHP build of all eleven corners took 47.6 s on 8 workers and 111 s on 2 workers, with an empty run cache.
      - ``make test`` runs ``signoff run signoff/ihp-sg13g2.toml`` at all eleven corners.
    * - 4
      - Switching energy was never characterised.

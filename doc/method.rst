@@ -317,7 +317,7 @@ nominal index                       9.4 s          9.2 s
 Liberty tables of the corner        3.4 s          3.6 s
 =================================== ============== ==============
 
-The whole IHP build (``flatnetdrive build --kit ihp-sg13g2``, eleven corners, 8 workers) took 66.9 s with an empty run cache. A fresh clone with an empty HOME passed ``.ci/run`` in 3 min 25 s on 8 cores. On two cores (``taskset -c 0,1 bash .ci/run`` on a fresh clone) it took 4 min 4 s, of which the build took 111 s, the tests 54 s and signoff about 30 s.
+In ``.ci/run`` on a fresh clone with an empty HOME and 8 cores, the whole IHP build (``flatnetdrive build``, eleven corners, 8 workers, empty run cache) took 47.6 s and the whole job 2 min 49 s. On two cores (``taskset -c 0,1 bash .ci/run`` on a fresh clone) it took 4 min 4 s, of which the build took 111 s, the tests 54 s and signoff about 30 s.
 
 
 Results
