@@ -41,31 +41,22 @@ def test_read_pending_missing_file(tmp_path):
         read_pending(tmp_path / "pending")
 
 
-def test_cell_row():
-    pending = rows(f"{KIT}:liberty:{CELL}/*/present")
-    assert left_out(pending, KIT, CELL, CORNER)
-    assert left_out(pending, KIT, CELL, OTHER_CORNER)
-    assert not left_out(pending, KIT, OTHER_CELL, CORNER)
-
-
-def test_cell_at_one_corner():
-    pending = rows(f"{KIT}:liberty:{CELL}/{CORNER}/present")
-    assert left_out(pending, KIT, CELL, CORNER)
-    assert not left_out(pending, KIT, CELL, OTHER_CORNER)
-
-
-def test_wildcard_corner_row():
-    pending = rows(f"{KIT}:liberty:*/typ_*_m40C/present")
-    assert left_out(pending, KIT, CELL, OTHER_CORNER)
-    assert left_out(pending, KIT, OTHER_CELL, OTHER_CORNER)
-    assert not left_out(pending, KIT, CELL, CORNER)
-
-
-def test_whole_corner_row():
-    pending = rows(f"{KIT}:liberty:{CORNER}/present")
-    assert left_out(pending, KIT, CELL, CORNER)
-    assert left_out(pending, KIT, OTHER_CELL, CORNER)
-    assert not left_out(pending, KIT, CELL, OTHER_CORNER)
+@pytest.mark.parametrize("key, out, kept", [
+    (f"{KIT}:liberty:{CELL}/*/present",
+     [(CELL, CORNER), (CELL, OTHER_CORNER)], [(OTHER_CELL, CORNER)]),
+    (f"{KIT}:liberty:{CELL}/{CORNER}/present",
+     [(CELL, CORNER)], [(CELL, OTHER_CORNER)]),
+    (f"{KIT}:liberty:*/typ_*_m40C/present",
+     [(CELL, OTHER_CORNER), (OTHER_CELL, OTHER_CORNER)], [(CELL, CORNER)]),
+    (f"{KIT}:liberty:{CORNER}/present",
+     [(CELL, CORNER), (OTHER_CELL, CORNER)], [(CELL, OTHER_CORNER)]),
+], ids=["cell", "cell_at_one_corner", "wildcard_corner", "whole_corner"])
+def test_rows_leave_out(key, out, kept):
+    pending = rows(key)
+    for cell, corner in out:
+        assert left_out(pending, KIT, cell, corner), (cell, corner)
+    for cell, corner in kept:
+        assert not left_out(pending, KIT, cell, corner), (cell, corner)
 
 
 def test_whole_kit_row():
