@@ -55,6 +55,13 @@ def liberty_path(kit, corner_name):
     return build_root() / "lib" / kit.name / f"{kit.lib_name}_{corner_name}.lib"
 
 
+def _check_operating_point(model):
+    error = csm.op_check_error(model)
+    if error > OP_CHECK_LIMIT:
+        raise BuildError(f"{model.cell} at {model.corner}: model current differs from the ngspice "
+                         f"operating point by {error:.1%}")
+
+
 def _characterise_corner(kit_name, corner_name, cell_paths, truths):
     kit = kits.load_kit(kit_name)
     corner = kit.corner(corner_name)
@@ -62,10 +69,7 @@ def _characterise_corner(kit_name, corner_name, cell_paths, truths):
     models = csm.characterise(kit, corner, cell_paths, truths)
     elapsed = time.perf_counter() - start
     for name, model in models.items():
-        error = csm.op_check_error(model)
-        if error > OP_CHECK_LIMIT:
-            raise BuildError(f"{name} at {corner_name}: model current differs from the ngspice "
-                             f"operating point by {error:.1%}")
+        _check_operating_point(model)
         model.save(model_path(kit_name, corner_name, name))
     return corner_name, elapsed
 
@@ -80,10 +84,7 @@ def _liberty_corner(kit_name, corner_name, cells, index):
     report = {}
     for cell in cells:
         model = csm.CellModel.load(model_path(kit_name, corner_name, cell))
-        error = csm.op_check_error(csm.recheck_operating_point(model))
-        if error > OP_CHECK_LIMIT:
-            raise BuildError(f"{cell} at {corner_name}: model current differs from the ngspice "
-                             f"operating point by {error:.1%}")
+        _check_operating_point(csm.recheck_operating_point(model))
         tables = liberty.characterise_arcs(model, thresholds, index=index.get(cell))
         width, height = sizes[cell]
         written.append((model, tables, width * height))

@@ -364,7 +364,7 @@ class SessionDeck:
             tstep="5p", tstop=f"{stop:.6g}", tmax="5p")
 
 
-def characterise(kit, corner, cell_paths, verilog_truths=None, cache=True):
+def characterise(kit, corner, cell_paths, verilog_truths, cache=True):
     """Run one session for all cells at a corner and return their CellModels."""
     deck = SessionDeck(kit, corner)
     cells = {}
@@ -378,7 +378,7 @@ def characterise(kit, corner, cell_paths, verilog_truths=None, cache=True):
     # must then reproduce
     bias_number = 0
     for name, (number, cell, stages) in cells.items():
-        truth = (verilog_truths or {}).get(name)
+        truth = verilog_truths.get(name)
         if truth is None:
             raise ModelError(f"no reference truth table for {name}")
         biases = arc_biases(name, stages, cell.inputs, cell.outputs, truth)
