@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .csm import sensitising_states
-from .solver import ArcModel, Ramp, crossing, simulate
+from .solver import ArcModel, Ramp, crossing, initial_state, simulate
 
 SETTLE_SHARE = 0.005
 
@@ -14,7 +14,6 @@ class Arc:
     output: str
     side: tuple           # ((pin, level), ...)
     sense: str            # positive_unate or negative_unate
-    bias_keys: tuple
 
     @property
     def when(self):
@@ -28,16 +27,9 @@ class Arc:
 
 def find_arcs(model):
     arcs = []
-    keys = list(model.biases)
     for output, pin, state, positive in sensitising_states(model.inputs, model.outputs, model.truth):
-        chain = []
-        for key in keys:
-            _, _, switching, held = key.split("/", 3)
-            held_levels = dict(item.split("=") for item in held.split(",") if item)
-            if switching == pin and all(int(v) == state[n] for n, v in held_levels.items() if n in state):
-                chain.append(key)
         sense = "positive_unate" if positive else "negative_unate"
-        arcs.append(Arc(pin, output, tuple(sorted(state.items())), sense, tuple(chain)))
+        arcs.append(Arc(pin, output, tuple(sorted(state.items())), sense))
     return arcs
 
 
@@ -50,39 +42,51 @@ class EdgeResult:
 
 
 def solve_edge(model, arc, thresholds, slews, loads, input_rising):
-    """Delay, output transition and internal energy of one edge over (slew, load) cases."""
+    """Delay, output transition and internal energy of one edge over (slew, load) cases.
+
+    `input_rising` is one flag for every case or an array of flags, so that both edges of
+    an arc solve in one batch.
+    """
     vdd = model.vdd
     slews = np.asarray(slews, float)
     loads = np.asarray(loads, float)
+    input_rising = np.broadcast_to(np.asarray(input_rising, bool), slews.shape)
     output_rising = input_rising == (arc.sense == "positive_unate")
-    lower, upper = thresholds.slew_levels(input_rising)
-    duration = slews * thresholds.slew_derate_from_library / (upper - lower)
+    network = ArcModel(model, arc.related, arc.output, dict(arc.side))
+
+    duration = np.empty(len(slews))
+    initial = np.empty((len(slews), network.size - network.driven))
+    for rising in (True, False):
+        chosen = input_rising == rising
+        if not chosen.any():
+            continue
+        lower, upper = thresholds.slew_levels(rising)
+        duration[chosen] = slews[chosen] * thresholds.slew_derate_from_library / (upper - lower)
+        begin = model.output_level(arc.vector(model, 0 if rising else 1), arc.output)
+        initial[chosen] = initial_state(network, 0.0 if rising else vdd, vdd * begin)
     start = np.full_like(slews, 5e-12)
-    v0 = 0.0 if input_rising else vdd
-    ramp = Ramp(np.full_like(slews, v0), np.full_like(slews, vdd - v0), start, duration)
-    begin = model.output_level(arc.vector(model, 0 if input_rising else 1), arc.output)
-    final = vdd * float(output_rising)
-    network = ArcModel(model, arc.bias_keys, arc.related, arc.output)
-    initial = np.full((len(slews), network.size - 1), vdd * begin)
+    v0 = np.where(input_rising, 0.0, vdd)
+    ramp = Ramp(v0, vdd - v0, start, duration)
+    final = vdd * output_rising.astype(float)
     waves = simulate(network, ramp, loads, initial, SETTLE_SHARE * vdd, final)
 
-    input_level = thresholds.input_level(input_rising)
-    input_time = start + duration * (input_level if input_rising else 1 - input_level)
-    out_level = thresholds.output_level(output_rising) * vdd
-    low, high = thresholds.slew_levels(output_rising)
     delay = np.empty(len(slews))
     transition = np.empty(len(slews))
     energy = np.empty(len(slews))
     charge = np.empty(len(slews))
     for case in range(len(slews)):
+        rising, out_rising = bool(input_rising[case]), bool(output_rising[case])
+        input_level = thresholds.input_level(rising)
+        input_time = start[case] + duration[case] * (input_level if rising else 1 - input_level)
+        low, high = thresholds.slew_levels(out_rising)
         time = waves.time[case]
         out = waves.voltage[case][:, -1]
-        delay[case] = crossing(time, out, out_level, output_rising) - input_time[case]
-        t_low = crossing(time, out, low * vdd, output_rising)
-        t_high = crossing(time, out, high * vdd, output_rising)
+        delay[case] = crossing(time, out, thresholds.output_level(out_rising) * vdd, out_rising) - input_time
+        t_low = crossing(time, out, low * vdd, out_rising)
+        t_high = crossing(time, out, high * vdd, out_rising)
         transition[case] = abs(t_high - t_low) / thresholds.slew_derate_from_library
         drawn = (waves.supply_charge[case][-1] - waves.leakage[case] * time[-1]) * vdd
-        if output_rising:
+        if out_rising:
             drawn -= loads[case] * vdd * (out[-1] - out[0])
         energy[case] = drawn
         charge[case] = waves.input_charge[case][-1]

@@ -232,10 +232,12 @@ def benchmark(kit_name, corner_name, log=print):
         parsed = netlist.parse_cell(paths[cell], cell)
         truths[cell] = netlist.verilog_truth(kit, cell, parsed.inputs, parsed.outputs)
 
+    stats = {}
     start = time.perf_counter()
-    models = csm.characterise(kit, corner, paths, truths, cache=False)
+    models = csm.characterise(kit, corner, paths, truths, cache=False, stats=stats)
     session = time.perf_counter() - start
     for name, model in models.items():
+        _check_operating_point(model)
         model.save(model_path(kit.name, corner_name, name))
     if corner_name != kit.nominal:
         for name, model in csm.characterise(kit, kit.corner(kit.nominal), paths, truths).items():
@@ -246,9 +248,12 @@ def benchmark(kit_name, corner_name, log=print):
     index = {cell: nominal_index(kit, cell, thresholds) for cell in cells}
     refine_time = time.perf_counter() - start
     _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index)
-    figures = dict(cells=len(cells), session_s=session, nominal_index_s=refine_time,
-                   liberty_corner_s=tables_time)
+    figures = dict(cells=len(cells), session_s=session, sessions_s=stats["sessions_s"],
+                   branch_tables=stats["branch_tables"], segments=stats["segments"],
+                   nominal_index_s=refine_time, liberty_corner_s=tables_time)
+    sessions = ", ".join(f"{group} {seconds:.1f} s" for group, seconds in stats["sessions_s"].items())
     log(f"benchmark {kit.name} {corner_name}, one core, {len(cells)} cells: "
-        f"characterisation session {session:.1f} s (uncached), nominal index {refine_time:.1f} s, "
+        f"characterisation {session:.1f} s uncached ({sessions}), {stats['segments']} segments, "
+        f"{stats['branch_tables']} distinct branch tables measured, nominal index {refine_time:.1f} s, "
         f"Liberty tables of the corner {tables_time:.1f} s")
     return figures

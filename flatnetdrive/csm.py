@@ -1,148 +1,104 @@
 import itertools
 import json
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline, RectBivariateSpline
+from scipy.interpolate import CubicSpline
 
 from . import ngspice
-from .netlist import POSITIVE, SUPPLIES, find_stages, instance_nets, parse_cell
+from .netlist import POSITIVE, SUPPLIES, find_stages, instance_nets, parse_cell, stage_segments
+from .solver import ArcModel, output_current
+from .tables import Table
 
-GRID_DIVISIONS = 40          # table step is vdd / 40
-CAP_HELD = 13                # held output values in the input bank
-SWEEP_DIVISIONS = 80         # dc sweep along the ramps, vdd / 80 steps
+GRID_DIVISIONS = 40          # current-table step, vdd / 40
+CURRENT_SPAN = (-0.2, 1.2)
+CHARGE_HELD = 7              # held values per axis of the charge ramps
+CHARGE_SPAN = (-0.1, 1.1)
+SWEEP_DIVISIONS = 80         # dc line under the ramps and charge-axis step, vdd / 80
 RAMP_SPAN = (-0.2, 1.2)      # ramps start and end outside the tables
 RAMP_ROUNDING = 40e-12       # parabolic corners, so that gear steps do not collapse
-TABLE_SPAN = (-0.1, 1.1)
+RAMP_TIME = 1e-9
+RAMP_START = 0.1e-9
 HIGH_Z_SHARE = 0.01
+VECTORS_PER_FILE = 400
+ROWS = ("gate", "outer", "inner", "rail")
 
 
 class ModelError(RuntimeError):
     pass
 
 
-class Table2D:
-    """Bicubic table that continues linearly past its axes."""
+def grid(vdd, divisions, span):
+    count = int(round((span[1] - span[0]) * divisions)) + 1
+    return np.linspace(span[0] * vdd, span[1] * vdd, count)
 
-    def __init__(self, x, y, values, degree=3):
-        self.x = np.asarray(x, float)
-        self.y = np.asarray(y, float)
-        self.values = np.asarray(values, float)
-        if self.values.shape != (len(self.x), len(self.y)):
-            raise ValueError(f"table shape {self.values.shape} does not fit axes "
-                             f"{len(self.x)} x {len(self.y)}")
-        if not np.all(np.isfinite(self.values)):
-            raise ValueError("table holds a NaN or infinite value")
-        degree_x = min(degree, len(self.x) - 1)
-        degree_y = min(degree, len(self.y) - 1)
-        self.spline = RectBivariateSpline(self.x, self.y, self.values, kx=degree_x, ky=degree_y, s=0)
 
-    def evaluate(self, x, y):
-        """Value and the derivatives by x and by y, continued linearly past the axes."""
-        x = np.asarray(x, float)
-        y = np.asarray(y, float)
-        xc = np.clip(x, self.x[0], self.x[-1])
-        yc = np.clip(y, self.y[0], self.y[-1])
-        value = self.spline.ev(xc, yc)
-        gradient_x = self.spline.ev(xc, yc, dx=1)
-        gradient_y = self.spline.ev(xc, yc, dy=1)
-        return value + gradient_x * (x - xc) + gradient_y * (y - yc), gradient_x, gradient_y
+def current_axis(vdd):
+    return grid(vdd, GRID_DIVISIONS, CURRENT_SPAN)
 
-    def __call__(self, x, y, dx=0, dy=0):
-        x = np.asarray(x, float)
-        y = np.asarray(y, float)
-        xc = np.clip(x, self.x[0], self.x[-1])
-        yc = np.clip(y, self.y[0], self.y[-1])
-        if dx or dy:
-            return self.spline.ev(xc, yc, dx=dx, dy=dy)
-        value = self.spline.ev(xc, yc)
-        outside_x = x != xc
-        outside_y = y != yc
-        if outside_x.any():
-            value = value + np.where(outside_x, self.spline.ev(xc, yc, dx=1) * (x - xc), 0.0)
-        if outside_y.any():
-            value = value + np.where(outside_y, self.spline.ev(xc, yc, dy=1) * (y - yc), 0.0)
-        return value
 
-    def gradient(self, x, y):
-        _, gradient_x, gradient_y = self.evaluate(x, y)
-        return gradient_x, gradient_y
+def charge_axis(vdd):
+    return grid(vdd, SWEEP_DIVISIONS, CHARGE_SPAN)
+
+
+def held_axis(vdd):
+    return np.linspace(CHARGE_SPAN[0] * vdd, CHARGE_SPAN[1] * vdd, CHARGE_HELD)
 
 
 @dataclass
-class Bias:
-    """A stage with one switching input and its other inputs held at logic levels."""
-    cell: str
-    stage: int
-    switching: str
-    held: dict
+class BranchTables:
+    """Current and charge tables of one branch in its network's rail-referenced coordinates.
 
-    @property
-    def key(self):
-        held = ",".join(f"{net}={level}" for net, level in sorted(self.held.items()))
-        return f"{self.cell}/{self.stage}/{self.switching}/{held}"
-
-
-@dataclass
-class StageTables:
+    Axes are the branch roles (gate, outer and, for a floating branch, inner). A pull-up
+    coordinate is vdd - V. `current` is the channel current from the outer to the inner
+    node in that frame. `charges[role]` holds dQ_row / dV_role for every row of ROWS that the
+    branch has, with the ramped role on the fine charge axis and the others held.
+    """
+    key: str
+    network: str
+    roles: tuple
     vdd: float
-    axis: np.ndarray
-    pull_down: np.ndarray     # current into the stage ground, over (vin, vout)
-    pull_up: np.ndarray       # current out of the stage supply, over (vdd - vin, vdd - vout)
-    cap_axes: dict
-    caps: dict                # dQ_terminal / dV_driven, e.g. "out_out", "in_out", "vdd_in"
+    current: np.ndarray
+    charges: dict
 
     def __post_init__(self):
-        self.pd_table = Table2D(self.axis, self.axis, self.pull_down)
-        self.pu_table = Table2D(self.axis, self.axis, self.pull_up)
-        self.cap_tables = {}
-        for name, values in self.caps.items():
-            driven = name.split("_")[1]
-            held_axis, swept_axis = self.cap_axes[driven]
-            if driven == "out":
-                self.cap_tables[name] = Table2D(held_axis, swept_axis, values)
-            else:
-                self.cap_tables[name] = Table2D(swept_axis, held_axis, values)
+        self.roles = tuple(self.roles)
+        self.rows = self.roles + ("rail",)
+        axis = current_axis(self.vdd)
+        self.current_table = Table([axis] * len(self.roles), self.current)
+        self.charge_tables = {}
+        for role in self.roles:
+            axes = [charge_axis(self.vdd) if r == role else held_axis(self.vdd) for r in self.roles]
+            values = self.charges[role]
+            if values.shape[-1] != len(self.rows):
+                raise ValueError(f"{self.key}: charge table of {role} has {values.shape[-1]} rows, "
+                                 f"not {len(self.rows)}")
+            self.charge_tables[role] = Table(axes, values)
 
-    def current(self, vin, vout):
-        """Current into the load at the output, with its derivatives by vin and vout."""
-        vdd = self.vdd
-        pd, pd_in, pd_out = self.pd_table.evaluate(vin, vout)
-        pu, pu_in, pu_out = self.pu_table.evaluate(vdd - vin, vdd - vout)
-        return pu - pd, -pu_in - pd_in, -pu_out - pd_out
+        # current and every capacitance on the current grid, so that the solver reads a
+        # branch with one evaluation: quantity 0 is the current, 1 + column * rows + row a charge
+        grid_axes = [axis] * len(self.roles)
+        combined = [self.current[..., None]]
+        for role in self.roles:
+            combined.append(self.charge_tables[role].on_grid(grid_axes))
+        self.combined = Table(grid_axes, np.concatenate(combined, axis=-1))
 
-    def pull_up_current(self, vin, vout):
-        return self.pu_table(self.vdd - vin, self.vdd - vout)
-
-    def pull_down_current(self, vin, vout):
-        return self.pd_table(vin, vout)
-
-    def cap(self, name, vin, vout):
-        return self.cap_tables[name](vin, vout)
+    @property
+    def sign(self):
+        return 1.0 if self.network == "pull_down" else -1.0
 
     def arrays(self, prefix):
-        out = {f"{prefix}axis": self.axis, f"{prefix}pull_down": self.pull_down,
-               f"{prefix}pull_up": self.pull_up, f"{prefix}vdd": np.array(self.vdd)}
-        for driven, (held, swept) in self.cap_axes.items():
-            out[f"{prefix}capaxis_{driven}_held"] = held
-            out[f"{prefix}capaxis_{driven}_swept"] = swept
-        for name, values in self.caps.items():
-            out[f"{prefix}cap_{name}"] = values
+        out = {f"{prefix}current": self.current}
+        for role, values in self.charges.items():
+            out[f"{prefix}charge_{role}"] = values
         return out
 
     @classmethod
-    def from_arrays(cls, data, prefix):
-        cap_axes = {}
-        caps = {}
-        for key in data:
-            if key.startswith(f"{prefix}capaxis_") and key.endswith("_held"):
-                driven = key[len(prefix) + 8:-5]
-                cap_axes[driven] = (data[key], data[f"{prefix}capaxis_{driven}_swept"])
-            elif key.startswith(f"{prefix}cap_"):
-                caps[key[len(prefix) + 4:]] = data[key]
-        return cls(float(data[f"{prefix}vdd"]), data[f"{prefix}axis"], data[f"{prefix}pull_down"],
-                   data[f"{prefix}pull_up"], cap_axes, caps)
+    def from_arrays(cls, data, prefix, key, network, roles, vdd):
+        charges = {role: data[f"{prefix}charge_{role}"] for role in roles}
+        return cls(key, network, roles, vdd, data[f"{prefix}current"], charges)
 
 
 @dataclass
@@ -157,9 +113,10 @@ class CellModel:
     outputs: list
     truth: dict               # input vector -> output levels (0, 1 or "z")
     leakage_w: dict           # input vector -> static power
-    stages: list              # (inputs, output, internal) per stage
+    stages: list              # per stage: inputs, output, internal, segments
     wiring: list              # (net, net, farad)
-    biases: dict = field(default_factory=dict)   # bias key -> StageTables
+    tables: dict = field(default_factory=dict)     # branch key -> BranchTables
+    summary: dict = field(default_factory=dict)    # arc key -> (pull_down, pull_up) over (vin, vout)
     op_check: dict = field(default_factory=dict)
 
     def save(self, path):
@@ -167,11 +124,15 @@ class CellModel:
                     ports=self.ports, inputs=self.inputs, outputs=self.outputs,
                     truth=[[list(k), list(v)] for k, v in self.truth.items()],
                     leakage_w=[[list(k), v] for k, v in self.leakage_w.items()],
-                    stages=self.stages, wiring=self.wiring, biases=list(self.biases),
-                    op_check=self.op_check)
+                    stages=self.stages, wiring=self.wiring,
+                    tables=[[key, t.network, list(t.roles)] for key, t in self.tables.items()],
+                    summary=list(self.summary), op_check=self.op_check)
         arrays = {"meta": np.array(json.dumps(meta))}
-        for number, tables in enumerate(self.biases.values()):
-            arrays.update(tables.arrays(f"b{number}_"))
+        for number, tables in enumerate(self.tables.values()):
+            arrays.update(tables.arrays(f"t{number}_"))
+        for number, (pull_down, pull_up) in enumerate(self.summary.values()):
+            arrays[f"s{number}_pull_down"] = pull_down
+            arrays[f"s{number}_pull_up"] = pull_up
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_suffix(".tmp.npz")
@@ -186,18 +147,31 @@ class CellModel:
                     meta["inputs"], meta["outputs"],
                     {tuple(k): tuple(v) for k, v in meta["truth"]},
                     {tuple(k): v for k, v in meta["leakage_w"]},
-                    meta["stages"], [tuple(w) for w in meta["wiring"]], {}, meta["op_check"])
-        for number, key in enumerate(meta["biases"]):
-            model.biases[key] = StageTables.from_arrays(data, f"b{number}_")
+                    meta["stages"], [tuple(w) for w in meta["wiring"]], {}, {}, meta["op_check"])
+        for number, (key, network, roles) in enumerate(meta["tables"]):
+            model.tables[key] = BranchTables.from_arrays(data, f"t{number}_", key, network, roles,
+                                                         model.vdd)
+        for number, key in enumerate(meta["summary"]):
+            model.summary[key] = (data[f"s{number}_pull_down"], data[f"s{number}_pull_up"])
         return model
 
     def output_level(self, vector, output):
         return self.truth[tuple(vector)][self.outputs.index(output)]
 
+    def stage_of(self, output):
+        for stage in self.stages:
+            if stage["output"] == output:
+                return stage
+        raise ModelError(f"{self.cell} has no stage driving {output}")
 
-def grid(vdd, divisions, span=TABLE_SPAN):
-    count = int(round((span[1] - span[0]) * divisions)) + 1
-    return np.linspace(span[0] * vdd, span[1] * vdd, count)
+
+def stage_record(stage):
+    segments = []
+    for segment in stage_segments(stage):
+        branches = [dict(gate=b.gate, outer=b.outer, inner=b.inner, key=b.key) for b in segment.branches]
+        segments.append(dict(network=segment.network, outer=segment.outer, inner=segment.inner,
+                             rail=segment.rail, branches=branches))
+    return dict(inputs=stage.inputs, output=stage.output, internal=stage.internal, segments=segments)
 
 
 def sensitising_states(inputs, outputs, truth):
@@ -212,23 +186,6 @@ def sensitising_states(inputs, outputs, truth):
                 high = truth[tuple(state.get(p, 1) for p in inputs)][column]
                 if low != high and "z" not in (low, high):
                     yield output, pin, state, high == 1
-
-
-def arc_biases(cell_name, stages, inputs, outputs, truth):
-    """Biases needed by every arc: each sensitising side state of each input."""
-    biases = []
-    for output, pin, state, _ in sensitising_states(inputs, outputs, truth):
-        path = stage_path(stages, pin, output)
-        if len(path) != 1:
-            raise ModelError(f"{cell_name}: arc {pin} to {output} crosses {len(path)} stages; "
-                             "multi-stage arcs are not modelled yet")
-        stage = path[0]
-        held = {net: state[net] for net in stage.inputs if net != pin}
-        biases.append(Bias(cell_name, stage.index, pin, held))
-    unique = {}
-    for bias in biases:
-        unique.setdefault(bias.key, bias)
-    return list(unique.values())
 
 
 def stage_path(stages, pin, output):
@@ -247,8 +204,58 @@ def stage_path(stages, pin, output):
     raise ModelError(f"no stage path from {pin} to {output}")
 
 
-class SessionDeck:
-    """Netlist and vector lists of one corner's characterisation session."""
+def summary_key(pin, output, side):
+    held = ",".join(f"{net}={level}" for net, level in sorted(side.items()))
+    return f"{pin}/{output}/{held}"
+
+
+def arc_plan(cell_name, stages, inputs, outputs, truth):
+    """(output stage, related pin, side state) of every arc, each crossing one stage."""
+    plan = []
+    for output, pin, state, _ in sensitising_states(inputs, outputs, truth):
+        path = stage_path(stages, pin, output)
+        if len(path) != 1:
+            raise ModelError(f"{cell_name}: arc {pin} to {output} crosses {len(path)} stages; "
+                             "multi-stage arcs are not modelled yet")
+        plan.append((path[0], pin, state))
+    return plan
+
+
+def _ramp_points(vdd):
+    low, high = RAMP_SPAN[0] * vdd, RAMP_SPAN[1] * vdd
+    slope = (high - low) / RAMP_TIME
+    r = RAMP_ROUNDING
+    points = [(0.0, low)]
+    for share in np.linspace(0, 1, 9):
+        t = RAMP_START - r + 2 * r * share
+        points.append((t, low + slope * (t - RAMP_START + r) ** 2 / (4 * r)))
+    for share in np.linspace(0, 1, 9):
+        t = RAMP_START + RAMP_TIME - r + 2 * r * share
+        points.append((t, high - slope * (RAMP_START + RAMP_TIME + r - t) ** 2 / (4 * r)))
+    points.append((RAMP_START + RAMP_TIME + 1e-9, high))
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def _chunks(vectors):
+    return [vectors[k:k + VECTORS_PER_FILE] for k in range(0, len(vectors), VECTORS_PER_FILE)] or [[]]
+
+
+def _wrdata_lines(stem, first, vectors):
+    lines = []
+    for number, chunk in enumerate(_chunks(vectors)):
+        lines.append(f"wrdata {stem}{number}.txt {first} {' '.join(chunk)}")
+    return lines
+
+
+def _read_chunks(tables, stem):
+    merged = {}
+    for name in sorted(k for k in tables if k.startswith(stem)):
+        merged.update(tables[name])
+    return merged
+
+
+class StatesDeck:
+    """Whole-cell states and the stage summary sweeps of a group of cells."""
 
     def __init__(self, kit, corner):
         self.kit = kit
@@ -256,9 +263,8 @@ class SessionDeck:
         self.vdd = corner.vdd
         self.lines = []
         self.state_vectors = []
-        self.vectors = []
-        self.held_out = grid(self.vdd, (CAP_HELD - 1) / (TABLE_SPAN[1] - TABLE_SPAN[0]))
-        self.axis = grid(self.vdd, GRID_DIVISIONS)
+        self.summary_vectors = []
+        self.axis = current_axis(self.vdd)
 
     def add_cell_states(self, number, cell):
         """Whole-cell instances at every input vector: free output, and outputs forced."""
@@ -286,114 +292,300 @@ class SessionDeck:
                     else:
                         self.lines.append(f"V{tag}{output} {tag}_{output} 0 {forced * self.vdd}")
                         self.state_vectors.append(f"i(V{tag}{output})")
-        return vectors
 
-    def add_bias(self, number, cell, stage, bias):
-        """Output bank (input held on the table axis) and input bank (output held)."""
-        for bank, held_values in (("o", self.axis), ("i", self.held_out)):
-            for k, held in enumerate(held_values):
-                tag = f"b{number}{bank}{k}"
-                rename = {}
-                for net in {t.drain for t in stage.transistors} | {t.source for t in stage.transistors} \
-                        | {t.gate for t in stage.transistors} | {t.bulk for t in stage.transistors}:
-                    if net in POSITIVE:
-                        rename[net] = f"{tag}_vdd"
-                    elif net in SUPPLIES:
-                        rename[net] = f"{tag}_vss"
-                    elif net == bias.switching:
-                        rename[net] = f"{tag}_in"
-                    elif net == stage.output:
-                        rename[net] = f"{tag}_out"
-                    elif net in bias.held:
-                        rename[net] = "vhi" if bias.held[net] else "0"
-                    else:
-                        rename[net] = f"{tag}_{net}"
-                for transistor in stage.transistors:
-                    line = transistor.line(rename)
-                    name, rest = line.split(" ", 1)
-                    self.lines.append(f"{name}_{tag} {rest}")
-                self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
-                self.lines.append(f"V{tag}SS {tag}_vss 0 0")
-                if bank == "o":
-                    self.lines.append(f"V{tag}IN {tag}_in 0 {held:.9g}")
-                    self.lines.append(f"V{tag}OUT {tag}_out ramp 0")
+    def add_summary(self, number, stage, pin, side):
+        """One stage copy per input value on the table axis, output swept, stack nodes free."""
+        for k, held in enumerate(self.axis):
+            tag = f"s{number}o{k}"
+            rename = {}
+            for net in {n for t in stage.transistors for n in (t.drain, t.source, t.gate, t.bulk)}:
+                if net in POSITIVE:
+                    rename[net] = f"{tag}_vdd"
+                elif net in SUPPLIES:
+                    rename[net] = f"{tag}_vss"
+                elif net == pin:
+                    rename[net] = f"{tag}_in"
+                elif net == stage.output:
+                    rename[net] = f"{tag}_out"
+                elif net in side:
+                    rename[net] = "vhi" if side[net] else "0"
                 else:
-                    self.lines.append(f"V{tag}IN {tag}_in ramp 0")
-                    self.lines.append(f"V{tag}OUT {tag}_out 0 {held:.9g}")
-                self.vectors += [f"i(V{tag}{terminal})" for terminal in ("IN", "OUT", "DD", "SS")]
-
-    def ramp(self):
-        """Timing of the slow ramps: hold, ramp, hold."""
-        low, high = RAMP_SPAN[0] * self.vdd, RAMP_SPAN[1] * self.vdd
-        duration = 1e-9
-        start = 0.1e-9
-        return low, high, start, duration
-
-    def pwl(self):
-        low, high, start, duration = self.ramp()
-        slope = (high - low) / duration
-        r = RAMP_ROUNDING
-        points = [(0.0, low)]
-        for share in np.linspace(0, 1, 9):
-            t = start - r + 2 * r * share
-            points.append((t, low + slope * (t - start + r) ** 2 / (4 * r)))
-        for share in np.linspace(0, 1, 9):
-            t = start + duration - r + 2 * r * share
-            points.append((t, high - slope * (start + duration + r - t) ** 2 / (4 * r)))
-        points.append((start + duration + 1e-9, high))
-        return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+                    rename[net] = f"{tag}_{net}"
+            for transistor in stage.transistors:
+                name, rest = transistor.line(rename).split(" ", 1)
+                self.lines.append(f"{name}_{tag} {rest}")
+            self.lines += [f"V{tag}DD {tag}_vdd 0 {self.vdd}", f"V{tag}SS {tag}_vss 0 0",
+                           f"V{tag}IN {tag}_in 0 {held:.9g}", f"V{tag}OUT {tag}_out ramp 0"]
+            self.summary_vectors += [f"i(V{tag}DD)", f"i(V{tag}SS)"]
 
     def text(self, cell_paths):
-        low, high, start, duration = self.ramp()
-        stop = start + duration + 2 * RAMP_ROUNDING
-        pwl = self.pwl()
         netlist = [f".include {path}" for path in cell_paths]
-        netlist += [f"VHI vhi 0 {self.vdd}", f"VRAMP ramp 0 dc 0 {pwl}"]
+        netlist += [f"VHI vhi 0 {self.vdd}", "VRAMP ramp 0 0"]
         netlist += self.lines
         models, osdi = self.kit.model_files()
-        header = ngspice.deck_header(
-            f"flatnetdrive characterisation {self.kit.name} {self.corner.name}",
-            list(models) + list(osdi) + list(cell_paths))
-        step = self.vdd / SWEEP_DIVISIONS
-        return ngspice.render(
-            "corner_session.sp", header=header, models="\n".join(self.kit.model_lines(self.corner)),
-            temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
-            state_vectors=" ".join(self.state_vectors) or "v(vhi)",
-            low=f"{RAMP_SPAN[0] * self.vdd:.9g}", high=f"{RAMP_SPAN[1] * self.vdd:.9g}",
-            step=f"{step:.9g}", vectors=" ".join(self.vectors),
-            tstep="5p", tstop=f"{stop:.6g}", tmax="5p")
+        header = ngspice.deck_header(f"flatnetdrive cell states {self.kit.name} {self.corner.name}",
+                                     list(models) + list(osdi) + list(cell_paths))
+        control = [f"wrdata states.txt {' '.join(self.state_vectors) or 'v(vhi)'}"]
+        control.append(f"dc VRAMP {self.axis[0]:.9g} {self.axis[-1]:.9g} {self.vdd / GRID_DIVISIONS:.9g}")
+        control += _wrdata_lines("summary", "v(ramp)", self.summary_vectors)
+        return ngspice.render("cell_states.sp", header=header,
+                              models="\n".join(self.kit.model_lines(self.corner)),
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
+                              control="\n".join(control))
+
+    def outputs(self):
+        return ["states.txt"] + [f"summary{k}.txt" for k in range(len(_chunks(self.summary_vectors)))]
 
 
-def characterise(kit, corner, cell_paths, verilog_truths, cache=True):
-    """Run one session for all cells at a corner and return their CellModels."""
-    deck = SessionDeck(kit, corner)
+class BranchDeck:
+    """Current sweeps or charge ramps of distinct branches, each tied to its network's frame."""
+
+    def __init__(self, kit, corner, kind):
+        self.kit = kit
+        self.corner = corner
+        self.kind = kind
+        self.vdd = corner.vdd
+        self.lines = []
+        self.vectors = []
+        self.copies = {}          # branch key -> list of (tag, drives)
+
+    def _drive(self, branch, node):
+        # pull-up terminals see vdd - v of the shared sources
+        return f"{node}m" if branch.network == "pull_up" else node
+
+    def _level(self, branch, value):
+        return self.vdd - value if branch.network == "pull_up" else value
+
+    def _copy(self, branch, tag, drives, measured):
+        rail_node = "vhi" if branch.network == "pull_up" else "0"
+        nodes = {}
+        for role in ROWS:
+            if role == "inner" and not branch.floating:
+                continue
+            drive = drives.get(role, rail_node)
+            if role in measured:
+                self.lines.append(f"VM{tag}{role[0]} {drive} {tag}_{role[0]} 0")
+                self.vectors.append(f"i(vm{tag}{role[0]})")
+                nodes[role] = f"{tag}_{role[0]}"
+            else:
+                nodes[role] = drive
+        if not branch.floating:
+            nodes["inner"] = nodes["rail"]
+        for number, finger in enumerate(branch.fingers):
+            ends = [nodes["outer"] if net == branch.outer else nodes["inner"]
+                    for net in (finger.drain, finger.source)]
+            self.lines.append(f"X{tag}f{number} {ends[0]} {nodes['gate']} {ends[1]} {nodes['rail']} "
+                              f"{finger.model} {finger.params}")
+
+    def add_currents(self, number, branch):
+        axis = current_axis(self.vdd)
+        copies = []
+        if branch.floating:
+            for k, held in enumerate(axis):
+                tag = f"b{number}c{k}"
+                self.lines.append(f"V{tag}G {tag}_gh 0 {self._level(branch, held):.9g}")
+                drives = {"gate": f"{tag}_gh", "outer": self._drive(branch, "sweepa"),
+                          "inner": self._drive(branch, "sweepb")}
+                self._copy(branch, tag, drives, ("outer",))
+                copies.append(tag)
+        else:
+            tag = f"b{number}c0"
+            drives = {"gate": self._drive(branch, "sweepb"), "outer": self._drive(branch, "sweepa")}
+            self._copy(branch, tag, drives, ("outer",))
+            copies.append(tag)
+        self.copies[branch.key] = (branch, copies)
+
+    def add_charges(self, number, branch):
+        held = held_axis(self.vdd)
+        roles = branch.roles
+        rows = roles + ("rail",)
+        copies = []
+        for ramped in roles:
+            others = [r for r in roles if r != ramped]
+            for levels in itertools.product(range(CHARGE_HELD), repeat=len(others)):
+                tag = f"b{number}r{ramped[0]}{''.join(map(str, levels))}"
+                drives = {ramped: self._drive(branch, "ramp")}
+                for role, level in zip(others, levels):
+                    self.lines.append(f"V{tag}{role[0]} {tag}_{role[0]}h 0 "
+                                      f"{self._level(branch, held[level]):.9g}")
+                    drives[role] = f"{tag}_{role[0]}h"
+                self._copy(branch, tag, drives, rows)
+                copies.append((tag, ramped, dict(zip(others, levels))))
+        self.copies[branch.key] = (branch, copies)
+
+    def text(self):
+        sources = [f"VHI vhi 0 {self.vdd}"]
+        if self.kind == "currents":
+            sources += ["VSWEEPA sweepa 0 0", "VSWEEPB sweepb 0 0",
+                        "ESWEEPAM sweepam 0 vhi sweepa 1", "ESWEEPBM sweepbm 0 vhi sweepb 1"]
+            axis = current_axis(self.vdd)
+            step = self.vdd / GRID_DIVISIONS
+            sweep = f"{axis[0]:.9g} {axis[-1]:.9g} {step:.9g}"
+            control = [f"dc VSWEEPA {sweep} VSWEEPB {sweep}"]
+            control += _wrdata_lines("currents", "v(sweepa) v(sweepb)", self.vectors)
+        else:
+            sources += [f"VRAMP ramp 0 dc 0 {_ramp_points(self.vdd)}", "ERAMPM rampm 0 vhi ramp 1"]
+            low, high = RAMP_SPAN[0] * self.vdd, RAMP_SPAN[1] * self.vdd
+            control = [f"dc VRAMP {low:.9g} {high:.9g} {self.vdd / SWEEP_DIVISIONS:.9g}"]
+            control += _wrdata_lines("lines", "v(ramp)", self.vectors)
+            control += ["option reltol=1e-5",
+                        f"tran 5p {RAMP_START + RAMP_TIME + 2 * RAMP_ROUNDING:.6g} 0 5p"]
+            control += _wrdata_lines("ramps", "v(ramp)", self.vectors)
+        models, osdi = self.kit.model_files()
+        header = ngspice.deck_header(f"flatnetdrive segment {self.kind} {self.kit.name} {self.corner.name}",
+                                     list(models) + list(osdi))
+        return ngspice.render("segments.sp", header=header, kind=self.kind,
+                              models="\n".join(self.kit.model_lines(self.corner)),
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(sources + self.lines),
+                              control="\n".join(control))
+
+    def outputs(self):
+        count = len(_chunks(self.vectors))
+        if self.kind == "currents":
+            return [f"currents{k}.txt" for k in range(count)]
+        return [f"{stem}{k}.txt" for stem in ("lines", "ramps") for k in range(count)]
+
+
+def _current_tables(deck, tables):
+    data = _read_chunks(tables, "currents")
+    axis = current_axis(deck.vdd)
+    count = len(axis)
+    inner = data["v(sweepa)"]
+    outer = data["v(sweepb)"]
+    if len(inner) != count * count or not (np.allclose(inner.reshape(count, count), axis[None, :], atol=1e-6)
+                                          and np.allclose(outer.reshape(count, count), axis[:, None], atol=1e-6)):
+        raise ModelError(f"the nested sweep gave {len(inner)} points, not the {count} x {count} grid")
+    found = {}
+    for key, (branch, copies) in deck.copies.items():
+        # current from outer to inner in the branch's own frame
+        sign = 1.0 if branch.network == "pull_down" else -1.0
+        sheets = [sign * data[f"i(vm{tag}o)"].reshape(count, count) for tag in copies]
+        if branch.floating:
+            # (gate copy, inner sweep b, outer sweep a) -> (gate, outer, inner)
+            found[key] = np.stack(sheets).transpose(0, 2, 1)
+        else:
+            (sheet,) = sheets
+            found[key] = sheet     # (gate sweep b, outer sweep a)
+    return found
+
+
+def _charge_tables(deck, tables):
+    lines = _read_chunks(tables, "lines")
+    ramps = _read_chunks(tables, "ramps")
+    vdd = deck.vdd
+    low, high = RAMP_SPAN[0] * vdd, RAMP_SPAN[1] * vdd
+    slope = (high - low) / RAMP_TIME
+    time = ramps["time"]
+    margin = 1.5 * RAMP_ROUNDING
+    inside = (time > RAMP_START + margin) & (time < RAMP_START + RAMP_TIME - margin)
+    voltage = ramps["v(ramp)"][inside]
+    axis = charge_axis(vdd)
+    half_width = 0.5 * (axis[1] - axis[0])
+    window = np.abs(voltage[None, :] - axis[:, None]) <= half_width
+    counts = window.sum(axis=1)
+    if np.any(counts == 0):
+        missing = axis[counts == 0][0]
+        raise ModelError(f"no ramp sample within {half_width * 1e3:.1f} mV of {missing:.3f} V")
+    average = window / counts[:, None]
+
+    swept = lines["v(ramp)"]
+    found = {}
+    for key, (branch, copies) in deck.copies.items():
+        roles = branch.roles
+        rows = roles + ("rail",)
+        names = [f"i(vm{tag}{row[0]})" for tag, _, _ in copies for row in rows]
+        transient = np.stack([ramps[name][inside] for name in names])
+        static = CubicSpline(swept, np.stack([lines[name] for name in names], axis=1))(voltage).T
+        # pull-up terminals move as vdd - ramp
+        physical_slope = slope if branch.network == "pull_down" else -slope
+        caps = ((transient - static) / physical_slope) @ average.T
+        caps = caps.reshape(len(copies), len(rows), len(axis))
+        charges = {}
+        for role in roles:
+            shape = [len(axis) if r == role else CHARGE_HELD for r in roles] + [len(rows)]
+            charges[role] = np.empty(shape)
+        for number, (_, ramped, levels) in enumerate(copies):
+            index = tuple(slice(None) if r == ramped else levels[r] for r in roles)
+            charges[ramped][index] = caps[number].T
+        found[key] = charges
+    return found
+
+
+def session_groups(kit, names):
+    # sky130's models take seconds to load, so its cells share one session per corner
+    if kit.name == "ihp-sg13g2":
+        return [[name] for name in names]
+    return [list(names)]
+
+
+def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None):
+    """Characterise the cells at a corner, one session per group of cells, and return their models."""
     cells = {}
-    plans = {}
-    for number, (name, path) in enumerate(cell_paths.items()):
+    for name, path in cell_paths.items():
         cell = parse_cell(path, name)
         stages = find_stages(cell)
-        cells[name] = (number, cell, stages)
-        deck.add_cell_states(number, cell)
-    # biases are planned from the verilog truth table, which the session's own dc states
-    # must then reproduce
-    bias_number = 0
-    for name, (number, cell, stages) in cells.items():
         truth = verilog_truths.get(name)
         if truth is None:
             raise ModelError(f"no reference truth table for {name}")
-        biases = arc_biases(name, stages, cell.inputs, cell.outputs, truth)
-        plans[name] = []
-        for bias in biases:
-            deck.add_bias(bias_number, cell, stages[bias.stage], bias)
-            plans[name].append((bias_number, bias))
-            bias_number += 1
+        plan = arc_plan(name, stages, cell.inputs, cell.outputs, truth)
+        branches = [b for stage in stages for segment in stage_segments(stage) for b in segment.branches]
+        cells[name] = (cell, stages, plan, branches)
 
-    text = deck.text(list(cell_paths.values()))
-    tables = ngspice.run(text, kit.name, ["states.txt", "banks.txt", "ramps.txt"], cache=cache)
+    measured = {}
+    states = {}
+    summaries = {}
+    times = {}
+    owner = {}
+    for group in session_groups(kit, list(cell_paths)):
+        start = time.perf_counter()
+        deck = StatesDeck(kit, corner)
+        numbers = {}
+        for name in group:
+            cell, stages, plan, _ = cells[name]
+            deck.add_cell_states(len(numbers), cell)
+            numbers[name] = len(numbers)
+        summary_plan = []
+        for name in group:
+            for stage, pin, side in cells[name][2]:
+                held = {net: side[net] for net in stage.inputs if net != pin}
+                key = summary_key(pin, stage.output, held)
+                if (name, key) not in summaries:
+                    summaries[name, key] = len(summary_plan)
+                    summary_plan.append((name, key))
+                    deck.add_summary(len(summary_plan) - 1, stage, pin, held)
+        result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(), cache=cache)
+        summary_data = _read_chunks(result, "summary")
+        for name in group:
+            cell = cells[name][0]
+            states[name] = _read_states(result["states.txt"], numbers[name], cell, corner.vdd)
+        for number, (name, key) in enumerate(summary_plan):
+            summaries[name, key] = _summary_tables(summary_data, number, deck.axis)
+
+        fresh = []
+        for name in group:
+            for branch in cells[name][3]:
+                if branch.key not in owner:
+                    owner[branch.key] = name
+                    fresh.append(branch)
+        if fresh:
+            for kind, reader in (("currents", _current_tables), ("charges", _charge_tables)):
+                branch_deck = BranchDeck(kit, corner, kind)
+                for number, branch in enumerate(fresh):
+                    getattr(branch_deck, f"add_{kind}")(number, branch)
+                result = ngspice.run(branch_deck.text(), kit.name, branch_deck.outputs(), cache=cache)
+                for key, values in reader(branch_deck, result).items():
+                    measured.setdefault(key, {})[kind] = values
+        times[",".join(group)] = time.perf_counter() - start
+
+    tables = {}
+    network_of = {b.key: (b.network, b.roles) for _, _, _, branches in cells.values() for b in branches}
+    for key, parts in measured.items():
+        network, roles = network_of[key]
+        tables[key] = BranchTables(key, network, roles, corner.vdd, parts["currents"], parts["charges"])
 
     models = {}
-    for name, (number, cell, stages) in cells.items():
-        truth, leakage, op_currents = _read_states(tables["states.txt"], number, cell, corner.vdd)
+    for name, (cell, stages, plan, branches) in cells.items():
+        truth, leakage, op_currents = states[name]
         expected = verilog_truths[name]
         for vector, levels in truth.items():
             want = tuple("z" if v in ("z", "x") else v for v in expected[vector])
@@ -401,13 +593,38 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True):
                 raise ModelError(f"{name} at {corner.name}: transistors give {levels} for "
                                  f"{dict(zip(cell.inputs, vector))}, the Verilog model {want}")
         model = CellModel(name, corner.name, corner.vdd, corner.temp, cell.ports, cell.inputs,
-                          cell.outputs, truth, leakage,
-                          [(s.inputs, s.output, s.internal) for s in stages], cell.capacitors)
-        for bias_number_, bias in plans[name]:
-            model.biases[bias.key] = _stage_tables(deck, tables, bias_number_, corner.vdd)
-        model.op_check = _op_check(model, op_currents, plans[name], stages)
+                          cell.outputs, truth, leakage, [stage_record(s) for s in stages], cell.capacitors)
+        model.tables = {b.key: tables[b.key] for b in branches}
+        for stage, pin, side in plan:
+            held = {net: side[net] for net in stage.inputs if net != pin}
+            key = summary_key(pin, stage.output, held)
+            model.summary[key] = summaries[name, key]
+        for stage, pin, side in plan:
+            vector = tuple(1 if p == pin else side[p] for p in cell.inputs)
+            model.op_check[summary_key(pin, stage.output, side)] = dict(
+                vector=list(vector), related=pin, output=stage.output, side=side,
+                ngspice_a=op_currents[vector][cell.outputs.index(stage.output)])
+        recheck_operating_point(model)
         models[name] = model
+    if stats is not None:
+        stats.update(sessions_s=times, branch_tables=len(tables),
+                     segments=sum(len(stage["segments"]) for model in models.values() for stage in model.stages))
     return models
+
+
+def _summary_tables(data, number, axis):
+    count = len(axis)
+    swept = data["v(ramp)"]
+    if len(swept) != count or not np.allclose(swept, axis, atol=1e-6):
+        raise ModelError(f"the summary sweep gave {len(swept)} points, not the {count}-point axis")
+    pull_down = np.empty((count, count))
+    pull_up = np.empty((count, count))
+    for k in range(count):
+        tag = f"s{number}o{k}"
+        pull_down[k] = data[f"i(v{tag}ss)"]
+        pull_up[k] = -data[f"i(v{tag}dd)"]
+    # pull-up in its own rail-referenced coordinates (vdd - vin, vdd - vout)
+    return pull_down, pull_up[::-1, ::-1]
 
 
 def _read_states(table, number, cell, vdd):
@@ -445,88 +662,12 @@ def _read_states(table, number, cell, vdd):
     return truth, leakage, op_currents
 
 
-def _currents(table, tag):
-    # device terminal currents: ngspice gives the current into a source's positive node
-    return {terminal: -table[f"i(v{tag}{terminal})"] for terminal in ("in", "out", "dd", "ss")}
-
-
-def _stage_tables(deck, tables, number, vdd):
-    axis = deck.axis
-    banks = tables["banks.txt"]
-    ramps = tables["ramps.txt"]
-    swept = banks["v(ramp)"]
-
-    pull_down = np.empty((len(axis), len(axis)))
-    pull_up = np.empty((len(axis), len(axis)))
-    for k in range(len(axis)):
-        current = _currents(banks, f"b{number}o{k}")
-        pull_down[k] = np.interp(axis, swept, -current["ss"])
-        pull_up[k] = np.interp(axis, swept, current["dd"])
-    # pull-up table in its own rail-referenced coordinates (vdd - vin, vdd - vout)
-    pull_up = pull_up[::-1, ::-1]
-
-    low, high, start, duration = deck.ramp()
-    slope = (high - low) / duration
-    time = ramps["time"]
-    margin = 1.5 * RAMP_ROUNDING
-    inside = (time > start + margin) & (time < start + duration - margin)
-    cap_axis = grid(vdd, 2 * GRID_DIVISIONS)
-    window = 0.5 * (cap_axis[1] - cap_axis[0])
-
-    caps = {}
-    cap_axes = {}
-    voltage = ramps["v(ramp)"][inside]
-    for bank, driven, held_values in (("o", "out", deck.axis), ("i", "in", deck.held_out)):
-        result = {t: np.empty((len(held_values), len(cap_axis))) for t in ("in", "out", "vdd", "vss")}
-        for k in range(len(held_values)):
-            tag = f"b{number}{bank}{k}"
-            transient = _currents(ramps, tag)
-            static = _currents(banks, tag)
-            for terminal, label in (("in", "in"), ("out", "out"), ("dd", "vdd"), ("ss", "vss")):
-                dc_line = CubicSpline(swept, static[terminal])(voltage)
-                samples = (transient[terminal][inside] - dc_line) / slope
-                result[label][k] = _window_average(voltage, samples, cap_axis, window)
-        for terminal, values in result.items():
-            # every table is indexed (vin, vout)
-            caps[f"{terminal}_{driven}"] = values if driven == "out" else values.T
-        cap_axes[driven] = (np.asarray(held_values, float), cap_axis)
-    return StageTables(vdd, axis, pull_down, pull_up, cap_axes, caps)
-
-
-def _window_average(voltage, samples, centres, half_width):
-    out = np.empty(len(centres))
-    for j, centre in enumerate(centres):
-        chosen = np.abs(voltage - centre) <= half_width
-        if not np.any(chosen):
-            raise ModelError(f"no ramp sample within {half_width * 1e3:.1f} mV of {centre:.3f} V")
-        out[j] = samples[chosen].mean()
-    return out
-
-
-def _op_check(model, op_currents, plan, stages):
-    """Model current at vin = vdd, vout = vdd / 2 against an ngspice operating point."""
-    results = {}
-    vdd = model.vdd
-    for _, bias in plan:
-        stage = stages[bias.stage]
-        if stage.output not in model.outputs:
-            continue
-        tables = model.biases[bias.key]
-        vector = tuple(1 if p == bias.switching else bias.held.get(p, 0) for p in model.inputs)
-        column = model.outputs.index(stage.output)
-        ngspice_current = op_currents[vector][column]
-        current, _, _ = tables.current(np.array(vdd), np.array(vdd / 2))
-        model_current = -float(current)
-        results[bias.key] = dict(vector=list(vector), model_a=model_current, ngspice_a=ngspice_current)
-    return results
-
-
 def recheck_operating_point(model):
-    """Model currents of the operating-point check taken afresh from the tables as they are now."""
-    vdd = np.array(model.vdd)
-    for key, entry in model.op_check.items():
-        current, _, _ = model.biases[key].current(vdd, vdd / 2)
-        entry["model_a"] = -float(current)
+    """Model currents of the operating-point check, stack nodes solved from the segment tables."""
+    for entry in model.op_check.values():
+        side = {pin: int(level) for pin, level in entry["side"].items()}
+        arc = ArcModel(model, entry["related"], entry["output"], side)
+        entry["model_a"] = -output_current(arc, model.vdd, model.vdd / 2)
     return model
 
 

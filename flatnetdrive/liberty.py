@@ -41,17 +41,19 @@ class ArcSolver:
         points = list(zip(np.ravel(slews), np.ravel(loads)))
         fresh = sorted({p for p in points if p not in self.known})
         if fresh:
-            s = np.array([p[0] for p in fresh])
-            c = np.array([p[1] for p in fresh])
+            count = len(fresh)
+            s = np.array([p[0] for p in fresh] * 2)
+            c = np.array([p[1] for p in fresh] * 2)
+            rising = np.repeat([True, False], count)
+            edge = solve_edge(self.model, self.arc, self.thresholds, s, c, rising)
             results = {}
-            for input_rising in (True, False):
-                edge = solve_edge(self.model, self.arc, self.thresholds, s, c, input_rising)
+            for input_rising, part in ((True, slice(0, count)), (False, slice(count, None))):
                 output_rising = input_rising == (self.arc.sense == "positive_unate")
                 word = "rise" if output_rising else "fall"
-                results[f"cell_{word}"] = edge.delay
-                results[f"{word}_transition"] = edge.transition
-                results[f"{word}_power"] = edge.energy
-                results[f"charge_{'rise' if input_rising else 'fall'}"] = edge.input_charge
+                results[f"cell_{word}"] = edge.delay[part]
+                results[f"{word}_transition"] = edge.transition[part]
+                results[f"{word}_power"] = edge.energy[part]
+                results[f"charge_{'rise' if input_rising else 'fall'}"] = edge.input_charge[part]
             for number, point in enumerate(fresh):
                 self.known[point] = {name: float(values[number]) for name, values in results.items()}
         shape = np.shape(slews)
@@ -69,10 +71,12 @@ def refine(solver, slews, loads, max_points=MAX_POINTS):
     loads = np.array(sorted(loads), float)
     while True:
         grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
-        corners = solver(grid_s, grid_l)
         mid_s = 0.5 * (slews[:-1] + slews[1:])
         mid_l = 0.5 * (loads[:-1] + loads[1:])
         cs, cl = np.meshgrid(mid_s, mid_l, indexing="ij")
+        # grid and centres in one batch
+        solver(np.concatenate([grid_s.ravel(), cs.ravel()]), np.concatenate([grid_l.ravel(), cl.ravel()]))
+        corners = solver(grid_s, grid_l)
         centre = solver(cs, cl)
         worst = np.zeros(cs.shape)
         for name in TIMING:
@@ -85,18 +89,21 @@ def refine(solver, slews, loads, max_points=MAX_POINTS):
         # choose the axis by the error at the edge midpoints of each failing cell
         add_s = set()
         add_l = set()
+        edge_points = [(mid_s[i], loads[j]) for i, j in failing] + [(mid_s[i], loads[j + 1]) for i, j in failing] \
+            + [(slews[i], mid_l[j]) for i, j in failing] + [(slews[i + 1], mid_l[j]) for i, j in failing]
+        solver(np.array([p[0] for p in edge_points]), np.array([p[1] for p in edge_points]))
         es, el = np.meshgrid(mid_s, loads, indexing="ij")
-        edge_s = solver(es, el)
         fs, fl = np.meshgrid(slews, mid_l, indexing="ij")
-        edge_l = solver(fs, fl)
         for i, j in failing:
+            edge_s = solver(es[i:i + 1, j:j + 1], el[i:i + 1, j:j + 1])
+            edge_l = solver(fs[i:i + 1, j:j + 1], fl[i:i + 1, j:j + 1])
             error_s = error_l = 0.0
             for name in TIMING:
                 v = corners[name]
                 along_s = 0.5 * (v[i, j] + v[i + 1, j])
-                error_s = max(error_s, abs(along_s - edge_s[name][i, j]) / half_bound(edge_s[name][i, j]))
+                error_s = max(error_s, abs(along_s - edge_s[name][0, 0]) / half_bound(edge_s[name][0, 0]))
                 along_l = 0.5 * (v[i, j] + v[i, j + 1])
-                error_l = max(error_l, abs(along_l - edge_l[name][i, j]) / half_bound(edge_l[name][i, j]))
+                error_l = max(error_l, abs(along_l - edge_l[name][0, 0]) / half_bound(edge_l[name][0, 0]))
             if error_s >= error_l:
                 add_s.add(i)
             else:
@@ -115,20 +122,26 @@ def start_index(low, high, points=START_POINTS):
     return np.geomspace(low, high, points)
 
 
-def max_load(model, arc, thresholds, slew, target_transition):
-    """Load at which the slower output transition reaches the target, by bisection on a log scale."""
-    low, high = 1e-15, 20e-12
-    for _ in range(12):
-        middle = np.sqrt(low * high)
-        worst = 0.0
-        for input_rising in (True, False):
-            edge = solve_edge(model, arc, thresholds, np.array([slew]), np.array([middle]), input_rising)
-            worst = max(worst, float(edge.transition[0]))
-        if worst > target_transition:
-            high = middle
-        else:
-            low = middle
-    return float(np.sqrt(low * high))
+def max_load(model, arc, thresholds, slew, target_transition, low=1e-15, high=20e-12, points=25):
+    """Load at which the slower output transition reaches the target.
+
+    Two batches, the second inside the bracket of the first, each interpolated on log scales.
+    """
+    for _ in range(2):
+        loads = np.geomspace(low, high, points)
+        edge = solve_edge(model, arc, thresholds, np.full(2 * points, slew), np.tile(loads, 2),
+                          np.repeat([True, False], points))
+        worst = np.maximum(edge.transition[:points], edge.transition[points:])
+        above = np.flatnonzero(worst > target_transition)
+        if above.size == 0 or above[0] == 0:
+            raise LibertyError(f"{model.cell} {arc_name(arc)}: the output transition at {slew * 1e12:g} ps "
+                               f"does not cross {target_transition * 1e12:g} ps between {low * 1e15:g} fF "
+                               f"and {high * 1e15:g} fF")
+        k = above[0]
+        low, high = loads[k - 1], loads[k]
+        share = (np.log(target_transition) - np.log(worst[k - 1])) / (np.log(worst[k]) - np.log(worst[k - 1]))
+        found = float(np.exp(np.log(low) + share * (np.log(high) - np.log(low))))
+    return found
 
 
 def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range=None):

@@ -10,6 +10,7 @@ from .kits import ROOT
 
 SUPPLIES = ("VDD", "VSS", "VPWR", "VGND", "VPB", "VNB")
 POSITIVE = ("VDD", "VPWR", "VPB")
+GROUNDS = ("VSS", "VGND", "VNB")
 
 
 class NetlistError(ValueError):
@@ -69,6 +70,45 @@ class Stage:
     output: str
     internal: list
     transistors: list = field(repr=False)
+
+
+@dataclass
+class Branch:
+    """Fingers of one network that share their gate and both nodes."""
+    network: str          # "pull_down" or "pull_up"
+    gate: str
+    outer: str            # node away from the rail
+    inner: str            # node towards the rail, or the rail
+    rail: str
+    fingers: list = field(repr=False)
+    key: str = ""
+
+    @property
+    def floating(self):
+        return self.inner != self.rail
+
+    @property
+    def roles(self):
+        """Table axes: gate, outer node and, off the rail, the inner node."""
+        return ("gate", "outer", "inner") if self.floating else ("gate", "outer")
+
+    def net(self, role):
+        return {"gate": self.gate, "outer": self.outer, "inner": self.inner, "rail": self.rail}[role]
+
+
+@dataclass
+class Segment:
+    """Parallel branches between two nodes of a network."""
+    network: str
+    outer: str
+    inner: str
+    rail: str
+    branches: list
+
+    @property
+    def axes(self):
+        gates = sorted({b.gate for b in self.branches})
+        return gates + [self.outer] + ([self.inner] if self.inner != self.rail else [])
 
 
 def parse_cell(path, name):
@@ -172,6 +212,100 @@ def find_stages(cell):
     for index, stage in enumerate(order):
         stage.index = index
     return order
+
+
+def stage_segments(stage, max_axes=3):
+    """Split both networks of a stage into segments at their internal nodes.
+
+    Fingers that share gate and both nodes form one branch with their diffusion summed.
+    Branches between the same two nodes are one segment when one node is the rail, and
+    segments of their own otherwise.
+    """
+    segments = []
+    for network, polarity, rails in (("pull_down", "n", GROUNDS), ("pull_up", "p", POSITIVE)):
+        devices = [t for t in stage.transistors if t.polarity == polarity]
+        if not devices:
+            raise NetlistError(f"stage {stage.output} has no {network.replace('_', '-')} network")
+        rail_nets = {n for t in devices for n in (t.drain, t.source) if n in rails}
+        if len(rail_nets) != 1:
+            raise NetlistError(f"stage {stage.output}: the {network.replace('_', '-')} network reaches "
+                               f"{sorted(rail_nets) or 'no rail'}, not one rail")
+        rail = rail_nets.pop()
+        for t in devices:
+            wrong = {t.drain, t.source, t.bulk} & (set(SUPPLIES) - set(rails))
+            if wrong or t.bulk not in rails:
+                raise NetlistError(f"{t.name} of stage {stage.output} is tied to {t.bulk} and "
+                                   f"{sorted(wrong)}, outside its network's rail")
+        depth = _rail_distance(devices, rail)
+        groups = {}
+        for t in devices:
+            first, second = sorted((t.drain, t.source), key=lambda n: (-depth[n], n != stage.output, n))
+            groups.setdefault((t.gate, first, second), []).append(t)
+        branches = [Branch(network, gate, outer, inner, rail, fingers, branch_key(fingers, outer, rail))
+                    for (gate, outer, inner), fingers in sorted(groups.items())]
+        by_nodes = {}
+        for branch in branches:
+            if branch.floating:
+                segments.append(Segment(network, branch.outer, branch.inner, rail, [branch]))
+            else:
+                by_nodes.setdefault(branch.outer, []).append(branch)
+        for outer, members in sorted(by_nodes.items()):
+            segments.append(Segment(network, outer, rail, rail, members))
+    for segment in segments:
+        if len(segment.axes) > max_axes:
+            raise NetlistError(f"stage {stage.output}: segment {segment.outer}-{segment.inner} needs "
+                               f"{len(segment.axes)} axes ({', '.join(segment.axes)}), more than {max_axes}")
+    return segments
+
+
+def _rail_distance(devices, rail):
+    neighbours = {}
+    for t in devices:
+        neighbours.setdefault(t.drain, set()).add(t.source)
+        neighbours.setdefault(t.source, set()).add(t.drain)
+    depth = {rail: 0}
+    frontier = [rail]
+    while frontier:
+        following = []
+        for net in frontier:
+            for other in sorted(neighbours.get(net, ())):
+                if other not in depth:
+                    depth[other] = depth[net] + 1
+                    following.append(other)
+        frontier = following
+    return depth
+
+
+def device_parameters(transistor):
+    values = {}
+    for word in transistor.params.split():
+        name, _, value = word.partition("=")
+        values[name.lower()] = _spice_number(value) if value else None
+    return values
+
+
+def branch_key(fingers, outer, rail):
+    """Identity of a branch's tables: model, width, length, diffusion per node and finger count."""
+    sizes = []
+    area = {"outer": 0.0, "inner": 0.0}
+    perimeter = {"outer": 0.0, "inner": 0.0}
+    others = set()
+    for finger in fingers:
+        values = device_parameters(finger)
+        sizes.append((values.get("w"), values.get("l")))
+        for node, side in ((finger.drain, "d"), (finger.source, "s")):
+            place = "outer" if node == outer else "inner"
+            area[place] += values.get(f"a{side}") or 0.0
+            perimeter[place] += values.get(f"p{side}") or 0.0
+        others |= {f"{k}={v:g}" for k, v in values.items() if k not in ("w", "l", "ad", "as", "pd", "ps")}
+    widths = sorted({w for w, _ in sizes})
+    lengths = sorted({l for _, l in sizes})
+    kind = "rail" if {fingers[0].drain, fingers[0].source} & {rail} else "floating"
+    words = [fingers[0].model, "w=" + ",".join(f"{w:.4g}" for w in widths),
+             "l=" + ",".join(f"{l:.4g}" for l in lengths), f"nf={len(fingers)}",
+             f"outer={area['outer']:.4g}/{perimeter['outer']:.4g}",
+             f"inner={area['inner']:.4g}/{perimeter['inner']:.4g}", kind, *sorted(others)]
+    return " ".join(words)
 
 
 def _topological(stages, primary):

@@ -49,86 +49,164 @@ class Ramp:
 
 
 class ArcModel:
-    """Node equations of one arc: a driven input, stage outputs as states, wiring and load."""
+    """Node equations of one stage: driven inputs, then stack nodes and the output as states.
 
-    def __init__(self, model, bias_keys, related, output):
+    The related input is node 0 and follows the waveform, the other stage inputs are held at
+    their side levels, and every branch of the stage's segments sees its own node voltages.
+    """
+
+    def __init__(self, model, related, output, side):
         self.vdd = model.vdd
-        self.stages = []
-        nodes = [related]
-        for key in bias_keys:
-            tables = model.biases[key]
-            _, stage_number, switching, _ = key.split("/", 3)
-            inputs, stage_output, _ = model.stages[int(stage_number)]
-            if switching not in nodes:
-                raise SolverError(f"{key}: input {switching} is not a node of the arc")
-            nodes.append(stage_output)
-            self.stages.append((nodes.index(switching), len(nodes) - 1, tables))
-        if nodes[-1] != output:
-            raise SolverError(f"the arc ends at {nodes[-1]}, not {output}")
-        self.nodes = nodes
-        size = len(nodes)
+        found = [stage for stage in model.stages if stage["output"] == output]
+        if not found:
+            raise SolverError(f"{model.cell} has no stage driving {output}")
+        stage = found[0]
+        if related not in stage["inputs"]:
+            raise SolverError(f"input {related} does not drive the stage of {output}")
+        others = [net for net in stage["inputs"] if net != related]
+        missing = [net for net in others if net not in side]
+        if missing:
+            raise SolverError(f"no level for side input {', '.join(missing)} of the stage of {output}")
+        self.nodes = [related, *others, *stage["internal"], output]
+        self.driven = 1 + len(others)
+        self.levels = np.array([self.vdd * float(side[net]) for net in others])
+        self.branches = []
+        for segment in stage["segments"]:
+            for branch in segment["branches"]:
+                tables = model.tables[branch["key"]]
+                nodes = [self.nodes.index(branch[role]) for role in tables.roles]
+                inner = self.nodes.index(branch["inner"]) if branch["inner"] in self.nodes else None
+                self.branches.append((tables, nodes, inner, _scatter(tables, nodes)))
+
+        size = len(self.nodes)
         self.wire = np.zeros((size, size))
         self.wire_vdd = np.zeros(size)
         for first, second, farad in model.wiring:
             for near, far in ((first, second), (second, first)):
-                if near not in nodes:
+                if near not in self.nodes:
                     continue
-                i = nodes.index(near)
+                i = self.nodes.index(near)
                 self.wire[i, i] += farad
-                if far in nodes:
-                    self.wire[i, nodes.index(far)] -= farad
+                if far in self.nodes:
+                    self.wire[i, self.nodes.index(far)] -= farad
             for supply, other in ((first, second), (second, first)):
-                if supply in POSITIVE and other in nodes:
-                    self.wire_vdd[nodes.index(other)] -= farad
+                if supply in POSITIVE and other in self.nodes:
+                    self.wire_vdd[self.nodes.index(other)] -= farad
 
     @property
     def size(self):
         return len(self.nodes)
 
-    def currents(self, voltages, want_jacobian=True):
-        """Stage currents into each node and, if asked, their jacobian."""
+    def _frame(self, tables, voltages, nodes):
+        x = voltages[:, nodes]
+        return x if tables.network == "pull_down" else self.vdd - x
+
+    def evaluate(self, voltages, load, want_jacobian=True):
+        """Channel currents into each node, their jacobian, the capacitance matrix with wiring and
+        load, the supply row of the capacitances and the channel current out of the supply."""
         batch = voltages.shape[0]
         size = self.size
         current = np.zeros((batch, size))
         jacobian = np.zeros((batch, size, size)) if want_jacobian else None
-        for a, b, tables in self.stages:
-            out, d_in, d_out = tables.current(voltages[:, a], voltages[:, b])
-            current[:, b] += out
-            if want_jacobian:
-                jacobian[:, b, a] += d_in
-                jacobian[:, b, b] += d_out
-        return current, jacobian
-
-    def capacitance(self, voltages, load):
-        """Capacitance matrix of the nodes: stage tables, wiring and the load."""
-        batch = voltages.shape[0]
-        size = self.size
         cap = np.broadcast_to(self.wire, (batch, size, size)).copy()
-        for a, b, tables in self.stages:
-            vin = voltages[:, a]
-            vout = voltages[:, b]
-            cap[:, a, a] += tables.cap("in_in", vin, vout)
-            cap[:, a, b] += tables.cap("in_out", vin, vout)
-            cap[:, b, a] += tables.cap("out_in", vin, vout)
-            cap[:, b, b] += tables.cap("out_out", vin, vout)
         cap[:, -1, -1] += load
-        return cap
+        supply = np.broadcast_to(self.wire_vdd, (batch, size)).copy()
+        pull_up = np.zeros(batch)
+        for tables, nodes, inner, (rows, columns, quantities, supply_columns, supply_quantities) in self.branches:
+            value, grad = tables.combined.evaluate(self._frame(tables, voltages, nodes),
+                                                   1 if want_jacobian else False)
+            flow = tables.sign * value[:, 0]
+            outer = nodes[1]
+            current[:, outer] -= flow
+            if inner is not None:
+                current[:, inner] += flow
+            elif tables.network == "pull_up":
+                pull_up += value[:, 0]
+            if want_jacobian:
+                # the frame's sign and the flow's sign cancel
+                jacobian[:, outer, nodes] -= grad[:, :, 0]
+                if inner is not None:
+                    jacobian[:, inner, nodes] += grad[:, :, 0]
+            cap[:, rows, columns] += value[:, quantities]
+            if supply_columns:
+                supply[:, supply_columns] += value[:, supply_quantities]
+        return Evaluation(current, jacobian, cap, supply, pull_up)
 
-    def pull_up(self, voltages):
-        total = np.zeros(voltages.shape[0])
-        for a, b, tables in self.stages:
-            total = total + tables.pull_up_current(voltages[:, a], voltages[:, b])
-        return total
 
-    def supply_charge(self, middle, change):
-        """Charge into the supply terminals over a step, from the midpoint capacitances."""
-        supply = change @ self.wire_vdd
-        for a, b, tables in self.stages:
-            vin = middle[:, a]
-            vout = middle[:, b]
-            supply = supply + tables.cap("vdd_in", vin, vout) * change[:, a]
-            supply = supply + tables.cap("vdd_out", vin, vout) * change[:, b]
-        return supply
+def _scatter(tables, nodes):
+    """Index arrays that place a branch's capacitances in the node matrix and the supply row."""
+    count = len(tables.rows)
+    rows, columns, quantities = [], [], []
+    supply_columns, supply_quantities = [], []
+    for column_number, column in enumerate(nodes):
+        base = 1 + column_number * count
+        for row, node in enumerate(nodes):
+            rows.append(node)
+            columns.append(column)
+            quantities.append(base + row)
+        if tables.network == "pull_up":
+            supply_columns.append(column)
+            supply_quantities.append(base + count - 1)
+    return (np.array(rows), np.array(columns), np.array(quantities), supply_columns,
+            np.array(supply_quantities, int))
+
+
+@dataclass
+class Evaluation:
+    current: np.ndarray       # (batch, nodes) channel current into each node
+    jacobian: np.ndarray      # (batch, nodes, nodes) or None
+    cap: np.ndarray           # (batch, nodes, nodes) dQ_row / dV_column
+    supply: np.ndarray        # (batch, nodes) dQ_supply / dV_column
+    pull_up: np.ndarray       # (batch,) channel current out of the supply
+
+    def take(self, index):
+        return Evaluation(self.current[index], None if self.jacobian is None else self.jacobian[index],
+                          self.cap[index], self.supply[index], self.pull_up[index])
+
+    def put(self, index, other):
+        self.current[index] = other.current
+        self.cap[index] = other.cap
+        self.supply[index] = other.supply
+        self.pull_up[index] = other.pull_up
+
+
+def settle(arc, voltages, free, max_iterations=200):
+    """Stable DC state of the free nodes from a starting guess, by pseudo-transient continuation."""
+    voltage = np.array(voltages, float)
+    free = np.asarray(free)
+    load = np.zeros(voltage.shape[0])
+    step = 1e-12
+    for _ in range(max_iterations):
+        point = arc.evaluate(voltage, load)
+        matrix = point.cap[:, free][:, :, free] / step - point.jacobian[:, free][:, :, free]
+        delta = np.linalg.solve(matrix, point.current[:, free][..., None])[..., 0]
+        delta = np.clip(delta, -0.1 * arc.vdd, 0.1 * arc.vdd)
+        voltage[:, free] += delta
+        if step >= 1e-3 and np.max(np.abs(delta)) < 1e-9:
+            return voltage
+        step = min(3 * step, 1.0)
+    raise SolverError(f"the dc state did not settle within {max_iterations} iterations")
+
+
+def output_current(arc, vin, vout):
+    """Current into the output from the stage at fixed input and output, stack nodes solved."""
+    voltage = np.empty((1, arc.size))
+    voltage[0, 0] = vin
+    voltage[0, 1:arc.driven] = arc.levels
+    voltage[0, arc.driven:] = vout
+    free = np.arange(arc.driven, arc.size - 1)
+    if free.size:
+        voltage = settle(arc, voltage, free)
+    return float(arc.evaluate(voltage, np.zeros(1), want_jacobian=False).current[0, -1])
+
+
+def initial_state(arc, vin, guess):
+    """DC state of every state node with the related input at vin."""
+    voltage = np.empty((1, arc.size))
+    voltage[0, 0] = vin
+    voltage[0, 1:arc.driven] = arc.levels
+    voltage[0, arc.driven:] = guess
+    return settle(arc, voltage, np.arange(arc.driven, arc.size))[0, arc.driven:]
 
 
 @dataclass
@@ -151,15 +229,17 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
     load = np.asarray(load, float)
     batch = load.shape[0]
     size = arc.size
+    driven = arc.driven
     tolerance = tolerance or 2e-4 * vdd
     breaks = np.stack(waveform.breakpoints(), axis=1)
 
     t = np.zeros(batch)
     voltage = np.zeros((batch, size))
     voltage[:, 0] = waveform.value(t)
-    voltage[:, 1:] = initial
-    current, _ = arc.currents(voltage, want_jacobian=False)
-    rate = _rates(arc.capacitance(voltage, load), current, waveform.slope(t))
+    voltage[:, 1:driven] = arc.levels
+    voltage[:, driven:] = initial
+    point = arc.evaluate(voltage, load, want_jacobian=False)
+    rate = _rates(point.cap, point.current, waveform.slope(t), driven)
     step = np.clip(waveform.duration / 50, 1e-14, 1e-12)
     previous_rate = rate.copy()
     previous_step = step.copy()
@@ -168,8 +248,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
 
     times = [[0.0] for _ in range(batch)]
     volts = [[voltage[i].copy()] for i in range(batch)]
-    pull_up = arc.pull_up(voltage)
-    leakage = pull_up.copy()
+    leakage = point.pull_up.copy()
     supply_total = np.zeros(batch)
     input_total = np.zeros(batch)
     supplies = [[0.0] for _ in range(batch)]
@@ -189,43 +268,45 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         t1 = t0 + h
         u1 = waveform.value(t1, index)
         du = u1 - v0[:, 0]
-        current0 = current[index]
+        start = point.take(index)
         case_load = load[index]
 
-        v1 = v0 + h[:, None] * r0
-        v1[:, 0] = u1
-        converged = np.zeros(len(index), bool)
-        for _ in range(NEWTON_ITERATIONS):
-            cap_mid = arc.capacitance(0.5 * (v0 + v1), case_load)
-            current1, jacobian1 = arc.currents(v1)
-            residual = (np.einsum("bij,bj->bi", cap_mid[:, 1:, 1:], v1[:, 1:] - v0[:, 1:])
-                        + cap_mid[:, 1:, 0] * du[:, None]
-                        - 0.5 * h[:, None] * (current0[:, 1:] + current1[:, 1:]))
-            matrix = cap_mid[:, 1:, 1:] - 0.5 * h[:, None, None] * jacobian1[:, 1:, 1:]
-            delta = np.linalg.solve(matrix, -residual[..., None])[..., 0]
-            delta = np.clip(delta, -0.2 * vdd, 0.2 * vdd)
-            v1[:, 1:] += delta
-            converged = np.max(np.abs(delta), axis=1) < NEWTON_TOLERANCE
-            if np.all(converged):
-                break
-
-        slope1 = waveform.slope(t1, index)
-        current1, _ = arc.currents(v1, want_jacobian=False)
-        r1 = _rates(arc.capacitance(v1, case_load), current1, slope1)
-
-        # local truncation error against an explicit predictor
+        # second-order predictor, which also serves the truncation error
         predicted = np.where(fresh[index][:, None],
                              v0 + h[:, None] * r0,
                              v0 + h[:, None] * r0 + 0.5 * h[:, None] ** 2
                              * (r0 - previous_rate[index]) / previous_step[index][:, None])
+        v1 = predicted.copy()
+        v1[:, 0] = u1
+        converged = np.zeros(len(index), bool)
+        for _ in range(NEWTON_ITERATIONS):
+            end = arc.evaluate(v1, case_load)
+            # charge by the mean of the capacitances at both ends of the step
+            cap = 0.5 * (start.cap + end.cap)
+            states = cap[:, driven:, driven:]
+            residual = (np.einsum("bij,bj->bi", states, v1[:, driven:] - v0[:, driven:])
+                        + cap[:, driven:, 0] * du[:, None]
+                        - 0.5 * h[:, None] * (start.current[:, driven:] + end.current[:, driven:]))
+            matrix = states - 0.5 * h[:, None, None] * end.jacobian[:, driven:, driven:]
+            delta = np.linalg.solve(matrix, -residual[..., None])[..., 0]
+            delta = np.clip(delta, -0.2 * vdd, 0.2 * vdd)
+            v1[:, driven:] += delta
+            converged = np.max(np.abs(delta), axis=1) < NEWTON_TOLERANCE
+            if np.all(converged):
+                break
+
+        # the last evaluation lies within the newton tolerance of v1 and stands for it
+        slope1 = waveform.slope(t1, index)
+        r1 = _rates(end.cap, end.current, slope1, driven)
+
+        # local truncation error against the predictor
         factor = np.where(fresh[index], 0.5, 1.0 / 6.0)
-        error = factor * np.max(np.abs(v1[:, 1:] - predicted[:, 1:]), axis=1)
+        error = factor * np.max(np.abs(v1[:, driven:] - predicted[:, driven:]), axis=1)
         accept = converged & (error <= tolerance)
         grow = np.clip(0.9 * (tolerance / np.maximum(error, 1e-30)) ** (1 / 3), 0.25, 2.0)
         grow = np.where(converged, grow, 0.25)
 
         taken = index[accept]
-        current[taken] = current1[accept]
         previous_rate[taken] = rate[taken]
         previous_step[taken] = h[accept]
         t[taken] = t1[accept]
@@ -241,12 +322,11 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         if np.any(accept):
             # charges by the step's own rule, so that the sums hold across ramp corners
             change = v1[accept] - v0[accept]
-            middle = 0.5 * (v0[accept] + v1[accept])
-            pull_up1 = arc.pull_up(v1[accept])
-            supply_total[taken] += (arc.supply_charge(middle, change)
-                                    + 0.5 * h[accept] * (pull_up[taken] + pull_up1))
-            input_total[taken] += np.einsum("bj,bj->b", cap_mid[accept, 0, :], change)
-            pull_up[taken] = pull_up1
+            first, last = start.take(accept), end.take(accept)
+            supply_total[taken] += (np.einsum("bj,bj->b", 0.5 * (first.supply + last.supply), change)
+                                    + 0.5 * h[accept] * (first.pull_up + last.pull_up))
+            input_total[taken] += np.einsum("bj,bj->b", 0.5 * (first.cap[:, 0, :] + last.cap[:, 0, :]), change)
+            point.put(taken, last)
             for position, case in enumerate(taken):
                 times[case].append(t1[accept][position])
                 volts[case].append(v1[accept][position].copy())
@@ -261,11 +341,11 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
                      [np.array(x) for x in supplies], [np.array(x) for x in inputs], leakage)
 
 
-def _rates(cap, current, input_slope):
-    rhs = current[:, 1:] - cap[:, 1:, 0] * input_slope[:, None]
-    rates = np.empty_like(current)
+def _rates(cap, current, input_slope, driven):
+    rhs = current[:, driven:] - cap[:, driven:, 0] * input_slope[:, None]
+    rates = np.zeros_like(current)
     rates[:, 0] = input_slope
-    rates[:, 1:] = np.linalg.solve(cap[:, 1:, 1:], rhs[..., None])[..., 0]
+    rates[:, driven:] = np.linalg.solve(cap[:, driven:, driven:], rhs[..., None])[..., 0]
     return rates
 
 

@@ -46,6 +46,29 @@ def inverter_model(kit, corner, inverter_netlist):
     return csm.characterise(kit, corner, {CELL: inverter_netlist}, truth)[CELL]
 
 
+STACKED = ("sg13g2_nor2_2", "sg13g2_nand2_1")
+
+
+@pytest.fixture(scope="session")
+def stacked_netlists(kit):
+    return netlist.extract(kit, list(STACKED))
+
+
+@pytest.fixture(scope="session")
+def stacked_models(kit, corner, stacked_netlists):
+    truths = {}
+    for name, path in stacked_netlists.items():
+        cell = netlist.parse_cell(path, name)
+        truths[name] = netlist.verilog_truth(kit, name, cell.inputs, cell.outputs)
+    return csm.characterise(kit, corner, stacked_netlists, truths)
+
+
+def find_arc(model, related):
+    found = [arc for arc in arcs.find_arcs(model) if arc.related == related]
+    assert len(found) == 1, f"{model.cell} should have one arc from {related}, found {found}"
+    return found[0]
+
+
 @pytest.fixture(scope="session")
 def inverter_arc(inverter_model):
     found = arcs.find_arcs(inverter_model)

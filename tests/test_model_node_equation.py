@@ -11,7 +11,7 @@ COUPLING = 2e-15
 INPUT_CAP = 3e-15
 RAMP_START = 30e-12
 RAMP_TIME = 20e-12
-KEY = "linear/0/A/"
+KEY = "linear"
 
 # solver within 1 mV, doubled coupling 100 mV off
 TOLERANCE = 3e-3
@@ -19,19 +19,19 @@ TOLERANCE = 3e-3
 
 def linear_model(coupling):
     # always-on linear pull-down, constant charges
-    axis = np.linspace(-0.1 * VDD, 1.1 * VDD, 49)
-    size = len(axis)
-
-    def constant(value):
-        return np.full((size, size), value)
-
-    caps = {"in_in": constant(INPUT_CAP), "in_out": constant(-coupling), "out_in": constant(-coupling),
-            "out_out": constant(OUTPUT_CAP), "vdd_in": constant(0.0), "vdd_out": constant(0.0)}
-    pull_down = CONDUCTANCE * np.tile(axis, (size, 1))
-    tables = csm.StageTables(VDD, axis, pull_down, constant(0.0), {"in": (axis, axis), "out": (axis, axis)},
-                             caps)
+    axis = csm.current_axis(VDD)
+    current = CONDUCTANCE * np.tile(axis, (len(axis), 1))
+    fine, held = len(csm.charge_axis(VDD)), csm.CHARGE_HELD
+    # rows gate, outer, rail
+    by_gate = np.broadcast_to([INPUT_CAP, -coupling, 0.0], (fine, held, 3)).copy()
+    by_output = np.broadcast_to([-coupling, OUTPUT_CAP, 0.0], (held, fine, 3)).copy()
+    tables = csm.BranchTables(KEY, "pull_down", ("gate", "outer"), VDD, current,
+                              {"gate": by_gate, "outer": by_output})
+    branch = dict(gate="A", outer="Y", inner="VSS", key=KEY)
+    stage = dict(inputs=["A"], output="Y", internal=[],
+                 segments=[dict(network="pull_down", outer="Y", inner="VSS", rail="VSS", branches=[branch])])
     return csm.CellModel("linear", "none", VDD, 25.0, ["A", "Y"], ["A"], ["Y"], {(0,): (1,), (1,): (0,)},
-                         {}, [(["A"], "Y", [])], [], {KEY: tables})
+                         {}, [stage], [], {KEY: tables})
 
 
 def closed_form(time, coupling):
@@ -46,7 +46,7 @@ def closed_form(time, coupling):
 
 
 def solve(coupling):
-    network = solver.ArcModel(linear_model(coupling), [KEY], "A", "Y")
+    network = solver.ArcModel(linear_model(coupling), "A", "Y", {})
     ramp = solver.Ramp(np.array([0.0]), np.array([VDD]), np.array([RAMP_START]), np.array([RAMP_TIME]))
     return solver.simulate(network, ramp, np.array([LOAD]), np.array([[VDD]]), 1e-3, 0.0)
 
@@ -94,9 +94,9 @@ def test_input_charge_is_conserved(waves):
 
 def test_arc_must_start_at_the_switching_input():
     with pytest.raises(solver.SolverError):
-        solver.ArcModel(linear_model(COUPLING), [KEY], "B", "Y")
+        solver.ArcModel(linear_model(COUPLING), "B", "Y", {})
 
 
 def test_arc_must_end_at_the_output():
     with pytest.raises(solver.SolverError):
-        solver.ArcModel(linear_model(COUPLING), [KEY], "A", "Z")
+        solver.ArcModel(linear_model(COUPLING), "A", "Z", {})

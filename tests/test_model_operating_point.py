@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from flatnetdrive import csm, kits
+from flatnetdrive import csm, kits, solver
 
 # shares of vdd; the last two off the table grid
 POINTS = [(1.0, 0.5), (0.0, 0.5), (1.0, 0.3125), (0.0, 0.6875)]
@@ -29,9 +29,8 @@ def operating_points(spice, reference_models, inverter_netlist, corner):
 
 
 def model_current(model, vin, vout):
-    (tables,) = model.biases.values()
-    current, _, _ = tables.current(np.array(vin * model.vdd), np.array(vout * model.vdd))
-    return float(current)
+    arc = solver.ArcModel(model, "A", "Y", {})
+    return solver.output_current(arc, vin * model.vdd, vout * model.vdd)
 
 
 @pytest.mark.parametrize("number", range(len(POINTS)), ids=[f"in{a:g}_out{b:g}" for a, b in POINTS])

@@ -1,58 +1,53 @@
+import copy
 import dataclasses
 
 import numpy as np
 import pytest
 
-from flatnetdrive import arcs, build, csm, netlist
+from flatnetdrive import arcs, build, csm, solver
 
 SLEW = 10e-12
 LOAD = 100e-15
 
 
-def swapped(tables):
-    return csm.StageTables(tables.vdd, tables.axis, tables.pull_up, tables.pull_down,
-                           tables.cap_axes, tables.caps)
+def by_network(model):
+    return {tables.network: tables for tables in model.tables.values()}
 
 
-def with_tables(model, inverter_netlist, tables):
-    # operating-point check redone on the new tables
-    changed = dataclasses.replace(model, biases=dict(tables), op_check={})
-    cell = netlist.parse_cell(inverter_netlist, model.cell)
-    stages = netlist.find_stages(cell)
-    plan = []
-    op_currents = {}
-    for number, key in enumerate(changed.biases):
-        _, stage, switching, held = key.split("/", 3)
-        levels = {net: int(level) for net, level in (item.split("=") for item in held.split(",") if item)}
-        plan.append((number, csm.Bias(model.cell, int(stage), switching, levels)))
-        entry = model.op_check[key]
-        op_currents[tuple(entry["vector"])] = [entry["ngspice_a"]]
-    changed.op_check = csm._op_check(changed, op_currents, plan, stages)
-    return changed
+def swapped(model):
+    # each branch takes the other network's tables, which share its rail-referenced frame
+    networks = by_network(model)
+    other = {"pull_down": networks["pull_up"], "pull_up": networks["pull_down"]}
+    return {key: csm.BranchTables(key, tables.network, tables.roles, tables.vdd,
+                                  other[tables.network].current, other[tables.network].charges)
+            for key, tables in model.tables.items()}
+
+
+def with_tables(model, tables):
+    changed = dataclasses.replace(model, tables=dict(tables), op_check=copy.deepcopy(model.op_check))
+    return csm.recheck_operating_point(changed)
 
 
 @pytest.fixture(scope="module")
-def swapped_model(inverter_model, inverter_netlist):
-    tables = {key: swapped(value) for key, value in inverter_model.biases.items()}
-    return with_tables(inverter_model, inverter_netlist, tables)
+def swapped_model(inverter_model):
+    return with_tables(inverter_model, swapped(inverter_model))
+
+
+def output_current(model, vin):
+    return solver.output_current(solver.ArcModel(model, "A", "Y", {}), vin, model.vdd / 2)
 
 
 def test_swap_exchanges_the_networks(inverter_model, swapped_model):
-    (key,) = inverter_model.biases
-    true, changed = inverter_model.biases[key], swapped_model.biases[key]
     vdd = inverter_model.vdd
-    down, _, _ = true.current(np.array(vdd), np.array(vdd / 2))
-    up, _, _ = true.current(np.array(0.0), np.array(vdd / 2))
-    swapped_down, _, _ = changed.current(np.array(vdd), np.array(vdd / 2))
-    swapped_up, _, _ = changed.current(np.array(0.0), np.array(vdd / 2))
+    down, up = output_current(inverter_model, vdd), output_current(inverter_model, 0.0)
+    swapped_down, swapped_up = output_current(swapped_model, vdd), output_current(swapped_model, 0.0)
 
     # mirrored currents
-    assert float(swapped_down) == pytest.approx(-float(up), rel=1e-9, abs=0), \
-        f"swapped pull-down {float(swapped_down):.4e} A, true pull-up {float(up):.4e} A"
-    assert float(swapped_up) == pytest.approx(-float(down), rel=1e-9, abs=0), \
-        f"swapped pull-up {float(swapped_up):.4e} A, true pull-down {float(down):.4e} A"
-    assert abs(float(down)) > 1.2 * abs(float(up)), \
-        f"pull-down {float(down):.4e} A should beat pull-up {float(up):.4e} A, else the swap shows nothing"
+    assert swapped_down == pytest.approx(-up, rel=1e-9, abs=0), \
+        f"swapped pull-down {swapped_down:.4e} A, true pull-up {up:.4e} A"
+    assert swapped_up == pytest.approx(-down, rel=1e-9, abs=0), \
+        f"swapped pull-up {swapped_up:.4e} A, true pull-down {down:.4e} A"
+    assert abs(down) > 1.2 * abs(up), f"pull-down {down:.4e} A should beat pull-up {up:.4e} A, else the swap shows nothing"
 
 
 @pytest.mark.parametrize("input_rising", [True, False], ids=["input_rise", "input_fall"])
@@ -78,8 +73,8 @@ def test_op_check_rejects_swapped_tables(inverter_model, swapped_model):
     assert swapped_error > build.OP_CHECK_LIMIT, f"swapped model op error {swapped_error:.3e}"
 
 
-def test_op_check_redone_on_true_tables_matches(inverter_model, inverter_netlist):
-    again = with_tables(inverter_model, inverter_netlist, inverter_model.biases)
+def test_op_check_redone_on_true_tables_matches(inverter_model):
+    again = with_tables(inverter_model, inverter_model.tables)
     assert again.op_check == inverter_model.op_check
 
 
@@ -111,11 +106,11 @@ def test_op_check_error_refuses_missing_check(inverter_model, op_check):
 
 @pytest.mark.parametrize("garble", ["nan", "shape"])
 def test_garbled_current_table_is_refused(inverter_model, garble):
-    (tables,) = inverter_model.biases.values()
-    pull_down = tables.pull_down.copy()
+    tables = by_network(inverter_model)["pull_down"]
+    current = tables.current.copy()
     if garble == "nan":
-        pull_down[3, 5] = np.nan
+        current[3, 5] = np.nan
     else:
-        pull_down = pull_down[:, :-1]
+        current = current[:, :-1]
     with pytest.raises(ValueError):
-        csm.StageTables(tables.vdd, tables.axis, pull_down, tables.pull_up, tables.cap_axes, tables.caps)
+        csm.BranchTables(tables.key, tables.network, tables.roles, tables.vdd, current, tables.charges)

@@ -1,96 +1,209 @@
+import itertools
+
 import numpy as np
+import numpy.polynomial.polynomial as poly
 import pytest
 
-from flatnetdrive.csm import Table2D
+from flatnetdrive.tables import Table
 
-X = np.array([0.0, 0.3, 1.0, 1.6, 3.0])
-Y = np.array([-1.0, -0.2, 0.5, 2.0])
-
-
-# cubic in each axis with cross terms, so the bicubic spline holds it exactly
-def surface(x, y):
-    return 1 + 2 * x - y + 0.7 * x * y + 0.5 * x**2 * y - 0.2 * y**3 + 0.3 * x**3 + 0.1 * x**3 * y**2
-
-
-def surface_dx(x, y):
-    return 2 + 0.7 * y + x * y + 0.9 * x**2 + 0.3 * x**2 * y**2
+AXES = {
+    2: [0.5 + 0.3 * np.arange(6), -1.0 + 0.75 * np.arange(5)],
+    3: [0.5 + 0.3 * np.arange(6), -1.0 + 0.75 * np.arange(5), 2.0 + 0.2 * np.arange(4)],
+}
+# degree two in each axis with cross terms up to x^2 y^2 (z^2), which the table holds exactly
+COEFFICIENTS = {
+    2: np.array([[1.0, -1.0, -0.3], [2.0, 0.7, 0.5], [0.4, -0.2, 0.1]]),
+    3: np.random.default_rng(7).uniform(-1, 1, (3, 3, 3)),
+}
 
 
-def surface_dy(x, y):
-    return -1 + 0.7 * x + 0.5 * x**2 - 0.6 * y**2 + 0.2 * x**3 * y
+def polynomial(c, points):
+    points = np.asarray(points, float)
+    if c.ndim == 2:
+        return poly.polyval2d(points[:, 0], points[:, 1], c)
+    return poly.polyval3d(points[:, 0], points[:, 1], points[:, 2], c)
 
 
-def continued(x, y):
-    xc = np.clip(x, X[0], X[-1])
-    yc = np.clip(y, Y[0], Y[-1])
-    return surface(xc, yc) + surface_dx(xc, yc) * (x - xc) + surface_dy(xc, yc) * (y - yc)
+def derivatives(c, points):
+    """Analytic gradient, shape (n, axes)."""
+    return np.stack([polynomial(poly.polyder(c, axis=k), points) for k in range(c.ndim)], 1)
 
 
-@pytest.fixture
-def table():
-    grid_x, grid_y = np.meshgrid(X, Y, indexing="ij")
-    return Table2D(X, Y, surface(grid_x, grid_y))
+def continued(c, axes, points):
+    """f(xc) + grad f(xc) . (x - xc) with xc the point clipped into the axes."""
+    points = np.asarray(points, float)
+    inside = np.clip(points, [a[0] for a in axes], [a[-1] for a in axes])
+    return polynomial(c, inside) + np.sum(derivatives(c, inside) * (points - inside), 1)
 
 
-def test_corner_values_differ(table):
-    corners = [table.values[i, j] for i in (0, -1) for j in (0, -1)]
-    assert len(set(corners)) == 4
+def build(dim, c=None):
+    axes = AXES[dim]
+    grid = np.stack(np.meshgrid(*axes, indexing="ij"), -1).reshape(-1, dim)
+    values = polynomial(COEFFICIENTS[dim] if c is None else c, grid)
+    return Table(axes, values.reshape([len(a) for a in axes]))
 
 
-@pytest.mark.parametrize("x, y", [(0.77, 1.3), (2.5, 1.1), (2.999, 1.999), (0.0, -1.0), (3.0, 2.0)])
-def test_inside(table, x, y):
-    assert table(x, y) == pytest.approx(surface(x, y), rel=1e-10, abs=1e-10)
+def points_inside(dim):
+    axes = AXES[dim]
+    off_grid = [a[0] + 1.37 * (a[1] - a[0]) for a in axes]
+    last_interval = [a[-1] - 0.29 * (a[1] - a[0]) for a in axes]
+    on_grid = [a[2] for a in axes]
+    ends = [list(p) for p in itertools.product(*[(a[0], a[-1]) for a in axes])]
+    return [off_grid, last_interval, on_grid] + ends
 
 
-@pytest.mark.parametrize("x, y", [
-    (-0.4, 0.7),      # low x
-    (3.5, 0.7),       # high x
-    (1.2, -1.6),      # low y
-    (1.2, 2.8),       # high y
-    (3.0 + 1e-6, 0.7),
-    (1.2, -1.0 - 1e-6),
-    (-0.4, 2.5),      # past a corner
-    (3.5, -1.6),
+def points_outside(dim):
+    axes = AXES[dim]
+    middle = [a[0] + 1.37 * (a[1] - a[0]) for a in axes]
+    points = []
+    for k, a in enumerate(axes):
+        for beyond in (a[0] - 0.4, a[-1] + 0.4, a[-1] + 1e-6):
+            point = list(middle)
+            point[k] = beyond
+            points.append(point)
+    points.append([axes[0][0] - 0.3, axes[1][-1] + 0.5] + middle[2:])
+    points.append([a[-1] + 0.25 for a in axes])
+    points.append([a[0] - 0.25 for a in axes])
+    return points
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_corner_values_differ(dim):
+    table = build(dim)
+    corners = [table.values[c][0] for c in itertools.product((0, -1), repeat=dim)]
+    assert len(set(corners)) == 2 ** dim
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_reproduces_polynomial_inside(dim):
+    table = build(dim)
+    points = points_inside(dim)
+    value, _ = table.evaluate(points, gradient=False)
+    assert np.allclose(value[:, 0], polynomial(COEFFICIENTS[dim], points), rtol=1e-10, atol=1e-10)
+    assert np.allclose(table(*np.transpose(points)), value[:, 0], rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_past_the_axes_continues_linearly(dim):
+    table = build(dim)
+    points = points_outside(dim)
+    expected = continued(COEFFICIENTS[dim], AXES[dim], points)
+    assert np.allclose(table(*np.transpose(points)), expected, rtol=1e-10, atol=1e-10)
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_not_a_cubic(dim):
+    # x^3 is beyond what the end slopes hold, so the table must miss it somewhere
+    c = np.zeros((4,) + (1,) * (dim - 1))
+    c[3] = 1.0
+    table = build(dim, c)
+    points = np.array(points_inside(dim) + points_outside(dim))
+    assert np.max(np.abs(table(*points.T) - polynomial(c, points))) > 1e-4
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_gradient(dim):
+    table = build(dim)
+    c = COEFFICIENTS[dim]
+    points = np.array(points_inside(dim) + points_outside(dim))
+    inside = np.clip(points, [a[0] for a in AXES[dim]], [a[-1] for a in AXES[dim]])
+    _, grad = table.evaluate(points)
+    assert np.allclose(grad[:, :, 0], derivatives(c, inside), rtol=1e-9, atol=1e-9)
+    per_axis = table.gradient(*points.T)
+    assert np.allclose(np.stack(per_axis, 1), derivatives(c, inside), rtol=1e-9, atol=1e-9)
+
+
+def several(dim):
+    c = COEFFICIENTS[dim]
+    return [c, -2 * c[::-1], np.roll(c, 1, axis=0) + 0.5]
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_several_quantities(dim):
+    axes = AXES[dim]
+    grid = np.stack(np.meshgrid(*axes, indexing="ij"), -1).reshape(-1, dim)
+    quantities = several(dim)
+    values = np.stack([polynomial(c, grid) for c in quantities], -1)
+    table = Table(axes, values.reshape([len(a) for a in axes] + [len(quantities)]))
+    points = np.array(points_inside(dim) + points_outside(dim))
+    inside = np.clip(points, [a[0] for a in axes], [a[-1] for a in axes])
+    expected = np.stack([continued(c, axes, points) for c in quantities], -1)
+    slopes = np.stack([derivatives(c, inside) for c in quantities], -1)
+
+    value, grad = table.evaluate(points)
+    assert np.allclose(value, expected, rtol=1e-10, atol=1e-10)
+    assert np.allclose(grad, slopes, rtol=1e-9, atol=1e-9)
+    assert np.allclose(table(*points.T), expected, rtol=1e-10, atol=1e-10)
+
+    value, grad = table.evaluate(points[:len(points_inside(dim))], gradient=1)
+    assert np.allclose(value, expected[:len(value)], rtol=1e-10, atol=1e-10)
+    assert grad.shape == (len(value), dim, 1)
+    assert np.allclose(grad, slopes[:len(value), :, :1], rtol=1e-9, atol=1e-9)
+
+    # past the axes every quantity gets its gradient, so the values stay right
+    value, grad = table.evaluate(points, gradient=1)
+    assert np.allclose(value, expected, rtol=1e-10, atol=1e-10)
+    assert np.allclose(grad[:, :, :1], slopes[:, :, :1], rtol=1e-9, atol=1e-9)
+
+    value, grad = table.evaluate(points, gradient=False)
+    assert grad is None
+    assert np.allclose(value, expected, rtol=1e-10, atol=1e-10)
+
+
+@pytest.mark.parametrize("dim", [2, 3])
+def test_on_grid_matches_evaluate(dim):
+    # inside the axes, and past the high end of the first axis alone
+    table = build(dim)
+    axes = [np.linspace(a[0], a[-1], 7) + [0, 0.013, 0, 0, 0, 0, 0] for a in AXES[dim]]
+    axes[0] = np.append(axes[0], axes[0][-1] + 0.4)
+    grid = np.stack(np.meshgrid(*axes, indexing="ij"), -1).reshape(-1, dim)
+    value, _ = table.evaluate(grid, gradient=False)
+    assert np.allclose(table.on_grid(axes).reshape(-1, 1), value, rtol=1e-12, atol=1e-12)
+
+
+def test_on_grid_past_two_axes_adds_cross_term():
+    table = build(2)
+    c = COEFFICIENTS[2]
+    x, y = AXES[2]
+    edge = np.array([[x[-1], y[0]]])
+    beyond = np.array([[x[-1] + 0.3, y[0] - 0.2]])
+    value, _ = table.evaluate(beyond, gradient=False)
+    cross = polynomial(poly.polyder(poly.polyder(c, axis=0), axis=1), edge)[0]
+    on_grid = table.on_grid([beyond[:, 0], beyond[:, 1]])[0, 0, 0]
+    assert on_grid == pytest.approx(value[0, 0] + cross * 0.3 * -0.2, rel=1e-10)
+    assert abs(cross * 0.3 * 0.2) > 1e-3
+
+
+def smooth(x, y):
+    return np.tanh((x - 0.5) / 0.1) * (1 + 0.5 * y)
+
+
+@pytest.mark.parametrize("points, fits", [(57, True), (15, False)])
+def test_smooth_function(points, fits):
+    x = np.linspace(0.0, 1.0, points)
+    y = np.linspace(-1.0, 1.0, 4)
+    table = Table([x, y], smooth(*np.meshgrid(x, y, indexing="ij")))
+    fine_x, fine_y = np.meshgrid(np.linspace(0.0, 1.0, 1001), np.linspace(-1.0, 1.0, 9), indexing="ij")
+    error = np.max(np.abs(table(fine_x, fine_y) - smooth(fine_x, fine_y)))
+    assert (error < 5e-5) == fits
+
+
+AXIS = np.linspace(0.0, 1.0, 5)
+
+
+@pytest.mark.parametrize("axes, values, message", [
+    ([AXIS, AXIS], np.where(np.eye(5), np.nan, 1.0), "NaN or infinite"),
+    ([AXIS, AXIS], np.where(np.eye(5), np.inf, 1.0), "NaN or infinite"),
+    ([AXIS, AXIS], np.where(np.eye(5), -np.inf, 1.0), "NaN or infinite"),
+    ([AXIS, AXIS[:4]], np.ones((5, 5)), "does not fit"),
+    ([AXIS, AXIS], np.ones((5, 5, 2, 2)), "does not fit"),
+    ([AXIS, AXIS], np.ones(5), "does not fit"),
+    ([AXIS, [0.0, 0.2, 0.5, 0.7, 1.0]], np.ones((5, 5)), "equal steps"),
+    ([AXIS, AXIS[::-1]], np.ones((5, 5)), "equal steps"),
+    ([AXIS, [0.0, 0.5, 1.0]], np.ones((5, 3)), "four points"),
+    ([], np.ones(()), "one to three"),
+    ([AXIS] * 4, np.ones((5,) * 4), "one to three"),
 ])
-def test_past_edge_continues_linearly(table, x, y):
-    assert table(x, y) == pytest.approx(continued(x, y), rel=1e-10, abs=1e-10)
-
-
-def test_past_edge_leaves_edge_value(table):
-    edge = surface(3.0, 0.7)
-    assert table(3.5, 0.7) == pytest.approx(continued(3.5, 0.7), rel=1e-10)
-    assert abs(table(3.5, 0.7) - edge) > 1.0
-    assert abs(table(-0.4, 2.5) - surface(0.0, 2.0)) > 0.1
-
-
-def test_arrays(table):
-    x = np.array([[0.77, 3.5], [-0.4, 1.2]])
-    y = np.array([[1.3, 0.7], [2.5, -1.6]])
-    assert np.allclose(table(x, y), continued(x, y), rtol=1e-10, atol=1e-10)
-
-
-def test_gradient(table):
-    gradient_x, gradient_y = table.gradient(np.array([0.77, 3.5]), np.array([1.3, 0.7]))
-    assert np.allclose(gradient_x, surface_dx(np.array([0.77, 3.0]), np.array([1.3, 0.7])), rtol=1e-9)
-    assert np.allclose(gradient_y, surface_dy(np.array([0.77, 3.0]), np.array([1.3, 0.7])), rtol=1e-9)
-
-
-def test_shape_mismatch():
-    grid_x, grid_y = np.meshgrid(X, Y, indexing="ij")
-    with pytest.raises(ValueError, match="shape"):
-        Table2D(X, Y, surface(grid_x, grid_y).T)
-    with pytest.raises(ValueError, match="shape"):
-        Table2D(X[:-1], Y, surface(grid_x, grid_y))
-
-
-@pytest.mark.parametrize("bad", [np.nan, np.inf])
-def test_not_finite(bad):
-    values = np.ones((len(X), len(Y)))
-    values[2, 1] = bad
-    with pytest.raises(ValueError, match="NaN or infinite"):
-        Table2D(X, Y, values)
-
-
-def test_axis_not_increasing():
-    with pytest.raises(ValueError):
-        Table2D(X[::-1], Y, np.ones((len(X), len(Y))))
+def test_rejects(axes, values, message):
+    with pytest.raises(ValueError, match=message):
+        Table(axes, values)
