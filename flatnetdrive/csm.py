@@ -69,6 +69,9 @@ class BranchTables:
         axis = current_axis(self.vdd)
         self.current_table = Table([axis] * len(self.roles), self.current)
         self.charge_tables = {}
+        missing = [role for role in self.roles if role not in self.charges]
+        if missing:
+            raise ValueError(f"{self.key}: no charge table of {', '.join(missing)}")
         for role in self.roles:
             axes = [charge_axis(self.vdd) if r == role else held_axis(self.vdd) for r in self.roles]
             values = self.charges[role]

@@ -1,0 +1,73 @@
+import subprocess
+
+import pytest
+
+from flatnetdrive import csm, netlist, ngspice
+
+
+@pytest.fixture
+def requests(monkeypatch):
+    decks = []
+    original = ngspice.run
+
+    def recording(text, *args, **kwargs):
+        decks.append(text)
+        return original(text, *args, **kwargs)
+
+    monkeypatch.setattr(ngspice, "run", recording)
+    return decks
+
+
+@pytest.fixture
+def runs(monkeypatch):
+    decks = []
+    original = subprocess.run
+
+    def counting(command, *args, **kwargs):
+        if command[:2] == ["ngspice", "-b"]:
+            decks.append(open(command[2]).read())
+        return original(command, *args, **kwargs)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", counting)
+    return decks
+
+
+def characterise(kit, corner, paths):
+    truths = {}
+    for name, path in paths.items():
+        cell = netlist.parse_cell(path, name)
+        truths[name] = netlist.verilog_truth(kit, name, cell.inputs, cell.outputs)
+    return csm.characterise(kit, corner, paths, truths)
+
+
+def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netlists, tmp_path, requests):
+    copies = {}
+    for name, path in stacked_netlists.items():
+        copies[name] = tmp_path / path.name
+        copies[name].write_text(path.read_text())
+    characterise(kit, corner, copies)
+    before = set(requests)
+    requests.clear()
+
+    # one device of nand2_1 twice as long
+    text = copies["sg13g2_nand2_1"].read_text()
+    line = next(line for line in text.splitlines() if line.startswith("X1 "))
+    copies["sg13g2_nand2_1"].write_text(text.replace(line, line.replace("l=0.13u", "l=0.26u")))
+    characterise(kit, corner, copies)
+
+    # every other deck is the same text, so the cache serves it
+    changed = [deck for deck in requests if deck not in before]
+    titles = [deck.splitlines()[0] for deck in changed]
+    assert len(changed) == 3, f"changed {titles}"
+    assert all(str(copies["sg13g2_nor2_2"]) not in deck for deck in changed), titles
+    states = [deck for deck in changed if deck.startswith("flatnetdrive cell states")]
+    assert len(states) == 1 and str(copies["sg13g2_nand2_1"]) in states[0]
+    segments = [deck for deck in changed if deck.startswith("flatnetdrive segment")]
+    assert len(segments) == 2 and all("l=0.26u" in deck for deck in segments)
+
+
+def test_unchanged_netlists_rerun_nothing(kit, corner, stacked_netlists, runs):
+    characterise(kit, corner, dict(stacked_netlists))
+    runs.clear()
+    characterise(kit, corner, dict(stacked_netlists))
+    assert runs == []
