@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 VENV := .venv
 BIN := $(VENV)/bin
 KITS := $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
@@ -13,11 +14,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 build: $(VENV)/installed
-	$(BIN)/flatnetdrive build
+	time $(BIN)/flatnetdrive build
 
 test: build
-	$(BIN)/python -m pytest -q
-	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done
+	time $(BIN)/python -m pytest -q
+	for kit in $(KITS); do time signoff run signoff/$$kit.toml || exit 1; done
 
 pending: $(VENV)/installed
 	$(BIN)/flatnetdrive pending

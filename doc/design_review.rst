@@ -2,9 +2,9 @@
 Design review
 =============
 
-Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue that carries it. Stack nodes are issue 3, and the sky130 single-stage cells with the pull-up and pull-down swap fault are issue 4.
+Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10 and the three-state ebufn_4 issue 11. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
 
-The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` (logic, liberty, arcs and reference), which judge sg13g2_inv_4 at all eleven IHP corners. The figures of the signoff run and the run times are given in "Characterisation method".
+The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` (logic, liberty, arcs and reference), which judge sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 at all eleven IHP corners. The figures of the signoff run and the run times are given in "Characterisation method".
 
 
 Findings
@@ -24,8 +24,8 @@ Findings
      - Swapping I_pu and I_pd made the model unstable, so the fault crashed the build instead of failing on a value.
      - The output current becomes -I_out. a21oi_2's A1 rise drives Y past the table edge and never crosses 0.9 V, and signoff counts a failed fault build as no catch.
      - serious
-     - Built. Each network's table is held in rail-referenced coordinates (I_pd over vin and vout, I_pu over vdd - vin and vdd - vout), so a swap gives a stable model of the other network's strength. Every model is checked against an ngspice operating point at vin = vdd, vout = vdd/2 after characterisation and again from the stored tables before its Liberty is written, and the build stops above 1%.
-     - In ``tests/test_model_swapped.py`` the swapped model still switches. Its delays at 10 ps and 100 fF move from 66.83 to 82.39 ps (input rise) and from 82.09 to 66.56 ps (input fall), and its operating-point error rises from 3.7e-8 to 23.6% against the limit of 1%. In ``tests/test_model_operating_point.py`` the model gives -1013.074 uA and ngspice -1013.074 uA at vin = vdd, vout = vdd/2, and an ngspice point one table step away differs from the model by more than 1%, so the check resolves a shift of one step. The ``[[fault]]`` pullup-pulldown-swap on a21oi_2 is not built yet (issue 4).
+     - Built. Every branch table is held in its network's rail-referenced coordinates (a pull-up coordinate is vdd - V), so a branch given the other network's tables still switches, with the other strength. Every model is checked against an ngspice operating point at vin = vdd, vout = vdd/2, with its stack nodes solved from the segment tables, after characterisation and again from the stored tables before its Liberty is written, and the build stops above 1%.
+     - In ``tests/test_model_swapped.py`` sg13g2_inv_4 with each branch given the other network's tables still switches. Its delays at 10 ps and 100 fF move from 66.84 to 82.08 ps (input rise) and from 82.08 to 66.84 ps (input fall), and its operating-point error rises from 3.1e-9 to 23.6% against the limit of 1%. In ``tests/test_model_operating_point.py`` the model gives -1013.074 uA and ngspice -1013.074 uA at vin = vdd, vout = vdd/2, and an ngspice point one table step away differs from the model by more than 1%, so the check resolves a shift of one step. The ``[[fault]]`` pullup-pulldown-swap on a21oi_2 is not built yet (issue 4).
    * - R2
      - OpenSTA reports no net resistance, so a SPEF read-back of total R and C cannot see kilo-ohms written as ohms.
      - 2 mm met1 net with R divided by 1000. ``report_net`` gives 0.1712 pF both ways, and only the ungated dcalc moves (0.200 to 0.282 ns).
@@ -72,8 +72,8 @@ Findings
      - The build budgets did not add up.
      - 110 cell-corners at 30 s each is 27.5 min on 2 cores against a 15 min build.
      - serious
-     - Built. One ngspice session per kit and corner holds all cells, Liberty solves are batched over each table, and ``flatnetdrive benchmark`` prints the budget figures of one corner.
-     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C`` gives 11.6 s for the uncached session, 9.4 s for the nominal index and 3.4 s for the Liberty tables. The build report records the time of every session, of the nominal refinement and of every corner's Liberty. The times of ``.ci/run`` on 8 and on 2 cores are given in "Characterisation method".
+     - Built. The decks of a session hold every copy of a kind in one run (one session per cell for IHP, whose models load in 0.3 s, and one per corner for sky130), Liberty solves are batched over each table with both input edges, and ``flatnetdrive benchmark`` prints the budget figures of one corner.
+     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C`` gives, for the three IHP cells built, 59.1 s for the uncached sessions, 46.6 s for the nominal index and 22.4 s for the Liberty tables. The build report records the time of every corner's sessions, of the nominal refinement and of every corner's Liberty. The times of ``.ci/run`` on 2 cores are given in "Characterisation method".
    * - R10
      - A run folder shared by both kits picks up IHP's ``.spiceinit``, and the cache key missed it and the parser.
      - A sky130 deck in a folder with IHP's file fails on four missing OSDI libraries.
@@ -84,26 +84,26 @@ Findings
      - scipy's ``RectBivariateSpline`` holds the edge value outside its grid.
      - A current past the table edge stops changing.
      - minor
-     - Built. A wrapper continues each table linearly past its axes.
-     - ``tests/test_tables.py``, with a point past each edge and points off the grid in both axes.
+     - Built. Every table is the project's own tensor-product cubic B-spline in one to three axes, which continues linearly past its axes with the gradient at the nearest point inside.
+     - ``tests/test_tables.py`` on 2-D and 3-D tables whose corners all differ: points off the grid in every axis, in the last interval, past each edge and past a corner, gradients, several quantities in one table, and a smooth function that a 57-point axis holds within 5e-5 and a 15-point axis does not.
    * - R12
      - C_o measured with the input held by a source already contains C_m.
      - Counting C_m twice made sg13g2_inv_4 10 to 45% slow at 1 fF. Corrected, it was within 2.3% over 32 points.
      - serious
-     - Built. The capacitances are the stage's charge derivatives, and a capacitance measured with a terminal held is never added again as a separate coupling term.
-     - In ``tests/test_model_node_equation.py`` the solver on a linear driver stays within 0.71 mV of the closed form (tolerance 3 mV), the coupling counted twice misses it by 104 mV, and the input charge matches the charge balance within 0.5%. In ``tests/test_model_input_cap.py`` the Liberty C_in of 12.20 fF lies within 0.2% of the transistor-level input charge over the swing and 2.7% below an AC analysis with the output driven in anti-phase (12.57 fF with the input low, 12.51 fF with it high), against the test's limit of 10%. An AC analysis with the output only loaded reads about 8.57 fF, because that output sits at a rail, and the test shows that the 10% check rejects it.
+     - Built. The capacitances are the branches' charge derivatives, each measured with the other terminals held, and none is added again as a separate coupling term.
+     - In ``tests/test_model_node_equation.py`` the solver on a linear driver stays within 0.71 mV of the closed form (tolerance 3 mV), the coupling counted twice misses it by 104 mV, and the input charge matches the charge balance within 0.5%. In ``tests/test_model_input_cap.py`` the Liberty C_in of 12.20 fF lies within 0.2% of the transistor-level input charge over the swing (12.22 fF) and 2.7% below an AC analysis with the output driven in anti-phase (12.57 fF with the input low, 12.51 fF with it high), against the test's limit of 10%. An AC analysis with the output only loaded reads about 8.57 fF, because that output sits at a rail, and the test shows that the 10% check rejects it. In ``tests/test_segment_tables.py`` the gate-column charges of sg13g2_nor2_2's floating pull-up branch lie within 0.06% of an AC analysis at one bias point, and twice the table value fails.
    * - R13
      - Constant output and Miller capacitances cannot carry a multi-stage cell.
      - buf_8 at tt_025C_1v80 with constant C_o and C_m gives an output slew +55% at 1 fF and 1500 ps input, and the internal node is 10% slow. With the capacitance matrix over the node voltages the worst over 32 points is 0.71%.
      - serious
-     - Built for single-stage arcs. Every stage carries its capacitance matrix as 2-D tables over its input and output voltage, measured by a slow ramp, with the wiring capacitors added as constants. Planned is the same for multi-stage cells.
-     - In ``tests/test_model_against_ngspice.py`` the worst error of the model against transistor-level edges, at four slew and load points and both edges, is 0.166 of signoff's bound. signoff arcs on sg13g2_inv_4 at every corner, worst 0.503 of the bound. buf_1, mux2_1 and the test of a constant-capacitance buf_8 model are not built yet (a later issue).
+     - Built for single-stage arcs. Every branch carries its capacitances as tables over its own terminal voltages, measured by slow ramps, and the wiring capacitors are added as constants. Planned is the same across the stages of multi-stage cells.
+     - In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges, at four slew and load points and both edges, is INV4_WORST of signoff's bound. signoff arcs at every corner, worst WORST_RATIO of the bound. buf_1, mux2_1 and the test of a constant-capacitance buf_8 model are not built yet (issues 9 and 10).
    * - R14
      - Per-stage 2-D tables cannot hold a stack node that the arc moves.
      - sg13g2_nor2_2 A arc at typ_1p20V_25C gives a rise delay of 54.74 ps in the model against 62.40 ps in ngspice (-12.3%). a21oi_2 A2 arc at tt_025C_1v80 gives a fall delay of 42.20 ps against 32.39 ps (+30%). nor2_2's B arc is within 1.1%.
      - serious
-     - Planned. Moving stack nodes become model states with 3-D network tables and their own capacitance row. Until then sg13g2_nor2_2 and sg13g2_nand2_1 are left out by pending rows.
-     - Not built yet (issue 3).
+     - Built. Every stage is split into segments at its internal nodes, every stack node is a state of the solver, and every branch table takes its own gate and node voltages (R25). sg13g2_nor2_2 and sg13g2_nand2_1 are written at all eleven IHP corners.
+     - ``tests/test_stack_arcs.py`` at typ_1p20V_25C, 1 fF, 20 and 400 ps, both edges, against ngspice on the extracted cells: nor2_2's A arc (net1 moving) within 0.13 of signoff's bound (delays within 0.13%, slews within 0.66%), its B arc (net1 held) within 0.23, and nand2_1's B arc (its pull-down stack node moving) within 0.14. The same test shows that net1 ends at the other rail on nor2_2's A arc and returns to its start on the B arc, where the edge kicks it by up to 18% of the supply. signoff arcs on both cells at every corner (figures in "Characterisation method"). a21oi_2's A2 arc is not built yet (issue 4).
    * - R15
      - The disable criterion at the driven rail cannot tell enabled from disabled.
      - ebufn_4 at tt_025C_1v80 with A = 1 and Z held at 1.80 V gives -7.7 pA enabled and -7.5 pA disabled, against 214 uA at 0.90 V.
@@ -116,7 +116,84 @@ Findings
      - minor
      - Rows restated (build 28 min, CI 55 min on 2 cores). The fixed five-corner sample in CI was dropped, and CI builds every corner (case 3 below).
      - The build report records the build's times, and ``flatnetdrive benchmark`` prints those of one corner. The build and ``.ci/run`` times are given in "Characterisation method".
-
+   * - R17
+     - A sink close to the driver on a resistance-shielded net inherits the pi model's driver-pin error, and no recipe had such a sink.
+     - 5 mm met1, 900 Ohm driver, 200 fF far. A sink 10 um from the driver sees practically the driver-pin waveform, about +39% against a bound of 5% or 2 ps.
+     - serious
+     - Planned. Where the pi load's driver-pin waveform and a higher-order load differ at a sink by more than a fifth of the bound, that sink is solved with the higher-order load. Every sink is gated and the driver pin only reported.
+     - Not built yet (step 8, the driver-and-wire bench). The case stands in the reason of the pending row ``flatnetdrive:bench:driver-wire``.
+   * - R18
+     - A cell subcircuit built from arc tables has no model for a side input that blocks the output.
+     - sg13g2_nand2_1 with B = 0 and A toggling must hold Y high, but A-arc tables measured with B = 1 toggle it, and a side input that changes during a run selects nothing.
+     - serious
+     - Built in the solver. Every series device keeps its place in the network as a branch table over its own gate and node voltages, and the side inputs are voltages at every time point. The subcircuit that uses the same tables is planned.
+     - ``tests/test_blocking.py`` at typ_1p20V_25C, 20 ps edges into 1 fF: nand2_1 with B = 0 holds Y within 6.9% of the supply of VDD in the solver and in ngspice, the largest deviations agreeing within 0.06% of the supply, and nor2_2 with B = 1 holds Y within 2.3% of ground, agreeing within 0.07%. With the side input at its sensitising level the same edges swing Y rail to rail. The subcircuit and its playback cases are not built yet (step 8, pending rows ``flatnetdrive:subckt`` and ``flatnetdrive:bench:playback``).
+   * - R19
+     - A five-corner CI sample leaves six locked corners per kit unjudged on every landing.
+     - With the build over its row, CI builds 5 of 11 corners, signoff fails on the other six or 30 rows per kit go pending, and a change that breaks typ_0p96V_25C passes.
+     - serious
+     - Built. There is no corner sample, and CI builds and judges every locked IHP corner.
+     - ``make test`` runs ``signoff run signoff/ihp-sg13g2.toml`` at all eleven corners. ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` took CI_TOTAL (figures in "Characterisation method").
+   * - R20
+     - Switching energy was never characterised or written, and it cannot be recovered from the capacitance matrix alone.
+     - The matrix records charge at input, output and stack nodes but not how it divides between supply and ground, so integrating I_pu misses the supply's displacement current.
+     - serious
+     - Built. Every charge ramp also records the rail terminal, the solver sums the supply charge step by step, and ``internal_power`` rise and fall tables are written.
+     - signoff arcs compares the energy of every cell with ngspice at every corner, within its factor of 1.35. In ``tests/test_model_against_ngspice.py`` the model's internal energy of sg13g2_inv_4 lies within the test's 10% of the transistor-level figure at 0.1 ns and 5 fF.
+   * - R21
+     - The build rows cannot hold per-arc stack-node tables at the measured cost (about 22 ms per transistor copy in a session, 5.7 ms per solve).
+     - nor2_2's A-arc pull-up on a 25-point grid needs 963 copies, about 85 s. mux2_1's two S data states need about 340 s, one IHP corner about 520 s against 120 s, and IHP alone 48 min on 2 cores.
+     - serious
+     - Built. Branch tables are measured once per distinct branch and corner: a rail branch by one copy in a nested DC sweep, a floating branch by one copy per gate value, and the charges on 7 held values per axis. A segment with several gates at a rail is the sum of its 2-D branch tables and needs no 3-D sweep.
+     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C``: nor2_2's session takes 31.5 s uncached, nand2_1's 17.8 s and inv_4's 7.1 s, 59.1 s for the three cells with 8 segments and 8 distinct branch tables. At typ_0p96V_m40C LOW_CORNER. sg13g2_mux2_1 and sg13g2_buf_1 are not built yet, so the row for all five IHP cells is not measured (issues 9 and 10).
+   * - R22
+     - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
+     - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
+     - serious
+     - Built for IHP. Each IHP cell has a session of its own, so a netlist change reruns one cell. sky130 cells will share one session per corner (planned with the first sky130 cells), and each fault's ``fails`` will name the narrowest item.
+     - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. The sky130 session, the faults and the benches are not built yet (issues 4, 9 to 11 and step 8).
+   * - R23
+     - A near sink doubles any error in the driver's current.
+     - During the edge the driver sees a semi-infinite line, so the near-end delay follows the square of the driver resistance. 900 Ohm on 5 mm met1 with 200 fF far: +1% resistance gives +1.97% near-sink delay and +0.23% far, and a cell at 3.4% on lumped loads lands near 6.8%.
+     - serious
+     - Planned. The bench prints each cell's near-to-lumped error ratio, the current tables are refined until the near sink meets the bound, and otherwise a measured class bound for near sinks of at most twice the specification's is set with its reason.
+     - Not built yet (step 8, the driver-and-wire bench with a sink 10 um from the driver).
+   * - R24
+     - The higher-order fallback of R17 hides the pi near/far swap.
+     - 5 mm met1, 200 fF far: swapped C1 and C2 move the far sink +11% in delay, which exceeds a fifth of the bound, so the sink is solved again on the full tree and the bench returns its clean value.
+     - serious
+     - Planned. The pi fault fails the moment check of the reduction (the swap keeps y1 and changes y2 = -R C_far squared) and the SPEF read-back of OpenSTA's pi against the project's. The bench keeps its fallback.
+     - Not built yet (step 7, pending row ``flatnetdrive:fault:pi-near-far-swap``).
+   * - R25
+     - A subcircuit with blocking side inputs needs tables that per-arc network tables cannot give.
+     - nor2_2's A-arc pull-up with B as an input is 4-D (V_A, V_B, net1, Y), beyond XSPICE ``table3d``. The stage charges have no column for B, so a B edge injects no charge.
+     - serious
+     - Built in the model. Networks are split into segments at their internal nodes, each branch current is a table of at most three axes over its gate and node voltages, the charges are held per branch, and the side inputs are voltages. The subcircuit that reads the same tables is planned.
+     - ``tests/test_segments.py`` on the extracted fixtures. ``tests/test_segment_tables.py``: every distinct branch current of nor2_2 and nand2_1 at one point off the grid within 1e-6 of an ngspice operating point of its fingers, and the same point read one gate step off or in the other network's frame misses by more than 6%. ``tests/test_summary_view.py``: the segment model with its stack nodes solved lies within 1% of the stage summary sweep at five points of every arc. The subcircuit is not built yet (step 8).
+   * - R26
+     - With segments the a21oi_2 pull-up/pull-down swap either crashes or changes nothing.
+     - Whole networks exchanged make an o21ai: the A1 arc (A2 = 1, B1 = 0) holds Y at VDD and the solver raises, which is no catch. Exchanging only the summary I(V_in, V_out) tables leaves the Liberty unchanged, and an operating-point check on the summary view never sees a segment.
+     - serious
+     - Built in part. The operating-point check solves the model's own stack nodes from the segment tables and never reads the summary. The patch that gives each a21oi_2 branch the other network's tables of the same input is planned with the cell.
+     - ``tests/test_summary_view.py``: nand2_1's B-arc check with net1 solved agrees with ngspice within 1%, and with net1 held at the output voltage misses by more than 1%. ``tests/test_model_swapped.py`` gives each branch of inv_4 the other network's tables (R1). The ``[[fault]]`` on a21oi_2 is not built yet (issue 4).
+   * - R27
+     - ngspice has no charge element, and ``ddt`` in a B source aborts.
+     - An RC node with its 2 fF charge as ``B i = ddt(2e-15*v(b))`` stops with a time step too small at 123 ps, gear or not.
+     - minor
+     - Planned. Each charge table drives a voltage q / 1 fF across a 1 fF capacitor whose current is mirrored into the node by a current-controlled source.
+     - Not built yet (step 8, the subcircuit writer, with a playback case at a 10 ps edge).
+   * - R28
+     - Nodes leave the -0.1 to 1.1 VDD axes, and XSPICE tables clamp there.
+     - 10 ps edges into 1 fF: nor2_2 net1 reaches 1.13 and Y -0.145 of the supply, a21oi_2's pull-up stack node 1.15. A 1 kOhm table queried at 1.6 V gave 1.32 mA, not 1.6 mA.
+     - minor
+     - Built in the model. Every branch current table spans -0.2 to 1.2 times the supply, and every table continues linearly past its axes. The charge tables are measured over -0.1 to 1.1 times the supply and continued linearly past it. The subcircuit's axes are planned the same.
+     - ``tests/test_tables.py`` (points past each edge). The playback case at the fastest slew and smallest load is not built yet (step 8).
+   * - R29
+     - Per-finger segments and a session-wide cache key defeat "measured once".
+     - nor2_2's X2 and X3 share net1 and Y with different diffusion and would become two 3-D tables, ebufn_4 eight. A changed device reruns its whole session.
+     - minor
+     - Built. Fingers that share gate and both nodes are one branch with their diffusion summed per node, and branch tables are keyed by model, widths, lengths, finger count, diffusion per node and whether the branch floats. The segment runs hold only device lines, so their key does not depend on a netlist's path.
+     - ``tests/test_segments.py``: nor2_2's X2 and X3 form one floating branch with 0.4256 pF um of drain area at Y and 0.5936 at net1, nor2_2's two pull-down branches share one key, a doubled length changes the key, and three gates at a rail (four axes) stop the split. ``tests/test_session_cache.py`` counts the decks that change (R22).
 
 Second review of the plan
 =========================

@@ -2,11 +2,11 @@
 Characterisation method
 =======================
 
-flatnetdrive describes a standard cell by the currents and charges of its channel-connected stages and computes the cell's delay, slew and energy from them with its own solver. Each stage carries a pull-down and a pull-up current table and a capacitance matrix, all over the stage's input and output voltage. The tables are measured in ngspice on the cell's extracted netlist at every corner. The solver integrates the node equations of the stage with a lumped load and a straight input ramp, and the Liberty tables are read from the solved waveforms.
+flatnetdrive describes a standard cell by the currents and charges of its transistor networks and computes the cell's delay, slew and energy from them with its own solver. Each channel-connected stage is split at its internal nodes into segments, and every segment carries current and charge tables over its own gate and node voltages. The tables are measured in ngspice on the cell's extracted netlist at every corner. The solver integrates the node equations of the stage, with the stack nodes and the output as states, a lumped load and a straight input ramp, and the Liberty tables are read from the solved waveforms.
 
 The method follows "The future is frozen: cryogenic CMOS for high-performance computing", section "Standard cells characterization". Every cell is characterised again at each supply and temperature instead of being derated from the nominal corner.
 
-The build covers cells whose arcs cross a single stage and move no stack node. At present sg13g2_inv_4 is characterised at all eleven corners of ihp-sg13g2. The corners are read from the kit's locked limits file under ``signoff/``.
+The build covers cells whose arcs cross a single stage. At present sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised at all eleven corners of ihp-sg13g2. The corners are read from the kit's locked limits file under ``signoff/``.
 
 =================== ======= ====== ===========
 corner              process supply temperature
@@ -34,115 +34,119 @@ The netlist of a cell is the kit's layout extracted with capacitance by ``signof
 
 The transistors are grouped into channel-connected stages. Two transistors belong to one stage when they share a drain or source net other than a supply. Each stage must drive exactly one net that is a gate or a port, which is the stage output. The gates of its transistors are the stage inputs, and its other nets are internal nodes. The stages are ordered from the cell inputs towards the outputs, and a loop among them stops the build.
 
-An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The path from the related input to the output must cross a single stage, and a longer path stops the build with the message that multi-stage arcs are not modelled yet. Each arc needs one bias of its stage, which is the switching input with the other stage inputs held at the side state's levels. Arcs with the same bias share its tables.
+An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The path from the related input to the output must cross a single stage, and a longer path stops the build with the message that multi-stage arcs are not modelled yet.
 
 
-Characterisation session
-========================
+Segments
+========
 
-All cells of a kit at one corner are characterised in a single ngspice session, so the device models load once per corner. The deck loads the models as signoff does. For IHP it loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 it loads ``combined/sky130.lib.spice`` with section ``tt``, ``ss`` or ``ff``. The session holds three groups of instances.
+Each stage has a pull-down network of NMOS devices, whose rail is the ground, and a pull-up network of PMOS devices, whose rail is the supply. Every device must have its bulk on its network's rail and no terminal on the other rail, or the build stops. A network is split at its internal nodes.
+
+A branch is the group of fingers that share their gate and both nodes. Magic writes a multi-finger device as several transistors between the same nodes, and these become one branch with their diffusion summed per node. Of a branch's two nodes, the one further from the rail (counted in devices) is its outer node and the other its inner node. A branch whose inner node is the rail has two axes (gate and outer node), and a floating branch, between two internal nodes, has three (gate, outer and inner node).
+
+A segment is the set of branches between the same two nodes. Branches with different gates between the rail and one node form one segment, whose axes are their gates and that node, and a floating branch is a segment of its own. A segment of more than three axes stops the build. The IHP cells give the segments below.
+
+============== ========= ============================ =========================================
+cell           network   segment                      branches (fingers)
+============== ========= ============================ =========================================
+sg13g2_inv_4   pull-down Y to VSS over (A, Y)         A (X0, X2, X3, X5)
+sg13g2_inv_4   pull-up   Y to VDD over (A, Y)         A (X1, X4, X6, X7)
+sg13g2_nor2_2  pull-down Y to VSS over (A, B, Y)      A (X4, X6), B (X1, X7)
+sg13g2_nor2_2  pull-up   Y to net1 over (B, Y, net1)  B (X2, X3)
+sg13g2_nor2_2  pull-up   net1 to VDD over (A, net1)   A (X0, X5)
+sg13g2_nand2_1 pull-down Y to net1 over (A, Y, net1)  A (X1)
+sg13g2_nand2_1 pull-down net1 to VSS over (B, net1)   B (X0)
+sg13g2_nand2_1 pull-up   Y to VDD over (A, B, Y)      A (X3), B (X2)
+============== ========= ============================ =========================================
+
+The tables are held per branch. A segment's current is the sum of its branches' currents, and its charges the sums of their charges, because parallel devices between the same nodes carry their own currents and charges. A segment over (A, B, Y) therefore needs two 2-D branch tables and never a 3-D sweep. Each branch table is keyed by the device model, the widths and lengths of its fingers, the finger count, the diffusion area and perimeter summed at each of its nodes, and whether it is floating, so equal branches are measured once per corner. The A and B pull-down branches of sg13g2_nor2_2 share one key, and so do the A and B pull-up branches of sg13g2_nand2_1, which gives eight distinct branch tables for the three cells at each corner.
+
+
+Rail-referenced coordinates
+===========================
+
+Every branch table is held in its network's own coordinates. A pull-down coordinate is the node voltage and a pull-up coordinate is vdd minus the node voltage, so a PMOS branch looks like an NMOS branch and either network's table can stand in the other's place. The current of a branch is its channel current from the outer to the inner node in these coordinates, which is the physical current into the outer terminal for a pull-down branch and the physical current out of the outer terminal for a pull-up branch. The capacitances dQ_k/dV_j keep their physical values, because the mirror changes the sign of both the charge and the voltage.
+
+In the solver a branch takes its current from the outer node and gives it to the inner node (pull-down), or the reverse (pull-up). A branch whose inner node is the supply adds its current to the supply current.
+
+
+Characterisation sessions
+=========================
+
+For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130, whose models take 5 to 8 s to load, all cells of a corner share one session. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is three ngspice runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 28 30 28
+   :widths: 16 52 32
 
-   * - group
+   * - run
      - instances
-     - drive
-     - measured
+     - analyses and output
    * - cell states
-     - four copies of the whole extracted cell for every input vector
-     - inputs at the rails, output free (1e15 Ohm to ground) or forced to 0.3, 0.7 and 0.5 of the supply
-     - logic level, high impedance, leakage, operating point
-   * - output bank
-     - one copy of the stage for every held input value on the current-table axis (49 copies per bias)
-     - input held by a source, output tied through an ammeter source to node ``ramp``
-     - current tables, DC lines, C_oo, C_io and C_vo
-   * - input bank
-     - one copy of the stage for every held output value (13 copies per bias)
-     - output held by a source, input tied through an ammeter source to node ``ramp``
-     - DC lines, C_ii, C_oi and C_vi
+     - the whole extracted cell at every input vector, and one copy of the output stage per value of the related input for every arc
+     - ``op`` (``states.txt``) and ``dc`` of the output (``summary*.txt``)
+   * - segment currents
+     - one copy of each rail branch, and one copy of each floating branch for every gate value
+     - nested ``dc`` of two sources (``currents*.txt``)
+   * - segment charges
+     - one copy of each branch for every ramped terminal and every combination of held values of its other terminals
+     - ``dc`` along the ramp (``lines*.txt``) and ``tran`` (``ramps*.txt``)
 
-A stage copy in a bank holds only the stage's transistors, with its own supply and ground sources, so that the pull-up current (from the stage supply) and the pull-down current (into the stage ground) are read apart. The stage's side inputs are tied to the supply or to ground as its bias demands. The wiring capacitors are left out of the banks and added as constants later.
+The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 it loads ``combined/sky130.lib.spice`` with section ``tt``, ``ss`` or ``ff``. The segment runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist. Long vector lists are written in files of at most 400 vectors each.
 
-Both banks are tied to one source, ``VRAMP`` on node ``ramp``. The DC analysis sweeps it, and the transient analysis drives its ramp. The session runs three analyses in this order.
+The cell-state run uses ``reltol=1e-6``, ``abstol=1e-12``, ``vntol=1e-9``, ``gmin=1e-15``, ``method=gear``, ``itl1=500`` and ``itl2=200``. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis.
 
-============ ====================================================================== ===============
-analysis     source ``VRAMP``                                                       output file
-============ ====================================================================== ===============
-``op``       not used                                                               ``states.txt``
-``dc``       swept from -0.2 to 1.2 times the supply in steps of vdd/80             ``banks.txt``
-``tran``     ramped over the same span in 1 ns, steps of at most 5 ps               ``ramps.txt``
-============ ====================================================================== ===============
+======================================== ===========================================================
+quantity                                 value
+======================================== ===========================================================
+current axis, every branch axis          -0.2 to 1.2 times vdd in steps of vdd/40, 57 points
+held values of the charge ramps          -0.1 to 1.1 times vdd in steps of 0.2 vdd, 7 values
+charge axis along a ramp                 -0.1 to 1.1 times vdd in steps of vdd/80, 97 points
+ramp                                     -0.2 to 1.2 times vdd in 1 ns, starting at 0.1 ns
+ramp corners                             parabolas from 40 ps before to 40 ps after each corner
+ramp samples used                        those more than 60 ps from each corner
+averaging window                         vdd/160 to either side of each charge-axis point
+DC line under each ramp                  -0.2 to 1.2 times vdd in steps of vdd/80
+summary table                            input and output on the current axis, 57 x 57
+======================================== ===========================================================
 
-The options are ``reltol=1e-6``, ``abstol=1e-12``, ``vntol=1e-9``, ``chgtol=1e-16``, ``gmin=1e-15``, ``method=gear``, ``maxord=2``, ``itl1=500`` and ``itl2=200``. Before the transient analysis ``reltol`` is set to 1e-5. The voltages of the session scale with the supply as follows.
-
-============================================= ====================================================
-quantity                                      value
-============================================= ====================================================
-current-table axis (held inputs, output bank) -0.1 to 1.1 times vdd in steps of vdd/40, 49 points
-held outputs, input bank                      -0.1 to 1.1 times vdd in steps of vdd/10, 13 values
-DC sweep                                      -0.2 to 1.2 times vdd in steps of vdd/80
-ramp                                          -0.2 to 1.2 times vdd in 1 ns, starting at 0.1 ns
-ramp corners                                  parabolas from 40 ps before to 40 ps after each corner
-ramp samples used                             those more than 60 ps from each corner
-capacitance axis along the ramp               -0.1 to 1.1 times vdd in steps of vdd/80, 97 points
-averaging window                              vdd/160 to either side of each capacitance point
-============================================= ====================================================
-
-The ramp spans 1.4 times the supply in 1 ns, so its slope is 1.4 vdd per ns (1.68 V/ns at 1.2 V). It starts and ends outside the tables, so that every table entry lies on its straight part.
+Every copy in a segment run has its own ammeter (a 0 V source) on each terminal and on its rail. A pull-up copy sees its shared sweep or ramp through a voltage-controlled source that gives vdd minus the source voltage, so that all copies of a run move together in their own coordinates.
 
 
 Current tables
 ==============
 
-The DC sweep gives, for every copy of the output bank, the current of each terminal as a function of the output voltage. The current into the stage ground is the pull-down current and the current out of the stage supply is the pull-up current. The table axis steps by vdd/40 and falls on every second point of the sweep, so the tables are the sweep's values at those points.
-
-============ =============================== =====================================
-table        axes                            current
-============ =============================== =====================================
-I_pd         (vin, vout)                     into the stage ground
-I_pu         (vdd - vin, vdd - vout)         out of the stage supply
-============ =============================== =====================================
-
-Each table is held in its own rail-referenced coordinates. Both tables therefore have the same shape and either can stand in the other's place, so a pull-up table written in the pull-down's place gives a model that still switches with the wrong strength and fails on a value. The current into the load at the stage output is I_pu minus I_pd. The axes reach 10% of the supply past each rail, so that overshoot and undershoot stay inside the tables.
+The current tables come from one nested DC sweep of two shared sources, ``VSWEEPA`` (inner loop) and ``VSWEEPB`` (outer loop), each over the 57-point axis. A rail branch has its outer node on ``VSWEEPA`` and its gate on ``VSWEEPB``, so one copy gives its whole 2-D table. A floating branch has its outer node on ``VSWEEPA`` and its inner node on ``VSWEEPB``, and one copy for each of the 57 gate values, held by a source of its own, gives its 3-D table. The table is the current of the ammeter at the outer node, with the sign of the branch's coordinates. The sweep must return the full 57 x 57 grid, or the build stops.
 
 
-Capacitance tables
-==================
+Charge tables
+=============
 
-The capacitances are the charge derivatives of the stage with respect to its own input and output voltage. They come from the one ramp of the session. In the output bank the output follows the ramp with the input held at each table value, and in the input bank the input follows it with the output held at each of the 13 values. For every terminal of every copy the DC current at the same voltage is subtracted from the ramp current, and the rest is divided by the ramp's slope.
+The charges come from one slow ramp. For every terminal of a branch that is an axis, one copy is driven by the ramp while the other axis terminals sit at each combination of the 7 held values, so a rail branch needs 14 copies and a floating branch 147. Each ammeter's current less its DC current at the same voltage, divided by the ramp's slope, is the derivative of that terminal's charge with respect to the ramped one. The rows are the gate, the outer node, the inner node of a floating branch, and the rail with the bulk.
 
-The DC current subtracted is that of the same copy in the DC sweep, which runs along the same line, interpolated at the ramp voltage by a cubic spline (scipy's ``CubicSpline``). The 2-D current table is not used for this, because its interpolation error is larger than a capacitive current of a few microamperes. Single samples of the capacitive current scatter near the rails, where the output conductance is largest, so each table entry is the mean of the samples within vdd/160 of its point on a vdd/80 grid. The ramp's corners are rounded by parabolas because the gear steps of ngspice collapse at a sharp corner, and the samples within 60 ps of a corner are not used.
+The DC current subtracted is that of the same copy in the DC analysis along the ramp's line, interpolated at the ramp voltage by a cubic spline (scipy's ``CubicSpline``), because a current table's interpolation error is larger than a capacitive current of a few microamperes. Single samples scatter near the rails, where the output conductance is largest, so each table entry is the mean of the samples within vdd/160 of its point. The ramp's corners are rounded by parabolas because the gear steps of ngspice collapse at a sharp corner, and the samples within 60 ps of a corner are not used.
 
-========= ======================= =========== ===========================================
-table     quantity                bank        axes
-========= ======================= =========== ===========================================
-C_oo      dQ_out / dV_out         output      vin on the 49-point axis, vout on 97 points
-C_io      dQ_in / dV_out          output      as C_oo
-C_vo      dQ_vdd / dV_out         output      as C_oo
-C_ii      dQ_in / dV_in           input       vin on 97 points, vout on the 13 values
-C_oi      dQ_out / dV_in          input       as C_ii
-C_vi      dQ_vdd / dV_in          input       as C_ii
-========= ======================= =========== ===========================================
+A capacitance measured with the other terminals held by sources already contains the coupling to them, so the solver uses every term as it is and never adds a separate Miller capacitor. The wiring capacitors of the extracted netlist are added to the node equations as constants. A capacitor between two nodes of the stage couples them, a capacitor to a supply or to any other net loads its node, and a capacitor to the positive supply also adds its current to the supply current. The rail rows of the pull-up branches give the charge drawn from the supply while the nodes move, which enters the switching energy.
 
-The rows of the ground terminal are measured and stored as well, but nothing uses them. The supply rows C_vo and C_vi give the charge drawn from the supply while the nodes move and are used for the switching energy.
 
-A capacitance measured with the other terminal held by a source already contains the coupling to that terminal. The solver therefore uses the four stage terms as they are and never adds a separate Miller capacitor.
+Stage summary
+=============
 
-The wiring capacitors of the extracted netlist are added to the node equations as constants. A capacitor between two nodes of the arc couples them, and a capacitor to a supply or to any other net loads its node. A capacitor to the positive supply also adds its current to the supply current.
+For every arc the cell-state run also sweeps the output stage as a whole: one copy for each value of the related input on the current axis, the side inputs at their levels, the stack nodes free and the output swept by ``VRAMP``. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
 
 
 Interpolation
 =============
 
-Every table is interpolated bicubically with scipy's ``RectBivariateSpline`` (``s = 0``). That class holds the edge value outside its grid, so a wrapper continues each table linearly past its axes with the slope at the edge. The derivatives that the solver's Newton iteration uses are those of the spline at the nearest point inside the table.
+Every table is a tensor-product cubic B-spline on its uniform axes, with knots through the grid points and end slopes from one-sided second-order differences. Past its axes a table continues linearly with the gradient at the nearest point inside. A table holds several quantities on the same axes, so one evaluation gives them all.
+
+For the solver each branch carries one combined table on the current axes, whose quantities are the current and every capacitance of the branch. The charge tables are resampled onto that grid when a model is loaded, continued linearly past their own axes. A branch therefore costs one table evaluation per Newton iteration, which gives the current, its gradient and the branch's part of the capacitance matrix.
 
 
 Operating-point check
 =====================
 
-Each bias of a stage that drives a cell output is checked at one point against ngspice. The switching input is held at the supply, the side inputs at their levels, and the output forced to half the supply in the cell-state instances. The model's output current at vin = vdd, vout = vdd/2 is compared with the current of that operating point. The build stops when the two differ by more than 1%, and also when the operating point carries no current. The check catches a swapped or mis-signed table on a value.
+Every arc of a stage that drives a cell output is checked at one point against ngspice. The related input is held at the supply, the side inputs at their levels, and the output forced to half the supply in the cell-state instances. The model's stack nodes are solved from the segment tables at the same input and output voltages (a DC solve described under "Solver"), and the model's current into the output is compared with the current of that operating point. The build stops when the two differ by more than 1%, and also when the operating point carries no current. The check catches a swapped or mis-signed table on a value, and it fails when the stack node is not solved (sg13g2_nand2_1's B arc with net1 held at the output voltage misses by far more than 1%).
 
 The check is made once after the session and again before the cell's Liberty is written. The second time the model current is taken afresh from the stored tables, so a model that changed after characterisation is caught as well.
 
@@ -164,28 +168,27 @@ The leakage of an input state is the power of every source at that state in the 
 Solver
 ======
 
-The solver integrates the node equations of an arc. The nodes are the driven input and the stage output, and the load capacitance is added at the output.
+The solver integrates the node equations of the stage that drives the arc's output. The related input is node 0 and follows the ramp, the other stage inputs are held at their side levels, and the stack nodes and the output are states. The load capacitance is added at the output.
 
 .. math::
 
-   \sum_j C_{kj}(V)\,\frac{dV_j}{dt} = I_k(V),
-   \qquad I_{out} = I_{pu}(V_{DD} - V_{in},\, V_{DD} - V_{out}) - I_{pd}(V_{in},\, V_{out})
+   \sum_j C_{kj}(V)\,\frac{dV_j}{dt} = I_k(V)
 
-The capacitance matrix is assembled at each step from the stage tables, the wiring constants and the load. The input voltage follows the ramp, so its column moves to the right-hand side with the ramp's slope. Each step applies the trapezoidal rule with the capacitance taken at the step's midpoint,
+The currents I_k are the branch currents into each node and C is assembled from the branch capacitances, the wiring constants and the load. A side input is a voltage like any other node, so a side input that blocks the output, or one that switches, needs no table of its own. The input's column moves to the right-hand side with the ramp's slope. Each step applies the trapezoidal rule to the charge with the mean of the capacitance matrices at both ends of the step,
 
 .. math::
 
-   C\!\left(\tfrac{V_0 + V_1}{2}\right)(V_1 - V_0) = \tfrac{h}{2}\,\bigl(I(V_0) + I(V_1)\bigr),
+   \tfrac{1}{2}\bigl(C(V_0) + C(V_1)\bigr)(V_1 - V_0) = \tfrac{h}{2}\,\bigl(I(V_0) + I(V_1)\bigr),
 
-and solves it for the new state by Newton iteration.
+and solves it for the new state by Newton iteration from the step's predictor.
 
 ========================== ==========================================================================
 item                       value
 ========================== ==========================================================================
 Newton iteration           at most 12 iterations, each update limited to 0.2 vdd, converged below 1 uV
-Newton matrix              C at the midpoint less h/2 times the current derivatives at the new point
-step error                 1/6 of the difference from an explicit second-order predictor
-first step after a break   forward Euler predictor, 1/2 of the difference
+Newton matrix              the mean C less h/2 times the current derivatives at the new point
+predictor                  second order from the last two rates, forward Euler after a breakpoint
+step error                 1/6 of the difference from the predictor, 1/2 after a breakpoint
 error tolerance            2e-4 times vdd
 next step                  0.9 (tolerance / error)^(1/3) times the step, between 0.25 and 2 times
 failed Newton iteration    step cut to 0.25 times and taken again
@@ -195,11 +198,13 @@ end of a case              ramp ended and output within 0.5% of vdd from its fin
 step-count limit           20,000 step attempts per batch, after which the solve fails
 ========================== ==========================================================================
 
-After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table, and each case keeps its own time and step.
+The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time and step.
 
-The supply charge and the input charge are summed over the accepted steps by the step's own rule. The capacitances are taken at the step's midpoint and the pull-up current by the trapezoidal rule, so that the sums hold across the corners of the input ramp.
+The state before an edge is the DC state of the stage with the input at its starting rail, found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The same solve gives the stack nodes of the operating-point check.
 
-For a Liberty edge the input ramps from rail to rail, starting at 5 ps, over the slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds. Every state node starts at the output's level before the edge.
+The supply charge and the input charge are summed over the accepted steps by the step's own rule: the mean of the capacitances at both ends for the charges, and the trapezoidal rule for the pull-up channel current, so that the sums hold across the corners of the input ramp.
+
+For a Liberty edge the input ramps from rail to rail, starting at 5 ps, over the slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds.
 
 
 Delay, slew, energy and input capacitance
@@ -225,7 +230,7 @@ internal energy    supply energy beyond leakage, less C_L vdd dV_out on the edge
 input capacitance  input charge over the swing at slew 0.1 ns and load 5 fF
 ================== ========================================================================================
 
-The supply current of the model is the pull-up current plus C_vi and C_vo times the rates of the input and output, plus the current of the wiring capacitors to the supply. Its value at the start of the edge is taken as leakage.
+The supply current of the model is the channel current of the pull-up branches on the supply, plus the rail rows of the pull-up branches' capacitances times the node rates, plus the current of the wiring capacitors to the supply. Its value at the start of the edge is taken as leakage.
 
 .. math::
 
@@ -233,7 +238,7 @@ The supply current of the model is the pull-up current plus C_vi and C_vo times 
 
 The last term applies only to the edge on which the output rises. The energies are written as ``rise_power`` and ``fall_power`` of ``internal_power``, by the output's direction.
 
-The input charge is the integral of the input current, which is C_ii and C_io times the node rates plus the current of the wiring capacitors at the input. The input capacitance of a rising input is that charge over the supply, and of a falling input its negative over the supply. The pin's ``rise_capacitance`` and ``fall_capacitance`` are the means over the pin's arcs, and its ``capacitance`` is the mean of the two.
+The input charge is the integral of the input current, which is the gate rows of the branches on the related input times the node rates, plus the current of the wiring capacitors at the input. The input capacitance of a rising input is that charge over the supply, and of a falling input its negative over the supply. The pin's ``rise_capacitance`` and ``fall_capacitance`` are the means over the pin's arcs, and its ``capacitance`` is the mean of the two.
 
 
 Liberty index
@@ -252,11 +257,11 @@ tables refined              ``cell_rise``, ``rise_transition``, ``cell_fall``, `
 points per axis             at most 24
 =========================== ================================================================================
 
-The top load is found at the nominal corner by bisection on a log scale between 1 fF and 20 pF in 12 steps, with both input edges solved at each step. In each pass the refinement solves every grid point and every cell centre. For each cell that misses, it also solves the midpoints of the cell's edges along slew and along load, and adds the midpoint on the axis whose edge misses more. When an axis would pass 24 points, the intervals with the worst centres are kept. The pass repeats until every centre is within the bound or no point can be added. Solved points are kept, so no point is solved twice for one arc at one corner.
+The top load is found at the nominal corner from two batches of 25 loads, each solved with both input edges. The first spans 1 fF to 20 pF on a log scale, the second the interval in which the slower transition first passes the target, and the load is interpolated on log scales within the second. In each pass the refinement solves every grid point and every cell centre in one batch. For each cell that misses, it then solves the midpoints of the cell's edges along slew and along load in one more batch, and adds the midpoint on the axis whose edge misses more. When an axis would pass 24 points, the intervals with the worst centres are kept. The pass repeats until every centre is within the bound or no point can be added. Solved points are kept, so no point is solved twice for one arc at one corner.
 
 The index of every arc is refined once at the nominal corner. At every other corner the refinement starts from the nominal index and adds points only where that corner needs them. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
 
-For sg13g2_inv_4 the refined index has 13 slew points and 14 load points at all eleven corners (build report of ``flatnetdrive build --kit ihp-sg13g2``).
+INDEX_SIZES
 
 
 Liberty file
@@ -289,7 +294,9 @@ Every worker process has its own run folder for each kit (``build/run/KIT/wPID/`
 
 A run has no time-out. Its limits are counts, namely the iteration limits of the deck (``itl1`` and ``itl2``) and the solver's limit on step attempts.
 
-The build runs one process per corner for the sessions and for the Liberty tables, with as many workers as ``--jobs``. The nominal index is refined in between, one process per cell.
+The build runs one process per corner for the sessions and for the Liberty tables, with as many workers as ``--jobs``. The nominal index is refined in between, one process per cell. numpy's BLAS keeps to one thread in every process, because the workers already fill the cores.
+
+A session's runs are cached like any other run. A cell whose netlist changes gets a new cell-state run, and new segment runs only where its branches changed. The other cells' runs keep their text and are taken from the cache, as a test that lengthens one device of sg13g2_nand2_1 shows by the decks it asks for.
 
 
 Transistor-level edges
@@ -301,7 +308,7 @@ The module ``transient`` runs the edges of an arc on the whole extracted cell in
 Build report
 ============
 
-``flatnetdrive build`` writes ``build/reports/build_KIT.json`` with the time of each corner's session, of the nominal refinement and of each corner's Liberty tables, the total time, the cells written at each corner, and for every arc its index size and worst centre share. The times are wall-clock times measured inside each worker.
+``flatnetdrive build`` writes ``build/reports/build_KIT.json`` with the time of each corner's sessions, of the nominal refinement and of each corner's Liberty tables, the total time, the cells written at each corner, and for every arc its index size and worst centre share. The times are wall-clock times measured inside each worker.
 
 
 Run times

@@ -161,12 +161,6 @@ class CellModel:
     def output_level(self, vector, output):
         return self.truth[tuple(vector)][self.outputs.index(output)]
 
-    def stage_of(self, output):
-        for stage in self.stages:
-            if stage["output"] == output:
-                return stage
-        raise ModelError(f"{self.cell} has no stage driving {output}")
-
 
 def stage_record(stage):
     segments = []
@@ -544,18 +538,16 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         deck = StatesDeck(kit, corner)
         numbers = {}
         for name in group:
-            cell, stages, plan, _ = cells[name]
-            deck.add_cell_states(len(numbers), cell)
+            deck.add_cell_states(len(numbers), cells[name][0])
             numbers[name] = len(numbers)
         summary_plan = []
         for name in group:
             for stage, pin, side in cells[name][2]:
                 held = {net: side[net] for net in stage.inputs if net != pin}
                 key = summary_key(pin, stage.output, held)
-                if (name, key) not in summaries:
-                    summaries[name, key] = len(summary_plan)
+                if (name, key) not in summary_plan:
+                    deck.add_summary(len(summary_plan), stage, pin, held)
                     summary_plan.append((name, key))
-                    deck.add_summary(len(summary_plan) - 1, stage, pin, held)
         result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(), cache=cache)
         summary_data = _read_chunks(result, "summary")
         for name in group:

@@ -77,6 +77,10 @@ class ArcModel:
                 nodes = [self.nodes.index(branch[role]) for role in tables.roles]
                 inner = self.nodes.index(branch["inner"]) if branch["inner"] in self.nodes else None
                 self.branches.append((tables, nodes, inner, _scatter(tables, nodes)))
+        # branches that share a table are read in one evaluation
+        self.groups = {}
+        for number, (tables, _, _, _) in enumerate(self.branches):
+            self.groups.setdefault(id(tables), (tables, []))[1].append(number)
 
         size = len(self.nodes)
         self.wire = np.zeros((size, size))
@@ -112,24 +116,29 @@ class ArcModel:
         cap[:, -1, -1] += load
         supply = np.broadcast_to(self.wire_vdd, (batch, size)).copy()
         pull_up = np.zeros(batch)
-        for tables, nodes, inner, (rows, columns, quantities, supply_columns, supply_quantities) in self.branches:
-            value, grad = tables.combined.evaluate(self._frame(tables, voltages, nodes),
-                                                   1 if want_jacobian else False)
-            flow = tables.sign * value[:, 0]
-            outer = nodes[1]
-            current[:, outer] -= flow
-            if inner is not None:
-                current[:, inner] += flow
-            elif tables.network == "pull_up":
-                pull_up += value[:, 0]
-            if want_jacobian:
-                # the frame's sign and the flow's sign cancel
-                jacobian[:, outer, nodes] -= grad[:, :, 0]
+        for tables, members in self.groups.values():
+            frames = [self._frame(tables, voltages, self.branches[number][1]) for number in members]
+            values, grads = tables.combined.evaluate(np.concatenate(frames), 1 if want_jacobian else False)
+            for part, number in enumerate(members):
+                _, nodes, inner, (rows, columns, quantities, supply_columns, supply_quantities) = \
+                    self.branches[number]
+                value = values[part * batch:(part + 1) * batch]
+                flow = tables.sign * value[:, 0]
+                outer = nodes[1]
+                current[:, outer] -= flow
                 if inner is not None:
-                    jacobian[:, inner, nodes] += grad[:, :, 0]
-            cap[:, rows, columns] += value[:, quantities]
-            if supply_columns:
-                supply[:, supply_columns] += value[:, supply_quantities]
+                    current[:, inner] += flow
+                elif tables.network == "pull_up":
+                    pull_up += value[:, 0]
+                if want_jacobian:
+                    # the frame's sign and the flow's sign cancel
+                    grad = grads[part * batch:(part + 1) * batch, :, 0]
+                    jacobian[:, outer, nodes] -= grad
+                    if inner is not None:
+                        jacobian[:, inner, nodes] += grad
+                cap[:, rows, columns] += value[:, quantities]
+                if supply_columns:
+                    supply[:, supply_columns] += value[:, supply_quantities]
         return Evaluation(current, jacobian, cap, supply, pull_up)
 
 
@@ -221,9 +230,9 @@ class Waveforms:
 def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=None, max_steps=MAX_STEPS):
     """Integrate a batch of cases with the trapezoidal rule and Newton iteration.
 
-    `initial` holds the state voltages at t = 0, `final_level` the output's final rail.
-    A case ends once the input has settled and its output lies within `settle_level`
-    of `final_level`.
+    `initial` holds the state voltages at t = 0, `final_level` the output's final rail, one
+    for every case or one per case. A case ends once the input has settled and its output
+    lies within `settle_level` of `final_level`.
     """
     vdd = arc.vdd
     load = np.asarray(load, float)

@@ -54,13 +54,17 @@ def stacked_netlists(kit):
     return netlist.extract(kit, list(STACKED))
 
 
-@pytest.fixture(scope="session")
-def stacked_models(kit, corner, stacked_netlists):
+def characterise_cells(kit, corner, paths):
     truths = {}
-    for name, path in stacked_netlists.items():
+    for name, path in paths.items():
         cell = netlist.parse_cell(path, name)
         truths[name] = netlist.verilog_truth(kit, name, cell.inputs, cell.outputs)
-    return csm.characterise(kit, corner, stacked_netlists, truths)
+    return csm.characterise(kit, corner, paths, truths)
+
+
+@pytest.fixture(scope="session")
+def stacked_models(kit, corner, stacked_netlists):
+    return characterise_cells(kit, corner, stacked_netlists)
 
 
 def find_arc(model, related):

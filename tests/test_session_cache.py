@@ -2,7 +2,8 @@ import subprocess
 
 import pytest
 
-from flatnetdrive import csm, netlist, ngspice
+from conftest import characterise_cells
+from flatnetdrive import ngspice
 
 
 @pytest.fixture
@@ -32,20 +33,12 @@ def runs(monkeypatch):
     return decks
 
 
-def characterise(kit, corner, paths):
-    truths = {}
-    for name, path in paths.items():
-        cell = netlist.parse_cell(path, name)
-        truths[name] = netlist.verilog_truth(kit, name, cell.inputs, cell.outputs)
-    return csm.characterise(kit, corner, paths, truths)
-
-
 def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netlists, tmp_path, requests):
     copies = {}
     for name, path in stacked_netlists.items():
         copies[name] = tmp_path / path.name
         copies[name].write_text(path.read_text())
-    characterise(kit, corner, copies)
+    characterise_cells(kit, corner, copies)
     before = set(requests)
     requests.clear()
 
@@ -53,7 +46,7 @@ def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netli
     text = copies["sg13g2_nand2_1"].read_text()
     line = next(line for line in text.splitlines() if line.startswith("X1 "))
     copies["sg13g2_nand2_1"].write_text(text.replace(line, line.replace("l=0.13u", "l=0.26u")))
-    characterise(kit, corner, copies)
+    characterise_cells(kit, corner, copies)
 
     # every other deck is the same text, so the cache serves it
     changed = [deck for deck in requests if deck not in before]
@@ -67,7 +60,7 @@ def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netli
 
 
 def test_unchanged_netlists_rerun_nothing(kit, corner, stacked_netlists, runs):
-    characterise(kit, corner, dict(stacked_netlists))
+    characterise_cells(kit, corner, dict(stacked_netlists))
     runs.clear()
-    characterise(kit, corner, dict(stacked_netlists))
+    characterise_cells(kit, corner, dict(stacked_netlists))
     assert runs == []

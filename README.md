@@ -41,18 +41,18 @@ The command line is
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
-sg13g2_inv_4 is characterised and written at all eleven IHP corners. The other four IHP cells of the configuration are left out by rows of `signoff/pending`, so `signoff run signoff/ihp-sg13g2.toml` ends with `SIGNOFF OPEN`. The Liberty of the nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built. sky130 has no signoff configuration yet, because signoff refuses a models run in which no corner has a Liberty file.
+sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised and written at all eleven IHP corners, with the stack nodes of the two-input cells as states of the model. sg13g2_mux2_1 and sg13g2_buf_1, whose arcs cross more than one stage, are left out by rows of `signoff/pending`, so `signoff run signoff/ihp-sg13g2.toml` ends with `SIGNOFF OPEN`. The Liberty of the nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built. sky130 has no signoff configuration yet, because signoff refuses a models run in which no corner has a Liberty file.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `flatnetdrive/` | the package (`kits`, `netlist`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `build`, `cli`) |
-| `flatnetdrive/decks/` | ngspice deck templates for the characterisation session of one corner and for the transistor-level edges of an arc |
+| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `build`, `cli`) |
+| `flatnetdrive/decks/` | ngspice deck templates for the cell states, the segment current sweeps and charge ramps of a session, and the transistor-level edges of an arc |
 | `signoff/` | the IHP signoff configuration, the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty sample, written by `flatnetdrive build --kit ihp-sg13g2` |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and extracted netlists from `signoff extract` in `tests/fixtures/` |
