@@ -74,7 +74,7 @@ def _characterise_corner(kit_name, corner_name, cell_paths, truths):
     return corner_name, elapsed
 
 
-def _liberty_corner(kit_name, corner_name, cells, index):
+def _liberty_corner(kit_name, corner_name, cells, index, known=None):
     kit = kits.load_kit(kit_name)
     corner = kit.corner(corner_name)
     thresholds = kits.liberty_header(kit.shipped_liberty())
@@ -85,7 +85,7 @@ def _liberty_corner(kit_name, corner_name, cells, index):
     for cell in cells:
         model = csm.CellModel.load(model_path(kit_name, corner_name, cell))
         _check_operating_point(csm.recheck_operating_point(model))
-        tables = liberty.characterise_arcs(model, thresholds, index=index.get(cell))
+        tables = liberty.characterise_arcs(model, thresholds, index=index.get(cell), known=(known or {}).get(cell))
         width, height = sizes[cell]
         written.append((model, tables, width * height))
         report[cell] = {liberty.arc_name(t.arc): dict(points=[len(t.slews), len(t.loads)],
@@ -97,9 +97,10 @@ def _liberty_corner(kit_name, corner_name, cells, index):
 
 
 def nominal_index(kit, cell, thresholds):
-    """Index of every arc of a cell, refined at the kit's nominal corner."""
+    """Index of every arc of a cell, refined at the kit's nominal corner, and the points solved."""
     model = csm.CellModel.load(model_path(kit.name, kit.nominal, cell))
     result = {}
+    solved = {}
     for arc in find_arcs(model):
         load_top = liberty.max_load(model, arc, thresholds, kit.slew_range_ns[0] * 1e-9,
                                     kit.max_transition_ns * 1e-9)
@@ -108,7 +109,8 @@ def nominal_index(kit, cell, thresholds):
             solver, liberty.start_index(kit.slew_range_ns[0] * 1e-9, kit.slew_range_ns[1] * 1e-9),
             liberty.start_index(kit.load_min_pf * 1e-12, load_top))
         result[liberty.arc_name(arc)] = (slews, loads)
-    return result
+        solved[liberty.arc_name(arc)] = solver.known
+    return result, solved
 
 
 def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path=None):
@@ -153,16 +155,19 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
                         {c: paths[c] for c in needed}, truths).result()
     index_start = time.perf_counter()
     index = {}
+    solved = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {cell: pool.submit(nominal_index, kit, cell, thresholds) for cell in needed}
         for cell, future in futures.items():
-            index[cell] = future.result()
+            index[cell], solved[cell] = future.result()
     index_time = time.perf_counter() - index_start
 
     lib_times = {}
     report = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_liberty_corner, kit.name, corner, cells_, index)
+        # the nominal corner's tables reuse the points its index solved
+        futures = [pool.submit(_liberty_corner, kit.name, corner, cells_, index,
+                               solved if corner == nominal else None)
                    for corner, cells_ in plan.items()]
         for future in futures:
             corner, elapsed, arcs_report = future.result()
@@ -245,7 +250,7 @@ def benchmark(kit_name, corner_name, log=print):
 
     thresholds = kits.liberty_header(kit.shipped_liberty())
     start = time.perf_counter()
-    index = {cell: nominal_index(kit, cell, thresholds) for cell in cells}
+    index = {cell: nominal_index(kit, cell, thresholds)[0] for cell in cells}
     refine_time = time.perf_counter() - start
     _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index)
     figures = dict(cells=len(cells), session_s=session, sessions_s=stats["sessions_s"],

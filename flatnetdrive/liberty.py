@@ -31,15 +31,18 @@ class ArcTables:
 class ArcSolver:
     """Solves one arc at (slew, load) points, both input edges, and remembers the results."""
 
-    def __init__(self, model, arc, thresholds):
+    def __init__(self, model, arc, thresholds, known=None, extra=()):
         self.model = model
         self.arc = arc
         self.thresholds = thresholds
-        self.known = {}
+        self.known = dict(known or {})
+        # points solved along with the first batch
+        self.extra = set(extra)
 
     def __call__(self, slews, loads):
         points = list(zip(np.ravel(slews), np.ravel(loads)))
-        fresh = sorted({p for p in points if p not in self.known})
+        fresh = sorted({p for p in points + list(self.extra) if p not in self.known})
+        self.extra = set()
         if fresh:
             count = len(fresh)
             s = np.array([p[0] for p in fresh] * 2)
@@ -144,12 +147,16 @@ def max_load(model, arc, thresholds, slew, target_transition, low=1e-15, high=20
     return found
 
 
-def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range=None):
-    """Liberty tables of every arc of a cell. `index` maps an arc's name to a starting index."""
+def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range=None, known=None):
+    """Liberty tables of every arc of a cell.
+
+    `index` maps an arc's name to a starting index, and `known` to points already solved on
+    this very model.
+    """
     tables = []
     for arc in find_arcs(model):
-        solver = ArcSolver(model, arc, thresholds)
         name = arc_name(arc)
+        solver = ArcSolver(model, arc, thresholds, (known or {}).get(name), [(REFERENCE_SLEW, REFERENCE_LOAD)])
         if index and name in index:
             slews, loads = index[name]
         else:
