@@ -73,7 +73,7 @@ Findings
      - 110 cell-corners at 30 s each is 27.5 min on 2 cores against a 15 min build.
      - serious
      - Built. The decks of a session hold every copy of a kind in one run (one session per cell for IHP, whose models load in 0.3 s, and one per corner for sky130), Liberty solves are batched over each table with both input edges, and ``flatnetdrive benchmark`` prints the budget figures of one corner.
-     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C`` gives, for the three IHP cells built, 59.1 s for the uncached sessions, 46.6 s for the nominal index and 22.4 s for the Liberty tables. The build report records the time of every corner's sessions, of the nominal refinement and of every corner's Liberty. The times of ``.ci/run`` on 2 cores are given in "Characterisation method".
+     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C`` gives, for the three IHP cells built, 57.3 s for the uncached sessions, 47.5 s for the nominal index and 23.8 s for the Liberty tables (commit 8ea1680). The build report records the time of every corner's sessions, of the nominal refinement and of every corner's Liberty. The times of ``.ci/run`` on 2 cores are given in "Characterisation method".
    * - R10
      - A run folder shared by both kits picks up IHP's ``.spiceinit``, and the cache key missed it and the parser.
      - A sky130 deck in a folder with IHP's file fails on four missing OSDI libraries.
@@ -97,7 +97,7 @@ Findings
      - buf_8 at tt_025C_1v80 with constant C_o and C_m gives an output slew +55% at 1 fF and 1500 ps input, and the internal node is 10% slow. With the capacitance matrix over the node voltages the worst over 32 points is 0.71%.
      - serious
      - Built for single-stage arcs. Every branch carries its capacitances as tables over its own terminal voltages, measured by slow ramps, and the wiring capacitors are added as constants. Planned is the same across the stages of multi-stage cells.
-     - In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges, at four slew and load points and both edges, is INV4_WORST of signoff's bound. signoff arcs at every corner, worst WORST_RATIO of the bound. buf_1, mux2_1 and the test of a constant-capacitance buf_8 model are not built yet (issues 9 and 10).
+     - In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges, at four slew and load points and both edges, is 0.176 of signoff's bound. signoff arcs on the three cells at every corner, worst 0.501 of the bound. buf_1, mux2_1 and the test of a constant-capacitance buf_8 model are not built yet (issues 9 and 10).
    * - R14
      - Per-stage 2-D tables cannot hold a stack node that the arc moves.
      - sg13g2_nor2_2 A arc at typ_1p20V_25C gives a rise delay of 54.74 ps in the model against 62.40 ps in ngspice (-12.3%). a21oi_2 A2 arc at tt_025C_1v80 gives a fall delay of 42.20 ps against 32.39 ps (+30%). nor2_2's B arc is within 1.1%.
@@ -133,7 +133,7 @@ Findings
      - With the build over its row, CI builds 5 of 11 corners, signoff fails on the other six or 30 rows per kit go pending, and a change that breaks typ_0p96V_25C passes.
      - serious
      - Built. There is no corner sample, and CI builds and judges every locked IHP corner.
-     - ``make test`` runs ``signoff run signoff/ihp-sg13g2.toml`` at all eleven corners. ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` took CI_TOTAL (figures in "Characterisation method").
+     - ``make test`` runs ``signoff run signoff/ihp-sg13g2.toml`` at all eleven corners. ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` took 657 s at commit 12798c7 (figures in "Characterisation method").
    * - R20
      - Switching energy was never characterised or written, and it cannot be recovered from the capacitance matrix alone.
      - The matrix records charge at input, output and stack nodes but not how it divides between supply and ground, so integrating I_pu misses the supply's displacement current.
@@ -145,7 +145,7 @@ Findings
      - nor2_2's A-arc pull-up on a 25-point grid needs 963 copies, about 85 s. mux2_1's two S data states need about 340 s, one IHP corner about 520 s against 120 s, and IHP alone 48 min on 2 cores.
      - serious
      - Built. Branch tables are measured once per distinct branch and corner: a rail branch by one copy in a nested DC sweep, a floating branch by one copy per gate value, and the charges on 7 held values per axis. A segment with several gates at a rail is the sum of its 2-D branch tables and needs no 3-D sweep.
-     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C``: nor2_2's session takes 31.5 s uncached, nand2_1's 17.8 s and inv_4's 7.1 s, 59.1 s for the three cells with 8 segments and 8 distinct branch tables. At typ_0p96V_m40C LOW_CORNER. sg13g2_mux2_1 and sg13g2_buf_1 are not built yet, so the row for all five IHP cells is not measured (issues 9 and 10).
+     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C`` at commit 8ea1680: nor2_2's session takes 30.9 s uncached, nand2_1's 17.1 s and inv_4's 6.6 s, 57.3 s for the three cells with 8 segments and 8 distinct branch tables. At typ_0p96V_m40C the three sessions take 56.7 s. sg13g2_mux2_1 and sg13g2_buf_1 are not built yet, so the row for all five IHP cells is not measured (issues 9 and 10).
    * - R22
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.

@@ -116,7 +116,7 @@ Every copy in a segment run has its own ammeter (a 0 V source) on each terminal 
 Current tables
 ==============
 
-The current tables come from one nested DC sweep of two shared sources, ``VSWEEPA`` (inner loop) and ``VSWEEPB`` (outer loop), each over the 57-point axis. A rail branch has its outer node on ``VSWEEPA`` and its gate on ``VSWEEPB``, so one copy gives its whole 2-D table. A floating branch has its outer node on ``VSWEEPA`` and its inner node on ``VSWEEPB``, and one copy for each of the 57 gate values, held by a source of its own, gives its 3-D table. The table is the current of the ammeter at the outer node, with the sign of the branch's coordinates. The sweep must return the full 57 x 57 grid, or the build stops.
+The current tables come from one nested DC sweep of two shared sources, ``VSWEEPA`` (inner loop) and ``VSWEEPB`` (outer loop), each over the 57-point axis. A rail branch has its outer node on ``VSWEEPA`` and its gate on ``VSWEEPB``, so one copy gives its whole 2-D table. A floating branch has its outer node on ``VSWEEPA`` and its inner node on ``VSWEEPB``, and one copy for each of the 57 gate values, held by a source of its own, gives its 3-D table. The table is the current of the ammeter at the outer node, with the sign of the branch's coordinates, and the solver gives the inner node the same current. The junction leakage of a floating branch to its bulk (picoamperes, against microamperes in the channel) is therefore not carried by the model, while the cell-state runs measure the leakage of the whole cell. The sweep must return the full 57 x 57 grid, or the build stops.
 
 
 Charge tables
@@ -261,7 +261,7 @@ The top load is found at the nominal corner from two batches of 25 loads, each s
 
 The index of every arc is refined once at the nominal corner. At every other corner the refinement starts from the nominal index and adds points only where that corner needs them. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
 
-INDEX_SIZES
+The refined index has 13 or 14 slew points and 14 load points for sg13g2_inv_4, and 12 to 14 slew points and 11 to 13 load points for the arcs of sg13g2_nor2_2 and sg13g2_nand2_1 (build report of ``flatnetdrive build`` in ``.ci/run`` at commit 12798c7).
 
 
 Liberty file
@@ -314,56 +314,63 @@ Build report
 Run times
 =========
 
-``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner C`` with the one cell built, sg13g2_inv_4.
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner C`` at commit 8ea1680, with the three cells built (8 segments and 8 distinct branch tables at each corner). The Liberty tables of the nominal corner are timed here as those of any other corner, from the nominal index and without the points that the index solved, which the build reuses.
 
 =================================== ============== ==============
 step                                typ_1p20V_25C  typ_0p96V_m40C
 =================================== ============== ==============
-characterisation session, uncached  11.6 s         12.9 s
-nominal index                       9.4 s          9.2 s
-Liberty tables of the corner        3.4 s          3.6 s
+session of sg13g2_inv_4, uncached   6.6 s          6.6 s
+session of sg13g2_nor2_2, uncached  30.9 s         30.9 s
+session of sg13g2_nand2_1, uncached 17.1 s         16.4 s
+all sessions of the corner          57.3 s         56.7 s
+nominal index, three cells          47.5 s         39.1 s
+Liberty tables of the corner        23.8 s         16.5 s
 =================================== ============== ==============
 
-In ``.ci/run`` on a fresh clone with an empty HOME and 8 cores, the whole IHP build (``flatnetdrive build``, eleven corners, 8 workers, empty run cache) took 47.6 s and the whole job 2 min 49 s. On two cores (``taskset -c 0,1 bash .ci/run`` on a fresh clone) it took 4 min 4 s, of which the build took 111 s, the tests 54 s and signoff about 30 s.
+A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
+
+In ``.ci/run`` on a fresh clone at commit 12798c7 with an empty HOME under ``taskset -c 0,1``, the whole job took 657 s. The build of all eleven corners (2 workers, empty run cache) took 446 s, of which the sessions took 35 to 59 s per corner, the nominal index 25 s and the Liberty tables 18 to 30 s per corner, and the tests took 102 s. The Python environment, signoff and the pending list took the remaining 109 s.
 
 
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` on the build of all eleven corners. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference, lock and rebuilt pass. The liberty check passes except for the ``present`` items of the four cells not built, which stand under their pending rows. The checks spec, goals and faults do not apply yet. All 143 items of the arcs check pass.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` in ``.ci/run`` on a fresh clone at commit 12798c7, on the build of all eleven corners. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference and rebuilt pass. The liberty check passes except for the ``present`` items of sg13g2_mux2_1 and sg13g2_buf_1, which stand under their pending rows. The checks spec, goals and faults do not apply yet. All 635 items of the arcs check pass.
 
-The table gives, for each corner, the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), over the grid and between-grid items of the arcs check.
+The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every arc and corner, over the grid and between-grid items of the arcs check.
 
-=============== ===== ==========================================
-corner          ratio worst item
-=============== ===== ==========================================
-typ_1p20V_m40C  0.242 ``rise_transition`` between grid points
-typ_1p20V_25C   0.152 ``cell_fall`` between grid points
-typ_1p20V_125C  0.283 ``cell_rise`` between grid points
-typ_1p08V_m40C  0.323 ``cell_fall`` between grid points
-typ_1p08V_25C   0.166 ``fall_transition`` between grid points
-typ_1p08V_125C  0.127 ``fall_transition`` between grid points
-typ_0p96V_m40C  0.071 ``rise_transition`` on a grid point
-typ_0p96V_25C   0.229 ``cell_fall`` between grid points
-typ_0p96V_125C  0.503 ``cell_rise`` between grid points
-slow_1p08V_125C 0.047 ``rise_transition`` on a grid point
-fast_1p32V_m40C 0.180 ``cell_fall`` between grid points
-=============== ===== ==========================================
+=============== ======= ================ ================ ================= =================
+corner          inv_4 A nor2_2 A (B = 0) nor2_2 B (A = 0) nand2_1 A (B = 1) nand2_1 B (A = 1)
+=============== ======= ================ ================ ================= =================
+typ_1p20V_m40C  0.242   0.445            0.192            0.356             0.498
+typ_1p20V_25C   0.153   0.322            0.147            0.035             0.294
+typ_1p20V_125C  0.283   0.349            0.148            0.256             0.139
+typ_1p08V_m40C  0.326   0.267            0.349            0.237             0.336
+typ_1p08V_25C   0.166   0.289            0.312            0.265             0.198
+typ_1p08V_125C  0.146   0.269            0.279            0.174             0.242
+typ_0p96V_m40C  0.052   0.440            0.105            0.196             0.160
+typ_0p96V_25C   0.235   0.158            0.359            0.055             0.108
+typ_0p96V_125C  0.501   0.446            0.273            0.053             0.040
+slow_1p08V_125C 0.048   0.156            0.107            0.334             0.243
+fast_1p32V_m40C 0.179   0.121            0.040            0.167             0.093
+=============== ======= ================ ================ ================= =================
 
-The worst item overall is ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.355 fF, where the table gives 116.3 ps and ngspice 119.3 ps. The leakage of every input state agrees with signoff's ngspice figure, taken over all sources, to the printed digits at every corner (314.1 pW for state A at typ_1p20V_25C). At typ_1p20V_25C the switching energy is 10.68 fJ against 10.67 fJ from ngspice (slew 10 ps, load 0.5 fF), and the pin capacitance 12.20 fF against 12.21 fF.
+The worst item overall is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. The worst of the two-input cells is sg13g2_nand2_1's B arc at typ_1p20V_m40C, ``cell_rise`` at slew 1422 ps and load 44.01 fF, 580.8 ps against 595.7 ps. sg13g2_inv_4's ratios lie within 0.02 of those of its two-dimensional model before segments at every corner.
 
-The reference check compares the written tables with the kit's shipped Liberty at the three corners that the kit ships, over 528 entries at each, and its limit is a median error of 10%.
+At typ_1p20V_25C the leakage of every input state agrees with signoff's ngspice figure over all sources to the printed digits (sg13g2_nand2_1 with A = 1 and B = 1, 157 pW). The switching energy from A of sg13g2_nor2_2 is 11.36 fJ against 11.65 fJ from ngspice and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ (slew 10 ps, load 0.5 fF). The pin capacitances lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.681 fF against 4.305 to 5.8 fF, sg13g2_nand2_1 A 3.301 fF against 2.006 to 3.308 fF), because the Liberty value is taken on the arc's own side state.
+
+The reference check compares the written tables with the kit's shipped Liberty at the three corners that the kit ships, and its limit is a median error of 10%.
 
 =============== ============
 corner          median error
 =============== ============
-typ_1p20V_25C   8.55%
-slow_1p08V_125C 7.10%
-fast_1p32V_m40C 8.56%
+typ_1p20V_25C   5.45%
+slow_1p08V_125C 4.73%
+fast_1p32V_m40C 5.55%
 =============== ============
 
 
 Present limits
 ==============
 
-The build stops on an arc that crosses more than one stage, so sg13g2_buf_1 and sg13g2_mux2_1 stand in signoff/pending. The 2-D tables cannot hold a stack node that an arc moves, so sg13g2_nor2_2 and sg13g2_nand2_1 stand there too until stack nodes become model states. sky130hd is left out whole by a pending row and has no signoff configuration. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
+The build stops on an arc that crosses more than one stage, so sg13g2_buf_1 and sg13g2_mux2_1 stand in signoff/pending. sky130hd is left out whole by a pending row and has no signoff configuration, so the one session per corner that sky130 will use has not run yet. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
