@@ -92,8 +92,7 @@ def refine(solver, slews, loads, max_points=MAX_POINTS):
         # choose the axis by the error at the edge midpoints of each failing cell
         add_s = set()
         add_l = set()
-        edge_points = [(mid_s[i], loads[j]) for i, j in failing] + [(mid_s[i], loads[j + 1]) for i, j in failing] \
-            + [(slews[i], mid_l[j]) for i, j in failing] + [(slews[i + 1], mid_l[j]) for i, j in failing]
+        edge_points = [(mid_s[i], loads[j]) for i, j in failing] + [(slews[i], mid_l[j]) for i, j in failing]
         solver(np.array([p[0] for p in edge_points]), np.array([p[1] for p in edge_points]))
         es, el = np.meshgrid(mid_s, loads, indexing="ij")
         fs, fl = np.meshgrid(slews, mid_l, indexing="ij")
