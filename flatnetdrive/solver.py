@@ -101,6 +101,14 @@ class ArcModel:
     def size(self):
         return len(self.nodes)
 
+    def start(self, vin, states):
+        """One case with the related input at vin, the side inputs at their levels and every state at `states`."""
+        voltage = np.empty((1, self.size))
+        voltage[0, 0] = vin
+        voltage[0, 1:self.driven] = self.levels
+        voltage[0, self.driven:] = states
+        return voltage
+
     def _frame(self, tables, voltages, nodes):
         x = voltages[:, nodes]
         return x if tables.network == "pull_down" else self.vdd - x
@@ -199,10 +207,7 @@ def settle(arc, voltages, free, max_iterations=200):
 
 def output_current(arc, vin, vout):
     """Current into the output from the stage at fixed input and output, stack nodes solved."""
-    voltage = np.empty((1, arc.size))
-    voltage[0, 0] = vin
-    voltage[0, 1:arc.driven] = arc.levels
-    voltage[0, arc.driven:] = vout
+    voltage = arc.start(vin, vout)
     free = np.arange(arc.driven, arc.size - 1)
     if free.size:
         voltage = settle(arc, voltage, free)
@@ -211,10 +216,7 @@ def output_current(arc, vin, vout):
 
 def initial_state(arc, vin, guess):
     """DC state of every state node with the related input at vin."""
-    voltage = np.empty((1, arc.size))
-    voltage[0, 0] = vin
-    voltage[0, 1:arc.driven] = arc.levels
-    voltage[0, arc.driven:] = guess
+    voltage = arc.start(vin, guess)
     return settle(arc, voltage, np.arange(arc.driven, arc.size))[0, arc.driven:]
 
 
