@@ -25,7 +25,7 @@ Findings
      - The output current becomes -I_out. a21oi_2's A1 rise drives Y past the table edge and never crosses 0.9 V, and signoff counts a failed fault build as no catch.
      - serious
      - Built. Every branch table is held in its network's rail-referenced coordinates (a pull-up coordinate is vdd - V), so a branch given the other network's tables still switches, with the other strength. Every model is checked against an ngspice operating point at vin = vdd, vout = vdd/2, with its stack nodes solved from the segment tables, after characterisation and again from the stored tables before its Liberty is written, and the build stops above 1%.
-     - In ``tests/test_model_swapped.py`` sg13g2_inv_4 with each branch given the other network's tables still switches. Its delays at 10 ps and 100 fF move from 66.84 to 82.08 ps (input rise) and from 82.08 to 66.84 ps (input fall), and its operating-point error rises from 3.1e-9 to 23.6% against the limit of 1%. In ``tests/test_model_operating_point.py`` the model gives -1013.074 uA and ngspice -1013.074 uA at vin = vdd, vout = vdd/2, and an ngspice point one table step away differs from the model by more than 1%, so the check resolves a shift of one step. The ``[[fault]]`` pullup-pulldown-swap on a21oi_2 is not built yet (issue 4).
+     - In ``tests/test_model_swapped.py`` sg13g2_inv_4 with each branch given the other network's tables still switches. Its delays at 10 ps and 100 fF move from 66.84 to 82.08 ps (input rise) and from 82.08 to 66.84 ps (input fall), and its operating-point error rises from 3.1e-9 to 23.6% against the limit of 1%. In ``tests/test_model_operating_point.py`` the model gives -1013.074 uA and ngspice -1013.074 uA at vin = vdd, vout = vdd/2, and an ngspice point one table step away differs from the model by more than 1%, so the check resolves a shift of one step. The ``[[fault]]`` pullup-pulldown-swap in ``signoff/sky130hd.toml`` gives each a21oi_2 branch the per-finger current of the other network's devices on the same input and builds tt_025C_1v80 from the run cache. signoff catches it on arcs (A1 to Y fall 302.8 ps against 151.3 ps in ngspice at 294.7 ps and 13.9 fF). In ``tests/test_fault_swap.py`` the patched model still switches every a21oi_2 arc, moves each delay by more than 15% (cell_fall x2.0 to x6.9, cell_rise x0.05 to x0.50 over 4 x 4 points), misses the operating-point check by more than 50%, and its drive currents at half the supply match ngspice runs of each network rebuilt from the other device type in mirrored voltages within 2%.
    * - R2
      - OpenSTA reports no net resistance, so a SPEF read-back of total R and C cannot see kilo-ohms written as ohms.
      - 2 mm met1 net with R divided by 1000. ``report_net`` gives 0.1712 pF both ways, and only the ungated dcalc moves (0.200 to 0.282 ns).
@@ -103,7 +103,7 @@ Findings
      - sg13g2_nor2_2 A arc at typ_1p20V_25C gives a rise delay of 54.74 ps in the model against 62.40 ps in ngspice (-12.3%). a21oi_2 A2 arc at tt_025C_1v80 gives a fall delay of 42.20 ps against 32.39 ps (+30%). nor2_2's B arc is within 1.1%.
      - serious
      - Built. Every stage is split into segments at its internal nodes, every stack node is a state of the solver, and every branch table takes its own gate and node voltages (R25). sg13g2_nor2_2 and sg13g2_nand2_1 are written at all eleven IHP corners.
-     - ``tests/test_stack_arcs.py`` at typ_1p20V_25C, 1 fF, 20 and 400 ps, both edges, against ngspice on the extracted cells: nor2_2's A arc (net1 moving) within 0.13 of signoff's bound (delays within 0.13%, slews within 0.66%), its B arc (net1 held) within 0.23, and nand2_1's B arc (its pull-down stack node moving) within 0.14. The same test shows that net1 ends at the other rail on nor2_2's A arc and returns to its start on the B arc, where the edge kicks it by up to 18% of the supply. signoff arcs on both cells at every corner (figures in "Characterisation method"). a21oi_2's A2 arc is not built yet (issue 4).
+     - ``tests/test_stack_arcs.py`` at typ_1p20V_25C, 1 fF, 20 and 400 ps, both edges, against ngspice on the extracted cells: nor2_2's A arc (net1 moving) within 0.13 of signoff's bound (delays within 0.13%, slews within 0.66%), its B arc (net1 held) within 0.23, and nand2_1's B arc (its pull-down stack node moving) within 0.14. The same test shows that net1 ends at the other rail on nor2_2's A arc and returns to its start on the B arc, where the edge kicks it by up to 18% of the supply. signoff arcs on both cells at every corner (figures in "Characterisation method"). ``tests/test_sky130.py`` at tt_025C_1v80, 1 fF, 20 and 400 ps, both edges: a21oi_2's A2 arc (A1 = 1, B1 = 0) within 0.14 of the bound (output fall at 20 ps: 35.70 ps in the model, 35.66 ps in ngspice) and its B1 arc (A1 = 1, A2 = 0) within 0.35. Both arcs carry a21oi_2's three stack nodes as states.
    * - R15
      - The disable criterion at the driven rail cannot tell enabled from disabled.
      - ebufn_4 at tt_025C_1v80 with A = 1 and Z held at 1.80 V gives -7.7 pA enabled and -7.5 pA disabled, against 214 uA at 0.90 V.
@@ -174,8 +174,8 @@ Findings
      - With segments the a21oi_2 pull-up/pull-down swap either crashes or changes nothing.
      - Whole networks exchanged make an o21ai: the A1 arc (A2 = 1, B1 = 0) holds Y at VDD and the solver raises, which is no catch. Exchanging only the summary I(V_in, V_out) tables leaves the Liberty unchanged, and an operating-point check on the summary view never sees a segment.
      - serious
-     - Built in part. The operating-point check solves the model's own stack nodes from the segment tables and never reads the summary. The patch that gives each a21oi_2 branch the other network's tables of the same input is planned with the cell.
-     - ``tests/test_summary_view.py``: nand2_1's B-arc check with net1 solved agrees with ngspice within 1%, and with net1 held at the output voltage misses by more than 1%. ``tests/test_model_swapped.py`` gives each branch of inv_4 the other network's tables (R1). The ``[[fault]]`` on a21oi_2 is not built yet (issue 4).
+     - Built. The operating-point check solves the model's own stack nodes from the segment tables and never reads the summary. The patch gives each a21oi_2 branch the other network's per-finger current of the same input, or of the same device type and width where that input has no branch of the same form, in its own coordinates, and keeps charges and topology.
+     - ``tests/test_summary_view.py``: nand2_1's B-arc check with net1 solved agrees with ngspice within 1%, and with net1 held at the output voltage misses by more than 1%. ``tests/test_model_swapped.py`` gives each branch of inv_4 the other network's tables (R1). The ``[[fault]]`` pullup-pulldown-swap on a21oi_2 is built and caught by signoff arcs (R1).
    * - R27
      - ngspice has no charge element, and ``ddt`` in a B source aborts.
      - An RC node with its 2 fF charge as ``B i = ddt(2e-15*v(b))`` stops with a time step too small at 123 ps, gear or not.
@@ -224,3 +224,62 @@ A second review of the plan raised four cases. Two are fixed in the build, and t
      - Switching energy was never characterised.
      - Fixed. The supply-terminal charge is measured in the same slow ramp, the solver sums it step by step, and the ``internal_power`` rise and fall tables are written.
      - signoff arcs compares the energy with ngspice at every corner (10.68 fJ against 10.67 fJ at typ_1p20V_25C, slew 10 ps, load 0.5 fF). In ``tests/test_model_against_ngspice.py`` the model gives 10.78 fJ for rise plus fall against 10.76 fJ at transistor level at 0.1 ns and 5 fF, within the test's 10%.
+
+
+Runs of the sky130 cells
+========================
+
+Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the cases below. Each was found in a run of this step, and each is fixed in the build or listed in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - case
+     - failing case
+     - fix as built, or the row that lists it
+     - test or run
+   * - S1
+     - Without the kit's ``ngbehavior=hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the count: 1,000 instances 29 s, 2,000 instances 102 s, and the first cell-state run of the three cells 448 s.
+     - The sky130 runs write ``set ngbehavior=hsa`` and ``set ng_nomodcheck`` to the ``.spiceinit`` of their own folder, hashed with the deck. The kit's settings are also those of signoff's runs.
+     - The states run of the three cells takes 10 s at tt_025C_1v80. ``tests/test_ngspice.py`` shows that the settings change the cache key.
+   * - S2
+     - At ``reltol=1e-6`` the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping (167 s against 12 s at 1e-5 for one nand2_1 arc).
+     - sky130 runs use ``reltol=1e-5``.
+     - Every sky130 session of the build.
+   * - S3
+     - The stage summary at -40 C with ``gmin=1e-15`` fell back to a transient operating point at the first point of all 57 inner sweeps (147 s at tt_n40C_1v40).
+     - The summary runs with ``gmin=1e-12`` (23 s there). A picoampere is nothing beside the stage currents.
+     - Every sky130 session of the build.
+   * - S4
+     - One sky130 circuit for all runs of a corner costs far more than separate runs, because every analysis solves every device: the summary joined to the current sweep took 193 s against 44 s alone.
+     - Four runs per corner, each loading the models (about 5 s). Listed as ``flatnetdrive:miss:sky130-model-load``.
+     - The benchmark figures in "Characterisation method".
+   * - S5
+     - A 10 ps B1 edge into 0.5 fF drives a21oi_2's Y to 1.23 vdd, past the charge axes, where the linearly continued C(Y, Y) turned negative and the solver stalled at 0.1 fs steps.
+     - Capacitances hold their edge values past the charge axes.
+     - The nominal index of a21oi_2 solves every slew and load of the kit's range.
+   * - S6
+     - A stack node between two off devices carries femtoamperes that the tables cannot resolve, and the DC solve swung it between 0.07 and 0.25 V for good.
+     - The DC solve also ends when every free node carries less than 0.1 pA.
+     - The operating-point check of a21oi_2 at every corner (``tests/test_sky130.py`` at tt_025C_1v80).
+   * - S7
+     - At -40 C the sky130 leakage lies below the gmin shunts: a21oi_2 with every input low gives 0.13 pW at ``gmin=1e-15``, while signoff gave 12.96 pW at its configured gmin and 0.014 pW at 1e-15, so the leakage items failed at every -40 C corner.
+     - sky130 cell states run at ngspice's default ``gmin=1e-12``, and the method names the figure as the gmin floor at -40 C.
+     - signoff arcs, leakage items at every sky130 corner.
+   * - S8
+     - A default arc held point by point to the slowest side state jumps in its transition tables where two states' delays cross, and the refinement ran to 24 x 24 points.
+     - The default arc takes each edge's tables whole from the state that is slowest over a 3 x 3 probe.
+     - ``tests/test_default_arc.py`` with unequal delays in both orders and with crossing delays.
+   * - S9
+     - signoff's reference check misses at the two kit-shipped sky130 corners: medians of 14.38% at ss_100C_1v60 and 14.11% at ss_n40C_1v40 against 10%, inv_1 furthest (17.9% and 22.1%), while tt_025C_1v80 gives 6.60%.
+     - Both corners are left out, listed as ``sky130hd:liberty:ss_100C_1v60/present`` and ``sky130hd:liberty:ss_n40C_1v40/present``.
+     - signoff reference.
+   * - S10
+     - a21oi_2 misses signoff arcs at low supply and -40 C: A1 to Y rise +9.8% at tt_n40C_1v40, B1 fall slew +2.6 ps at tt_n40C_1v60, A1 rise slew -5.5% at tt_025C_1v40, A2 rise between points +5.4% at ss_n40C_1v40.
+     - a21oi_2 is left out at those corners, each listed with its figure in ``signoff/pending``.
+     - signoff arcs.
+   * - S11
+     - Yosys's ``abc -liberty`` fails on every written library of both kits (ABC failed with status B). ABC ends in ``&nf`` after warning that the library has no buffer gate.
+     - Listed as ``flatnetdrive:miss:yosys-map:KIT``. sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 would complete the sets.
+     - ``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` with every written library and reads the result back in OpenSTA; its cases are expected to fail while the rows stand.

@@ -6,7 +6,7 @@ flatnetdrive describes a standard cell by the currents and charges of its transi
 
 The method follows "The future is frozen: cryogenic CMOS for high-performance computing", section "Standard cells characterization". Every cell is characterised again at each supply and temperature instead of being derated from the nominal corner.
 
-The build covers cells whose arcs cross a single stage. At present sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised at all eleven corners of ihp-sg13g2. The corners are read from the kit's locked limits file under ``signoff/``.
+The build covers cells whose arcs cross a single stage. At present sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
 
 =================== ======= ====== ===========
 corner              process supply temperature
@@ -24,7 +24,7 @@ slow_1p08V_125C     ss      1.08 V 125 C
 fast_1p32V_m40C     ff      1.32 V -40 C
 =================== ======= ====== ===========
 
-The nominal corner is typ_1p20V_25C. A corner whose temperature lies outside -40 to 125 C is marked as an extrapolation in its Liberty ``comment``.
+The nominal corners are typ_1p20V_25C and tt_025C_1v80. A corner whose temperature lies outside -40 to 125 C is marked as an extrapolation in its Liberty ``comment``.
 
 
 Netlists and stages
@@ -73,7 +73,7 @@ In the solver a branch takes its current from the outer node and gives it to the
 Characterisation sessions
 =========================
 
-For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130, whose models take 5 to 8 s to load, all cells of a corner share one session. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is three ngspice runs.
+For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130 all cells of a corner share one session, because its models take about 5 s to load. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is four ngspice runs, each with its own circuit.
 
 .. list-table::
    :header-rows: 1
@@ -83,18 +83,23 @@ For IHP every cell is characterised in a session of its own, so a changed netlis
      - instances
      - analyses and output
    * - cell states
-     - the whole extracted cell at every input vector, and one copy of the output stage per value of the related input for every arc
-     - ``op`` (``states.txt``) and ``dc`` of the output (``summary*.txt``)
+     - the whole extracted cell at every input vector, with a free output and with the output forced to 0.3, 0.7 and 0.5 of the supply
+     - ``op`` (``states.raw``)
+   * - stage summary
+     - one copy of the output stage for every arc, the related input and the output on two shared sources
+     - nested ``dc`` of the two sources (``summary.raw``)
    * - segment currents
      - one copy of each rail branch, and one copy of each floating branch for every gate value
-     - nested ``dc`` of two sources (``currents*.txt``)
+     - nested ``dc`` of two sources (``currents.raw``)
    * - segment charges
      - one copy of each branch for every ramped terminal and every combination of held values of its other terminals
-     - ``dc`` along the ramp (``lines*.txt``) and ``tran`` (``ramps*.txt``)
+     - ``dc`` along the ramp (``lines.raw``) and ``tran`` (``ramps.raw``)
 
-The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 it loads ``combined/sky130.lib.spice`` with section ``tt``, ``ss`` or ``ff``. The segment runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist. Long vector lists are written in files of at most 400 vectors each.
+An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the four runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded four times per corner, which is noted in ``signoff/pending``. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
 
-The cell-state run uses ``reltol=1e-6``, ``abstol=1e-12``, ``vntol=1e-9``, ``gmin=1e-15``, ``method=gear``, ``itl1=500`` and ``itl2=200``. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis.
+The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 it loads ``combined/sky130.lib.spice`` with section ``tt``, ``ss`` or ``ff``, with the kit's own ngspice settings ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. These must be set before the deck is read, so the run writes them to a ``.spiceinit`` in the run's own folder, and they are part of the cache key. Without ``hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the instance count (1,000 instances 29 s, 2,000 instances 102 s). The segment and summary runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist.
+
+The runs use ``abstol=1e-12``, ``vntol=1e-9``, ``method=gear``, ``itl1=500`` and ``itl2=200``, with ``reltol=1e-6`` for IHP and ``reltol=1e-5`` for sky130. At 1e-6 the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis. ``gmin`` is 1e-15 in the segment runs and in the IHP cell-state run, 1e-12 in the sky130 cell-state run (see "Leakage"), and 1e-12 in the stage summary, where at -40 C and 1e-15 the first point of every inner sweep fell back to gmin and source stepping and a transient operating point.
 
 ======================================== ===========================================================
 quantity                                 value
@@ -132,7 +137,7 @@ A capacitance measured with the other terminals held by sources already contains
 Stage summary
 =============
 
-For every arc the cell-state run also sweeps the output stage as a whole: one copy for each value of the related input on the current axis, the side inputs at their levels, the stack nodes free and the output swept by ``VRAMP``. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
+For every arc the stage-summary run sweeps the output stage as a whole: one copy per arc with the related input on ``VSWEEPIN`` (outer loop) and the output on ``VSWEEPOUT`` (inner loop), both over the current axis, the side inputs at their levels and the stack nodes free. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
 
 
 Interpolation
@@ -140,7 +145,7 @@ Interpolation
 
 Every table is a tensor-product cubic B-spline on its uniform axes, with knots through the grid points and end slopes from one-sided second-order differences. Past its axes a table continues linearly with the gradient at the nearest point inside. A table holds several quantities on the same axes, so one evaluation gives them all.
 
-For the solver each branch carries one combined table on the current axes, whose quantities are the current and every capacitance of the branch. The charge tables are resampled onto that grid when a model is loaded, continued linearly past their own axes. A branch therefore costs one table evaluation per Newton iteration, which gives the current, its gradient and the branch's part of the capacitance matrix.
+For the solver each branch carries one combined table on the current axes, whose quantities are the current and every capacitance of the branch. The charge tables are resampled onto that grid when a model is loaded, and past their own axes (-0.1 to 1.1 times vdd) the capacitances hold their edge values. Carried on linearly, a21oi_2's C(Y, Y) turned negative at 1.23 vdd, which a 10 ps B1 edge into 0.5 fF reaches by coupling through the B1 gates, and the solver stalled with steps of 0.1 fs. A branch therefore costs one table evaluation per Newton iteration, which gives the current, its gradient and the branch's part of the capacitance matrix.
 
 
 Operating-point check
@@ -162,7 +167,7 @@ The kit's Verilog model is run in Icarus Verilog over every input vector (``-DFU
 Leakage
 =======
 
-The leakage of an input state is the power of every source at that state in the free cell-state instance. These are the cell's supply and each input held high, because gate leakage drawn from a high input is leakage of the cell. Each high input has its own source in that instance for this reason. Every source sits at the supply voltage, so the state's leakage is the supply times the sum of their currents. Liberty receives one ``leakage_power`` group per state with its ``when`` condition, and ``cell_leakage_power`` is the mean over the states.
+The leakage of an input state is the power of every source at that state in the free cell-state instance. These are the cell's supply and each input held high, because gate leakage drawn from a high input is leakage of the cell. Each high input has its own source in that instance for this reason. Every source sits at the supply voltage, so the state's leakage is the supply times the sum of their currents. IHP states run with ``gmin=1e-15``. sky130 states run with ngspice's default of 1e-12, the value of signoff's own leakage runs, because at -40 C the sky130 devices leak less than the gmin shunts do: a21oi_2 with every input low gives 0.004 pW at 1e-18, 0.13 pW at 1e-15 and 12.96 pW at 1e-12 at tt_n40C_1v80. At 1e-15 the figure also lies far from signoff's own run at 1e-15 (0.014 pW), whose ``abstol`` is 1e-9 A. The sky130 leakage at -40 C is therefore the gmin floor and not the cell's. Liberty receives one ``leakage_power`` group per state with its ``when`` condition, and ``cell_leakage_power`` is the mean over the states.
 
 
 Solver
@@ -200,7 +205,7 @@ step-count limit           20,000 step attempts per batch, after which the solve
 
 The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time and step.
 
-The state before an edge is the DC state of the stage with the input at its starting rail, found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The same solve gives the stack nodes of the operating-point check.
+The state before an edge is the DC state of the stage with the input at its starting rail, found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond. The same solve gives the stack nodes of the operating-point check.
 
 The supply charge and the input charge are summed over the accepted steps by the step's own rule: the mean of the capacitances at both ends for the charges, and the trapezoidal rule for the pull-up channel current, so that the sums hold across the corners of the input ramp.
 
@@ -282,6 +287,8 @@ output pin              ``function``, ``max_capacitance`` at the smallest last l
 ``internal_power``      per arc, ``rise_power`` and ``fall_power``
 ======================= ============================================================================
 
+An input with several side states, such as B1 of a21oi_2 with (A1, A2) at (0, 0), (0, 1) and (1, 0), has one ``timing`` group per state with its ``when``, and a default group without ``when``, as the kits write them. For each output edge the default group takes the tables of one side state whole: the state whose delay, as a share of the largest delay of the states, sums highest over a 3 x 3 probe of the index. Taking the slowest state point by point would make the transition tables jump where two states' delays cross (a21oi_2's B1 fall states lie within 0.1% of each other at large loads), and the refinement then ran to 24 x 24 points at four corners. The default group is refined like any other arc, and its top load is the smallest of its states'. Pin capacitances are the means over the side-state arcs only.
+
 A cell that signoff/pending names at a corner as ``KIT:liberty:CELL/CORNER/present`` is left out of that corner's Liberty, and a row ``KIT:liberty:CORNER/present`` leaves out the whole corner. The cell and corner fields may hold ``*``. Leaving a cell out is therefore a committed row with its reason. A row without a reason stops the build with the file and line.
 
 
@@ -290,7 +297,7 @@ ngspice runs and the cache
 
 Decks are rendered from templates in ``flatnetdrive/decks/`` with ``string.Template``. Each deck begins with its title line and a comment that names the ngspice version, the version of the output parser and the sha256 of every model, OSDI and netlist file it loads, so that the deck text changes whenever any of them does. The cache key is the sha256 of the deck text. The parsed results and the last lines of the log are stored under ``build/cache/`` and written to a temporary name before they are renamed into place.
 
-Every worker process has its own run folder for each kit (``build/run/KIT/wPID/``). The IHP OSDI libraries are loaded by lines in the deck, never from a ``.spiceinit``, because a stray ``.spiceinit`` of the other kit makes every sky130 run fail. ngspice runs with one thread. The output files of a run are deleted before ngspice starts, so a file left by an earlier failed run is never read. A run fails, and is not cached, on a non-zero exit, an error line in the log, an aborted analysis, a missing output file or a NaN, and the error names the deck and the log.
+Every worker process has its own run folder for each kit (``build/run/KIT/wPID/``) and every run a folder of its own below it. The IHP OSDI libraries are loaded by lines in the deck, never from a ``.spiceinit``, because a stray ``.spiceinit`` of the other kit makes every sky130 run fail. The sky130 settings are written to the ``.spiceinit`` of the run's own folder just before ngspice starts, an existing one is removed first, and their text is hashed with the deck's. ngspice runs with one thread. The output files of a run are deleted before ngspice starts, so a file left by an earlier failed run is never read. A run fails, and is not cached, on a non-zero exit, an error line in the log, an aborted analysis, a missing output file or a NaN, and the error names the deck and the log.
 
 A run has no time-out. Its limits are counts, namely the iteration limits of the deck (``itl1`` and ``itl2``) and the solver's limit on step attempts.
 

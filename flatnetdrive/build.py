@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from . import csm, kits, liberty, netlist
-from .arcs import find_arcs
 
 OP_CHECK_LIMIT = 0.01
 
@@ -99,17 +98,27 @@ def _liberty_corner(kit_name, corner_name, cells, index, known=None):
 def nominal_index(kit, cell, thresholds):
     """Index of every arc of a cell, refined at the kit's nominal corner, and the points solved."""
     model = csm.CellModel.load(model_path(kit.name, kit.nominal, cell))
+    arcs, defaults = liberty.liberty_arcs(model)
     result = {}
     solved = {}
-    for arc in find_arcs(model):
-        load_top = liberty.max_load(model, arc, thresholds, kit.slew_range_ns[0] * 1e-9,
-                                    kit.max_transition_ns * 1e-9)
-        solver = liberty.ArcSolver(model, arc, thresholds)
-        slews, loads, _ = liberty.refine(
-            solver, liberty.start_index(kit.slew_range_ns[0] * 1e-9, kit.slew_range_ns[1] * 1e-9),
-            liberty.start_index(kit.load_min_pf * 1e-12, load_top))
+    solvers = {}
+    tops = {}
+    for arc in arcs:
+        tops[arc] = liberty.max_load(model, arc, thresholds, kit.slew_range_ns[0] * 1e-9,
+                                     kit.max_transition_ns * 1e-9)
+        solvers[arc] = liberty.ArcSolver(model, arc, thresholds)
+    for arc, states in defaults:
+        # the slowest side state reaches the transition limit first
+        tops[arc] = min(tops[state] for state in states)
+    starts = {arc: (liberty.start_index(kit.slew_range_ns[0] * 1e-9, kit.slew_range_ns[1] * 1e-9),
+                    liberty.start_index(kit.load_min_pf * 1e-12, tops[arc])) for arc in tops}
+    for arc, states in defaults:
+        solvers[arc] = liberty.SlowestSolver([solvers[state] for state in states], *starts[arc])
+    for arc, solver in solvers.items():
+        slews, loads, _ = liberty.refine(solver, *starts[arc])
         result[liberty.arc_name(arc)] = (slews, loads)
-        solved[liberty.arc_name(arc)] = solver.known
+    for arc in arcs:
+        solved[liberty.arc_name(arc)] = solvers[arc].known
     return result, solved
 
 

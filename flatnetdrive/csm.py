@@ -22,7 +22,6 @@ RAMP_ROUNDING = 40e-12       # parabolic corners, so that gear steps do not coll
 RAMP_TIME = 1e-9
 RAMP_START = 0.1e-9
 HIGH_Z_SHARE = 0.01
-VECTORS_PER_FILE = 400
 ROWS = ("gate", "outer", "inner", "rail")
 
 
@@ -84,8 +83,12 @@ class BranchTables:
         # branch with one evaluation: quantity 0 is the current, 1 + column * rows + row a charge
         grid_axes = [axis] * len(self.roles)
         combined = [self.current[..., None]]
+        # past the ramps' span the capacitances hold their edge values; carried on linearly,
+        # a21oi_2's C(Y, Y) turned negative at 1.23 vdd, where a 10 ps B1 edge into 0.5 fF
+        # drives Y, and the solver stalled
+        held = [np.clip(axis, CHARGE_SPAN[0] * self.vdd, CHARGE_SPAN[1] * self.vdd)] * len(self.roles)
         for role in self.roles:
-            combined.append(self.charge_tables[role].on_grid(grid_axes))
+            combined.append(self.charge_tables[role].on_grid(held))
         self.combined = Table(grid_axes, np.concatenate(combined, axis=-1))
 
     @property
@@ -233,38 +236,26 @@ def _ramp_points(vdd):
     return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
 
-def _chunks(vectors):
-    return [vectors[k:k + VECTORS_PER_FILE] for k in range(0, len(vectors), VECTORS_PER_FILE)] or [[]]
+def _raw_write(stem):
+    # the binary raw file holds every vector of the plot; wrdata looks each name up
+    # through the whole plot, which took seconds per call on large decks
+    return f"write {stem}.raw"
 
 
-def _wrdata_lines(stem, first, vectors):
-    lines = []
-    for number, chunk in enumerate(_chunks(vectors)):
-        lines.append(f"wrdata {stem}{number}.txt {first} {' '.join(chunk)}")
-    return lines
-
-
-def _read_chunks(tables, stem):
-    merged = {}
-    for name in sorted(k for k in tables if k.startswith(stem)):
-        merged.update(tables[name])
-    return merged
-
-
-class StatesDeck:
-    """Whole-cell states and the stage summary sweeps of a group of cells."""
-
+class _Deck:
     def __init__(self, kit, corner):
         self.kit = kit
         self.corner = corner
         self.vdd = corner.vdd
         self.lines = []
-        self.state_vectors = []
-        self.summary_vectors = []
-        self.axis = current_axis(self.vdd)
+        self.vectors = []
+
+
+class StatesDeck(_Deck):
+    """Whole-cell instances of a group of cells at every input vector."""
 
     def add_cell_states(self, number, cell):
-        """Whole-cell instances at every input vector: free output, and outputs forced."""
+        """Free output, and outputs forced to 0.3, 0.7 and 0.5 of the supply."""
         vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
         for index, vector in enumerate(vectors):
             levels = dict(zip(cell.inputs, vector))
@@ -277,61 +268,89 @@ class StatesDeck:
                         if levels[port]:
                             named[port] = f"{tag}_{port}"
                             self.lines.append(f"V{tag}I{port} {tag}_{port} 0 {self.vdd}")
-                            self.state_vectors.append(f"i(V{tag}I{port})")
+                            self.vectors.append(f"i(V{tag}I{port})")
                 nets = instance_nets(cell, tag, levels, named)
                 self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
                 self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
-                self.state_vectors.append(f"i(V{tag}DD)")
+                self.vectors.append(f"i(V{tag}DD)")
                 for output in cell.outputs:
                     if forced is None:
                         self.lines.append(f"R{tag}{output} {tag}_{output} 0 1e15")
-                        self.state_vectors.append(f"v({tag}_{output})")
+                        self.vectors.append(f"v({tag}_{output})")
                     else:
                         self.lines.append(f"V{tag}{output} {tag}_{output} 0 {forced * self.vdd}")
-                        self.state_vectors.append(f"i(V{tag}{output})")
-
-    def add_summary(self, number, stage, pin, side):
-        """One stage copy per input value on the table axis, output swept, stack nodes free."""
-        for k, held in enumerate(self.axis):
-            tag = f"s{number}o{k}"
-            rename = {}
-            for net in {n for t in stage.transistors for n in (t.drain, t.source, t.gate, t.bulk)}:
-                if net in POSITIVE:
-                    rename[net] = f"{tag}_vdd"
-                elif net in SUPPLIES:
-                    rename[net] = f"{tag}_vss"
-                elif net == pin:
-                    rename[net] = f"{tag}_in"
-                elif net == stage.output:
-                    rename[net] = f"{tag}_out"
-                elif net in side:
-                    rename[net] = "vhi" if side[net] else "0"
-                else:
-                    rename[net] = f"{tag}_{net}"
-            for transistor in stage.transistors:
-                name, rest = transistor.line(rename).split(" ", 1)
-                self.lines.append(f"{name}_{tag} {rest}")
-            self.lines += [f"V{tag}DD {tag}_vdd 0 {self.vdd}", f"V{tag}SS {tag}_vss 0 0",
-                           f"V{tag}IN {tag}_in 0 {held:.9g}", f"V{tag}OUT {tag}_out ramp 0"]
-            self.summary_vectors += [f"i(V{tag}DD)", f"i(V{tag}SS)"]
+                        self.vectors.append(f"i(V{tag}{output})")
 
     def text(self, cell_paths):
         netlist = [f".include {path}" for path in cell_paths]
-        netlist += [f"VHI vhi 0 {self.vdd}", "VRAMP ramp 0 0"]
+        netlist += [f"VHI vhi 0 {self.vdd}"]
         netlist += self.lines
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive cell states {self.kit.name} {self.corner.name}",
                                      list(models) + list(osdi) + list(cell_paths))
-        control = [f"wrdata states.txt {' '.join(self.state_vectors) or 'v(vhi)'}"]
-        control.append(f"dc VRAMP {self.axis[0]:.9g} {self.axis[-1]:.9g} {self.vdd / GRID_DIVISIONS:.9g}")
-        control += _wrdata_lines("summary", "v(ramp)", self.summary_vectors)
-        return ngspice.render("cell_states.sp", header=header,
+        return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol,
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
-                              control="\n".join(control))
+                              gmin=self.kit.leakage_gmin, analysis="op",
+                              control=_raw_write("states"))
 
     def outputs(self):
-        return ["states.txt"] + [f"summary{k}.txt" for k in range(len(_chunks(self.summary_vectors)))]
+        return ["states.raw"]
+
+    def keep(self):
+        return {"states.raw": [v.lower() for v in self.vectors]}
+
+
+class SummaryDeck(_Deck):
+    """Stage output currents with the stack nodes free, one copy per arc, by a nested dc sweep."""
+
+    def __init__(self, kit, corner):
+        super().__init__(kit, corner)
+        self.axis = current_axis(self.vdd)
+
+    def add_summary(self, number, stage, pin, side):
+        tag = f"s{number}"
+        rename = {}
+        for net in {n for t in stage.transistors for n in (t.drain, t.source, t.gate, t.bulk)}:
+            if net in POSITIVE:
+                rename[net] = f"{tag}_vdd"
+            elif net in SUPPLIES:
+                rename[net] = f"{tag}_vss"
+            elif net == pin:
+                rename[net] = "sweepin"
+            elif net == stage.output:
+                rename[net] = "sweepout"
+            elif net in side:
+                rename[net] = "vhi" if side[net] else "0"
+            else:
+                rename[net] = f"{tag}_{net}"
+        for transistor in stage.transistors:
+            name, rest = transistor.line(rename).split(" ", 1)
+            self.lines.append(f"{name}_{tag} {rest}")
+        self.lines += [f"V{tag}DD {tag}_vdd 0 {self.vdd}", f"V{tag}SS {tag}_vss 0 0"]
+        self.vectors += [f"i(V{tag}DD)", f"i(V{tag}SS)"]
+
+    def text(self):
+        netlist = [f"VHI vhi 0 {self.vdd}", "VSWEEPOUT sweepout 0 0", "VSWEEPIN sweepin 0 0"]
+        netlist += self.lines
+        models, osdi = self.kit.model_files()
+        header = ngspice.deck_header(f"flatnetdrive stage summary {self.kit.name} {self.corner.name}",
+                                     list(models) + list(osdi))
+        step = self.vdd / GRID_DIVISIONS
+        sweep = f"{self.axis[0]:.9g} {self.axis[-1]:.9g} {step:.9g}"
+        # a picoampere is nothing beside the stage currents, and at -40 C with 1e-15 the first
+        # point of every inner sweep on sky130 fell back to gmin and source stepping
+        return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol, gmin="1e-12",
+                              models="\n".join(self.kit.model_lines(self.corner)),
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
+                              analysis=f"dc VSWEEPOUT {sweep} VSWEEPIN {sweep}",
+                              control=_raw_write("summary"))
+
+    def outputs(self):
+        return ["summary.raw"]
+
+    def keep(self):
+        return {"summary.raw": ["v(sweepout)", "v(sweepin)"] + [v.lower() for v in self.vectors]}
 
 
 class BranchDeck:
@@ -418,33 +437,36 @@ class BranchDeck:
             axis = current_axis(self.vdd)
             step = self.vdd / GRID_DIVISIONS
             sweep = f"{axis[0]:.9g} {axis[-1]:.9g} {step:.9g}"
-            control = [f"dc VSWEEPA {sweep} VSWEEPB {sweep}"]
-            control += _wrdata_lines("currents", "v(sweepa) v(sweepb)", self.vectors)
+            control = [f"dc VSWEEPA {sweep} VSWEEPB {sweep}", _raw_write("currents")]
         else:
             sources += [f"VRAMP ramp 0 dc 0 {_ramp_points(self.vdd)}", "ERAMPM rampm 0 vhi ramp 1"]
             low, high = RAMP_SPAN[0] * self.vdd, RAMP_SPAN[1] * self.vdd
-            control = [f"dc VRAMP {low:.9g} {high:.9g} {self.vdd / SWEEP_DIVISIONS:.9g}"]
-            control += _wrdata_lines("lines", "v(ramp)", self.vectors)
-            control += ["option reltol=1e-5",
-                        f"tran 5p {RAMP_START + RAMP_TIME + 2 * RAMP_ROUNDING:.6g} 0 5p"]
-            control += _wrdata_lines("ramps", "v(ramp)", self.vectors)
+            control = [f"dc VRAMP {low:.9g} {high:.9g} {self.vdd / SWEEP_DIVISIONS:.9g}",
+                       _raw_write("lines"), "option reltol=1e-5",
+                       f"tran 5p {RAMP_START + RAMP_TIME + 2 * RAMP_ROUNDING:.6g} 0 5p",
+                       _raw_write("ramps")]
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive segment {self.kind} {self.kit.name} {self.corner.name}",
                                      list(models) + list(osdi))
-        return ngspice.render("segments.sp", header=header, kind=self.kind,
+        return ngspice.render("segments.sp", header=header, kind=self.kind, reltol=self.kit.reltol,
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(sources + self.lines),
                               control="\n".join(control))
 
     def outputs(self):
-        count = len(_chunks(self.vectors))
         if self.kind == "currents":
-            return [f"currents{k}.txt" for k in range(count)]
-        return [f"{stem}{k}.txt" for stem in ("lines", "ramps") for k in range(count)]
+            return ["currents.raw"]
+        return ["lines.raw", "ramps.raw"]
+
+    def keep(self):
+        names = [v.lower() for v in self.vectors]
+        if self.kind == "currents":
+            return {"currents.raw": ["v(sweepa)", "v(sweepb)"] + names}
+        return {"lines.raw": ["v(ramp)"] + names, "ramps.raw": ["time", "v(ramp)"] + names}
 
 
 def _current_tables(deck, tables):
-    data = _read_chunks(tables, "currents")
+    data = tables["currents.raw"]
     axis = current_axis(deck.vdd)
     count = len(axis)
     inner = data["v(sweepa)"]
@@ -467,8 +489,8 @@ def _current_tables(deck, tables):
 
 
 def _charge_tables(deck, tables):
-    lines = _read_chunks(tables, "lines")
-    ramps = _read_chunks(tables, "ramps")
+    lines = tables["lines.raw"]
+    ramps = tables["ramps.raw"]
     vdd = deck.vdd
     low, high = RAMP_SPAN[0] * vdd, RAMP_SPAN[1] * vdd
     slope = (high - low) / RAMP_TIME
@@ -540,21 +562,24 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         for name in group:
             deck.add_cell_states(len(numbers), cells[name][0])
             numbers[name] = len(numbers)
+        result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(),
+                             cache=cache, init=kit.spice_init, keep=deck.keep())
+        for name in group:
+            states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd)
+
+        summary = SummaryDeck(kit, corner)
         summary_plan = []
         for name in group:
             for stage, pin, side in cells[name][2]:
                 held = {net: side[net] for net in stage.inputs if net != pin}
                 key = summary_key(pin, stage.output, held)
                 if (name, key) not in summary_plan:
-                    deck.add_summary(len(summary_plan), stage, pin, held)
+                    summary.add_summary(len(summary_plan), stage, pin, held)
                     summary_plan.append((name, key))
-        result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(), cache=cache)
-        summary_data = _read_chunks(result, "summary")
-        for name in group:
-            cell = cells[name][0]
-            states[name] = _read_states(result["states.txt"], numbers[name], cell, corner.vdd)
+        result = ngspice.run(summary.text(), kit.name, summary.outputs(), cache=cache,
+                             init=kit.spice_init, keep=summary.keep())
         for number, (name, key) in enumerate(summary_plan):
-            summaries[name, key] = _summary_tables(summary_data, number, deck.axis)
+            summaries[name, key] = _summary_tables(result["summary.raw"], number, summary.axis)
 
         fresh = []
         for name in group:
@@ -567,7 +592,8 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                 branch_deck = BranchDeck(kit, corner, kind)
                 for number, branch in enumerate(fresh):
                     getattr(branch_deck, f"add_{kind}")(number, branch)
-                result = ngspice.run(branch_deck.text(), kit.name, branch_deck.outputs(), cache=cache)
+                result = ngspice.run(branch_deck.text(), kit.name, branch_deck.outputs(), cache=cache,
+                                     init=kit.spice_init, keep=branch_deck.keep())
                 for key, values in reader(branch_deck, result).items():
                     measured.setdefault(key, {})[kind] = values
         times[",".join(group)] = time.perf_counter() - start
@@ -609,15 +635,14 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
 
 def _summary_tables(data, number, axis):
     count = len(axis)
-    swept = data["v(ramp)"]
-    if len(swept) != count or not np.allclose(swept, axis, atol=1e-6):
-        raise ModelError(f"the summary sweep gave {len(swept)} points, not the {count}-point axis")
-    pull_down = np.empty((count, count))
-    pull_up = np.empty((count, count))
-    for k in range(count):
-        tag = f"s{number}o{k}"
-        pull_down[k] = data[f"i(v{tag}ss)"]
-        pull_up[k] = -data[f"i(v{tag}dd)"]
+    out = data["v(sweepout)"]
+    held = data["v(sweepin)"]
+    if len(out) != count * count or not (np.allclose(out.reshape(count, count), axis[None, :], atol=1e-6)
+                                         and np.allclose(held.reshape(count, count), axis[:, None], atol=1e-6)):
+        raise ModelError(f"the summary sweep gave {len(out)} points, not the {count} x {count} grid")
+    tag = f"s{number}"
+    pull_down = data[f"i(v{tag}ss)"].reshape(count, count)
+    pull_up = -data[f"i(v{tag}dd)"].reshape(count, count)
     # pull-up in its own rail-referenced coordinates (vdd - vin, vdd - vout)
     return pull_down, pull_up[::-1, ::-1]
 

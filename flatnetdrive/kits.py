@@ -38,6 +38,9 @@ class Kit:
     shipped_pattern: str
     verilog_files: tuple
     process_sections: dict = field(default_factory=dict)
+    reltol: str = "1e-6"
+    spice_init: tuple = ()
+    leakage_gmin: str = "1e-15"
 
     @property
     def pdk_root(self):
@@ -125,7 +128,16 @@ _KITS = {
         slew_range_ns=(0.01, 1.6), load_min_pf=0.0005, max_transition_ns=0.8,
         shipped_pattern="{library}__{corner}.lib",
         verilog_files=("primitives.v", "{library}.v"),
-        process_sections={"tt": "tt", "ss": "ss", "ff": "ff"}),
+        process_sections={"tt": "tt", "ss": "ss", "ff": "ff"},
+        # the stack nodes of a dc sweep stall at 1e-6 and fall back to gmin and source stepping
+        reltol="1e-5",
+        # the kit's own ngspice settings; without hsa every device instance takes tens of
+        # milliseconds to expand, growing with the instance count
+        spice_init=("set ngbehavior=hsa", "set ng_nomodcheck"),
+        # ngspice's default: at -40 C the devices leak less than the gmin shunts do (a21oi_2
+        # with every input low: 0.004 pW at 1e-18, 0.13 pW at 1e-15, 13 pW at 1e-12), and
+        # below about 1e-12 the figure depends on the solver's tolerances more than on the cell
+        leakage_gmin="1e-12"),
 }
 
 KIT_NAMES = sorted(_KITS)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import __version__
-from .arcs import find_arcs, solve_edge
+from .arcs import Arc, find_arcs, solve_edge
 
 HALF_BOUND_SHARE = 0.025
 HALF_BOUND_FLOOR = 1e-12
@@ -26,6 +26,7 @@ class ArcTables:
     values: dict                    # name -> (slews, loads) array
     worst_centre: float = 0.0       # worst centre error as a share of the half bound
     input_cap: dict = field(default_factory=dict)
+    default: bool = False           # the arc with no `when`, held to its slowest side state
 
 
 class ArcSolver:
@@ -62,6 +63,63 @@ class ArcSolver:
         shape = np.shape(slews)
         names = self.known[points[0]].keys()
         return {name: np.array([self.known[p][name] for p in points]).reshape(shape) for name in names}
+
+
+def slowest(delays):
+    """Index of the side state with the longest delay at each point; the first on a tie."""
+    delays = np.asarray(delays, float)
+    if delays.ndim < 1 or delays.shape[0] == 0:
+        raise LibertyError("no side state to choose from")
+    if not np.all(np.isfinite(delays)):
+        raise LibertyError("a side state has no delay")
+    return np.argmax(delays, axis=0)
+
+
+class SlowestSolver:
+    """The default arc of a pin with several side states. For each output edge it takes the
+    tables of the side state that is slowest over a 3 x 3 probe of the index, so that its
+    tables stay smooth where the states' delays cross."""
+
+    def __init__(self, solvers, slews, loads):
+        self.solvers = list(solvers)
+        self.known = {}
+        probe_s = np.geomspace(min(slews), max(slews), 3)
+        probe_l = np.geomspace(min(loads), max(loads), 3)
+        grid_s, grid_l = np.meshgrid(probe_s, probe_l, indexing="ij")
+        results = [solver(grid_s, grid_l) for solver in self.solvers]
+        self.chosen = {}
+        for word in ("rise", "fall"):
+            delays = np.stack([r[f"cell_{word}"] for r in results])
+            share = delays / np.max(np.abs(delays), axis=0)
+            self.chosen[word] = int(slowest(share.reshape(len(results), -1).sum(axis=1)))
+
+    def __call__(self, slews, loads):
+        out = {}
+        for word, state in self.chosen.items():
+            result = self.solvers[state](slews, loads)
+            for name in (f"cell_{word}", f"{word}_transition", f"{word}_power"):
+                out[name] = result[name]
+        first = self.solvers[0](slews, loads)
+        for name in ("charge_rise", "charge_fall"):
+            out[name] = first[name]
+        return out
+
+
+def liberty_arcs(model):
+    """Every arc of a cell, and a default arc for each pin that has several side states."""
+    arcs = find_arcs(model)
+    grouped = {}
+    for arc in arcs:
+        grouped.setdefault((arc.related, arc.output), []).append(arc)
+    defaults = []
+    for (related, output), states in grouped.items():
+        if len(states) < 2:
+            continue
+        senses = {arc.sense for arc in states}
+        if len(senses) != 1:
+            raise LibertyError(f"{model.cell}: {related} to {output} is unate in no single sense")
+        defaults.append((Arc(related, output, (), senses.pop()), states))
+    return arcs, defaults
 
 
 def half_bound(value):
@@ -147,15 +205,24 @@ def max_load(model, arc, thresholds, slew, target_transition, low=1e-15, high=20
 
 
 def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range=None, known=None):
-    """Liberty tables of every arc of a cell.
+    """Liberty tables of every arc of a cell, default arcs included.
 
     `index` maps an arc's name to a starting index, and `known` to points already solved on
     this very model.
     """
-    tables = []
-    for arc in find_arcs(model):
+    arcs, defaults = liberty_arcs(model)
+    solvers = {}
+    for arc in arcs:
+        solvers[arc] = ArcSolver(model, arc, thresholds, (known or {}).get(arc_name(arc)),
+                                 [(REFERENCE_SLEW, REFERENCE_LOAD)])
+    for arc, states in defaults:
         name = arc_name(arc)
-        solver = ArcSolver(model, arc, thresholds, (known or {}).get(name), [(REFERENCE_SLEW, REFERENCE_LOAD)])
+        slews, loads = index[name] if index and name in index else (start_index(*slew_range),
+                                                                    start_index(*load_range))
+        solvers[arc] = SlowestSolver([solvers[state] for state in states], slews, loads)
+    tables = []
+    for arc, solver in solvers.items():
+        name = arc_name(arc)
         if index and name in index:
             slews, loads = index[name]
         else:
@@ -167,7 +234,7 @@ def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range
         reference = solver(np.array([REFERENCE_SLEW]), np.array([REFERENCE_LOAD]))
         cap = {"rise": float(reference["charge_rise"][0]) / model.vdd,
                "fall": -float(reference["charge_fall"][0]) / model.vdd}
-        tables.append(ArcTables(arc, slews, loads, values, worst, cap))
+        tables.append(ArcTables(arc, slews, loads, values, worst, cap, isinstance(solver, SlowestSolver)))
     return tables
 
 
@@ -297,7 +364,7 @@ def _cell_lines(model, arc_tables, area):
         lines += ["    leakage_power () {", f'      when : "{when}";',
                   f"      value : {_fmt(power * 1e12)};", "    }"]
     for pin in model.inputs:
-        caps = [t.input_cap for t in arc_tables if t.arc.related == pin]
+        caps = [t.input_cap for t in arc_tables if t.arc.related == pin and not t.default]
         if not caps:
             raise LibertyError(f"{model.cell}: input {pin} has no arc to measure its capacitance on")
         rise = float(np.mean([c["rise"] for c in caps]))

@@ -78,13 +78,16 @@ def run_folder(kit):
     return folder
 
 
-def run(deck_text, kit, outputs, cache=True, binary="ngspice"):
+def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=None):
     """Run one deck in batch mode and return {output name: table}.
 
-    `outputs` names the wrdata files that the deck writes into its folder.
-    Each is parsed into a dict of column name to array.
+    `outputs` names the wrdata (.txt) or binary raw (.raw) files that the deck writes into
+    its folder. Each is parsed into a dict of column name to array, and `keep`, where given,
+    names the columns of each output that are returned and cached. `init` lines are written
+    to the folder's .spiceinit, which ngspice reads before it parses the deck.
     """
-    key = deck_key(deck_text)
+    init_text = "".join(f"{line}\n" for line in init)
+    key = deck_key(init_text + deck_text)
     cached = cache_dir() / key[:2] / f"{key}.npz"
     if cache and cached.exists():
         return _load_cached(cached, outputs)
@@ -95,6 +98,10 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice"):
     log = folder / "deck.log"
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
+    spiceinit = folder / ".spiceinit"
+    spiceinit.unlink(missing_ok=True)
+    if init_text:
+        spiceinit.write_text(init_text)
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -109,7 +116,14 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice"):
 
     tables = {}
     for name in outputs:
-        tables[name] = parse_wrdata(folder / name, deck, log)
+        reader = parse_raw if name.endswith(".raw") else parse_wrdata
+        table = reader(folder / name, deck, log)
+        if keep is not None and name in keep:
+            missing = [column for column in keep[name] if column not in table]
+            if missing:
+                raise SpiceError(f"{name} lacks {', '.join(missing[:5])}", deck, log)
+            table = {column: table[column] for column in keep[name]}
+        tables[name] = table
     for name in outputs:
         (folder / name).unlink()
     if cache:
@@ -168,3 +182,46 @@ def parse_wrdata(path, deck=None, log=None):
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"{path.name} holds a NaN or infinite value", deck, log)
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def parse_raw(path, deck=None, log=None):
+    """Columns of a real binary raw file written by `write` with filetype=binary."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"ngspice wrote no {path.name}", deck, log)
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path.name} is not a binary raw file", deck, log)
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise SpiceError(f"{path.name}: unreadable variable line {line!r}", deck, log)
+            names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            in_variables = True
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path.name}: flags {fields.get('Flags')!r}, not real", deck, log)
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"{path.name}: header lacks its sizes", deck, log) from error
+    if count != len(names):
+        raise SpiceError(f"{path.name}: {len(names)} variables listed, header says {count}", deck, log)
+    body = blob[marker + len("Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(f"{path.name}: {len(body)} bytes, not {points} points of {count}", deck, log)
+    data = np.frombuffer(body, dtype="<f8")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path.name} holds a NaN or infinite value", deck, log)
+    return {name: data[:, column].copy() for column, name in enumerate(names)}

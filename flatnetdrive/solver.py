@@ -7,6 +7,7 @@ from .netlist import POSITIVE
 MAX_STEPS = 20000
 NEWTON_ITERATIONS = 12
 NEWTON_TOLERANCE = 1e-6
+SETTLED_CURRENT = 1e-13
 
 
 class SolverError(RuntimeError):
@@ -195,6 +196,11 @@ def settle(arc, voltages, free, max_iterations=200):
     step = 1e-12
     for _ in range(max_iterations):
         point = arc.evaluate(voltage, load)
+        # a stack node between two off devices carries only leakage, which the current
+        # tables cannot resolve, and Newton can swing it between two points for good;
+        # below this current a femtofarad node moves by less than 0.1 mV per microsecond
+        if step >= 1e-3 and np.max(np.abs(point.current[:, free])) < SETTLED_CURRENT:
+            return voltage
         matrix = point.cap[:, free][:, :, free] / step - point.jacobian[:, free][:, :, free]
         delta = np.linalg.solve(matrix, point.current[:, free][..., None])[..., 0]
         delta = np.clip(delta, -0.1 * arc.vdd, 0.1 * arc.vdd)

@@ -38,7 +38,7 @@ def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases):
                           netlist=netlist_path, instances="\n".join(lines), vdd=vdd,
                           tstep="1p", tstop=f"{stop:.6g}", tmax="1p",
                           vectors=" ".join(vectors))
-    table = ngspice.run(text, kit.name, ["edges.txt"])["edges.txt"]
+    table = ngspice.run(text, kit.name, ["edges.txt"], init=kit.spice_init)["edges.txt"]
     time = table["time"]
     results = []
     for number, (start, duration, input_rising) in enumerate(timing):

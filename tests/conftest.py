@@ -1,5 +1,6 @@
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -110,3 +111,67 @@ def spice(tmp_path_factory):
         return names, rows.reshape(-1, len(names))
 
     return run
+
+
+SKY130 = "sky130hd"
+SKY130_CORNER = "tt_025C_1v80"
+SKY130_CELLS = ("sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+
+
+@pytest.fixture(scope="session")
+def sky130_kit():
+    return kits.load_kit(SKY130)
+
+
+@pytest.fixture(scope="session")
+def sky130_corner(sky130_kit):
+    return sky130_kit.corner(SKY130_CORNER)
+
+
+@pytest.fixture(scope="session")
+def sky130_thresholds(sky130_kit):
+    return kits.liberty_header(sky130_kit.shipped_liberty())
+
+
+@pytest.fixture(scope="session")
+def sky130_netlists(sky130_kit):
+    return netlist.extract(sky130_kit, list(SKY130_CELLS))
+
+
+@pytest.fixture(scope="session")
+def sky130_models(sky130_kit, sky130_corner, sky130_netlists):
+    # the three cells in one session, as the build groups them, so that its runs are reused
+    return characterise_cells(sky130_kit, sky130_corner, sky130_netlists)
+
+
+def arc_with_side(model, related, side):
+    found = [arc for arc in arcs.find_arcs(model) if arc.related == related and dict(arc.side) == side]
+    assert len(found) == 1, f"{model.cell} should have one arc from {related} with {side}, found {found}"
+    return found[0]
+
+
+def listed_misses():
+    """Keys of the `flatnetdrive:miss:KEY` rows of signoff/pending."""
+    rows = (kits.ROOT / "signoff" / "pending").read_text().splitlines()
+    keys = {}
+    for row in rows:
+        key, _, reason = row.strip().partition(" ")
+        if key.startswith("flatnetdrive:miss:") and key != "flatnetdrive:miss:*":
+            keys[key.split(":", 2)[2]] = reason.strip()
+    return keys
+
+
+def listed(key, *values, name=None):
+    """A test parameter that is a listed miss: it must fail while its pending row stands."""
+    reason = listed_misses().get(key)
+    if reason is None:
+        return pytest.param(*values, id=name or key)
+    return pytest.param(*values, id=name or key, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+def arc_bound(kit_name):
+    """signoff's bound on a delay or slew, max(share of the truth, floor), from the locked limits."""
+    with open(kits.ROOT / "signoff" / f"{kit_name}.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)["limits"]
+    share, floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
+    return lambda truth: max(share * abs(truth), floor)

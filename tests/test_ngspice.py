@@ -150,3 +150,58 @@ def test_deck_header_follows_parser_version(tmp_path, monkeypatch):
 def test_deck_header_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         ngspice.deck_header("title", [tmp_path / "absent.lib"])
+
+
+def test_spiceinit_is_written_and_keyed(tmp_path, build_folder):
+    # the fake ngspice copies the .spiceinit it finds into its output
+    binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt\ncat .spiceinit > seen.txt 2>/dev/null || true")
+    ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
+    ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), init=("set ngbehavior=hsa",))
+    assert run_count(tmp_path) == 2
+    seen = sorted(p.read_text() for p in (build_folder / "run").rglob("seen.txt"))
+    assert seen == ["", "set ngbehavior=hsa\n"]
+    ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), init=("set ngbehavior=hsa",))
+    assert run_count(tmp_path) == 2
+
+
+def raw_file(path, names, rows, flags="real", declared=None):
+    header = ["Title: test", "Date: now", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {declared or len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = np.asarray(rows, "<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+    return path
+
+
+def test_parse_raw(tmp_path):
+    path = raw_file(tmp_path / "a.raw", ["v(v-sweep)", "V(OUT)", "i(vm)"], [[0, 1.5, -2e-3], [0.1, 1.4, -1e-3]])
+    table = ngspice.parse_raw(path)
+    assert table["v(out)"].tolist() == [1.5, 1.4]
+    assert table["i(vm)"].tolist() == [-2e-3, -1e-3]
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda p: p.write_text("Title: x\nVariables:\n"), "not a binary raw"),
+    (lambda p: raw_file(p, ["a", "b"], [[0, 1]], flags="complex"), "not real"),
+    (lambda p: raw_file(p, ["a", "b"], [[0, 1]], declared=3), "header says 3"),
+    (lambda p: p.write_bytes(raw_file(p, ["a", "b"], [[0, 1]]).read_bytes()[:-4]), "not 1 points of 2"),
+    (lambda p: raw_file(p, ["a", "b"], [[0, np.nan]]), "NaN"),
+])
+def test_parse_raw_refuses_garbled_files(tmp_path, make, message):
+    path = tmp_path / "bad.raw"
+    make(path)
+    with pytest.raises(SpiceError, match=message):
+        ngspice.parse_raw(path)
+
+
+def test_parse_raw_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="wrote no"):
+        ngspice.parse_raw(tmp_path / "absent.raw")
+
+
+def test_run_keeps_named_columns_and_refuses_missing_ones(tmp_path, build_folder):
+    binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt")
+    table = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["v(out)"]})
+    assert list(table["out.txt"]) == ["v(out)"]
+    with pytest.raises(SpiceError, match="lacks v\\(absent\\)"):
+        ngspice.run(DECK + "* other\n", "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["v(absent)"]})

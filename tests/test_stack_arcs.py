@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import find_arc
-from flatnetdrive import arcs, kits, solver, transient
+from conftest import arc_bound, find_arc
+from flatnetdrive import arcs, solver, transient
 
 with open(Path(__file__).parent / "cases" / "stack_edges.toml", "rb") as handle:
     CASES = tomllib.load(handle)["arc"]
@@ -21,10 +21,7 @@ def label(point):
 
 @pytest.fixture(scope="module")
 def bound():
-    with open(kits.ROOT / "signoff" / "ihp-sg13g2.limits.toml", "rb") as handle:
-        limits = tomllib.load(handle)["limits"]
-    share, floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
-    return lambda truth: max(share * abs(truth), floor)
+    return arc_bound("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")

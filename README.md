@@ -9,6 +9,7 @@ flatnetdrive characterises standard cells as current-source driver models, measu
 | ngspice 45 | every characterisation run and the transistor-level reference runs of the tests |
 | ihp-sg13g2 and sky130A under `$PDK_ROOT` | device models, shipped Liberty headers, LEF and Verilog models |
 | Icarus Verilog (`iverilog`, `vvp`) | truth tables of the kit's Verilog models |
+| Yosys and OpenSTA (`sta`) | the test that maps a small design with each written library and reads it back |
 | Python 3.11 with venv, numpy, scipy, pandas and matplotlib | the package |
 | pytest | the tests |
 | GNU make | the Makefile |
@@ -33,7 +34,7 @@ Note that `make test` passes on `SIGNOFF OPEN`, because signoff exits with 0 the
 
 An accuracy-gate row is a pending row under signoff's `arcs` or `reference` check, under a goal on a median, or under a `[[spec]]` row that is not a stretch row.
 
-`.ci/run` installs with apt only those of make, Icarus Verilog, ngspice and python3-venv that the machine lacks. It stops when `signoff` or `magic` is not installed or `PDK_ROOT` is not set. It then runs `make test` and `make pending`, and fails when either of them fails. The Python packages come from the Makefile's environment.
+`.ci/run` installs with apt only those of make, Icarus Verilog, ngspice, Yosys, patch and python3-venv that the machine lacks. It stops when `signoff`, `magic` or OpenSTA's `sta` is not installed or `PDK_ROOT` is not set. It then runs `make test` and `make pending`, and fails when either of them fails. The Python packages come from the Makefile's environment.
 
 The command line is
 
@@ -45,7 +46,7 @@ The command line is
 
 ## Present state
 
-sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised and written at all eleven IHP corners, with the stack nodes of the two-input cells as states of the model. sg13g2_mux2_1 and sg13g2_buf_1, whose arcs cross more than one stage, are left out by rows of `signoff/pending`, so `signoff run signoff/ihp-sg13g2.toml` ends with `SIGNOFF OPEN`. The Liberty of the nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built. sky130 has no signoff configuration yet, because signoff refuses a models run in which no corner has a Liberty file.
+sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised and written at all eleven IHP corners, and sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the sky130 corners that `signoff/pending` does not leave out, with the stack nodes of the multi-input cells as states of the model. The cells whose arcs cross more than one stage (sg13g2_mux2_1, sg13g2_buf_1, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__ebufn_4) are left out by rows of `signoff/pending`, and so are the sky130 corners and the a21oi_2 corners that miss signoff's checks, each with its measured error. Both `signoff run` configurations therefore end with `SIGNOFF OPEN`. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
 
 ## Layout
 
@@ -53,9 +54,10 @@ sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised and written at 
 |---|---|
 | `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `build`, `cli`) |
 | `flatnetdrive/decks/` | ngspice deck templates for the cell states, the segment current sweeps and charge ramps of a session, and the transistor-level edges of an arc |
-| `signoff/` | the IHP signoff configuration, the locked limits of both kits, and `pending` |
-| `lib/` | the committed Liberty sample, written by `flatnetdrive build --kit ihp-sg13g2` |
-| `tests/` | pytest tests, with own inputs in `tests/cases/` and extracted netlists from `signoff extract` in `tests/fixtures/` |
+| `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
+| `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT` |
+| `sta/` | Tcl for OpenSTA: `read_mapped.tcl` reads a netlist that Yosys mapped with a written library |
+| `tests/` | pytest tests, with own inputs in `tests/cases/`, extracted netlists from `signoff extract` in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the method reference and the design review table |
 | `Makefile`, `.ci/run` | build, tests and CI |
 | `build/` | generated and never committed: `extracted/` netlists, `models/KIT/CORNER/CELL.npz`, `lib/KIT/`, `reports/`, the run cache in `cache/` and `run/`, and signoff's output in `signoff/` |
