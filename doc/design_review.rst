@@ -4,7 +4,7 @@ Design review
 
 Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10 and the three-state ebufn_4 issue 11. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
 
-The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` (logic, liberty, arcs and reference), which judge sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 at all eleven IHP corners. The figures of the signoff run and the run times are given in "Characterisation method".
+The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 at all eleven IHP corners and sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
 
 
 Findings

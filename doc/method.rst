@@ -321,28 +321,28 @@ Build report
 Run times
 =========
 
-``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner C`` at commit 8ea1680, with the three cells built (8 segments and 8 distinct branch tables at each corner). The Liberty tables of the nominal corner are timed here as those of any other corner, from the nominal index and without the points that the index solved, which the build reuses.
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit 386da75, each on a core of its own while ``.ci/run`` ran on two others. The Liberty tables of the nominal corner are timed here as those of any other corner, from the nominal index and without the points that the index solved, which the build reuses.
 
-=================================== ============== ==============
-step                                typ_1p20V_25C  typ_0p96V_m40C
-=================================== ============== ==============
-session of sg13g2_inv_4, uncached   6.6 s          6.6 s
-session of sg13g2_nor2_2, uncached  30.9 s         30.9 s
-session of sg13g2_nand2_1, uncached 17.1 s         16.4 s
-all sessions of the corner          57.3 s         56.7 s
-nominal index, three cells          47.5 s         39.1 s
-Liberty tables of the corner        23.8 s         16.5 s
-=================================== ============== ==============
+=================================== ============== ============== ==============
+step                                typ_1p20V_25C  tt_025C_1v80   tt_n40C_1v80
+=================================== ============== ============== ==============
+sessions of the corner, uncached    36.7 s         109.0 s        106.3 s
+segments, distinct branch tables    8, 8           12, 13         12, 13
+nominal index, three cells          30.2 s         156.7 s        131.5 s
+Liberty tables of the corner        16.3 s         73.7 s         70.7 s
+=================================== ============== ============== ==============
+
+The IHP sessions are those of sg13g2_inv_4 (3.7 s), sg13g2_nor2_2 (22.8 s) and sg13g2_nand2_1 (8.5 s). The sky130 session holds all three cells and four model loads, and a deck that only loads the sky130 models and solves one resistor took 7.3 to 8.9 s on one core in three runs while other jobs ran, so the loads take about 30 s of each sky130 session. The sky130 index and tables take longer than IHP's because a21oi_2 has six arcs (five side-state arcs and the default arc of B1) over four states, against two states at most for the IHP cells. The Liberty figure is more than the architecture's 30 s for five cells, and stands in signoff/pending.
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
-In ``.ci/run`` on a fresh clone at commit 12798c7 with an empty HOME under ``taskset -c 0,1``, the whole job took 657 s. The build of all eleven corners (2 workers, empty run cache) took 446 s, of which the sessions took 35 to 59 s per corner, the nominal index 25 s and the Liberty tables 18 to 30 s per corner, and the tests took 102 s. The Python environment, signoff and the pending list took the remaining 109 s.
+In ``.ci/run`` on a fresh clone at commit 386da75 with an empty HOME under ``taskset -c 0,1``, the whole job took 32 min 6 s. The build took 20 min 15 s on 2 workers with an empty run cache: 341 s for the eleven IHP corners (sessions 30 to 39 s per corner) and 873 s for sky130 (sessions 42 to 135 s per corner, less at the corners where a21oi_2 is left out, and nothing at the two corners left out whole). The tests took 4 min 27 s, ``signoff run`` took 43 s for IHP and 5 min 52 s for sky130, of which the fault build and its checks took 311 s, and the Python environment and the pending list the remaining 49 s.
 
 
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` in ``.ci/run`` on a fresh clone at commit 12798c7, on the build of all eleven corners. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference and rebuilt pass. The liberty check passes except for the ``present`` items of sg13g2_mux2_1 and sg13g2_buf_1, which stand under their pending rows. The checks spec, goals and faults do not apply yet. All 635 items of the arcs check pass.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` in ``.ci/run`` on a fresh clone at commit 386da75, on the build of all eleven corners, and are the same as at commit 12798c7 to the printed digits. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference and rebuilt pass. The liberty check passes except for the ``present`` items of sg13g2_mux2_1 and sg13g2_buf_1, which stand under their pending rows. The checks spec, goals and faults do not apply yet. All 635 items of the arcs check pass.
 
 The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every arc and corner, over the grid and between-grid items of the arcs check.
 
@@ -376,8 +376,32 @@ slow_1p08V_125C 4.73%
 fast_1p32V_m40C 5.55%
 =============== ============
 
+The sky130 figures below are from ``signoff run signoff/sky130hd.toml`` in the same ``.ci/run`` at commit 386da75. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference, rebuilt and faults pass, and all 653 items of the arcs check pass. The liberty check is open only on the ``present`` items that signoff/pending lists. The worst ratio of the timing error to signoff's bound is given for every cell and written corner, and "out" marks a cell left out at that corner.
+
+=============== ======= ===== =======
+corner          a21oi_2 inv_1 nand2_1
+=============== ======= ===== =======
+tt_n40C_1v80    0.934   0.164 0.396
+tt_025C_1v80    0.482   0.320 0.310
+tt_125C_1v80    0.303   0.137 0.210
+tt_n40C_1v60    out     0.211 0.572
+tt_025C_1v60    0.509   0.210 0.341
+tt_125C_1v60    0.320   0.155 0.240
+tt_n40C_1v40    out     0.149 0.872
+tt_025C_1v40    out     0.212 0.629
+tt_125C_1v40    0.369   0.135 0.226
+=============== ======= ===== =======
+
+The worst written item is a21oi_2's B1 fall transition with A1 = 1 and A2 = 0 at tt_n40C_1v80. The median error against the kit's tables is 6.60% at tt_025C_1v80. At ss_100C_1v60 and ss_n40C_1v40, which are left out, a ``signoff run signoff/sky130hd.toml`` on the working tree before commit 386da75, with those corners still written, gave 14.38% and 14.11%, with inv_1 furthest (17.9% and 22.1%). signoff's fault run caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay, 302.8 ps in the patched table against 151.3 ps in ngspice at 294.7 ps and 13.9 fF.
+
+
+Yosys mapping
+=============
+
+``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` (a 4-bit adder, a parity tree and a select) with every written library at every corner: ``synth -flatten``, then ``abc -liberty`` with the library, and ``write_verilog``. OpenSTA then reads the library and the mapped netlist with ``sta/read_mapped.tcl``, and any warning or error fails the case. Neither kit's written set maps yet. ABC stops in ``&nf`` and Yosys reports "ABC failed with status B", after ABC has warned that the library has no buffer gate. The cases are listed misses in signoff/pending and are expected to fail while their rows stand. sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 are the cells that would complete the two sets.
+
 
 Present limits
 ==============
 
-The build stops on an arc that crosses more than one stage, so sg13g2_buf_1 and sg13g2_mux2_1 stand in signoff/pending. sky130hd is left out whole by a pending row and has no signoff configuration, so the one session per corner that sky130 will use has not run yet. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
+The build stops on an arc that crosses more than one stage, so sg13g2_buf_1, sg13g2_mux2_1, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending. The two kit-shipped sky130 corners miss signoff's reference median, and a21oi_2 misses signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, so those are left out with their figures. The misses lie at low supply, where a21oi_2's rise through two series PMOS devices is slowest. The sky130 models load once for each of a session's four runs. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.

@@ -1,6 +1,6 @@
 import pytest
 
-from flatnetdrive import kits
+from flatnetdrive import cli, kits
 from flatnetdrive.kits import KitError
 
 THRESHOLDS = {
@@ -143,3 +143,10 @@ def test_lef_sizes_garbled(tmp_path):
     path.write_text(LEF.replace("SIZE 3.36 BY", "SIZE x3.36 BY"))
     with pytest.raises(ValueError):
         kits.lef_sizes(path)
+
+
+def test_build_refuses_a_wrong_kit_name(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["build", "--kit", "nokit"])
+    assert stop.value.code == 2
+    assert "invalid choice: 'nokit'" in capsys.readouterr().err
