@@ -211,23 +211,22 @@ def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range
     this very model.
     """
     arcs, defaults = liberty_arcs(model)
+
+    def starting(arc):
+        name = arc_name(arc)
+        if index and name in index:
+            return index[name]
+        return start_index(*slew_range), start_index(*load_range)
+
     solvers = {}
     for arc in arcs:
         solvers[arc] = ArcSolver(model, arc, thresholds, (known or {}).get(arc_name(arc)),
                                  [(REFERENCE_SLEW, REFERENCE_LOAD)])
     for arc, states in defaults:
-        name = arc_name(arc)
-        slews, loads = index[name] if index and name in index else (start_index(*slew_range),
-                                                                    start_index(*load_range))
-        solvers[arc] = SlowestSolver([solvers[state] for state in states], slews, loads)
+        solvers[arc] = SlowestSolver([solvers[state] for state in states], *starting(arc))
     tables = []
     for arc, solver in solvers.items():
-        name = arc_name(arc)
-        if index and name in index:
-            slews, loads = index[name]
-        else:
-            slews = start_index(*slew_range)
-            loads = start_index(*load_range)
+        slews, loads = starting(arc)
         slews, loads, worst = refine(solver, slews, loads)
         grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
         values = solver(grid_s, grid_l)

@@ -11,7 +11,7 @@ import numpy as np
 
 from .kits import ROOT
 
-PARSER_VERSION = 3
+PARSER_VERSION = 4
 DECKS = Path(__file__).resolve().parent / "decks"
 ERROR_LINE = re.compile(r"^\s*(error|fatal|.*\berror:|.*\bnot found\b|.*could not find)", re.IGNORECASE)
 IGNORED_LINES = re.compile(r"(Unknown model type|ignored|no dc path|ERROR: \(ignored\))", re.IGNORECASE)
@@ -90,7 +90,10 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=Non
     key = deck_key(init_text + deck_text)
     cached = cache_dir() / key[:2] / f"{key}.npz"
     if cache and cached.exists():
-        return _load_cached(cached, outputs)
+        tables = _load_cached(cached, outputs)
+        # an entry cached with fewer kept columns is run again
+        if all(column in tables[name] for name, columns in (keep or {}).items() for column in columns):
+            return tables
 
     folder = run_folder(kit) / key[:16]
     folder.mkdir(parents=True, exist_ok=True)

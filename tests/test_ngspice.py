@@ -205,3 +205,13 @@ def test_run_keeps_named_columns_and_refuses_missing_ones(tmp_path, build_folder
     assert list(table["out.txt"]) == ["v(out)"]
     with pytest.raises(SpiceError, match="lacks v\\(absent\\)"):
         ngspice.run(DECK + "* other\n", "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["v(absent)"]})
+
+
+def test_cached_entry_without_a_kept_column_runs_again(tmp_path, build_folder):
+    binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt")
+    ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["time"]})
+    ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["time"]})
+    assert run_count(tmp_path) == 1
+    table = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["time", "v(out)"]})
+    assert run_count(tmp_path) == 2
+    assert table["out.txt"]["v(out)"].tolist() == [0.0, 0.25, 1.2]
