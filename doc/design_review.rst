@@ -4,7 +4,7 @@ Design review
 
 Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10 and the three-state ebufn_4 issue 11. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
 
-The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 at all eleven IHP corners and sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
+The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 at all eleven IHP corners and sky130_fd_sc_hd__buf_8, a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
 
 
 Findings
@@ -60,8 +60,8 @@ Findings
      - Liberty refinement to 1% at midpoints cost about 190,000 solves, and a relative rule cannot settle where cell_rise passes through zero.
      - buf_8 cell_rise on the kit's 7-point slew index misses by 21% between the last points, and needs 21 slew points. cell_rise goes from +38.9 to -28.0 ps between 3.86 and 5 ns.
      - serious
-     - Built. The index is refined to half of signoff's bound (2.5% or 1 ps) at table cell centres, once per arc at the nominal corner and then checked and extended at every other corner, with at most 24 points per axis and the solver batched over the table.
-     - ``tests/test_refine.py``. signoff arcs at one grid point and one point between grid points of every table at every corner. ``flatnetdrive benchmark`` prints the time of one corner's Liberty tables on one core (3.4 s at typ_1p20V_25C).
+     - Built. The index is refined to half of signoff's bound (2.5% or 1 ps) at table cell centres, once per arc at the nominal corner by ``flatnetdrive index`` into the committed ``lib/KIT/index.json``, and then checked and extended at every corner, with at most 24 points per axis and the solver batched over the table. buf_8's slew axis runs to 5 ns, as the kit's does.
+     - ``tests/test_refine.py``. signoff arcs at one grid point and one point between grid points of every table at every corner. In ``tests/test_buffer.py`` buf_8's ``cell_rise`` at tt_025C_1v80 in the last slew interval (4.19 to 5 ns) lies within the half bound of the solved value at the centres of its three lightest-load cells and within 2.3 ps of ngspice at the lightest (68.81 ps against 71.10 ps). In the project's runs buf_8's ``cell_rise`` falls to 45.1 ps at 5 ns and 0.5 fF and does not pass through zero at any corner (ngspice on the extracted netlist gives 48.95 ps at 5 ns and 1 fF), so the probe's zero crossing is not reproduced. ``flatnetdrive benchmark`` prints the time of one corner's Liberty tables on one core (figures in "Characterisation method").
    * - R8
      - Doubling L of one finger of a multi-finger output moves delays by under 5%, so signoff's sampled point may miss it.
      - buf_8 with one of 8 fingers doubled moves by +1.6 to 6.3% over 0.5 to 1077 fF.
@@ -96,8 +96,8 @@ Findings
      - Constant output and Miller capacitances cannot carry a multi-stage cell.
      - buf_8 at tt_025C_1v80 with constant C_o and C_m gives an output slew +55% at 1 fF and 1500 ps input, and the internal node is 10% slow. With the capacitance matrix over the node voltages the worst over 32 points is 0.71%.
      - serious
-     - Built for single-stage arcs. Every branch carries its capacitances as tables over its own terminal voltages, measured by slow ramps, and the wiring capacitors are added as constants. Planned is the same across the stages of multi-stage cells.
-     - In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges, at four slew and load points and both edges, is 0.176 of signoff's bound. signoff arcs on the three cells at every corner, worst 0.501 of the bound. buf_1, mux2_1 and the test of a constant-capacitance buf_8 model are not built yet (issues 9 and 10).
+     - Built. Every branch carries its capacitances as tables over its own terminal voltages, measured by slow ramps, and the wiring capacitors are added as constants. An arc across several stages integrates them together, every stage output a state loaded by the next stage's own gate charges.
+     - ``tests/test_buffer.py`` at tt_025C_1v80, 1 fF, 1.5 ns: buf_8 with every capacitance held at its value in the edge's starting state misses ngspice's output slew by +31.0% (rise) and +77.0% (fall), and the table model meets it within +0.78% and +0.84%. On a 10 ps edge the internal node a_27_47 lies within 0.2% of the supply of ngspice's at the instant ngspice's crosses half the supply, and with its own capacitance doubled 24% away. signoff arcs on sg13g2_buf_1 at every IHP corner and on buf_8 at every written sky130 corner (figures in "Characterisation method"). In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges is 0.176 of signoff's bound. mux2_1 is not built yet (issue 10).
    * - R14
      - Per-stage 2-D tables cannot hold a stack node that the arc moves.
      - sg13g2_nor2_2 A arc at typ_1p20V_25C gives a rise delay of 54.74 ps in the model against 62.40 ps in ngspice (-12.3%). a21oi_2 A2 arc at tt_025C_1v80 gives a fall delay of 42.20 ps against 32.39 ps (+30%). nor2_2's B arc is within 1.1%.
@@ -145,7 +145,7 @@ Findings
      - nor2_2's A-arc pull-up on a 25-point grid needs 963 copies, about 85 s. mux2_1's two S data states need about 340 s, one IHP corner about 520 s against 120 s, and IHP alone 48 min on 2 cores.
      - serious
      - Built. Branch tables are measured once per distinct branch and corner: a rail branch by one copy in a nested DC sweep, a floating branch by one copy per gate value, and the charges on 7 held values per axis. A segment with several gates at a rail is the sum of its 2-D branch tables and needs no 3-D sweep.
-     - ``taskset -c 0 flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C`` at commit 8ea1680: nor2_2's session takes 30.9 s uncached, nand2_1's 17.1 s and inv_4's 6.6 s, 57.3 s for the three cells with 8 segments and 8 distinct branch tables. At typ_0p96V_m40C the three sessions take 56.7 s. sg13g2_mux2_1 and sg13g2_buf_1 are not built yet, so the row for all five IHP cells is not measured (issues 9 and 10).
+     - ``flatnetdrive benchmark`` on one core (figures in "Characterisation method"): the IHP sessions of four cells take 28.8 s uncached at typ_1p20V_25C with 12 distinct branch tables, and the sky130 session of four cells 104.3 s at tt_025C_1v80 with 17. sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 are not built yet, so the row for all five cells of a kit is not measured (issues 10 and 11).
    * - R22
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
@@ -281,5 +281,40 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - signoff arcs.
    * - S11
      - Yosys's ``abc -liberty`` fails on every written library of both kits (ABC failed with status B). ABC ends in ``&nf`` after warning that the library has no buffer gate.
-     - Listed as ``flatnetdrive:miss:yosys-map:KIT``. sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 would complete the sets.
-     - ``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` with every written library and reads the result back in OpenSTA; its cases are expected to fail while the rows stand.
+     - Fixed with the buffers: sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 are written wherever their kit has a library, and the rows are dropped.
+     - ``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` with every written library and reads the result back in OpenSTA, and all twenty libraries map.
+
+
+Runs of the two-stage cells
+===========================
+
+Bringing sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 into the build raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - case
+     - failing case
+     - fix as built, or the row that lists it
+     - test or run
+   * - T1
+     - Each finger of a branch copy was its own device instance, so buf_8's output stage added sixteen instances to every copy of the segment and summary runs.
+     - Fingers that share model, gate, bulk, both nodes and every parameter but diffusion are one instance with ngspice's ``m`` and their mean diffusion per side.
+     - ``tests/test_fingers.py`` on buf_8 (a turned finger) and nor2_2, both kits. The sky130 session of four cells takes 104.3 s on one core at tt_025C_1v80, within the row of 120 s.
+   * - T2
+     - Loading a model fitted every table's spline with a banded solve per call, 2.8 s for sky130_fd_sc_hd__a21oi_2, paid again in every corner's Liberty step and in every fault build.
+     - Each axis length has one linear map from values to spline coefficients, applied by a tensor product. The coefficients agree with the old fit within 2.3e-15.
+     - ``tests/test_tables.py``.
+   * - T3
+     - The whole batch iterated until its last case converged, so a case's steps followed its companions' and one point solved alone and in a table differed by up to 0.25% or 0.63 ps, the solver's own step error.
+     - Each case leaves the Newton iteration on its own convergence.
+     - ``tests/test_solver_batch.py``: every case of a twelve-case batch of nor2_2 and nand2_1 equals the same case solved alone.
+   * - T4
+     - The nominal index was refined in every build and every fault build, 132 s of one core for the four sky130 cells.
+     - ``flatnetdrive index`` writes ``lib/KIT/index.json``, which is committed, and the build starts every corner from it.
+     - ``tests/test_index.py``.
+   * - T5
+     - The Liberty tables of one sky130 corner take 61.9 s on one core for four cells against 30 s for five, most of it a21oi_2's six arcs over four states on 3-D tables.
+     - Listed as ``flatnetdrive:miss:budget-liberty-sky130``. The table evaluation was made 1.4 to 1.8 times faster without changing a value (strided windows over the coefficients).
+     - ``flatnetdrive benchmark --kit sky130hd --corner tt_025C_1v80``.

@@ -2,11 +2,11 @@
 Characterisation method
 =======================
 
-flatnetdrive describes a standard cell by the currents and charges of its transistor networks and computes the cell's delay, slew and energy from them with its own solver. Each channel-connected stage is split at its internal nodes into segments, and every segment carries current and charge tables over its own gate and node voltages. The tables are measured in ngspice on the cell's extracted netlist at every corner. The solver integrates the node equations of the stage, with the stack nodes and the output as states, a lumped load and a straight input ramp, and the Liberty tables are read from the solved waveforms.
+flatnetdrive describes a standard cell by the currents and charges of its transistor networks and computes the cell's delay, slew and energy from them with its own solver. Each channel-connected stage is split at its internal nodes into segments, and every segment carries current and charge tables over its own gate and node voltages. The tables are measured in ngspice on the cell's extracted netlist at every corner. The solver integrates the node equations of the stages from the related input to the output, with the stack nodes and every stage output as states, a lumped load and a straight input ramp, and the Liberty tables are read from the solved waveforms.
 
 The method follows "The future is frozen: cryogenic CMOS for high-performance computing", section "Standard cells characterization". Every cell is characterised again at each supply and temperature instead of being derated from the nominal corner.
 
-The build covers cells whose arcs cross a single stage. At present sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
+The build covers cells whose arcs cross one stage or a chain of stages, each taking the previous stage's output and otherwise only cell inputs. At present sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 are characterised at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd, a21oi_2 less three of them. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
 
 =================== ======= ====== ===========
 corner              process supply temperature
@@ -34,7 +34,7 @@ The netlist of a cell is the kit's layout extracted with capacitance by ``signof
 
 The transistors are grouped into channel-connected stages. Two transistors belong to one stage when they share a drain or source net other than a supply. Each stage must drive exactly one net that is a gate or a port, which is the stage output. The gates of its transistors are the stage inputs, and its other nets are internal nodes. The stages are ordered from the cell inputs towards the outputs, and a loop among them stops the build.
 
-An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The path from the related input to the output must cross a single stage, and a longer path stops the build with the message that multi-stage arcs are not modelled yet.
+An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The path of an arc runs back from the stage that drives the output through the stage that drives its one internal input, until a stage takes the related input. Every other input of a stage on the path must be a cell input, which the side state holds. An internal net driven by a stage off the path, such as sb of sg13g2_mux2_1, stops the build with the message that such side inputs are not modelled yet. A buffer gives a path of two stages (sg13g2_buf_1: A to net1, net1 to X).
 
 
 Segments
@@ -57,6 +57,10 @@ sg13g2_nor2_2  pull-up   net1 to VDD over (A, net1)   A (X0, X5)
 sg13g2_nand2_1 pull-down Y to net1 over (A, Y, net1)  A (X1)
 sg13g2_nand2_1 pull-down net1 to VSS over (B, net1)   B (X0)
 sg13g2_nand2_1 pull-up   Y to VDD over (A, B, Y)      A (X3), B (X2)
+sg13g2_buf_1   pull-down net1 to VSS over (A, net1)   A (X3)
+sg13g2_buf_1   pull-up   net1 to VDD over (A, net1)   A (X2)
+sg13g2_buf_1   pull-down X to VSS over (net1, X)      net1 (X0)
+sg13g2_buf_1   pull-up   X to VDD over (net1, X)      net1 (X1)
 ============== ========= ============================ =========================================
 
 The tables are held per branch. A segment's current is the sum of its branches' currents, and its charges the sums of their charges, because parallel devices between the same nodes carry their own currents and charges. A segment over (A, B, Y) therefore needs two 2-D branch tables and never a 3-D sweep. Each branch table is keyed by the device model, the widths and lengths of its fingers, the finger count, the diffusion area and perimeter summed at each of its nodes, and whether it is floating, so equal branches are measured once per corner. The A and B pull-down branches of sg13g2_nor2_2 share one key, and so do the A and B pull-up branches of sg13g2_nand2_1, which gives eight distinct branch tables for the three cells at each corner.
@@ -75,6 +79,8 @@ Characterisation sessions
 
 For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130 all cells of a corner share one session, because its models take about 5 s to load. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is four ngspice runs, each with its own circuit.
 
+The fingers of a branch are written as one instance with ngspice's multiplier ``m`` wherever they share model, gate, bulk, both nodes and every parameter but their diffusion, and the stage copies of the summary run are written the same way. The merged instance takes the mean diffusion area and perimeter of the fingers on each side, turned fingers counted on the side where their drain or source lies, so the summed junctions are kept. sky130_fd_sc_hd__buf_8's output stage is then two instances instead of sixteen. In ``tests/test_fingers.py`` the merged form of buf_8's eight output pull-down fingers and of sg13g2_nor2_2's two-finger pull-up branch carries the current of the separate fingers within 1e-4, both while the swinging node charges with the device off and while the gate turns it on, and a merge that gives every finger the first finger's diffusion misses by 4%.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 52 32
@@ -86,7 +92,7 @@ For IHP every cell is characterised in a session of its own, so a changed netlis
      - the whole extracted cell at every input vector, with a free output and with the output forced to 0.3, 0.7 and 0.5 of the supply
      - ``op`` (``states.raw``)
    * - stage summary
-     - one copy of the output stage for every arc, the related input and the output on two shared sources
+     - one copy of every stage on the path of every arc, the stage's input on the path and its output on two shared sources
      - nested ``dc`` of the two sources (``summary.raw``)
    * - segment currents
      - one copy of each rail branch, and one copy of each floating branch for every gate value
@@ -137,7 +143,7 @@ A capacitance measured with the other terminals held by sources already contains
 Stage summary
 =============
 
-For every arc the stage-summary run sweeps the output stage as a whole: one copy per arc with the related input on ``VSWEEPIN`` (outer loop) and the output on ``VSWEEPOUT`` (inner loop), both over the current axis, the side inputs at their levels and the stack nodes free. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
+For every arc the stage-summary run sweeps each stage on its path as a whole: one copy per stage and arc with the stage's input on the path on ``VSWEEPIN`` (outer loop) and its output on ``VSWEEPOUT`` (inner loop), both over the current axis, the side inputs at their levels and the stack nodes free. For the second stage of a buffer the internal node is the swept input, forced by the source. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
 
 
 Interpolation
@@ -151,7 +157,7 @@ For the solver each branch carries one combined table on the current axes, whose
 Operating-point check
 =====================
 
-Every arc of a stage that drives a cell output is checked at one point against ngspice. The related input is held at the supply, the side inputs at their levels, and the output forced to half the supply in the cell-state instances. The model's stack nodes are solved from the segment tables at the same input and output voltages (a DC solve described under "Solver"), and the model's current into the output is compared with the current of that operating point. The build stops when the two differ by more than 1%, and also when the operating point carries no current. The check catches a swapped or mis-signed table on a value, and it fails when the stack node is not solved (sg13g2_nand2_1's B arc with net1 held at the output voltage misses by far more than 1%).
+Every arc is checked at one point against ngspice. The related input is held at the supply, the side inputs at their levels, and the output forced to half the supply in the cell-state instances. The model's stack nodes and the outputs of the earlier stages on the path are solved from the segment tables at the same input and output voltages (a DC solve described under "Solver", started from the levels that the truth table gives), and the model's current into the output is compared with the current of that operating point. The build stops when the two differ by more than 1%, and also when the operating point carries no current. The check catches a swapped or mis-signed table on a value, and it fails when the stack node is not solved (sg13g2_nand2_1's B arc with net1 held at the output voltage misses by far more than 1%).
 
 The check is made once after the session and again before the cell's Liberty is written. The second time the model current is taken afresh from the stored tables, so a model that changed after characterisation is caught as well.
 
@@ -173,7 +179,7 @@ The leakage of an input state is the power of every source at that state in the 
 Solver
 ======
 
-The solver integrates the node equations of the stage that drives the arc's output. The related input is node 0 and follows the ramp, the other stage inputs are held at their side levels, and the stack nodes and the output are states. The load capacitance is added at the output.
+The solver integrates the node equations of the stages on the arc's path. The related input is node 0 and follows the ramp, the other inputs of those stages are held at their side levels, and the stack nodes, the output of every stage and the cell output are states. Each stage output is loaded by the gate rows and columns of the next stage's branches, which are that stage's own input charges, and by the wiring capacitors at the node. The load capacitance is added at the output.
 
 .. math::
 
@@ -190,7 +196,8 @@ and solves it for the new state by Newton iteration from the step's predictor.
 ========================== ==========================================================================
 item                       value
 ========================== ==========================================================================
-Newton iteration           at most 12 iterations, each update limited to 0.2 vdd, converged below 1 uV
+Newton iteration           at most 12 iterations, each update limited to 0.2 vdd, converged below 1 uV,
+                           each case leaving the iteration on its own convergence
 Newton matrix              the mean C less h/2 times the current derivatives at the new point
 predictor                  second order from the last two rates, forward Euler after a breakpoint
 step error                 1/6 of the difference from the predictor, 1/2 after a breakpoint
@@ -203,13 +210,31 @@ end of a case              ramp ended and output within 0.5% of vdd from its fin
 step-count limit           20,000 step attempts per batch, after which the solve fails
 ========================== ==========================================================================
 
-The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time and step.
+The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time, step and Newton iterations, so a case gives the same result alone and in any batch (``tests/test_solver_batch.py``). While the whole batch iterated until its last case converged, a case's steps followed its companions', and one point solved alone and in a table differed by up to 0.25% (0.18 ps on sky130_fd_sc_hd__buf_8) or 0.63 ps (sky130_fd_sc_hd__nand2_1 at tt_025C_1v40), which is the solver's own step error.
 
-The state before an edge is the DC state of the stage with the input at its starting rail, found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond. The same solve gives the stack nodes of the operating-point check.
+The state before an edge is the DC state of the path with the input at its starting rail, from a start with the nodes of each stage at that stage's output level, which alternates back along the path from the output's level in the truth table. It is found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond. The same solve gives the stack nodes of the operating-point check.
 
 The supply charge and the input charge are summed over the accepted steps by the step's own rule: the mean of the capacitances at both ends for the charges, and the trapezoidal rule for the pull-up channel current, so that the sums hold across the corners of the input ramp.
 
 For a Liberty edge the input ramps from rail to rail, starting at 5 ps, over the slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds.
+
+
+Two-stage cells
+===============
+
+sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 are two inverting stages. The internal node (net1, a_27_47) is a state of the solver like the output, and its capacitance is the sum of the first stage's output rows, the second stage's gate rows and the wiring capacitors at the node. No capacitance is measured for the node as a whole. In buf_8 the second stage has eight fingers per network against three in the first, so the internal node carries most of the cell's capacitance. At tt_025C_1v80 with every node at half the supply the matrix over (A, a_27_47, X) is, in fF,
+
+.. math::
+
+   \begin{pmatrix} 6.18 & -1.07 & 0.00 \\ -2.32 & 19.41 & -2.53 \\ 0.00 & -5.86 & 7.41 \end{pmatrix}
+
+where the rows are the charges and the columns the voltages. The matrix is not symmetric, because the charges of a transistor are not reciprocal. The internal node moves three times as much charge as the input for the same swing, and its coupling to X is 2.5 fF seen from the node and 5.9 fF seen from X.
+
+The capacitances change along the edge as the devices turn on and off, and a model that holds them constant cannot carry the internal node. ``tests/test_buffer.py`` solves buf_8 at tt_025C_1v80, 1 fF and a 1.5 ns input slew with the same current tables and every capacitance held at its value in the edge's starting state, which is what a constant-capacitance model measured at rest holds. The output slew then misses ngspice by +31.0% on the rising edge (63.68 ps against 48.60 ps) and +77.0% on the falling edge (90.85 ps against 51.34 ps), while the table model gives 48.98 ps and 51.77 ps (+0.78% and +0.84%). Held at their values with every node at half the supply, the capacitances gave a falling slew 6% slow, so how far a constant model misses depends on where its constants are taken, but none carries both edges.
+
+On a 10 ps edge into 1 fF the model's internal node, read at the instant ngspice's crosses half the supply, lies within 0.2% of the supply of half the supply on both edges (0.8998 V rising, 0.9034 V falling). The same model with the internal node's own capacitance doubled lies 24% of the supply away, so the test's tolerance of 2% resolves a factor of 2 in that capacitance.
+
+At the slowest slews buf_8's first stage switches before the input crosses half the supply, so ``cell_rise`` falls steeply with slew, from 177 ps at 1.6 ns to 45 ps at 5 ns (0.5 fF, tt_025C_1v80). In the runs of this project it stays above zero at every corner, and 45.1 ps at tt_025C_1v80 is the lowest. The plan's probe, in which it passed through zero between 3.86 and 5 ns, is not reproduced by ngspice on the extracted netlist with the kit's thresholds (48.95 ps at 5 ns and 1 fF). The refinement still has to follow the steep last slew interval. At the centres of its three lightest-load cells (4.19 to 5 ns) the table lies within 0.56 to 2.13 ps of the solved values, inside the half bound of 2.5% or 1 ps, and at the lightest one within 2.3 ps of ngspice (68.81 ps against 71.10 ps), inside signoff's 5%.
 
 
 Delay, slew, energy and input capacitance
@@ -252,11 +277,12 @@ Liberty index
 The tables are indexed by input slew and total output capacitance. Each arc starts from 7 geometric points per axis and is refined until the bilinear value at the centre of every table cell lies within half of signoff's bound of the solved value. The absolute floor of the bound matters where a delay is small.
 
 =========================== ================================================================================
-item                        IHP value
+item                        value
 =========================== ================================================================================
 starting index              7 geometric points per axis
-slew axis                   10 ps to 2.6 ns
-load axis                   0.5 fF to the load at which the slower output transition at 10 ps reaches 1.3 ns
+slew axis                   10 ps to 2.6 ns (IHP), 10 ps to 1.6 ns (sky130), 10 ps to 5 ns (buf_8)
+load axis                   0.5 fF to the load at which the slower output transition at 10 ps reaches
+                            1.3 ns (IHP) or 0.8 ns (sky130)
 refinement bound            2.5% or 1 ps of the solved value, whichever is larger
 tables refined              ``cell_rise``, ``rise_transition``, ``cell_fall``, ``fall_transition``
 points per axis             at most 24
@@ -264,7 +290,9 @@ points per axis             at most 24
 
 The top load is found at the nominal corner from two batches of 25 loads, each solved with both input edges. The first spans 1 fF to 20 pF on a log scale, the second the interval in which the slower transition first passes the target, and the load is interpolated on log scales within the second. In each pass the refinement solves every grid point and every cell centre in one batch. For each cell that misses, it then solves the midpoints of the cell's edges along slew and along load in one more batch, and adds the midpoint on the axis whose edge misses more. When an axis would pass 24 points, the intervals with the worst centres are kept. The pass repeats until every centre is within the bound or no point can be added. Solved points are kept, so no point is solved twice for one arc at one corner.
 
-The index of every arc is refined once at the nominal corner. At every other corner the refinement starts from the nominal index and adds points only where that corner needs them. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
+The slew axes cover the kit's own tables, which end at 1.5 ns for the sky130 cells and at 2.5 ns for the IHP cells, except sky130_fd_sc_hd__buf_8, whose tables run to 5 ns.
+
+The index of every arc is refined once at the nominal corner by ``flatnetdrive index``, which writes ``lib/KIT/index.json``. The file is generated and committed, and the build starts every corner's tables from it, the nominal corner's too. At each corner the refinement solves every grid point and every cell centre of the committed index in one pass and adds points only where that corner needs them, so a committed index that no longer fits the models costs time but never accuracy. A cell that the file lacks is refined at the nominal corner by the build itself, which says so in its log and report, and an arc that the file lacks stops the build. ``tests/test_index.py`` holds the committed file to every arc of every written cell. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
 
 The refined index has 13 or 14 slew points and 14 load points for sg13g2_inv_4, and 12 to 14 slew points and 11 to 13 load points for the arcs of sg13g2_nor2_2 and sg13g2_nand2_1 (build report of ``flatnetdrive build`` in ``.ci/run`` at commit 12798c7).
 

@@ -63,7 +63,7 @@ def solve_edge(model, arc, thresholds, slews, loads, input_rising):
         lower, upper = thresholds.slew_levels(rising)
         duration[chosen] = slews[chosen] * thresholds.slew_derate_from_library / (upper - lower)
         begin = model.output_level(arc.vector(model, 0 if rising else 1), arc.output)
-        initial[chosen] = initial_state(network, 0.0 if rising else vdd, vdd * begin)
+        initial[chosen] = initial_state(network, 0.0 if rising else vdd, network.guess(begin))
     start = np.full_like(slews, 5e-12)
     v0 = np.where(input_rising, 0.0, vdd)
     ramp = Ramp(v0, vdd - v0, start, duration)

@@ -20,6 +20,11 @@ def main(argv=None):
     bench.add_argument("--kit", required=True, choices=kits.KIT_NAMES)
     bench.add_argument("--corner", required=True)
 
+    index = commands.add_parser("index", help="refine every arc at the nominal corner and write lib/KIT/index.json")
+    index.add_argument("--kit", action="append", choices=kits.KIT_NAMES,
+                       help="kit to index (default: every kit with a signoff configuration)")
+    index.add_argument("--jobs", type=int, help="worker processes (default: the core count)")
+
     pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
 
@@ -33,15 +38,16 @@ def main(argv=None):
             print(f"flatnetdrive: {error}", file=sys.stderr)
             return 2
         return 0
-    if args.command == "build":
-        chosen = args.kit or [k for k in kits.KIT_NAMES
-                              if (kits.ROOT / "signoff" / f"{k}.toml").exists()]
-        for kit in chosen:
-            try:
+    chosen = args.kit or [k for k in kits.KIT_NAMES if (kits.ROOT / "signoff" / f"{k}.toml").exists()]
+    for kit in chosen:
+        try:
+            if args.command == "build":
                 builder.build(kit, cells=args.cell, corners=args.corner, jobs=args.jobs)
-            except (kits.KitError, builder.BuildError) as error:
-                print(f"flatnetdrive: {error}", file=sys.stderr)
-                return 2
+            else:
+                builder.regenerate_index(kit, jobs=args.jobs)
+        except (kits.KitError, builder.BuildError) as error:
+            print(f"flatnetdrive: {error}", file=sys.stderr)
+            return 2
     return 0
 
 

@@ -8,7 +8,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import ngspice
-from .netlist import POSITIVE, SUPPLIES, find_stages, instance_nets, parse_cell, stage_segments
+from .netlist import (POSITIVE, SUPPLIES, find_stages, instance_nets, merged_fingers, parse_cell,
+                      stage_segments)
 from .solver import ArcModel, output_current
 from .tables import Table
 
@@ -210,15 +211,34 @@ def summary_key(pin, output, side):
 
 
 def arc_plan(cell_name, stages, inputs, outputs, truth):
-    """(output stage, related pin, side state) of every arc, each crossing one stage."""
+    """(stage path, related pin, side state) of every arc.
+
+    Every stage after the first takes the previous stage's output and otherwise only primary
+    inputs, which the side state holds.
+    """
     plan = []
     for output, pin, state, _ in sensitising_states(inputs, outputs, truth):
         path = stage_path(stages, pin, output)
-        if len(path) != 1:
-            raise ModelError(f"{cell_name}: arc {pin} to {output} crosses {len(path)} stages; "
-                             "multi-stage arcs are not modelled yet")
-        plan.append((path[0], pin, state))
+        for previous, stage in zip([None] + path, path):
+            foreign = [net for net in stage.inputs
+                       if net not in inputs and (previous is None or net != previous.output)]
+            if foreign:
+                raise ModelError(f"{cell_name}: arc {pin} to {output} meets {', '.join(foreign)} at the "
+                                 f"stage of {stage.output}, an internal net off its path; side inputs "
+                                 "driven by other stages are not modelled yet")
+        plan.append((path, pin, state))
     return plan
+
+
+def path_summaries(path, pin, side):
+    """(stage, swept input, held side inputs) of every stage along an arc's path."""
+    found = []
+    swept = pin
+    for stage in path:
+        held = {net: side[net] for net in stage.inputs if net != swept}
+        found.append((stage, swept, held))
+        swept = stage.output
+    return found
 
 
 def _ramp_points(vdd):
@@ -324,7 +344,7 @@ class SummaryDeck(_Deck):
                 rename[net] = "vhi" if side[net] else "0"
             else:
                 rename[net] = f"{tag}_{net}"
-        for transistor in stage.transistors:
+        for transistor in merged_fingers(stage.transistors):
             name, rest = transistor.line(rename).split(" ", 1)
             self.lines.append(f"{name}_{tag} {rest}")
         self.lines += [f"V{tag}DD {tag}_vdd 0 {self.vdd}", f"V{tag}SS {tag}_vss 0 0"]
@@ -387,7 +407,7 @@ class BranchDeck:
                 nodes[role] = drive
         if not branch.floating:
             nodes["inner"] = nodes["rail"]
-        for number, finger in enumerate(branch.fingers):
+        for number, finger in enumerate(merged_fingers(branch.fingers)):
             ends = [nodes["outer"] if net == branch.outer else nodes["inner"]
                     for net in (finger.drain, finger.source)]
             self.lines.append(f"X{tag}f{number} {ends[0]} {nodes['gate']} {ends[1]} {nodes['rail']} "
@@ -570,12 +590,12 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         summary = SummaryDeck(kit, corner)
         summary_plan = []
         for name in group:
-            for stage, pin, side in cells[name][2]:
-                held = {net: side[net] for net in stage.inputs if net != pin}
-                key = summary_key(pin, stage.output, held)
-                if (name, key) not in summary_plan:
-                    summary.add_summary(len(summary_plan), stage, pin, held)
-                    summary_plan.append((name, key))
+            for path, pin, side in cells[name][2]:
+                for stage, swept, held in path_summaries(path, pin, side):
+                    key = summary_key(swept, stage.output, held)
+                    if (name, key) not in summary_plan:
+                        summary.add_summary(len(summary_plan), stage, swept, held)
+                        summary_plan.append((name, key))
         result = ngspice.run(summary.text(), kit.name, summary.outputs(), cache=cache,
                              init=kit.spice_init, keep=summary.keep())
         for number, (name, key) in enumerate(summary_plan):
@@ -616,15 +636,16 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         model = CellModel(name, corner.name, corner.vdd, corner.temp, cell.ports, cell.inputs,
                           cell.outputs, truth, leakage, [stage_record(s) for s in stages], cell.capacitors)
         model.tables = {b.key: tables[b.key] for b in branches}
-        for stage, pin, side in plan:
-            held = {net: side[net] for net in stage.inputs if net != pin}
-            key = summary_key(pin, stage.output, held)
-            model.summary[key] = summaries[name, key]
-        for stage, pin, side in plan:
+        for path, pin, side in plan:
+            for stage, swept, held in path_summaries(path, pin, side):
+                key = summary_key(swept, stage.output, held)
+                model.summary[key] = summaries[name, key]
+        for path, pin, side in plan:
+            output = path[-1].output
             vector = tuple(1 if p == pin else side[p] for p in cell.inputs)
-            model.op_check[summary_key(pin, stage.output, side)] = dict(
-                vector=list(vector), related=pin, output=stage.output, side=side,
-                ngspice_a=op_currents[vector][cell.outputs.index(stage.output)])
+            model.op_check[summary_key(pin, output, side)] = dict(
+                vector=list(vector), related=pin, output=output, side=side,
+                ngspice_a=op_currents[vector][cell.outputs.index(output)])
         recheck_operating_point(model)
         models[name] = model
     if stats is not None:
@@ -687,7 +708,8 @@ def recheck_operating_point(model):
     for entry in model.op_check.values():
         side = {pin: int(level) for pin, level in entry["side"].items()}
         arc = ArcModel(model, entry["related"], entry["output"], side)
-        entry["model_a"] = -output_current(arc, model.vdd, model.vdd / 2)
+        level = model.output_level(entry["vector"], entry["output"])
+        entry["model_a"] = -output_current(arc, model.vdd, model.vdd / 2, level)
     return model
 
 

@@ -41,6 +41,7 @@ class Kit:
     reltol: str = "1e-6"
     spice_init: tuple = ()
     leakage_gmin: str = "1e-15"
+    slew_top_ns: dict = field(default_factory=dict)
 
     @property
     def pdk_root(self):
@@ -48,6 +49,11 @@ class Kit:
         if not root:
             raise KitError("PDK_ROOT is not set")
         return Path(root) / self.pdk
+
+    def slew_range(self, cell):
+        """First and last point of a cell's slew axis in seconds."""
+        low, high = self.slew_range_ns
+        return low * 1e-9, self.slew_top_ns.get(cell, high) * 1e-9
 
     def corner(self, name):
         for corner in self.corners:
@@ -137,7 +143,9 @@ _KITS = {
         # ngspice's default: at -40 C the devices leak less than the gmin shunts do (a21oi_2
         # with every input low: 0.004 pW at 1e-18, 0.13 pW at 1e-15, 13 pW at 1e-12), and
         # below about 1e-12 the figure depends on the solver's tolerances more than on the cell
-        leakage_gmin="1e-12"),
+        leakage_gmin="1e-12",
+        # the kit's own buf_8 tables run to 5 ns, where its cell_rise turns negative
+        slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0}),
 }
 
 KIT_NAMES = sorted(_KITS)

@@ -284,6 +284,42 @@ def device_parameters(transistor):
     return values
 
 
+DIFFUSION = ("ad", "as", "pd", "ps")
+
+
+def merged_fingers(transistors):
+    """Parallel fingers as one instance each, with the finger count as ngspice's `m`.
+
+    Fingers merge when they share model, gate, bulk, both nodes and every parameter but
+    their diffusion. The merged instance has its drain on the first finger's drain and the
+    mean diffusion of each side, so that the summed junction areas and perimeters are kept.
+    """
+    groups = {}
+    for finger in transistors:
+        values = device_parameters(finger)
+        if "m" in values:
+            raise NetlistError(f"{finger.name} already has a multiplier")
+        others = " ".join(word for word in finger.params.split()
+                          if word.partition("=")[0].lower() not in DIFFUSION)
+        ends = frozenset((finger.drain, finger.source))
+        groups.setdefault((finger.model, finger.gate, finger.bulk, ends, others), []).append((finger, values))
+    merged = []
+    for (model, gate, bulk, _, others), members in groups.items():
+        first = members[0][0]
+        sums = dict.fromkeys(DIFFUSION, 0.0)
+        for finger, values in members:
+            flipped = finger.drain != first.drain
+            for name in DIFFUSION:
+                # a finger turned round has its drain diffusion on the first finger's source
+                side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if flipped else name
+                sums[name] += values.get(side) or 0.0
+        count = len(members)
+        diffusion = " ".join(f"{name}={sums[name] / count:.9g}" for name in DIFFUSION)
+        params = f"{others} {diffusion}" + (f" m={count}" if count > 1 else "")
+        merged.append(Transistor(first.name, first.drain, gate, first.source, bulk, model, params))
+    return merged
+
+
 def branch_key(fingers, outer, rail):
     """Identity of a branch's tables: model, width, length, diffusion per node and finger count."""
     sizes = []

@@ -50,34 +50,42 @@ class Ramp:
 
 
 class ArcModel:
-    """Node equations of one stage: driven inputs, then stack nodes and the output as states.
+    """Node equations of the stages from a related input to an output.
 
-    The related input is node 0 and follows the waveform, the other stage inputs are held at
-    their side levels, and every branch of the stage's segments sees its own node voltages.
+    The related input is node 0 and follows the waveform, the primary side inputs of every
+    stage on the path are held at their levels, and the stack nodes and stage outputs are
+    states, the cell output last. Each stage's output is loaded by the next stage's own gate
+    charges, because every branch places its charges at its own nodes.
     """
 
     def __init__(self, model, related, output, side):
         self.vdd = model.vdd
-        found = [stage for stage in model.stages if stage["output"] == output]
-        if not found:
-            raise SolverError(f"{model.cell} has no stage driving {output}")
-        stage = found[0]
-        if related not in stage["inputs"]:
-            raise SolverError(f"input {related} does not drive the stage of {output}")
-        others = [net for net in stage["inputs"] if net != related]
+        chain = stage_chain(model.stages, related, output)
+        others = []
+        for stage in chain:
+            for net in stage["inputs"]:
+                if net != related and net not in others and net not in [s["output"] for s in chain]:
+                    others.append(net)
         missing = [net for net in others if net not in side]
         if missing:
-            raise SolverError(f"no level for side input {', '.join(missing)} of the stage of {output}")
-        self.nodes = [related, *others, *stage["internal"], output]
+            raise SolverError(f"no level for side input {', '.join(missing)} on the path to {output}")
+        states = []
+        for stage in chain:
+            states += [*stage["internal"], stage["output"]]
+        self.nodes = [related, *others, *states]
         self.driven = 1 + len(others)
         self.levels = np.array([self.vdd * float(side[net]) for net in others])
+        # stage outputs invert along the path: distance from the cell output, per state node
+        self.parity = np.array([len(chain) - 1 - number for number, stage in enumerate(chain)
+                                for _ in [*stage["internal"], stage["output"]]])
         self.branches = []
-        for segment in stage["segments"]:
-            for branch in segment["branches"]:
-                tables = model.tables[branch["key"]]
-                nodes = [self.nodes.index(branch[role]) for role in tables.roles]
-                inner = self.nodes.index(branch["inner"]) if branch["inner"] in self.nodes else None
-                self.branches.append((tables, nodes, inner, _scatter(tables, nodes)))
+        for stage in chain:
+            for segment in stage["segments"]:
+                for branch in segment["branches"]:
+                    tables = model.tables[branch["key"]]
+                    nodes = [self.nodes.index(branch[role]) for role in tables.roles]
+                    inner = self.nodes.index(branch["inner"]) if branch["inner"] in self.nodes else None
+                    self.branches.append((tables, nodes, inner, _scatter(tables, nodes)))
         # branches that share a table are read in one evaluation
         self.groups = {}
         for number, (tables, _, _, _) in enumerate(self.branches):
@@ -97,6 +105,12 @@ class ArcModel:
             for supply, other in ((first, second), (second, first)):
                 if supply in POSITIVE and other in self.nodes:
                     self.wire_vdd[self.nodes.index(other)] -= farad
+
+    def guess(self, output_level):
+        """Starting voltages of the states for an output at `output_level` (0 to 1): each
+        stage's nodes at its output's level, which alternates back along the path."""
+        output_level = float(output_level)
+        return self.vdd * np.where(self.parity % 2 == 0, output_level, 1.0 - output_level)
 
     @property
     def size(self):
@@ -149,6 +163,24 @@ class ArcModel:
                 if supply_columns:
                     supply[:, supply_columns] += value[:, supply_quantities]
         return Evaluation(current, jacobian, cap, supply, pull_up)
+
+
+def stage_chain(stages, related, output):
+    """Stages from the one that `related` drives to the one that drives `output`, in signal order."""
+    by_output = {stage["output"]: stage for stage in stages}
+    if output not in by_output:
+        raise SolverError(f"no stage drives {output}")
+    chain = []
+    net = output
+    while True:
+        stage = by_output[net]
+        chain.insert(0, stage)
+        if related in stage["inputs"]:
+            return chain
+        driven = [n for n in stage["inputs"] if n in by_output]
+        if len(driven) != 1:
+            raise SolverError(f"input {related} does not drive the stage of {output} along one path")
+        net = driven[0]
 
 
 def _scatter(tables, nodes):
@@ -211,9 +243,11 @@ def settle(arc, voltages, free, max_iterations=200):
     raise SolverError(f"the dc state did not settle within {max_iterations} iterations")
 
 
-def output_current(arc, vin, vout):
-    """Current into the output from the stage at fixed input and output, stack nodes solved."""
-    voltage = arc.start(vin, vout)
+def output_current(arc, vin, vout, level=None):
+    """Current into the output from the path at fixed input and output, the other states
+    solved from a start at the output's logic `level` (by default the output voltage)."""
+    voltage = arc.start(vin, vout if level is None else arc.guess(level))
+    voltage[0, -1] = vout
     free = np.arange(arc.driven, arc.size - 1)
     if free.size:
         voltage = settle(arc, voltage, free)
@@ -221,7 +255,8 @@ def output_current(arc, vin, vout):
 
 
 def initial_state(arc, vin, guess):
-    """DC state of every state node with the related input at vin."""
+    """DC state of every state node with the related input at vin, from a start at `guess`
+    (one voltage for every state, or one per state)."""
     voltage = arc.start(vin, guess)
     return settle(arc, voltage, np.arange(arc.driven, arc.size))[0, arc.driven:]
 
@@ -296,20 +331,31 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         v1 = predicted.copy()
         v1[:, 0] = u1
         converged = np.zeros(len(index), bool)
+        # each case leaves the iteration once it has converged, with its last evaluation, so
+        # that its steps never depend on the other cases of the batch
+        pending = np.arange(len(index))
+        end = None
         for _ in range(NEWTON_ITERATIONS):
-            end = arc.evaluate(v1, case_load)
+            part = arc.evaluate(v1[pending], case_load[pending])
+            if end is None:
+                end = part
+            else:
+                end.put(pending, part)
+            first = start.take(pending)
             # charge by the mean of the capacitances at both ends of the step
-            cap = 0.5 * (start.cap + end.cap)
+            cap = 0.5 * (first.cap + part.cap)
             states = cap[:, driven:, driven:]
-            residual = (np.einsum("bij,bj->bi", states, v1[:, driven:] - v0[:, driven:])
-                        + cap[:, driven:, 0] * du[:, None]
-                        - 0.5 * h[:, None] * (start.current[:, driven:] + end.current[:, driven:]))
-            matrix = states - 0.5 * h[:, None, None] * end.jacobian[:, driven:, driven:]
+            residual = (np.einsum("bij,bj->bi", states, v1[pending, driven:] - v0[pending, driven:])
+                        + cap[:, driven:, 0] * du[pending, None]
+                        - 0.5 * h[pending, None] * (first.current[:, driven:] + part.current[:, driven:]))
+            matrix = states - 0.5 * h[pending, None, None] * part.jacobian[:, driven:, driven:]
             delta = np.linalg.solve(matrix, -residual[..., None])[..., 0]
             delta = np.clip(delta, -0.2 * vdd, 0.2 * vdd)
-            v1[:, driven:] += delta
-            converged = np.max(np.abs(delta), axis=1) < NEWTON_TOLERANCE
-            if np.all(converged):
+            v1[pending, driven:] += delta
+            settled = np.max(np.abs(delta), axis=1) < NEWTON_TOLERANCE
+            converged[pending[settled]] = True
+            pending = pending[~settled]
+            if pending.size == 0:
                 break
 
         # the last evaluation lies within the newton tolerance of v1 and stands for it

@@ -1,3 +1,5 @@
+import functools
+
 import numpy as np
 from scipy.interpolate import make_interp_spline
 
@@ -40,12 +42,21 @@ class Table:
         self.coefficients = np.ascontiguousarray(coefficients.reshape(-1, self.quantities))
         coefficient_shape = coefficients.shape[:self.dim]
         self.strides = np.array([int(np.prod(coefficient_shape[k + 1:])) for k in range(self.dim)])
-        offsets = np.zeros((4,) * self.dim, int)
-        for k in range(self.dim):
-            shape = [1] * self.dim
-            shape[k] = 4
-            offsets = offsets + np.arange(4).reshape(shape) * self.strides[k]
-        self.offsets = offsets.ravel()
+
+        # overlapping windows of four coefficients per axis, one per cell base index
+        size = self.coefficients.itemsize
+        bases = len(self.coefficients) - 3 * int(self.strides.sum())
+        self._window_shape = (bases,) + (4,) * self.dim + (self.quantities,)
+        self._window_strides = tuple(int(stride) * self.quantities * size for stride in [1, *self.strides]) + (size,)
+
+        # which of its four weights (0 to 3) or slopes (4 to 7) each window entry takes along
+        # each axis, for the value row and then for the row of the slope along each axis
+        index = np.indices((4,) * self.dim).reshape(self.dim, -1)
+        self._value_expansion = [np.eye(8)[index[k]].T for k in range(self.dim)]
+        self._slope_expansion = [
+            np.eye(8)[np.concatenate([index[k] + 4 * (row == k + 1) for row in range(self.dim + 1)])].T
+            for k in range(self.dim)]
+        self._divisor = np.repeat(np.stack([np.ones(self.dim), self.step], 1), 4, axis=1)
 
     def evaluate(self, points, gradient=True):
         """Values (n, quantities) and gradients (n, axes, quantities) at points (n, axes).
@@ -55,28 +66,54 @@ class Table:
         points = np.asarray(points, float).reshape(-1, self.dim)
         n = len(points)
         inside = np.clip(points, self.low, self.high)
+        outside = points - inside
+        beyond = bool(outside.any())
+        slopes = bool(gradient) or beyond
         position = (inside - self.low) / self.step
         cell = np.minimum(position.astype(int), self.count - 2)
         t = position - cell
-        powers = np.stack([np.ones_like(t), t, t * t, t * t * t], -1)
-        weights = powers @ _BASIS
-        block = self.coefficients[(cell @ self.strides)[:, None] + self.offsets]
-        per_axis = [weights[:, k] for k in range(self.dim)]
-        value = (_outer(per_axis)[:, None, :] @ block)[:, 0]
-        outside = points - inside
-        if not gradient and not np.any(outside):
-            return value, None
+        powers = np.empty((n, self.dim, 4))
+        powers[:, :, 0] = 1.0
+        powers[:, :, 1] = t
+        np.multiply(t, t, out=powers[:, :, 2])
+        np.multiply(powers[:, :, 2], t, out=powers[:, :, 3])
+
+        # divide the slopes by the step instead of folding it into the cubics, because the
+        # gradients of nearly flat quantities cancel and would change in their last bits
+        factors = (powers.reshape(-1, 4) @ _CUBICS).reshape(n, self.dim, 8)
+        factors /= self._divisor
+
+        # rebuilt on every call, because pickle and deepcopy would copy a view kept on the
+        # table out in full, at 4 ** axes times the size of the coefficients
+        windows = np.ndarray(self._window_shape, float, self.coefficients, 0, self._window_strides)
+        base = cell @ self.strides
 
         # past the axes every quantity continues linearly, so every one needs its gradient
-        wanted = self.quantities if gradient is True or not gradient or np.any(outside) else int(gradient)
-        slopes = (powers[..., :3] @ _SLOPE) / self.step[:, None]
-        rows = []
-        for k in range(self.dim):
-            varied = list(per_axis)
-            varied[k] = slopes[:, k]
-            rows.append(_outer(varied))
-        grad = np.stack(rows, 1) @ block[:, :, :wanted]
-        value[:, :wanted] += np.einsum("ndq,nd->nq", grad, outside)
+        wanted = self.quantities if gradient is True or not gradient or beyond else int(gradient)
+        span = 4 ** self.dim
+        value = np.empty((n, 1, self.quantities))
+        grad = np.empty((n, self.dim, min(wanted, self.quantities))) if slopes else None
+
+        # row 0 weighs the block for the value and row k + 1 for the slope along axis k. The
+        # expansions hold only zeros and ones, so they copy the factors without rounding. The
+        # axis order and the separate value and gradient products also keep those last bits.
+        expansion = self._slope_expansion if slopes else self._value_expansion
+        chunk = max(1, _CHUNK // (span * self.quantities))
+        for start in range(0, n, chunk):
+            part = slice(start, start + chunk)
+            weights = factors[part, -1] @ expansion[-1]
+            for k in range(self.dim - 2, -1, -1):
+                weights *= factors[part, k] @ expansion[k]
+            weights = weights.reshape(len(weights), -1, span)
+            block = windows[base[part]].reshape(-1, span, self.quantities)
+            np.matmul(weights[:, :1], block, out=value[part])
+            if slopes:
+                np.matmul(weights[:, 1:], block[:, :, :wanted], out=grad[part])
+        value = value[:, 0]
+        if not slopes:
+            return value, None
+        if beyond:
+            value += np.einsum("ndq,nd->nq", grad, outside)
         return value, (grad if gradient else None)
 
     def on_grid(self, axes):
@@ -119,27 +156,31 @@ class Table:
 
 # uniform cubic B-spline weights of the four coefficients over [1, t, t^2, t^3]
 _BASIS = np.array([[1, 4, 1, 0], [-3, 0, 3, 0], [3, -6, 3, 0], [-1, 3, -3, 1]]) / 6.0
-# their slopes over [1, t, t^2]
-_SLOPE = np.array([[-3, 0, 3, 0], [6, -12, 6, 0], [-3, 9, -9, 3]]) / 6.0
-
-
-def _outer(per_axis):
-    """Tensor product of per-axis weights (n, 4) flattened to (n, 4 ** axes)."""
-    product = per_axis[-1]
-    for weights in per_axis[-2::-1]:
-        product = (weights[:, :, None] * product[:, None, :]).reshape(len(weights), -1)
-    return product
+# their slopes over the same powers
+_SLOPE = np.array([[-3, 0, 3, 0], [6, -12, 6, 0], [-3, 9, -9, 3], [0, 0, 0, 0]]) / 6.0
+_CUBICS = np.hstack([_BASIS, _SLOPE])
+# window entries gathered and weighed per pass, so that the block stays in cache (1 MiB)
+_CHUNK = 1 << 17
 
 
 def _fit(axes, values):
-    # uniform knots through the grid points, end slopes from one-sided second-order differences
     coefficients = values
     for k, axis in enumerate(axes):
-        step = axis[1] - axis[0]
-        knots = np.concatenate([axis[0] - step * np.arange(3, 0, -1), axis, axis[-1] + step * np.arange(1, 4)])
         along = np.moveaxis(coefficients, k, 0)
-        first = (-3 * along[0] + 4 * along[1] - along[2]) / (2 * step)
-        last = (3 * along[-1] - 4 * along[-2] + along[-3]) / (2 * step)
-        spline = make_interp_spline(axis, along, k=3, t=knots, bc_type=([(1, first)], [(1, last)]))
-        coefficients = np.moveaxis(spline.c, 0, k)
+        fitted = np.tensordot(_fit_matrix(len(axis)), along, axes=([1], [0]))
+        coefficients = np.moveaxis(fitted, 0, k)
     return coefficients
+
+
+@functools.lru_cache(maxsize=None)
+def _fit_matrix(count):
+    """Linear map from the values on a uniform axis of `count` points to the coefficients of
+    its spline: uniform knots through the points, end slopes from one-sided second-order
+    differences. The step cancels, so one map serves every axis of that length."""
+    axis = np.arange(count, dtype=float)
+    knots = np.concatenate([axis[0] - np.arange(3, 0, -1), axis, axis[-1] + np.arange(1, 4)])
+    unit = np.eye(count)
+    first = (-3 * unit[0] + 4 * unit[1] - unit[2]) / 2
+    last = (3 * unit[-1] - 4 * unit[-2] + unit[-3]) / 2
+    spline = make_interp_spline(axis, unit, k=3, t=knots, bc_type=([(1, first)], [(1, last)]))
+    return spline.c

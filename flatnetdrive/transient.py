@@ -5,10 +5,11 @@ from .netlist import instance_nets, parse_cell
 from .solver import crossing
 
 
-def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases):
+def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases, nodes=()):
     """ngspice edges of the extracted cell, one instance per (slew, load, input_rising) case.
 
-    Returns delay, transition and the input charge over the swing for each case.
+    Returns delay, transition and the input charge over the swing for each case, and with
+    `nodes` the time axis, the input and output and those internal nodes as waveforms.
     """
     cell = parse_cell(netlist_path, cell_name)
     vdd = corner.vdd
@@ -28,6 +29,9 @@ def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases):
         lines.append(f"Vk{number}DD k{number}_vdd 0 {vdd}")
         lines.append(f"Ck{number} k{number}_{arc.output} 0 {load:.6g}")
         vectors += [f"v(k{number}_{arc.output.lower()})", f"i(vk{number}in)", f"i(vk{number}dd)"]
+        vectors += [f"v(xk{number}.{node.lower()})" for node in nodes]
+        if nodes:
+            vectors.append(f"v(k{number}_in)")
         stop = max(stop, start + duration + 12 * load * 5e3 + 1e-9)
         timing.append((start, duration, input_rising))
     models, osdi = kit.model_files()
@@ -52,7 +56,10 @@ def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases):
                          - crossing(time, out, low * vdd, output_rising))
         charge = -np.trapezoid(table[f"i(vk{number}in)"], time)
         supply = -table[f"i(vk{number}dd)"]
-        results.append(dict(delay=t_out - t_in,
-                            transition=transition / thresholds.slew_derate_from_library,
-                            input_charge=charge, supply_charge=np.trapezoid(supply - supply[0], time)))
+        result = dict(delay=t_out - t_in, transition=transition / thresholds.slew_derate_from_library,
+                      input_charge=charge, supply_charge=np.trapezoid(supply - supply[0], time))
+        if nodes:
+            result["waves"] = dict(time=time, input=table[f"v(k{number}_in)"], output=out,
+                                   **{node: table[f"v(xk{number}.{node.lower()})"] for node in nodes})
+        results.append(result)
     return results

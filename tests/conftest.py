@@ -115,7 +115,8 @@ def spice(tmp_path_factory):
 
 SKY130 = "sky130hd"
 SKY130_CORNER = "tt_025C_1v80"
-SKY130_CELLS = ("sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+SKY130_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__inv_1",
+                "sky130_fd_sc_hd__nand2_1")
 
 
 @pytest.fixture(scope="session")
@@ -140,7 +141,8 @@ def sky130_netlists(sky130_kit):
 
 @pytest.fixture(scope="session")
 def sky130_models(sky130_kit, sky130_corner, sky130_netlists):
-    # the three cells in one session, as the build groups them, so that its runs are reused
+    # the cells in one session and in the kit's order, as the build groups them, so that its
+    # runs are reused
     return characterise_cells(sky130_kit, sky130_corner, sky130_netlists)
 
 

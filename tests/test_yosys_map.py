@@ -13,12 +13,17 @@ TOP = "map_design"
 
 
 def libraries():
+    """Every written library: each corner of a kit with a configuration, less the corners that
+    signoff/pending leaves out whole."""
+    rows = build.read_pending(kits.ROOT / "signoff" / "pending")
     found = []
     for name in kits.KIT_NAMES:
         if not (kits.ROOT / "signoff" / f"{name}.toml").exists():
             continue
         kit = kits.load_kit(name)
         for corner in kit.corners:
+            if all(build.left_out(rows, name, cell, corner.name) for cell in kit.cells):
+                continue
             found.append(listed(f"yosys-map:{name}", name, corner.name, name=f"{name}-{corner.name}"))
     return found
 

@@ -39,14 +39,15 @@ An accuracy-gate row is a pending row under signoff's `arcs` or `reference` chec
 The command line is
 
     flatnetdrive build [--kit K] [--cell C] [--corner X] [--jobs N]
+    flatnetdrive index [--kit K] [--jobs N]
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
-sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised and written at all eleven IHP corners, and sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the sky130 corners that `signoff/pending` does not leave out, with the stack nodes of the multi-input cells as states of the model. The cells whose arcs cross more than one stage (sg13g2_mux2_1, sg13g2_buf_1, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__ebufn_4) are left out by rows of `signoff/pending`, and so are the sky130 corners and the a21oi_2 corners that miss signoff's checks, each with its measured error. Both `signoff run` configurations therefore end with `SIGNOFF OPEN`. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
+sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 are characterised and written at all eleven IHP corners, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the sky130 corners that `signoff/pending` does not leave out, with the stack nodes of the multi-input cells and the internal node of the buffers as states of the model. sg13g2_mux2_1, whose output stage takes the select inverter's output as a side input, and the three-state sky130_fd_sc_hd__ebufn_4 are left out by rows of `signoff/pending`, and so are the sky130 corners and the a21oi_2 corners that miss signoff's checks, each with its measured error. Both `signoff run` configurations therefore end with `SIGNOFF OPEN`. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
 
 ## Layout
 
@@ -55,7 +56,7 @@ sg13g2_inv_4, sg13g2_nor2_2 and sg13g2_nand2_1 are characterised and written at 
 | `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `build`, `cli`) |
 | `flatnetdrive/decks/` | ngspice deck templates for the cell states, the segment current sweeps and charge ramps of a session, and the transistor-level edges of an arc |
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
-| `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT` |
+| `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
 | `sta/` | Tcl for OpenSTA: `read_mapped.tcl` reads a netlist that Yosys mapped with a written library |
 | `tests/` | pytest tests, with own inputs in `tests/cases/`, extracted netlists from `signoff extract` in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the method reference and the design review table |
