@@ -150,8 +150,8 @@ Findings
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
      - serious
-     - Built for IHP. Each IHP cell has a session of its own, so a netlist change reruns one cell. sky130 cells will share one session per corner (planned with the first sky130 cells), and each fault's ``fails`` will name the narrowest item.
-     - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. The sky130 session, the faults and the benches are not built yet (issues 4, 9 to 11 and step 8).
+     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of four runs per corner. The sky130 fault builds one corner from the copied run cache and starts its tables from the committed index, and its ``fails`` names the arcs check. The benches are planned with their shared sessions.
+     - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. In ``.ci/run`` at commit b040166 under ``taskset -c 0,1`` the sky130 fault took 124 s and both signoff runs 4 min 1 s (311 s for the fault at commit 386da75, when it refined the index again). The benches are not built yet (step 8).
    * - R23
      - A near sink doubles any error in the driver's current.
      - During the edge the driver sees a semi-infinite line, so the near-end delay follows the square of the driver resistance. 900 Ohm on 5 mm met1 with 200 fF far: +1% resistance gives +1.97% near-sink delay and +0.23% far, and a cell at 3.4% on lumped loads lands near 6.8%.

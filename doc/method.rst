@@ -63,7 +63,7 @@ sg13g2_buf_1   pull-down X to VSS over (net1, X)      net1 (X0)
 sg13g2_buf_1   pull-up   X to VDD over (net1, X)      net1 (X1)
 ============== ========= ============================ =========================================
 
-The tables are held per branch. A segment's current is the sum of its branches' currents, and its charges the sums of their charges, because parallel devices between the same nodes carry their own currents and charges. A segment over (A, B, Y) therefore needs two 2-D branch tables and never a 3-D sweep. Each branch table is keyed by the device model, the widths and lengths of its fingers, the finger count, the diffusion area and perimeter summed at each of its nodes, and whether it is floating, so equal branches are measured once per corner. The A and B pull-down branches of sg13g2_nor2_2 share one key, and so do the A and B pull-up branches of sg13g2_nand2_1, which gives eight distinct branch tables for the three cells at each corner.
+The tables are held per branch. A segment's current is the sum of its branches' currents, and its charges the sums of their charges, because parallel devices between the same nodes carry their own currents and charges. A segment over (A, B, Y) therefore needs two 2-D branch tables and never a 3-D sweep. Each branch table is keyed by the device model, the widths and lengths of its fingers, the finger count, the diffusion area and perimeter summed at each of its nodes, and whether it is floating, so equal branches are measured once per corner. The A and B pull-down branches of sg13g2_nor2_2 share one key, and so do the A and B pull-up branches of sg13g2_nand2_1, which gives eight distinct branch tables for those three cells at each corner and twelve with sg13g2_buf_1.
 
 
 Rail-referenced coordinates
@@ -349,87 +349,112 @@ Build report
 Run times
 =========
 
-``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit 386da75, each on a core of its own while ``.ci/run`` ran on two others. The Liberty tables of the nominal corner are timed here as those of any other corner, from the nominal index and without the points that the index solved, which the build reuses.
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit b040166, each on a core of its own while ``.ci/run`` ran on two others. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
 
-=================================== ============== ============== ==============
-step                                typ_1p20V_25C  tt_025C_1v80   tt_n40C_1v80
-=================================== ============== ============== ==============
-sessions of the corner, uncached    36.7 s         109.0 s        106.3 s
-segments, distinct branch tables    8, 8           12, 13         12, 13
-nominal index, three cells          30.2 s         156.7 s        131.5 s
-Liberty tables of the corner        16.3 s         73.7 s         70.7 s
-=================================== ============== ============== ==============
+=================================== ============== ============== ============== ==============
+step                                typ_1p20V_25C  tt_025C_1v80   tt_n40C_1v80   tt_n40C_1v40
+=================================== ============== ============== ============== ==============
+cells                               4              4              4              3
+sessions of the corner, uncached    30.5 s         107.7 s        105.3 s        36.1 s
+segments, distinct branch tables    12, 12         16, 17         16, 17         9, 9
+nominal index                       30.1 s         80.8 s         88.7 s         27.6 s
+Liberty tables of the corner        12.0 s         43.0 s         53.7 s         13.6 s
+=================================== ============== ============== ============== ==============
 
-The IHP sessions are those of sg13g2_inv_4 (3.7 s), sg13g2_nor2_2 (22.8 s) and sg13g2_nand2_1 (8.5 s). The sky130 session holds all three cells and four model loads, and a deck that only loads the sky130 models and solves one resistor took 7.3 to 8.9 s on one core in three runs while other jobs ran, so the loads take about 30 s of each sky130 session. The sky130 index and tables take longer than IHP's because a21oi_2 has six arcs (five side-state arcs and the default arc of B1) over four states, against two states at most for the IHP cells. The Liberty figure is more than the architecture's 30 s for five cells, and stands in signoff/pending.
+The IHP sessions are those of sg13g2_inv_4 (2.2 s), sg13g2_nor2_2 (13.0 s), sg13g2_nand2_1 (11.2 s) and sg13g2_buf_1 (3.0 s). The sky130 session holds all cells of the corner and four model loads. A deck that only loads the sky130 models and solves one resistor took 8.7 to 9.2 s on one core in three runs while other jobs ran, so the loads take about 36 s of each sky130 session. At tt_n40C_1v40, where a21oi_2 is left out, the session of the other three cells takes 36.1 s, so a21oi_2 costs about 70 s of a full session. Both kits' sessions of four cells lie within the architecture's 120 s for five. The sky130 index and tables take longer than IHP's because a21oi_2 has six arcs (five side-state arcs and the default arc of B1) over four states on 3-D tables, against two states at most for the IHP cells. The sky130 Liberty figure is more than the architecture's 30 s for five cells, and stands in signoff/pending. At commit 386da75, before the fingers were merged, the tables' fit and evaluation were made faster and each case left the Newton iteration on its own, the same steps took 109.0 s, 156.7 s and 73.7 s for three sky130 cells at tt_025C_1v80.
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
-In ``.ci/run`` on a fresh clone at commit 386da75 with an empty HOME under ``taskset -c 0,1``, the whole job took 32 min 6 s. The build took 20 min 15 s on 2 workers with an empty run cache: 341 s for the eleven IHP corners (sessions 30 to 39 s per corner) and 873 s for sky130 (sessions 42 to 135 s per corner, less at the corners where a21oi_2 is left out, and nothing at the two corners left out whole). The tests took 4 min 27 s, ``signoff run`` took 43 s for IHP and 5 min 52 s for sky130, of which the fault build and its checks took 311 s, and the Python environment and the pending list the remaining 49 s.
+In ``.ci/run`` on a fresh clone at commit b040166 with an empty HOME under ``taskset -c 0,1``, the whole job took 24 min 52 s (32 min 6 s at commit 386da75), against the architecture's 55 min.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - step
+     - time
+     - detail
+   * - Python environment, pending list
+     - 54 s
+     -
+   * - build, 2 workers, empty run cache
+     - 14 min 27 s
+     - IHP 232 s (sessions 22 to 28 s per corner), sky130 634 s (sessions 34 to 133 s, Liberty 9 to 52 s per corner)
+   * - pytest, 474 tests
+     - 5 min 30 s
+     -
+   * - ``signoff run signoff/ihp-sg13g2.toml``
+     - 1 min 1 s
+     -
+   * - ``signoff run signoff/sky130hd.toml``
+     - 3 min 0 s
+     - the fault build and its checks 124 s
+
+The build no longer refines the nominal index, which the committed ``lib/KIT/index.json`` holds, and the sky130 fault build starts from it too. The sky130 corners without a21oi_2 (tt_n40C_1v60, tt_n40C_1v40, tt_025C_1v40) take about a third of the others' time, and the two corners left out whole take none.
 
 
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` in ``.ci/run`` on a fresh clone at commit 386da75, on the build of all eleven corners, and are the same as at commit 12798c7 to the printed digits. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference and rebuilt pass. The liberty check passes except for the ``present`` items of sg13g2_mux2_1 and sg13g2_buf_1, which stand under their pending rows. The checks spec, goals and faults do not apply yet. All 635 items of the arcs check pass.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit b040166, on the build of every corner. Both verdicts are ``SIGNOFF OPEN``. The checks logic, arcs, reference and rebuilt pass for both kits, and faults for sky130. The liberty check passes except for the ``present`` items that signoff/pending lists. All 778 items of the IHP arcs check and all 770 of the sky130 arcs check pass.
 
-The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every arc and corner, over the grid and between-grid items of the arcs check.
+The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check, and "out" marks a cell left out at that corner.
 
-=============== ======= ================ ================ ================= =================
-corner          inv_4 A nor2_2 A (B = 0) nor2_2 B (A = 0) nand2_1 A (B = 1) nand2_1 B (A = 1)
-=============== ======= ================ ================ ================= =================
-typ_1p20V_m40C  0.242   0.445            0.192            0.356             0.498
-typ_1p20V_25C   0.153   0.322            0.147            0.035             0.294
-typ_1p20V_125C  0.283   0.349            0.148            0.256             0.139
-typ_1p08V_m40C  0.326   0.267            0.349            0.237             0.336
-typ_1p08V_25C   0.166   0.289            0.312            0.265             0.198
-typ_1p08V_125C  0.146   0.269            0.279            0.174             0.242
-typ_0p96V_m40C  0.052   0.440            0.105            0.196             0.160
-typ_0p96V_25C   0.235   0.158            0.359            0.055             0.108
-typ_0p96V_125C  0.501   0.446            0.273            0.053             0.040
-slow_1p08V_125C 0.048   0.156            0.107            0.334             0.243
-fast_1p32V_m40C 0.179   0.121            0.040            0.167             0.093
-=============== ======= ================ ================ ================= =================
+=============== ===== ===== ======= ======
+corner          buf_1 inv_4 nand2_1 nor2_2
+=============== ===== ===== ======= ======
+typ_1p20V_m40C  0.160 0.242 0.498   0.445
+typ_1p20V_25C   0.237 0.153 0.294   0.321
+typ_1p20V_125C  0.251 0.283 0.256   0.350
+typ_1p08V_m40C  0.124 0.326 0.345   0.201
+typ_1p08V_25C   0.219 0.167 0.265   0.289
+typ_1p08V_125C  0.207 0.127 0.242   0.279
+typ_0p96V_m40C  0.259 0.051 0.196   0.344
+typ_0p96V_25C   0.215 0.235 0.263   0.252
+typ_0p96V_125C  0.146 0.501 0.055   0.451
+slow_1p08V_125C 0.163 0.048 0.246   0.155
+fast_1p32V_m40C 0.220 0.179 0.165   0.295
+=============== ===== ===== ======= ======
 
-The worst item overall is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. The worst of the two-input cells is sg13g2_nand2_1's B arc at typ_1p20V_m40C, ``cell_rise`` at slew 1422 ps and load 44.01 fF, 580.8 ps against 595.7 ps. sg13g2_inv_4's ratios lie within 0.02 of those of its two-dimensional model before segments at every corner.
+=============== ======= ===== ===== =======
+corner          a21oi_2 buf_8 inv_1 nand2_1
+=============== ======= ===== ===== =======
+tt_n40C_1v80    0.926   0.190 0.218 0.153
+tt_025C_1v80    0.485   0.402 0.330 0.306
+tt_125C_1v80    0.314   0.226 0.237 0.205
+tt_n40C_1v60    out     0.228 0.254 0.573
+tt_025C_1v60    0.494   0.168 0.127 0.340
+tt_125C_1v60    0.268   0.337 0.114 0.239
+tt_n40C_1v40    out     0.108 0.137 0.874
+tt_025C_1v40    out     0.278 0.115 0.665
+tt_125C_1v40    0.319   0.187 0.077 0.204
+=============== ======= ===== ===== =======
 
-At typ_1p20V_25C the leakage of every input state agrees with signoff's ngspice figure over all sources to the printed digits (sg13g2_nand2_1 with A = 1 and B = 1, 157 pW). The switching energy from A of sg13g2_nor2_2 is 11.36 fJ against 11.65 fJ from ngspice and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ (slew 10 ps, load 0.5 fF). The pin capacitances lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.681 fF against 4.305 to 5.8 fF, sg13g2_nand2_1 A 3.301 fF against 2.006 to 3.308 fF), because the Liberty value is taken on the arc's own side state.
+The worst IHP item is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst written sky130 item is a21oi_2's B1 fall transition with A1 = 1 and A2 = 0 at tt_n40C_1v80, 84.73 ps against 80.98 ps at 392.7 ps and 4.303 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
 
-The reference check compares the written tables with the kit's shipped Liberty at the three corners that the kit ships, and its limit is a median error of 10%.
+The pin capacitance, leakage and energy items pass within signoff's factor of 1.35. At typ_1p20V_25C sg13g2_buf_1's pin capacitance is 2.634 fF against 2.637 fF of charge over swing in ngspice, its leakage 96.96 pW against 96.96 pW, and its energy from A 11.31 fJ against 11.41 fJ (slew 10 ps, load 0.5 fF). At tt_025C_1v80 sky130_fd_sc_hd__buf_8's pin capacitance is 7.165 fF against 7.34 fF and its energy 104.1 fJ against 110.3 fJ, 5.6% low. The switching energy from A of sg13g2_nor2_2 is 11.35 fJ against 11.65 fJ and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ. The pin capacitances of the two-input cells lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.68 fF against 4.305 to 5.8 fF), because the Liberty value is taken on the arc's own side state.
+
+The reference check compares the written tables with the kit's shipped Liberty at the corners that the kit ships, and its limit is a median error of 10%.
 
 =============== ============
 corner          median error
 =============== ============
-typ_1p20V_25C   5.45%
-slow_1p08V_125C 4.73%
-fast_1p32V_m40C 5.55%
+typ_1p20V_25C   5.02%
+slow_1p08V_125C 4.41%
+fast_1p32V_m40C 5.05%
+tt_025C_1v80    6.51%
 =============== ============
 
-The sky130 figures below are from ``signoff run signoff/sky130hd.toml`` in the same ``.ci/run`` at commit 386da75. The verdict is ``SIGNOFF OPEN``. The checks logic, arcs, reference, rebuilt and faults pass, and all 653 items of the arcs check pass. The liberty check is open only on the ``present`` items that signoff/pending lists. The worst ratio of the timing error to signoff's bound is given for every cell and written corner, and "out" marks a cell left out at that corner.
-
-=============== ======= ===== =======
-corner          a21oi_2 inv_1 nand2_1
-=============== ======= ===== =======
-tt_n40C_1v80    0.934   0.164 0.396
-tt_025C_1v80    0.482   0.320 0.310
-tt_125C_1v80    0.303   0.137 0.210
-tt_n40C_1v60    out     0.211 0.572
-tt_025C_1v60    0.509   0.210 0.341
-tt_125C_1v60    0.320   0.155 0.240
-tt_n40C_1v40    out     0.149 0.872
-tt_025C_1v40    out     0.212 0.629
-tt_125C_1v40    0.369   0.135 0.226
-=============== ======= ===== =======
-
-The worst written item is a21oi_2's B1 fall transition with A1 = 1 and A2 = 0 at tt_n40C_1v80. The median error against the kit's tables is 6.60% at tt_025C_1v80. At ss_100C_1v60 and ss_n40C_1v40, which are left out, a ``signoff run signoff/sky130hd.toml`` on the working tree before commit 386da75, with those corners still written, gave 14.38% and 14.11%, with inv_1 furthest (17.9% and 22.1%). signoff's fault run caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay, 302.8 ps in the patched table against 151.3 ps in ngspice at 294.7 ps and 13.9 fF.
+At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. signoff's fault run caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay, 302.6 ps in the patched table against 151.3 ps in ngspice at 294.7 ps and 13.9 fF.
 
 
 Yosys mapping
 =============
 
-``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` (a 4-bit adder, a parity tree and a select) with every written library at every corner: ``synth -flatten``, then ``abc -liberty`` with the library, and ``write_verilog``. OpenSTA then reads the library and the mapped netlist with ``sta/read_mapped.tcl``, and any warning or error fails the case. Neither kit's written set maps yet. ABC stops in ``&nf`` and Yosys reports "ABC failed with status B", after ABC has warned that the library has no buffer gate. The cases are listed misses in signoff/pending and are expected to fail while their rows stand. sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 are the cells that would complete the two sets.
+``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` (a 4-bit adder, a parity tree and a select) with every written library at every corner: ``synth -flatten``, then ``abc -liberty`` with the library, and ``write_verilog``. OpenSTA then reads the library and the mapped netlist with ``sta/read_mapped.tcl``, and any warning or error fails the case. Every written library maps, twenty in all (eleven IHP corners and the nine written sky130 corners). Before the buffers were written ABC stopped in ``&nf`` on every library and Yosys reported "ABC failed with status B", after ABC had warned that the library had no buffer gate. A corner that signoff/pending leaves out whole has no library and no case.
 
 
 Present limits
 ==============
 
-The build stops on an arc that crosses more than one stage, so sg13g2_buf_1, sg13g2_mux2_1, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending. The two kit-shipped sky130 corners miss signoff's reference median, and a21oi_2 misses signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, so those are left out with their figures. The misses lie at low supply, where a21oi_2's rise through two series PMOS devices is slowest. The sky130 models load once for each of a session's four runs. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
+sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending, because their output stages take the output of another stage off the arc's path as a side input (sb of the mux, the enable inverter's output of ebufn_4), which the solver does not hold yet, and ebufn_4 is three-state. The two kit-shipped sky130 corners miss signoff's reference median, and a21oi_2 misses signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, so those are left out with their figures. The misses lie at low supply, where a21oi_2's rise through two series PMOS devices is slowest. The sky130 models load once for each of a session's four runs. The Liberty tables of one sky130 corner take longer than the architecture's 30 s. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
