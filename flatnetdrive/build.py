@@ -98,9 +98,8 @@ def read_index(path, kit):
 
 def index_covers(index, model):
     """Whether an index holds every arc of a model, default arcs included."""
-    names = [liberty.arc_name(arc) for arc in liberty.liberty_arcs(model)[0]]
-    names += [liberty.arc_name(arc) for arc, _ in liberty.liberty_arcs(model)[1]]
-    return all(name in index for name in names)
+    arcs, defaults = liberty.liberty_arcs(model)
+    return all(liberty.arc_name(arc) in index for arc in arcs + [arc for arc, _ in defaults])
 
 
 def _check_operating_point(model):
