@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .csm import sensitising_states
-from .solver import ArcModel, Ramp, crossing, initial_state, simulate
+from .solver import ArcModel, Ramp, SolverError, crossing, simulate
 
 SETTLE_SHARE = 0.005
 
@@ -39,13 +39,34 @@ class EdgeResult:
     transition: np.ndarray
     energy: np.ndarray
     input_charge: np.ndarray
+    waves: object = None
+    network: object = None
 
 
-def solve_edge(model, arc, thresholds, slews, loads, input_rising):
+def start_state(model, network, vector):
+    """State voltages of an arc's path in the ngspice operating point of the cell state.
+
+    A stack node between two off devices is set by leakage that the current tables cannot
+    resolve, so every state starts where ngspice puts it at the gmin of the timing runs.
+    """
+    voltages = model.node_voltages.get(tuple(vector))
+    if voltages is None:
+        raise SolverError(f"{model.cell} has no operating point of {dict(zip(model.inputs, vector))}")
+    states = network.nodes[network.driven:]
+    missing = [net for net in states if net not in voltages]
+    if missing:
+        raise SolverError(f"{model.cell}: the operating point of {dict(zip(model.inputs, vector))} "
+                          f"lacks {', '.join(missing)}")
+    return np.array([voltages[net] for net in states], float)
+
+
+def solve_edge(model, arc, thresholds, slews, loads, input_rising, initial=None, tolerance=None,
+               added_current=None):
     """Delay, output transition and internal energy of one edge over (slew, load) cases.
 
     `input_rising` is one flag for every case or an array of flags, so that both edges of
-    an arc solve in one batch.
+    an arc solve in one batch. `initial`, `tolerance` and `added_current` replace the start
+    state of every case, the solver's error tolerance and the added node currents.
     """
     vdd = model.vdd
     slews = np.asarray(slews, float)
@@ -53,22 +74,25 @@ def solve_edge(model, arc, thresholds, slews, loads, input_rising):
     input_rising = np.broadcast_to(np.asarray(input_rising, bool), slews.shape)
     output_rising = input_rising == (arc.sense == "positive_unate")
     network = ArcModel(model, arc.related, arc.output, dict(arc.side))
+    network.added_current = added_current
 
     duration = np.empty(len(slews))
-    initial = np.empty((len(slews), network.size - network.driven))
+    states = np.empty((len(slews), network.size - network.driven))
     for rising in (True, False):
         chosen = input_rising == rising
         if not chosen.any():
             continue
         lower, upper = thresholds.slew_levels(rising)
         duration[chosen] = slews[chosen] * thresholds.slew_derate_from_library / (upper - lower)
-        begin = model.output_level(arc.vector(model, 0 if rising else 1), arc.output)
-        initial[chosen] = initial_state(network, 0.0 if rising else vdd, network.guess(begin))
+        if initial is None:
+            states[chosen] = start_state(model, network, arc.vector(model, 0 if rising else 1))
+    if initial is not None:
+        states[:] = initial
     start = np.full_like(slews, 5e-12)
     v0 = np.where(input_rising, 0.0, vdd)
     ramp = Ramp(v0, vdd - v0, start, duration)
     final = vdd * output_rising.astype(float)
-    waves = simulate(network, ramp, loads, initial, SETTLE_SHARE * vdd, final)
+    waves = simulate(network, ramp, loads, states, SETTLE_SHARE * vdd, final, tolerance=tolerance)
 
     delay = np.empty(len(slews))
     transition = np.empty(len(slews))
@@ -90,4 +114,4 @@ def solve_edge(model, arc, thresholds, slews, loads, input_rising):
             drawn -= loads[case] * vdd * (out[-1] - out[0])
         energy[case] = drawn
         charge[case] = waves.input_charge[case][-1]
-    return EdgeResult(delay, transition, energy, charge)
+    return EdgeResult(delay, transition, energy, charge, waves, network)

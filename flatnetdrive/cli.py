@@ -1,8 +1,9 @@
 import argparse
 import sys
 
+from . import budget as budgets
 from . import build as builder
-from . import kits
+from . import kits, ngspice, solver
 
 
 def main(argv=None):
@@ -25,12 +26,17 @@ def main(argv=None):
                        help="kit to index (default: every kit with a signoff configuration)")
     index.add_argument("--jobs", type=int, help="worker processes (default: the core count)")
 
+    budget = commands.add_parser("budget", help="split the model's error at the worst points by substitution")
+    budget.add_argument("--points", default=str(budgets.POINTS), help="TOML list of points")
+
     pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
 
     args = parser.parse_args(argv)
     if args.command == "pending":
         return _pending(args.file)
+    if args.command == "budget":
+        return _budget(args.points)
     if args.command == "benchmark":
         try:
             builder.benchmark(args.kit, args.corner)
@@ -48,6 +54,19 @@ def main(argv=None):
         except (kits.KitError, builder.BuildError) as error:
             print(f"flatnetdrive: {error}", file=sys.stderr)
             return 2
+    return 0
+
+
+def _budget(path):
+    try:
+        found = [budgets.error_budget(point) for point in budgets.read_points(path)]
+    except (OSError, budgets.BudgetError, kits.KitError, solver.SolverError, ngspice.SpiceError) as error:
+        print(f"flatnetdrive: {error}", file=sys.stderr)
+        return 2
+    print(budgets.budget_table(found))
+    for budget in found:
+        steps = ", ".join(f"{step} {count}" for step, count in budget.steps.items())
+        print(f"{budget.point.name}: measured currents settled in {budget.rounds} rounds; solver steps {steps}")
     return 0
 
 

@@ -43,8 +43,8 @@ def charge_axis(vdd):
     return grid(vdd, SWEEP_DIVISIONS, CHARGE_SPAN)
 
 
-def held_axis(vdd):
-    return np.linspace(CHARGE_SPAN[0] * vdd, CHARGE_SPAN[1] * vdd, CHARGE_HELD)
+def held_axis(vdd, count=CHARGE_HELD):
+    return np.linspace(CHARGE_SPAN[0] * vdd, CHARGE_SPAN[1] * vdd, count)
 
 
 @dataclass
@@ -73,8 +73,12 @@ class BranchTables:
         if missing:
             raise ValueError(f"{self.key}: no charge table of {', '.join(missing)}")
         for role in self.roles:
-            axes = [charge_axis(self.vdd) if r == role else held_axis(self.vdd) for r in self.roles]
             values = self.charges[role]
+            counts = {size for r, size in zip(self.roles, values.shape) if r != role}
+            if len(counts) != 1:
+                raise ValueError(f"{self.key}: charge table of {role} has held axes of {sorted(counts)} values")
+            held = held_axis(self.vdd, counts.pop())
+            axes = [charge_axis(self.vdd) if r == role else held for r in self.roles]
             if values.shape[-1] != len(self.rows):
                 raise ValueError(f"{self.key}: charge table of {role} has {values.shape[-1]} rows, "
                                  f"not {len(self.rows)}")
@@ -376,10 +380,11 @@ class SummaryDeck(_Deck):
 class BranchDeck:
     """Current sweeps or charge ramps of distinct branches, each tied to its network's frame."""
 
-    def __init__(self, kit, corner, kind):
+    def __init__(self, kit, corner, kind, held=CHARGE_HELD):
         self.kit = kit
         self.corner = corner
         self.kind = kind
+        self.held = held
         self.vdd = corner.vdd
         self.lines = []
         self.vectors = []
@@ -432,14 +437,14 @@ class BranchDeck:
         self.copies[branch.key] = (branch, copies)
 
     def add_charges(self, number, branch):
-        held = held_axis(self.vdd)
+        held = held_axis(self.vdd, self.held)
         roles = branch.roles
         rows = roles + ("rail",)
         copies = []
         for ramped in roles:
             others = [r for r in roles if r != ramped]
-            for levels in itertools.product(range(CHARGE_HELD), repeat=len(others)):
-                tag = f"b{number}r{ramped[0]}{''.join(map(str, levels))}"
+            for levels in itertools.product(range(self.held), repeat=len(others)):
+                tag = f"b{number}r{ramped[0]}{'_'.join(map(str, levels))}"
                 drives = {ramped: self._drive(branch, "ramp")}
                 for role, level in zip(others, levels):
                     self.lines.append(f"V{tag}{role[0]} {tag}_{role[0]}h 0 "
@@ -541,7 +546,7 @@ def _charge_tables(deck, tables):
         caps = caps.reshape(len(copies), len(rows), len(axis))
         charges = {}
         for role in roles:
-            shape = [len(axis) if r == role else CHARGE_HELD for r in roles] + [len(rows)]
+            shape = [len(axis) if r == role else deck.held for r in roles] + [len(rows)]
             charges[role] = np.empty(shape)
         for number, (_, ramped, levels) in enumerate(copies):
             index = tuple(slice(None) if r == ramped else levels[r] for r in roles)

@@ -42,6 +42,7 @@ class Kit:
     spice_init: tuple = ()
     leakage_gmin: str = "1e-15"
     slew_top_ns: dict = field(default_factory=dict)
+    section_includes: bool = False
 
     @property
     def pdk_root(self):
@@ -62,12 +63,21 @@ class Kit:
         raise KitError(f"{self.name} has no corner {name!r}")
 
     def model_files(self):
+        """Model libraries, with every file that their process sections include, and OSDI files."""
         base = self.pdk_root / "libs.tech"
         if self.name == "ihp-sg13g2":
             return [base / "ngspice/models/cornerMOSlv.lib"], [
                 base / "ngspice/osdi" / f for f in
                 ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-        return [base / "combined/sky130.lib.spice"], []
+        library = base / "combined/sky130.lib.spice"
+        included = []
+        for section in sorted(set(self.process_sections.values())):
+            for line in section_lines(library, section):
+                if line.startswith(".include "):
+                    path = Path(line.split(None, 1)[1])
+                    if path not in included:
+                        included.append(path)
+        return [library, *included], []
 
     def model_lines(self, corner):
         libs, osdi = self.model_files()
@@ -77,7 +87,10 @@ class Kit:
             lines += [f"pre_osdi {path}" for path in osdi]
             lines.append(".endc")
         section = self.process_sections[corner.process]
-        lines += [f".lib {path} {section}" for path in libs]
+        if self.section_includes:
+            lines += section_lines(libs[0], section)
+        else:
+            lines.append(f".lib {libs[0]} {section}")
         return lines
 
     def shipped_liberty(self):
@@ -100,6 +113,37 @@ class Kit:
         if missing:
             raise KitError(f"Verilog models not found: {', '.join(missing)}")
         return files
+
+
+def section_lines(library, section):
+    """The parameter and include lines of one section of a SPICE model library, with each
+    include made absolute.
+
+    sky130's combined library took 7 to 9 s to load through `.lib`, against 0.2 to 0.5 s for
+    a deck that holds its section's own lines.
+    """
+    library = Path(library)
+    lines = []
+    inside = False
+    for number, line in enumerate(library.read_text().splitlines(), start=1):
+        words = line.split()
+        if words[:1] == [".lib"] and len(words) == 2:
+            if inside:
+                raise KitError(f"{library}:{number}: section {words[1]} opens inside {section}")
+            inside = words[1] == section
+        elif words[:1] == [".endl"]:
+            if inside:
+                return lines
+        elif inside and words[:1] == [".include"] and len(words) == 2:
+            path = library.parent / words[1].strip("'\"")
+            if not path.exists():
+                raise KitError(f"{library}:{number}: {path} not found")
+            lines.append(f".include {path}")
+        elif inside and words[:1] == [".param"]:
+            lines.append(line.strip())
+        elif inside and words and not words[0].startswith("*"):
+            raise KitError(f"{library}:{number}: unexpected line in section {section}: {line.strip()}")
+    raise KitError(f"{library} has no complete section {section!r}")
 
 
 def _corners(limits):
@@ -145,7 +189,8 @@ _KITS = {
         # below about 1e-12 the figure depends on the solver's tolerances more than on the cell
         leakage_gmin="1e-12",
         # the kit's own buf_8 tables run to 5 ns, where its cell_rise turns negative
-        slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0}),
+        slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0},
+        section_includes=True),
 }
 
 KIT_NAMES = sorted(_KITS)

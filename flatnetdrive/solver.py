@@ -94,6 +94,10 @@ class ArcModel:
         size = len(self.nodes)
         self.wire = np.zeros((size, size))
         self.wire_vdd = np.zeros(size)
+        # a current source per node, as a function of time and the node voltages, which the
+        # error budget uses to substitute measured currents for the tables' own
+        self.added_current = None
+
         for first, second, farad in model.wiring:
             for near, far in ((first, second), (second, first)):
                 if near not in self.nodes:
@@ -128,7 +132,7 @@ class ArcModel:
         x = voltages[:, nodes]
         return x if tables.network == "pull_down" else self.vdd - x
 
-    def evaluate(self, voltages, load, want_jacobian=True):
+    def evaluate(self, voltages, load, want_jacobian=True, time=None):
         """Channel currents into each node, their jacobian, the capacitance matrix with wiring and
         load, the supply row of the capacitances and the channel current out of the supply."""
         batch = voltages.shape[0]
@@ -162,6 +166,10 @@ class ArcModel:
                 cap[:, rows, columns] += value[:, quantities]
                 if supply_columns:
                     supply[:, supply_columns] += value[:, supply_quantities]
+        if self.added_current is not None:
+            if time is None:
+                raise SolverError("an added current needs the time of each case")
+            current += self.added_current(np.broadcast_to(time, (batch,)), voltages)
         return Evaluation(current, jacobian, cap, supply, pull_up)
 
 
@@ -290,7 +298,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
     voltage[:, 0] = waveform.value(t)
     voltage[:, 1:driven] = arc.levels
     voltage[:, driven:] = initial
-    point = arc.evaluate(voltage, load, want_jacobian=False)
+    point = arc.evaluate(voltage, load, want_jacobian=False, time=t)
     rate = _rates(point.cap, point.current, waveform.slope(t), driven)
     step = np.clip(waveform.duration / 50, 1e-14, 1e-12)
     previous_rate = rate.copy()
@@ -336,7 +344,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         pending = np.arange(len(index))
         end = None
         for _ in range(NEWTON_ITERATIONS):
-            part = arc.evaluate(v1[pending], case_load[pending])
+            part = arc.evaluate(v1[pending], case_load[pending], time=t1[pending])
             if end is None:
                 end = part
             else:
