@@ -23,6 +23,12 @@ RAMP_ROUNDING = 40e-12       # parabolic corners, so that gear steps do not coll
 RAMP_TIME = 1e-9
 RAMP_START = 0.1e-9
 HIGH_Z_SHARE = 0.01
+TIMING_GMIN = "1e-12"
+LEAKAGE_ABSTOL = "1e-16"
+LEAKAGE_VNTOL = "1e-3"
+LEAKAGE_SHARE = 0.01         # largest move of a vector's leakage from its check gmin
+# a transient operating point leaves floating stack nodes where the ramp left them
+NOT_SETTLED = (r"transient op",)
 ROWS = ("gate", "outer", "inner", "rail")
 
 
@@ -125,6 +131,8 @@ class CellModel:
     tables: dict = field(default_factory=dict)     # branch key -> BranchTables
     summary: dict = field(default_factory=dict)    # arc key -> (pull_down, pull_up) over (vin, vout)
     op_check: dict = field(default_factory=dict)
+    node_voltages: dict = field(default_factory=dict)   # input vector -> net -> volts, output free
+    leakage_gmin: float = None                          # gmin of the leakage runs reported
 
     def save(self, path):
         meta = dict(cell=self.cell, corner=self.corner, vdd=self.vdd, temp=self.temp,
@@ -133,7 +141,9 @@ class CellModel:
                     leakage_w=[[list(k), v] for k, v in self.leakage_w.items()],
                     stages=self.stages, wiring=self.wiring,
                     tables=[[key, t.network, list(t.roles)] for key, t in self.tables.items()],
-                    summary=list(self.summary), op_check=self.op_check)
+                    summary=list(self.summary), op_check=self.op_check,
+                    node_voltages=[[list(k), v] for k, v in self.node_voltages.items()],
+                    leakage_gmin=self.leakage_gmin)
         arrays = {"meta": np.array(json.dumps(meta))}
         for number, tables in enumerate(self.tables.values()):
             arrays.update(tables.arrays(f"t{number}_"))
@@ -154,7 +164,8 @@ class CellModel:
                     meta["inputs"], meta["outputs"],
                     {tuple(k): tuple(v) for k, v in meta["truth"]},
                     {tuple(k): v for k, v in meta["leakage_w"]},
-                    meta["stages"], [tuple(w) for w in meta["wiring"]], {}, {}, meta["op_check"])
+                    meta["stages"], [tuple(w) for w in meta["wiring"]], {}, {}, meta["op_check"],
+                    {tuple(k): v for k, v in meta["node_voltages"]}, meta["leakage_gmin"])
         for number, (key, network, roles) in enumerate(meta["tables"]):
             model.tables[key] = BranchTables.from_arrays(data, f"t{number}_", key, network, roles,
                                                          model.vdd)
@@ -164,6 +175,12 @@ class CellModel:
 
     def output_level(self, vector, output):
         return self.truth[tuple(vector)][self.outputs.index(output)]
+
+
+def internal_nets(cell):
+    """Nets of the extracted cell that are neither a port nor a supply."""
+    nets = {n for t in cell.transistors for n in (t.drain, t.gate, t.source)}
+    return sorted(n for n in nets if n not in SUPPLIES and n not in cell.ports)
 
 
 def stage_record(stage):
@@ -281,18 +298,11 @@ class StatesDeck(_Deck):
             levels = dict(zip(cell.inputs, vector))
             for mode, forced in (("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)):
                 tag = f"c{number}v{index}{mode}"
-                named = {}
                 if mode == "f":
-                    # own sources, so that gate leakage from a high input counts as leakage
-                    for port in cell.inputs:
-                        if levels[port]:
-                            named[port] = f"{tag}_{port}"
-                            self.lines.append(f"V{tag}I{port} {tag}_{port} 0 {self.vdd}")
-                            self.vectors.append(f"i(V{tag}I{port})")
-                nets = instance_nets(cell, tag, levels, named)
+                    self.vectors += [f"v(x{tag}.{net})" for net in internal_nets(cell)]
+                nets = instance_nets(cell, tag, levels)
                 self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
                 self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
-                self.vectors.append(f"i(V{tag}DD)")
                 for output in cell.outputs:
                     if forced is None:
                         self.lines.append(f"R{tag}{output} {tag}_{output} 0 1e15")
@@ -311,14 +321,57 @@ class StatesDeck(_Deck):
         return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol,
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
-                              gmin=self.kit.leakage_gmin, analysis="op",
-                              control=_raw_write("states"))
+                              gmin=TIMING_GMIN, analysis="op", control=_raw_write("states"))
 
     def outputs(self):
         return ["states.raw"]
 
     def keep(self):
         return {"states.raw": [v.lower() for v in self.vectors]}
+
+
+class LeakageDeck(_Deck):
+    """Free-output instances of a group of cells, every port but the outputs on a source of its own."""
+
+    def __init__(self, kit, corner):
+        super().__init__(kit, corner)
+        self.gmins = tuple(kit.leakage_gmins)
+
+    def add_cell(self, number, cell):
+        vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+        for index, vector in enumerate(vectors):
+            levels = dict(zip(cell.inputs, vector))
+            tag = f"c{number}v{index}f"
+            for port in cell.ports:
+                if port in cell.outputs:
+                    continue
+                high = port in POSITIVE or levels.get(port) == 1
+                self.lines.append(f"V{tag}P{port} {tag}_{port} 0 {self.vdd if high else 0}")
+                if not high:
+                    self.vectors.append(f"i(V{tag}P{port})")
+            self.lines.append(f"X{tag} {' '.join(f'{tag}_{port}' for port in cell.ports)} {cell.name}")
+
+    def text(self, cell_paths):
+        netlist = [f".include {path}" for path in cell_paths] + self.lines
+        control = []
+        for number, gmin in enumerate(self.gmins):
+            if number:
+                control.append(f"option gmin={gmin}")
+            control += ["op", _raw_write(f"leakage{number}")]
+        models, osdi = self.kit.model_files()
+        header = ngspice.deck_header(f"flatnetdrive leakage {self.kit.name} {self.corner.name}",
+                                     list(models) + list(osdi) + list(cell_paths))
+        return ngspice.render("leakage.sp", header=header, reltol=self.kit.reltol, abstol=LEAKAGE_ABSTOL,
+                              vntol=LEAKAGE_VNTOL, gmin=self.gmins[0],
+                              models="\n".join(self.kit.model_lines(self.corner)),
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
+                              control="\n".join(control))
+
+    def outputs(self):
+        return [f"leakage{number}.raw" for number in range(len(self.gmins))]
+
+    def keep(self):
+        return {name: [v.lower() for v in self.vectors] for name in self.outputs()}
 
 
 class SummaryDeck(_Deck):
@@ -572,6 +625,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
 
     measured = {}
     states = {}
+    leakages = {}
     summaries = {}
     times = {}
     owner = {}
@@ -583,9 +637,20 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
             deck.add_cell_states(len(numbers), cells[name][0])
             numbers[name] = len(numbers)
         result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(),
-                             cache=cache, init=kit.spice_init, keep=deck.keep())
+                             cache=cache, init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
         for name in group:
             states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd)
+
+        leakage_deck = LeakageDeck(kit, corner)
+        for name in group:
+            leakage_deck.add_cell(numbers[name], cells[name][0])
+        result = ngspice.run(leakage_deck.text([cell_paths[n] for n in group]), kit.name,
+                             leakage_deck.outputs(), cache=cache, init=kit.spice_init,
+                             keep=leakage_deck.keep(), refuse=NOT_SETTLED)
+        for name in group:
+            runs = [_read_leakage(result[output], numbers[name], cells[name][0], corner.vdd)
+                    for output in leakage_deck.outputs()]
+            leakages[name] = check_leakage(name, corner.name, leakage_deck.gmins, runs)
 
         summary = SummaryDeck(kit, corner)
         summary_plan = []
@@ -626,7 +691,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
 
     models = {}
     for name, (cell, stages, plan, branches) in cells.items():
-        truth, leakage, op_currents = states[name]
+        truth, op_currents, voltages = states[name]
         expected = verilog_truths[name]
         for vector, levels in truth.items():
             want = tuple("z" if v in ("z", "x") else v for v in expected[vector])
@@ -634,7 +699,8 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                 raise ModelError(f"{name} at {corner.name}: transistors give {levels} for "
                                  f"{dict(zip(cell.inputs, vector))}, the Verilog model {want}")
         model = CellModel(name, corner.name, corner.vdd, corner.temp, cell.ports, cell.inputs,
-                          cell.outputs, truth, leakage, [stage_record(s) for s in stages], cell.capacitors)
+                          cell.outputs, truth, leakages[name], [stage_record(s) for s in stages],
+                          cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins[0]))
         model.tables = {b.key: tables[b.key] for b in branches}
         for path, pin, side in plan:
             for stage, swept, held in path_summaries(path, pin, side):
@@ -672,14 +738,12 @@ def _read_states(table, number, cell, vdd):
     vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     free = {}
     forced = {}
-    leakage = {}
+    voltages = {}
     for index, vector in enumerate(vectors):
         tag = f"c{number}v{index}"
-        supply = -float(table[f"i(v{tag}fdd)"][0])
-        supply -= sum(float(table[f"i(v{tag}fi{pin.lower()})"][0])
-                      for pin, level in zip(cell.inputs, vector) if level)
-        leakage[vector] = supply * vdd
         free[vector] = [float(table[f"v({tag}f_{o.lower()})"][0]) for o in cell.outputs]
+        voltages[vector] = {net: float(table[f"v(x{tag}f.{net.lower()})"][0]) for net in internal_nets(cell)}
+        voltages[vector].update(zip(cell.outputs, free[vector]))
         forced[vector] = {mode: [-float(table[f"i(v{tag}{mode}{o.lower()})"][0]) for o in cell.outputs]
                           for mode in ("l", "h", "m")}
     drive = max(abs(c) for f in forced.values() for mode in ("l", "h") for c in f[mode])
@@ -700,7 +764,48 @@ def _read_states(table, number, cell, vdd):
                                  f"{dict(zip(cell.inputs, vector))}, neither a level nor high impedance")
         truth[vector] = tuple(levels)
     op_currents = {vector: forced[vector]["m"] for vector in vectors}
-    return truth, leakage, op_currents
+    return truth, op_currents, voltages
+
+
+def _read_leakage(table, number, cell, vdd):
+    """Static power of every input vector of one leakage run.
+
+    The power is read as the current returned to the 0 V sources, because at the supply
+    a double resolves only about 1e-17 A through the devices' body resistors, which is
+    1% of a sky130 vector at -40 C.
+    """
+    vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    found = {}
+    for index, vector in enumerate(vectors):
+        tag = f"c{number}v{index}f"
+        levels = dict(zip(cell.inputs, vector))
+        names = [f"i(v{tag}p{port.lower()})" for port in cell.ports
+                 if port not in cell.outputs and port not in POSITIVE and levels.get(port) != 1]
+        missing = [name for name in names if name not in table]
+        if missing:
+            raise ModelError(f"{cell.name}: the leakage run lacks {', '.join(missing)}")
+        current = sum(float(table[name][0]) for name in names)
+        if not np.isfinite(current):
+            raise ModelError(f"{cell.name}: the leakage run gives {current} A for "
+                             f"{dict(zip(cell.inputs, vector))}")
+        found[vector] = current * vdd
+    return found
+
+
+def check_leakage(cell_name, corner_name, gmins, runs):
+    """Leakage of the first gmin, once every vector moves by less than LEAKAGE_SHARE at the second."""
+    reported, check = runs
+    if set(reported) != set(check) or not reported:
+        raise ModelError(f"{cell_name} at {corner_name}: the leakage runs at gmin {gmins[0]} and "
+                         f"{gmins[1]} hold different input vectors")
+    for vector, power in reported.items():
+        other = check[vector]
+        finite = np.isfinite(power) and np.isfinite(other)
+        if not finite or power <= 0 or not abs(power - other) < LEAKAGE_SHARE * power:
+            raise ModelError(f"{cell_name} at {corner_name}: leakage of {vector} is {power * 1e12:.6g} pW "
+                             f"at gmin {gmins[0]} and {other * 1e12:.6g} pW at gmin {gmins[1]}, not within "
+                             f"{LEAKAGE_SHARE:.0%}")
+    return dict(reported)
 
 
 def recheck_operating_point(model):

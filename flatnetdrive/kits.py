@@ -40,7 +40,7 @@ class Kit:
     process_sections: dict = field(default_factory=dict)
     reltol: str = "1e-6"
     spice_init: tuple = ()
-    leakage_gmin: str = "1e-15"
+    leakage_gmins: tuple = ("1e-15", "1e-16")
     slew_top_ns: dict = field(default_factory=dict)
 
     @property
@@ -140,10 +140,10 @@ _KITS = {
         # the kit's own ngspice settings; without hsa every device instance takes tens of
         # milliseconds to expand, growing with the instance count
         spice_init=("set ngbehavior=hsa", "set ng_nomodcheck"),
-        # ngspice's default: at -40 C the devices leak less than the gmin shunts do (a21oi_2
-        # with every input low: 0.004 pW at 1e-18, 0.13 pW at 1e-15, 13 pW at 1e-12), and
-        # below about 1e-12 the figure depends on the solver's tolerances more than on the cell
-        leakage_gmin="1e-12",
+        # reported and check gmin of the leakage runs: at -40 C the devices leak less than
+        # the gmin shunts at 1e-12 (a21oi_2 with every input low: 12.96 pW there, 0.0011 pW at
+        # 1e-19), and nand2_1 with both inputs low at ss_n40C_1v40 moves by 0.5% from 1e-20 to 1e-21
+        leakage_gmins=("1e-20", "1e-21"),
         # the kit's own buf_8 tables run to 5 ns, where its cell_rise turns negative
         slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0}),
 }

@@ -78,16 +78,17 @@ def run_folder(kit):
     return folder
 
 
-def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=None):
+def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=None, refuse=()):
     """Run one deck in batch mode and return {output name: table}.
 
     `outputs` names the wrdata (.txt) or binary raw (.raw) files that the deck writes into
     its folder. Each is parsed into a dict of column name to array, and `keep`, where given,
     names the columns of each output that are returned and cached. `init` lines are written
-    to the folder's .spiceinit, which ngspice reads before it parses the deck.
+    to the folder's .spiceinit, which ngspice reads before it parses the deck. A log line
+    that matches one of the `refuse` patterns fails the run.
     """
     init_text = "".join(f"{line}\n" for line in init)
-    key = deck_key(init_text + deck_text)
+    key = deck_key(init_text + deck_text + "".join(f"\n* refuse {pattern}" for pattern in refuse))
     cached = cache_dir() / key[:2] / f"{key}.npz"
     if cache and cached.exists():
         tables = _load_cached(cached, outputs)
@@ -116,6 +117,9 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=Non
     if proc.returncode != 0:
         raise SpiceError(f"ngspice exited with {proc.returncode}", deck, log)
     check_log(log_text, deck, log)
+    for line in log_text.splitlines():
+        if any(re.search(pattern, line, re.IGNORECASE) for pattern in refuse):
+            raise SpiceError(f"ngspice reported: {line.strip()}", deck, log)
 
     tables = {}
     for name in outputs:

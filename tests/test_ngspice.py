@@ -215,3 +215,13 @@ def test_cached_entry_without_a_kept_column_runs_again(tmp_path, build_folder):
     table = ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), keep={"out.txt": ["time", "v(out)"]})
     assert run_count(tmp_path) == 2
     assert table["out.txt"]["v(out)"].tolist() == [0.0, 0.25, 1.2]
+
+
+def test_refused_log_line_fails_without_caching(tmp_path, build_folder):
+    binary = fake_ngspice(tmp_path, f"printf '{GOOD_DATA}' > out.txt\necho 'Note: Transient op started'")
+    with pytest.raises(SpiceError, match="Transient op started"):
+        ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary), refuse=(r"transient op",))
+    assert not cached_files(build_folder)
+
+    ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
+    assert run_count(tmp_path) == 2
