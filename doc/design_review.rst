@@ -265,8 +265,8 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - The operating-point check of a21oi_2 at every corner (``tests/test_sky130.py`` at tt_025C_1v80).
    * - S7
      - At -40 C the sky130 leakage lies below the gmin shunts: a21oi_2 with every input low gives 0.13 pW at ``gmin=1e-15``, while signoff gave 12.96 pW at its configured gmin and 0.014 pW at 1e-15, so the leakage items failed at every -40 C corner.
-     - sky130 cell states run at ngspice's default ``gmin=1e-12``, and the method names the figure as the gmin floor at -40 C.
-     - signoff arcs, leakage items at every sky130 corner.
+     - Leakage comes from a run of its own at gmin 1e-20 for sky130 and 1e-15 for IHP, ``abstol=1e-16``, checked against a second gmin ten times smaller within 1% for every state. The cell states run at 1e-12.
+     - ``tests/test_leakage.py``: a21oi_2 at tt_n40C_1v80 with every input low against an own deck at 1e-21, and the check fails on runs at 1e-12 and 1e-13.
    * - S8
      - A default arc held point by point to the slowest side state jumps in its transition tables where two states' delays cross, and the refinement ran to 24 x 24 points.
      - The default arc takes each edge's tables whole from the state that is slowest over a 3 x 3 probe.

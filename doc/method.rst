@@ -91,6 +91,9 @@ The fingers of a branch are written as one instance with ngspice's multiplier ``
    * - cell states
      - the whole extracted cell at every input vector, with a free output and with the output forced to 0.3, 0.7 and 0.5 of the supply
      - ``op`` (``states.raw``)
+   * - leakage
+     - the whole extracted cell at every input vector with a free output, every other port on a source of its own
+     - ``op`` at each of the kit's two leakage gmin values (``leakage0.raw``, ``leakage1.raw``)
    * - stage summary
      - one copy of every stage on the path of every arc, the stage's input on the path and its output on two shared sources
      - nested ``dc`` of the two sources (``summary.raw``)
@@ -101,11 +104,11 @@ The fingers of a branch are written as one instance with ngspice's multiplier ``
      - one copy of each branch for every ramped terminal and every combination of held values of its other terminals
      - ``dc`` along the ramp (``lines.raw``) and ``tran`` (``ramps.raw``)
 
-An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the four runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded four times per corner, which is noted in ``signoff/pending``. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
+An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded five times per corner, which is noted in ``signoff/pending``. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
 
 The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 it loads ``combined/sky130.lib.spice`` with section ``tt``, ``ss`` or ``ff``, with the kit's own ngspice settings ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. These must be set before the deck is read, so the run writes them to a ``.spiceinit`` in the run's own folder, and they are part of the cache key. Without ``hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the instance count (1,000 instances 29 s, 2,000 instances 102 s). The segment and summary runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist.
 
-The runs use ``abstol=1e-12``, ``vntol=1e-9``, ``method=gear``, ``itl1=500`` and ``itl2=200``, with ``reltol=1e-6`` for IHP and ``reltol=1e-5`` for sky130. At 1e-6 the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis. ``gmin`` is 1e-15 in the segment runs and in the IHP cell-state run, 1e-12 in the sky130 cell-state run (see "Leakage"), and 1e-12 in the stage summary, where at -40 C and 1e-15 the first point of every inner sweep fell back to gmin and source stepping and a transient operating point.
+The runs use ``abstol=1e-12``, ``vntol=1e-9``, ``method=gear``, ``itl1=500`` and ``itl2=200``, with ``reltol=1e-6`` for IHP and ``reltol=1e-5`` for sky130. At 1e-6 the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis. ``gmin`` is 1e-15 in the segment runs, 1e-12 in the cell-state run of both kits, as in signoff's timing decks, and 1e-12 in the stage summary, where at -40 C and 1e-15 the first point of every inner sweep fell back to gmin and source stepping and a transient operating point. The leakage runs have settings of their own (see "Leakage"). A cell-state or leakage run whose log reports a transient operating point fails, because that analysis leaves a floating stack node where the source ramp left it and not at its DC level.
 
 ======================================== ===========================================================
 quantity                                 value
@@ -173,7 +176,35 @@ The kit's Verilog model is run in Icarus Verilog over every input vector (``-DFU
 Leakage
 =======
 
-The leakage of an input state is the power of every source at that state in the free cell-state instance. These are the cell's supply and each input held high, because gate leakage drawn from a high input is leakage of the cell. Each high input has its own source in that instance for this reason. Every source sits at the supply voltage, so the state's leakage is the supply times the sum of their currents. IHP states run with ``gmin=1e-15``. sky130 states run with ngspice's default of 1e-12, the value of signoff's own leakage runs, because at -40 C the sky130 devices leak less than the gmin shunts do: a21oi_2 with every input low gives 0.004 pW at 1e-18, 0.13 pW at 1e-15 and 12.96 pW at 1e-12 at tt_n40C_1v80. At 1e-15 the figure also lies far from signoff's own run at 1e-15 (0.014 pW), whose ``abstol`` is 1e-9 A. The sky130 leakage at -40 C is therefore the gmin floor and not the cell's. Liberty receives one ``leakage_power`` group per state with its ``when`` condition, and ``cell_leakage_power`` is the mean over the states.
+The leakage of an input state is the power that the sources of a free-output instance deliver at that state. Every port but the outputs has a source of its own, at the supply for the supply, the well and each high input, and at 0 V for the grounds and each low input, so gate leakage drawn from a high input counts as leakage of the cell. The power is the supply voltage times the current returned to the 0 V sources. It is not read at the supply, because a double resolves a current through the sky130 body resistors at 1.8 V only to about 1.4e-17 A, which is 1% of a sky130 state at -40 C.
+
+Every cell of a session shares one leakage run, which solves the operating point at the kit's reported gmin and again at a tenth of it. The reported figure is the one at the first gmin, and a state whose two figures differ by 1% of it or more stops the build with both figures and both gmin values, as does a figure that is zero, negative or not a number. The model records the reported gmin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - kit
+     - reported gmin
+     - check gmin
+     - largest move over the kit's corners
+   * - sky130
+     - 1e-20
+     - 1e-21
+     - 0.82% (a21oi_2, A1 = A2 = 1, B1 = 0, ss_n40C_1v40)
+   * - IHP
+     - 1e-15
+     - 1e-16
+     - below 0.001%
+
+The runs use ``abstol=1e-16`` and ``vntol=1e-3`` with the kit's ``reltol``. At -40 C the sky130 gmin shunts at 1e-12 carry 12.96 pW of a21oi_2 with every input low, against 0.0011 pW of the cell's own leakage at 1e-20. With ``abstol`` at 1e-17 or below, or ``vntol`` at 1e-4 or below, the joint operating point of the sky130 instances failed Newton, gmin stepping and source stepping and ended in a transient operating point, because a floating stack node near a nonzero rail cannot be resolved that finely in double precision. The currents are still held to ``reltol``, and the instances that converged alone at ``vntol=1e-4`` gave the same figures within 0.1%. At tt_n40C_1v80 the sky130 states leak between 2.5e-5 pW (nand2_1 with both inputs low) and 21.6 pW (buf_8 with A low), and the states with a floating stack node move most between the two gmin values.
+
+Liberty receives one ``leakage_power`` group per state with its ``when`` condition, and ``cell_leakage_power`` is the mean over the states.
+
+Node voltages
+=============
+
+The cell-state run also records the voltage of every net of the free-output instance at every input vector, which is each net of the extracted cell that is neither a supply nor an input port. The model holds them by input vector and net name as spelled in the netlist. At gmin 1e-12 the floating pull-up node a_27_297 of a21oi_2 at tt_n40C_1v40 with A1 = A2 = 1 and B1 = 0 sits at about 0.6 V, and at 0.46 V at 1e-15, so the values belong to the timing gmin.
 
 
 Solver
