@@ -150,7 +150,7 @@ Findings
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
      - serious
-     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of four runs per corner. The sky130 fault builds one corner from the copied run cache and starts its tables from the committed index, and its ``fails`` names the arcs check. The benches are planned with their shared sessions.
+     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of five runs per corner. The sky130 fault builds one corner from the copied run cache and starts its tables from the committed index, and its ``fails`` names the arcs check. The benches are planned with their shared sessions.
      - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. In ``.ci/run`` at commit b040166 under ``taskset -c 0,1`` the sky130 fault took 124 s and both signoff runs 4 min 1 s (311 s for the fault at commit 386da75, when it refined the index again). The benches are not built yet (step 8).
    * - R23
      - A near sink doubles any error in the driver's current.
@@ -253,7 +253,7 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - Every sky130 session of the build.
    * - S4
      - One sky130 circuit for all runs of a corner costs far more than separate runs, because every analysis solves every device: the summary joined to the current sweep took 193 s against 44 s alone.
-     - Four runs per corner, each loading the models (about 5 s). Listed as ``flatnetdrive:miss:sky130-model-load``.
+     - Five runs per corner, each loading the models (about 5 s). Listed as ``flatnetdrive:miss:sky130-model-load``.
      - The benchmark figures in "Characterisation method".
    * - S5
      - A 10 ps B1 edge into 0.5 fF drives a21oi_2's Y to 1.23 vdd, past the charge axes, where the linearly continued C(Y, Y) turned negative and the solver stalled at 0.1 fs steps.

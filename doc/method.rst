@@ -77,7 +77,7 @@ In the solver a branch takes its current from the outer node and gives it to the
 Characterisation sessions
 =========================
 
-For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130 all cells of a corner share one session, because its models take about 5 s to load. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is four ngspice runs, each with its own circuit.
+For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130 all cells of a corner share one session, because its models take about 5 s to load. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is five ngspice runs, each with its own circuit.
 
 The fingers of a branch are written as one instance with ngspice's multiplier ``m`` wherever they share model, gate, bulk, both nodes and every parameter but their diffusion, and the stage copies of the summary run are written the same way. The merged instance takes the mean diffusion area and perimeter of the fingers on each side, turned fingers counted on the side where their drain or source lies, so the summed junctions are kept. sky130_fd_sc_hd__buf_8's output stage is then two instances instead of sixteen. In ``tests/test_fingers.py`` the merged form of buf_8's eight output pull-down fingers and of sg13g2_nor2_2's two-finger pull-up branch carries the current of the separate fingers within 1e-4, both while the swinging node charges with the device off and while the gate turns it on, and a merge that gives every finger the first finger's diffusion misses by 4%.
 
@@ -488,4 +488,4 @@ Yosys mapping
 Present limits
 ==============
 
-sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending, because their output stages take the output of another stage off the arc's path as a side input (sb of the mux, the enable inverter's output of ebufn_4), which the solver does not hold yet, and ebufn_4 is three-state. The two kit-shipped sky130 corners miss signoff's reference median, and a21oi_2 misses signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, so those are left out with their figures. The misses lie at low supply, where a21oi_2's rise through two series PMOS devices is slowest. The sky130 models load once for each of a session's four runs. The Liberty tables of one sky130 corner take longer than the architecture's 30 s. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
+sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending, because their output stages take the output of another stage off the arc's path as a side input (sb of the mux, the enable inverter's output of ebufn_4), which the solver does not hold yet, and ebufn_4 is three-state. The two kit-shipped sky130 corners miss signoff's reference median, and a21oi_2 misses signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, so those are left out with their figures. The misses lie at low supply, where a21oi_2's rise through two series PMOS devices is slowest. The sky130 models load once for each of a session's five runs. The Liberty tables of one sky130 corner take longer than the architecture's 30 s. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
