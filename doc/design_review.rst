@@ -150,7 +150,7 @@ Findings
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
      - serious
-     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of four runs per corner. The sky130 fault builds one corner from the copied run cache and starts its tables from the committed index, and its ``fails`` names the arcs check. The benches are planned with their shared sessions.
+     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of five runs per corner. The sky130 fault builds one corner from the copied run cache and starts its tables from the committed index, and its ``fails`` names the arcs check. The benches are planned with their shared sessions.
      - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. In ``.ci/run`` at commit b040166 under ``taskset -c 0,1`` the sky130 fault took 124 s and both signoff runs 4 min 1 s (311 s for the fault at commit 386da75, when it refined the index again). The benches are not built yet (step 8).
    * - R23
      - A near sink doubles any error in the driver's current.
@@ -253,7 +253,7 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - Every sky130 session of the build.
    * - S4
      - One sky130 circuit for all runs of a corner costs far more than separate runs, because every analysis solves every device: the summary joined to the current sweep took 193 s against 44 s alone.
-     - Four runs per corner, each loading the models (about 5 s). Listed as ``flatnetdrive:miss:sky130-model-load``.
+     - Five runs per corner, each loading the models (about 5 s). Listed as ``flatnetdrive:miss:sky130-model-load``.
      - The benchmark figures in "Characterisation method".
    * - S5
      - A 10 ps B1 edge into 0.5 fF drives a21oi_2's Y to 1.23 vdd, past the charge axes, where the linearly continued C(Y, Y) turned negative and the solver stalled at 0.1 fs steps.
@@ -265,8 +265,8 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - The operating-point check of a21oi_2 at every corner (``tests/test_sky130.py`` at tt_025C_1v80).
    * - S7
      - At -40 C the sky130 leakage lies below the gmin shunts: a21oi_2 with every input low gives 0.13 pW at ``gmin=1e-15``, while signoff gave 12.96 pW at its configured gmin and 0.014 pW at 1e-15, so the leakage items failed at every -40 C corner.
-     - sky130 cell states run at ngspice's default ``gmin=1e-12``, and the method names the figure as the gmin floor at -40 C.
-     - signoff arcs, leakage items at every sky130 corner.
+     - Leakage comes from a run of its own at gmin 1e-20 for sky130 and 1e-15 for IHP, ``abstol=1e-16``, checked against a second gmin ten times smaller within 1% for every state. The cell states run at 1e-12.
+     - ``tests/test_leakage.py``: a21oi_2 at tt_n40C_1v80 with every input low against an own deck at 1e-21, and the check fails on runs at 1e-12 and 1e-13.
    * - S8
      - A default arc held point by point to the slowest side state jumps in its transition tables where two states' delays cross, and the refinement ran to 24 x 24 points.
      - The default arc takes each edge's tables whole from the state that is slowest over a 3 x 3 probe.
