@@ -2,7 +2,7 @@
 Design review
 =============
 
-Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10 and the three-state ebufn_4 issue 11. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
+Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10, the three-state ebufn_4 issue 11, and the start states, the error budget and the leakage at the bottom of the supply range issue 16. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
 
 The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 at all eleven IHP corners and sky130_fd_sc_hd__buf_8, a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
 
@@ -194,6 +194,36 @@ Findings
      - minor
      - Built. Fingers that share gate and both nodes are one branch with their diffusion summed per node, and branch tables are keyed by model, widths, lengths, finger count, diffusion per node and whether the branch floats. The segment runs hold only device lines, so their key does not depend on a netlist's path.
      - ``tests/test_segments.py``: nor2_2's X2 and X3 form one floating branch with 0.4256 pF um of drain area at Y and 0.5936 at net1, nor2_2's two pull-down branches share one key, a doubled length changes the key, and three gates at a rail (four axes) stop the split. ``tests/test_session_cache.py`` counts the decks that change (R22).
+   * - R30
+     - The start of a floating stack node decides the worst low-supply misses, and the planned error budget did not look at it.
+     - a21oi_2 at tt_n40C_1v40 with A1 = A2 = 1 and B1 = 0: the pull-up node a_27_297 sits at 0.598 V in an ngspice operating point at gmin 1e-12 (0.457 V at 1e-15, 0.410 V at 1e-18). The model solved it from the tables to 0.120 V, where the DC solve stops at its 0.1 pA floor, and the A1 and A2 rises came out 9.8% and 6.6% slow.
+     - serious
+     - Built. Every state starts an edge at its voltage in the ngspice operating point of the cell state at gmin 1e-12, which the cell-state run records for every net and input vector. Leakage is measured in a run of its own at gmin 1e-20 for sky130 and 1e-15 for IHP. The error budget splits the model's error at the worst points by substitution, start state first.
+     - ``flatnetdrive budget`` on the five points of ``tests/cases/low_supply_points.toml`` (table in "Characterisation method", "Error budget at the bottom of the supply range"): the start state carries the error at all five. ``tests/test_low_supply.py`` holds the five points against ngspice and shows that a start from the output level misses the A1 rise. ``tests/test_leakage.py`` compares the recorded a_27_297 with an own operating point at 1e-12 (0.5984915 V against 0.598491547 V).
+   * - R31
+     - OpenSTA's pi model, Elmore delay and total capacitance include the pin capacitance of every load and of a three-state driver's own pin, so a read-back against the bare tree fails on a correct SPEF.
+     - buf_8 to inv_1 over a two-segment line read with the shipped Liberty gives Elmore 1.978 ps rise and 1.943 ps fall, matching a hand calculation only with pin capacitances of 2.39 and 2.214 fF.
+     - serious
+     - Planned. The SPEF holds wire R and C only, and the reference tree adds, per edge, the pin capacitances of the Liberty that OpenSTA read.
+     - Not built yet (the SPEF step, ``flatnetdrive:spef``).
+   * - R32
+     - Corners and cells left out of the written Liberty have no receiver capacitance and no library to read a SPEF with.
+     - The ss corners are out whole, so a net whose Verilog names a cell there fails ``link_design``, and a check that cannot run fails CI on a correct build.
+     - serious
+     - Planned. The wire study and the read-back run where the written Liberty holds the net's cells, the shipped Liberty serves the kit's own corners, and a net that neither can serve is listed by name with its reason.
+     - Not built yet (the wire steps, ``flatnetdrive:rc-trees``).
+   * - R33
+     - ebufn_4's TE_B arcs cannot meet the lowest-supply criterion, which asks for crossings in both directions.
+     - With A = 1 a TE_B toggle drives Z high and then leaves it floating high, so Z never falls.
+     - serious
+     - Planned. ebufn_4 is bisected on A to Z with the driver enabled and on the enable edge with Z started at the opposite rail, and the disable arc is left out of the lowest-supply table, which says so.
+     - Not built yet (``flatnetdrive:vmin``).
+   * - R34
+     - The budget rows had no room for a finer current grid, the lowest switching supply, the wires or the SPEF read-back.
+     - Halving the current step doubles every axis of a floating branch and grows its sweep about 7.8 times, about 31 more minutes of ``.ci/run`` on 2 cores.
+     - serious
+     - Built for the models. The error budget named the start state, so no table was refined and no transform of the current was taken. sky130's models are loaded through the section's own ``.include`` lines, as signoff's decks load them (0.46 s against 7.6 s through ``.lib`` for a deck that only loads them).
+     - ``flatnetdrive benchmark`` per corner on one core and ``.ci/run`` on 2 cores with the time of each step, in "Characterisation method", "Run times". ``tests/test_model_load.py`` compares an edge through both loads.
 
 Second review of the plan
 =========================

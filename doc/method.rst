@@ -77,7 +77,7 @@ In the solver a branch takes its current from the outer node and gives it to the
 Characterisation sessions
 =========================
 
-For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130 all cells of a corner share one session, because its models take about 5 s to load. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is five ngspice runs, each with its own circuit.
+For IHP every cell is characterised in a session of its own, so a changed netlist reruns only that cell's session, and the models take 0.3 s to load. For sky130 all cells of a corner share one session. A branch table is measured in the session of the first cell that holds it, in the order of the kit's cell list. A session is five ngspice runs, each with its own circuit.
 
 The fingers of a branch are written as one instance with ngspice's multiplier ``m`` wherever they share model, gate, bulk, both nodes and every parameter but their diffusion, and the stage copies of the summary run are written the same way. The merged instance takes the mean diffusion area and perimeter of the fingers on each side, turned fingers counted on the side where their drain or source lies, so the summed junctions are kept. sky130_fd_sc_hd__buf_8's output stage is then two instances instead of sixteen. In ``tests/test_fingers.py`` the merged form of buf_8's eight output pull-down fingers and of sg13g2_nor2_2's two-finger pull-up branch carries the current of the separate fingers within 1e-4, both while the swinging node charges with the device off and while the gate turns it on, and a merge that gives every finger the first finger's diffusion misses by 4%.
 
@@ -104,9 +104,9 @@ The fingers of a branch are written as one instance with ngspice's multiplier ``
      - one copy of each branch for every ramped terminal and every combination of held values of its other terminals
      - ``dc`` along the ramp (``lines.raw``) and ``tran`` (``ramps.raw``)
 
-An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded five times per corner, which is noted in ``signoff/pending``. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
+An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded five times per corner, about 0.5 s each. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
 
-The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 it loads ``combined/sky130.lib.spice`` with section ``tt``, ``ss`` or ``ff``, with the kit's own ngspice settings ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. These must be set before the deck is read, so the run writes them to a ``.spiceinit`` in the run's own folder, and they are part of the cache key. Without ``hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the instance count (1,000 instances 29 s, 2,000 instances 102 s). The segment and summary runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist.
+The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 the deck holds the ``.param`` and ``.include`` lines of section ``tt``, ``ss`` or ``ff`` of ``combined/sky130.lib.spice``, with each path made absolute, as signoff's decks write them, and the kit's own ngspice settings ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. A deck that only loads the models and solves one resistor took 0.46 s this way and 7.6 s through ``.lib`` with the section's name, which parses the whole library. A section that holds any other line, or an include that is missing, stops the run. In ``tests/test_model_load.py`` an inv_1 edge at tt_n40C_1v40 through the section's lines gives the delay, slew and input charge of the same deck through ``.lib`` within 1e-9. These must be set before the deck is read, so the run writes them to a ``.spiceinit`` in the run's own folder, and they are part of the cache key. Without ``hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the instance count (1,000 instances 29 s, 2,000 instances 102 s). The segment and summary runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist.
 
 The runs use ``abstol=1e-12``, ``vntol=1e-9``, ``method=gear``, ``itl1=500`` and ``itl2=200``, with ``reltol=1e-6`` for IHP and ``reltol=1e-5`` for sky130. At 1e-6 the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis. ``gmin`` is 1e-15 in the segment runs, 1e-12 in the cell-state run of both kits, as in signoff's timing decks, and 1e-12 in the stage summary, where at -40 C and 1e-15 the first point of every inner sweep fell back to gmin and source stepping and a transient operating point. The leakage runs have settings of their own (see "Leakage"). A cell-state or leakage run whose log reports a transient operating point fails, because that analysis leaves a floating stack node where the source ramp left it and not at its DC level.
 
@@ -243,12 +243,115 @@ step-count limit           20,000 step attempts per batch, after which the solve
 
 The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time, step and Newton iterations, so a case gives the same result alone and in any batch (``tests/test_solver_batch.py``). While the whole batch iterated until its last case converged, a case's steps followed its companions', and one point solved alone and in a table differed by up to 0.25% (0.18 ps on sky130_fd_sc_hd__buf_8) or 0.63 ps (sky130_fd_sc_hd__nand2_1 at tt_025C_1v40), which is the solver's own step error.
 
-The state before an edge is the DC state of the path with the input at its starting rail, from a start with the nodes of each stage at that stage's output level, which alternates back along the path from the output's level in the truth table. It is found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond. The same solve gives the stack nodes of the operating-point check.
+Every state starts an edge at its voltage in the ngspice operating point of the cell state that the edge starts from, which the cell-state run records at the gmin of the timing runs (see "Node voltages"). A stack node that both of its branches leave off floats, and its voltage is set by leakage that the current tables cannot resolve. a21oi_2's pull-up node a_27_297 with A1 = A2 = 1 and B1 = 0 sits at 0.598 V at tt_n40C_1v40, because the B1 device passes a low level only down to its threshold. Solved from the tables, the node stopped at 0.120 V, and the A1 and A2 rises were 9.8% and 6.6% slow (see "Error budget at the bottom of the supply range").
+
+The operating-point check solves the states from the tables instead, with the output forced. It uses the DC state of the path from a start with the nodes of each stage at that stage's output level, which alternates back along the path from the output's level in the truth table. It is found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond.
 
 The supply charge and the input charge are summed over the accepted steps by the step's own rule: the mean of the capacitances at both ends for the charges, and the trapezoidal rule for the pull-up channel current, so that the sums hold across the corners of the input ramp.
 
 For a Liberty edge the input ramps from rail to rail, starting at 5 ps, over the slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds.
 
+
+Error budget at the bottom of the supply range
+==============================================
+
+The models came closest to signoff's bound, or missed it, at 1.40 and 1.60 V. At b040166 sky130_fd_sc_hd__a21oi_2 missed signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, and at 1168521 sky130_fd_sc_hd__nand2_1 reached 0.874 of the bound at tt_n40C_1v40. ``flatnetdrive budget`` splits the model's error at these five points (``tests/cases/low_supply_points.toml``) into its parts by substitution. Each step below solves the point again with one more part of the model replaced, and every step is compared with the same ngspice transient of the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - step
+     - what the model uses
+   * - model
+     - its own state before the edge, solved from the tables from a start at the output's level, as at b040166
+   * - start
+     - every state started at its voltage in the ngspice operating point of the cell state at gmin 1e-12
+   * - currents
+     - the channel current into every state taken from ngspice operating points at the node voltages of the solved trajectory
+   * - charges
+     - charge tables from ramps with 13 held values per held axis (0.1 vdd apart) instead of 7
+   * - step
+     - the solver's error tolerance divided by 8, which halves its steps because the step error grows with the cube of the step
+
+The currents are substituted by repeated solves. A dc sweep forces every node of the path through the solved trajectory by behavioural sources, one point per sweep step, at the options and gmin of the timing runs, and the difference between the measured and the tabled current at each node is added to the next solve as a current in time. The solve is repeated until its figure changes by less than 0.01 ps, at most eight times, and a substitution that does not settle fails. In ``tests/test_budget.py`` the swept currents at a grid point of every table of a21oi_2 match the tables within 1e-6.
+
+The table gives the figure in ps and its error against ngspice at each step, and the error that each substitution removes, as a share of the ngspice figure (``flatnetdrive budget`` at commit ebd22f1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 7 9 9 9 9 9 6 6 6 5
+
+   * - point
+     - ngspice
+     - model
+     - start
+     - currents
+     - charges
+     - step
+     - start
+     - currents
+     - charges
+     - step
+   * - a21oi_2 tt_n40C_1v60 B1 rise, fall slew, 126.5 ps, 1.14 fF
+     - 32.8
+     - 35.4 (+7.9%)
+     - 33.0 (+0.5%)
+     - 33.0 (+0.5%)
+     - 32.9 (+0.4%)
+     - 32.9 (+0.3%)
+     - +7.4%
+     - 0.0%
+     - +0.1%
+     - +0.1%
+   * - a21oi_2 tt_n40C_1v40 A1 fall, rise delay, 23.3 ps, 0.5 fF
+     - 164.7
+     - 180.9 (+9.8%)
+     - 163.7 (-0.6%)
+     - 163.7 (-0.6%)
+     - 164.5 (-0.1%)
+     - 164.5 (-0.2%)
+     - +10.4%
+     - 0.0%
+     - -0.5%
+     - 0.0%
+   * - a21oi_2 tt_n40C_1v40 A2 fall, rise delay, 54.3 ps, 0.5 fF
+     - 232.8
+     - 248.1 (+6.6%)
+     - 231.5 (-0.5%)
+     - 231.5 (-0.5%)
+     - 234.0 (+0.5%)
+     - 233.8 (+0.4%)
+     - +7.1%
+     - 0.0%
+     - -1.0%
+     - +0.1%
+   * - a21oi_2 tt_025C_1v40 A1 fall, rise slew, 1143 ps, 1.15 fF
+     - 151.2
+     - 143.5 (-5.1%)
+     - 152.8 (+1.1%)
+     - 152.8 (+1.1%)
+     - 152.2 (+0.7%)
+     - 151.5 (+0.2%)
+     - -6.1%
+     - 0.0%
+     - +0.4%
+     - +0.5%
+   * - nand2_1 tt_n40C_1v40 B rise, fall slew, 1029 ps, 0.8244 fF
+     - 112.5
+     - 108.4 (-3.6%)
+     - 113.5 (+0.9%)
+     - 113.5 (+0.9%)
+     - 113.1 (+0.5%)
+     - 112.7 (+0.2%)
+     - -4.5%
+     - 0.0%
+     - +0.4%
+     - +0.3%
+
+The start state carries the error at every point, 4.5 to 10.4% of the ngspice figure, and the model lies within 1.1% once its states start from the operating point. The measured currents move no figure by 0.05% or more, so the current tables are not the cause at these points. The finer charge grid moves them by 0.1 to 1.0% and the halved step by 0.1 to 0.7%, in both directions. The model therefore starts every edge from the operating point (see "Solver"), and no table was refined and no transform of the current was taken.
+
+The start states differ from the operating point only at the floating stack nodes. With A1 = A2 = 1 and B1 = 0 the model solved a21oi_2's pull-up node a_27_297 to 0.120 V at tt_n40C_1v40 and 0.129 V at tt_025C_1v40, where the DC solve stops at its current floor, against 0.599 V and 0.438 V in the operating point. With A1 = 1 and A2 = 0 it solved both pull-down nodes to 1.600 V at tt_n40C_1v60 against 1.120 V, and nand2_1's pull-down node a_113_47 with A = 1 and B = 0 to 1.400 V at tt_n40C_1v40 against 0.940 V. Every other state starts within 0.2 mV of its operating point (``flatnetdrive budget`` at commit ebd22f1, and the models of that build).
 
 Two-stage cells
 ===============
@@ -488,4 +591,4 @@ Yosys mapping
 Present limits
 ==============
 
-sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending, because their output stages take the output of another stage off the arc's path as a side input (sb of the mux, the enable inverter's output of ebufn_4), which the solver does not hold yet, and ebufn_4 is three-state. The two kit-shipped sky130 corners miss signoff's reference median, and a21oi_2 misses signoff's arcs at tt_n40C_1v60, tt_n40C_1v40 and tt_025C_1v40, so those are left out with their figures. The misses lie at low supply, where a21oi_2's rise through two series PMOS devices is slowest. The sky130 models load once for each of a session's five runs. The Liberty tables of one sky130 corner take longer than the architecture's 30 s. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
+sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending, because their output stages take the output of another stage off the arc's path as a side input (sb of the mux, the enable inverter's output of ebufn_4), which the solver does not hold yet, and ebufn_4 is three-state. The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one sky130 corner take longer than the architecture's 30 s. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.

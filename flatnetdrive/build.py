@@ -300,6 +300,8 @@ def accuracy_gates(rows, gated_specs=()):
         if len(parts) < 2:
             raise BuildError(f"pending key {key!r} has no check")
         check = parts[1]
+        if check == "arcs" and _tool_leakage_row(parts, reason):
+            continue
         if check in GATE_CHECKS:
             found.append(key)
         elif check == "goals" and len(parts) > 2 and "median" in parts[2]:
@@ -308,6 +310,18 @@ def accuracy_gates(rows, gated_specs=()):
                 fnmatch.fnmatchcase(spec, parts[2].split("/")[0]) for spec in gated_specs):
             found.append(key)
     return found
+
+
+def _tool_leakage_row(parts, reason):
+    """An arcs row of one named leakage state whose reason says that signoff's own run is wrong.
+
+    signoff compares leakage to a factor, not as an accuracy gate, and its leakage run can read
+    its own gmin floor.
+    """
+    if len(parts) != 3 or not reason.startswith("tool:"):
+        return False
+    item = parts[2].split("/")
+    return len(item) == 4 and item[2] == "leakage" and not any(c in parts[2] for c in "*?[")
 
 
 def gated_specs(config_paths):

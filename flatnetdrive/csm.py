@@ -609,7 +609,7 @@ def _charge_tables(deck, tables):
 
 
 def session_groups(kit, names):
-    # sky130's models take seconds to load, so its cells share one session per corner
+    # sky130's cells share one session per corner, five ngspice runs instead of five per cell
     if kit.name == "ihp-sg13g2":
         return [[name] for name in names]
     return [list(names)]

@@ -55,10 +55,12 @@ def test_substitution_that_never_settles_fails(a21oi, sky130_kit, sky130_corner,
     rounds = []
 
     def swinging(kit, corner, path, model, network, voltages):
-        # a measured current that alternates between two values on every round
+        # a measured current that alternates between two values on every round, while the
+        # output moves
         rounds.append(1)
         tables = network.evaluate(voltages, np.zeros(len(voltages)), want_jacobian=False).current
-        return tables + (-1) ** len(rounds) * 2e-6
+        moving = (voltages[:, -1] > 0.1 * model.vdd) & (voltages[:, -1] < 0.9 * model.vdd)
+        return tables + (-1) ** len(rounds) * 2e-6 * moving[:, None]
 
     monkeypatch.setattr(budget, "operating_currents", swinging)
     start = budget.operating_point_start(a21oi, arc, False)

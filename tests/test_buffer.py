@@ -48,16 +48,16 @@ class ConstantCapacitance(solver.ArcModel):
         states = solver.initial_state(tabled, start, tabled.guess(0 if rising else 1))
         self.fixed = tabled.evaluate(tabled.start(start, states), np.zeros(1), want_jacobian=False).cap[0]
 
-    def evaluate(self, voltages, load, want_jacobian=True):
-        point = super().evaluate(voltages, load, want_jacobian)
+    def evaluate(self, voltages, load, want_jacobian=True, time=None):
+        point = super().evaluate(voltages, load, want_jacobian, time)
         point.cap[:] = self.fixed
         point.cap[:, -1, -1] += load
         return point
 
 
 class DoubledInternal(solver.ArcModel):
-    def evaluate(self, voltages, load, want_jacobian=True):
-        point = super().evaluate(voltages, load, want_jacobian)
+    def evaluate(self, voltages, load, want_jacobian=True, time=None):
+        point = super().evaluate(voltages, load, want_jacobian, time)
         index = self.nodes.index(INTERNAL)
         point.cap[:, index, index] *= 2.0
         return point

@@ -30,6 +30,26 @@ def test_other_rows_pass(key):
     assert accuracy_gates(rows(key), gated_specs=["driver_wire"]) == []
 
 
+LEAKAGE = "sky130hd:arcs:sky130_fd_sc_hd__inv_1/tt_n40C_1v80/leakage/!A"
+
+
+def test_tool_row_of_one_leakage_state_passes():
+    assert accuracy_gates([(LEAKAGE, "tool: signoff reads its gmin floor")]) == []
+
+
+@pytest.mark.parametrize("key, reason", [
+    (LEAKAGE, "misses by a factor of 3"),
+    (LEAKAGE, "signoff reads its gmin floor (tool: ...)"),
+    ("sky130hd:arcs:sky130_fd_sc_hd__inv_1/tt_n40C_1v80/delay/A-Y/rise", "tool: signoff is wrong"),
+    ("sky130hd:arcs:sky130_fd_sc_hd__inv_1/tt_n40C_1v80/leakage/*", "tool: signoff reads its gmin floor"),
+    ("sky130hd:arcs:*/tt_n40C_1v80/leakage/!A", "tool: signoff reads its gmin floor"),
+    ("sky130hd:arcs:sky130_fd_sc_hd__inv_1/leakage", "tool: signoff reads its gmin floor"),
+    ("sky130hd:reference:sky130_fd_sc_hd__inv_1/tt_n40C_1v80/leakage/!A", "tool: signoff is wrong"),
+], ids=["no-tool", "tool-not-first", "delay", "wildcard-state", "wildcard-cell", "short", "reference"])
+def test_other_arcs_rows_stay_gates(key, reason):
+    assert accuracy_gates([(key, reason)]) == [key]
+
+
 def test_gates_in_either_order():
     keys = ["ihp-sg13g2:liberty:sg13g2_nor2_2/*/present", "ihp-sg13g2:arcs:sg13g2_inv_4"]
     assert accuracy_gates(rows(*keys)) == [keys[1]]

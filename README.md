@@ -32,7 +32,7 @@ On a fresh machine `make` creates the Python environment itself (`python3 -m ven
 
 Note that `make test` passes on `SIGNOFF OPEN`, because signoff exits with 0 then. Read the verdict on the last line of the signoff output.
 
-An accuracy-gate row is a pending row under signoff's `arcs` or `reference` check, under a goal on a median, or under a `[[spec]]` row that is not a stretch row.
+An accuracy-gate row is a pending row under signoff's `arcs` or `reference` check, under a goal on a median, or under a `[[spec]]` row that is not a stretch row. The one exception is an `arcs` row that names a single leakage state and whose reason starts with `tool:`, because signoff compares leakage to a factor and its own leakage run can read its gmin floor.
 
 `.ci/run` installs with apt only those of make, Icarus Verilog, ngspice, Yosys, patch and python3-venv that the machine lacks. It stops when `signoff`, `magic` or OpenSTA's `sta` is not installed or `PDK_ROOT` is not set. It then runs `make test` and `make pending`, and fails when either of them fails. The Python packages come from the Makefile's environment.
 
@@ -41,20 +41,21 @@ The command line is
     flatnetdrive build [--kit K] [--cell C] [--corner X] [--jobs N]
     flatnetdrive index [--kit K] [--jobs N]
     flatnetdrive benchmark --kit K --corner X
+    flatnetdrive budget [--points F]
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
-sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 are characterised and written at all eleven IHP corners, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the sky130 corners that `signoff/pending` does not leave out, with the stack nodes of the multi-input cells and the internal node of the buffers as states of the model. sg13g2_mux2_1, whose output stage takes the select inverter's output as a side input, and the three-state sky130_fd_sc_hd__ebufn_4 are left out by rows of `signoff/pending`, and so are the sky130 corners and the a21oi_2 corners that miss signoff's checks, each with its measured error. Both `signoff run` configurations therefore end with `SIGNOFF OPEN`. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
+sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 are characterised and written at all eleven IHP corners, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the sky130 corners that `signoff/pending` does not leave out, with the stack nodes of the multi-input cells and the internal node of the buffers as states of the model. Every state starts an edge from the cell's own operating point in ngspice, and leakage is measured at a gmin small enough to be the cell's. sg13g2_mux2_1, whose output stage takes the select inverter's output as a side input, and the three-state sky130_fd_sc_hd__ebufn_4 are left out by rows of `signoff/pending`, and so are the two ss corners of sky130, which miss signoff's reference median, each with its measured error. At the -40 C sky130 corners signoff's own leakage run reads its gmin floor, and those leakage states stand in `signoff/pending` with a reason that starts with `tool:`. Both `signoff run` configurations therefore end with `SIGNOFF OPEN`. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `build`, `cli`) |
-| `flatnetdrive/decks/` | ngspice deck templates for the cell states, the segment current sweeps and charge ramps of a session, and the transistor-level edges of an arc |
+| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `budget`, `build`, `cli`) |
+| `flatnetdrive/decks/` | ngspice deck templates for the cell states, the leakage runs, the segment current sweeps and charge ramps of a session, and the transistor-level edges of an arc |
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
 | `sta/` | Tcl for OpenSTA: `read_mapped.tcl` reads a netlist that Yosys mapped with a written library |
