@@ -196,7 +196,7 @@ Findings
      - ``tests/test_segments.py``: nor2_2's X2 and X3 form one floating branch with 0.4256 pF um of drain area at Y and 0.5936 at net1, nor2_2's two pull-down branches share one key, a doubled length changes the key, and three gates at a rail (four axes) stop the split. ``tests/test_session_cache.py`` counts the decks that change (R22).
    * - R30
      - The start of a floating stack node decides the worst low-supply misses, and the planned error budget did not look at it.
-     - a21oi_2 at tt_n40C_1v40 with A1 = A2 = 1 and B1 = 0: the pull-up node a_27_297 sits at 0.598 V in an ngspice operating point at gmin 1e-12 (0.457 V at 1e-15, 0.410 V at 1e-18). The model solved it from the tables to 0.120 V, where the DC solve stops at its 0.1 pA floor, and the A1 and A2 rises came out 9.8% and 6.6% slow.
+     - a21oi_2 at tt_n40C_1v40 with A1 = A2 = 1 and B1 = 0: the pull-up node a_27_297 sits at 0.598 V in an ngspice operating point at gmin 1e-12, and the review found 0.457 V at 1e-15 and 0.410 V at 1e-18. The model solved it from the tables to 0.120 V, where the DC solve stops at its 0.1 pA floor, and the A1 and A2 rises came out 9.8% and 6.6% slow.
      - serious
      - Built. Every state starts an edge at its voltage in the ngspice operating point of the cell state at gmin 1e-12, which the cell-state run records for every net and input vector. Leakage is measured in a run of its own at gmin 1e-20 for sky130 and 1e-15 for IHP. The error budget splits the model's error at the worst points by substitution, start state first.
      - ``flatnetdrive budget`` on the five points of ``tests/cases/low_supply_points.toml`` (table in "Characterisation method", "Error budget at the bottom of the supply range"): the start state carries the error at all five. ``tests/test_low_supply.py`` holds the five points against ngspice and shows that a start from the output level misses the A1 rise. ``tests/test_leakage.py`` compares the recorded a_27_297 with an own operating point at 1e-12 (0.5984915 V against 0.598491547 V).
@@ -283,7 +283,7 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - Every sky130 session of the build.
    * - S4
      - One sky130 circuit for all runs of a corner costs far more than separate runs, because every analysis solves every device: the summary joined to the current sweep took 193 s against 44 s alone.
-     - Five runs per corner, each loading the models (about 5 s). Listed as ``flatnetdrive:miss:sky130-model-load``.
+     - Five runs per corner, each loading the models. Read through the section's own ``.include`` lines since issue 16, a load takes about 0.5 s instead of 7 to 9 s (R34), and the row ``flatnetdrive:miss:sky130-model-load`` was dropped.
      - The benchmark figures in "Characterisation method".
    * - S5
      - A 10 ps B1 edge into 0.5 fF drives a21oi_2's Y to 1.23 vdd, past the charge axes, where the linearly continued C(Y, Y) turned negative and the solver stalled at 0.1 fs steps.
@@ -307,8 +307,8 @@ Bringing sky130_fd_sc_hd__a21oi_2, inv_1 and nand2_1 into the build raised the c
      - signoff reference.
    * - S10
      - a21oi_2 misses signoff arcs at low supply and -40 C: A1 to Y rise +9.8% at tt_n40C_1v40, B1 fall slew +2.6 ps at tt_n40C_1v60, A1 rise slew -5.5% at tt_025C_1v40, A2 rise between points +5.4% at ss_n40C_1v40.
-     - a21oi_2 is left out at those corners, each listed with its figure in ``signoff/pending``.
-     - signoff arcs.
+     - Fixed at the typical corners by starting every state from the cell state's operating point (R30), after the error budget named the start state as the cause at each of them. a21oi_2 is written at every sky130 typical corner and its three rows are dropped. The ss corners stay left out for the reference median (S9).
+     - signoff arcs, ``flatnetdrive budget`` and ``tests/test_low_supply.py``.
    * - S11
      - Yosys's ``abc -liberty`` fails on every written library of both kits (ABC failed with status B). ABC ends in ``&nf`` after warning that the library has no buffer gate.
      - Fixed with the buffers: sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 are written wherever their kit has a library, and the rows are dropped.
@@ -348,3 +348,34 @@ Bringing sg13g2_buf_1 and sky130_fd_sc_hd__buf_8 into the build raised the cases
      - The Liberty tables of one sky130 corner take 61.9 s on one core for four cells against 30 s for five, most of it a21oi_2's six arcs over four states on 3-D tables.
      - Listed as ``flatnetdrive:miss:budget-liberty-sky130``. The table evaluation was made 1.4 to 1.8 times faster without changing a value (strided windows over the coefficients).
      - ``flatnetdrive benchmark --kit sky130hd --corner tt_025C_1v80``.
+
+
+Runs at the bottom of the supply range
+======================================
+
+The error budget, the start states and the leakage runs raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - case
+     - failing case
+     - fix as built, or the row that lists it
+     - test or run
+   * - L1
+     - At small gmin, when Newton, gmin stepping and source stepping all fail, ngspice falls back to a transient operating point and reports success. It leaves a floating stack node where the source ramp left it, and a21oi_2 with A1 = 1 gave 3.96 pW instead of 0.0018 pW.
+     - A cell-state or leakage run whose log reports a transient operating point fails.
+     - ``tests/test_ngspice.py`` (a refused log line).
+   * - L2
+     - Read at the supply, a leakage current is resolved only to about 1.4e-17 A at 1.8 V through the sky130 body resistors, 1% of a state at -40 C. The free output's 1e15 Ohm resistor drew 0.0032 pW by itself.
+     - The leakage run gives every port but the outputs a source of its own, leaves the output open and reads the current returned to the 0 V sources.
+     - ``tests/test_leakage.py``.
+   * - L3
+     - signoff's leakage run reads its own gmin floor at the -40 C sky130 corners (12.96 pW at its configured gmin and 0.0141 pW at 1e-15, with ``abstol`` 1e-9 A, for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), so 13 leakage states fail its factor of 1.35.
+     - Each state stands in ``signoff/pending`` under the arcs check, with both figures and the gmin of each run, in a reason that starts with ``tool:``. ``flatnetdrive pending`` accepts such a row only for one named leakage state.
+     - ``tests/test_leakage.py`` (an own deck at 1e-21 within 0.011%), ``tests/test_gates.py``.
+   * - L4
+     - The charge ramps with 13 held values, which the error budget runs, named two copies alike (held levels 1 and 10 against 11 and 0), and ngspice stopped on a device that already existed.
+     - The held levels in a copy's name are separated.
+     - ``flatnetdrive budget``.

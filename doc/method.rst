@@ -276,7 +276,7 @@ The models came closest to signoff's bound, or missed it, at 1.40 and 1.60 V. At
 
 The currents are substituted by repeated solves. A dc sweep forces every node of the path through the solved trajectory by behavioural sources, one point per sweep step, at the options and gmin of the timing runs, and the difference between the measured and the tabled current at each node is added to the next solve as a current in time. The solve is repeated until its figure changes by less than 0.01 ps, at most eight times, and a substitution that does not settle fails. In ``tests/test_budget.py`` the swept currents at a grid point of every table of a21oi_2 match the tables within 1e-6.
 
-The table gives the figure in ps and its error against ngspice at each step, and the error that each substitution removes, as a share of the ngspice figure (``flatnetdrive budget`` at commit ebd22f1).
+The table gives the figure in ps and its error against ngspice at each step, and as the part of each step the error that its substitution removes, as a share of the ngspice figure (``flatnetdrive budget`` at commit ebd22f1).
 
 .. list-table::
    :header-rows: 1
@@ -289,10 +289,10 @@ The table gives the figure in ps and its error against ngspice at each step, and
      - currents
      - charges
      - step
-     - start
-     - currents
-     - charges
-     - step
+     - start part
+     - currents part
+     - charges part
+     - step part
    * - a21oi_2 tt_n40C_1v60 B1 rise, fall slew, 126.5 ps, 1.14 fF
      - 32.8
      - 35.4 (+7.9%)
@@ -483,23 +483,23 @@ Build report
 Run times
 =========
 
-``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit b040166, each on a core of its own while ``.ci/run`` ran on two others. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit af86a43, each on a core of its own while other jobs ran on the remaining cores. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
 
-=================================== ============== ============== ============== ==============
-step                                typ_1p20V_25C  tt_025C_1v80   tt_n40C_1v80   tt_n40C_1v40
-=================================== ============== ============== ============== ==============
-cells                               4              4              4              3
-sessions of the corner, uncached    30.5 s         107.7 s        105.3 s        36.1 s
-segments, distinct branch tables    12, 12         16, 17         16, 17         9, 9
-nominal index                       30.1 s         80.8 s         88.7 s         27.6 s
-Liberty tables of the corner        12.0 s         43.0 s         53.7 s         13.6 s
-=================================== ============== ============== ============== ==============
+=================================== ============== ============== ==============
+step                                typ_1p20V_25C  tt_025C_1v80   tt_n40C_1v40
+=================================== ============== ============== ==============
+cells                               4              4              4
+sessions of the corner, uncached    20.2 s         58.6 s         63.4 s
+segments, distinct branch tables    12, 12         16, 17         16, 17
+nominal index                       21.2 s         78.0 s         68.7 s
+Liberty tables of the corner        9.6 s          34.3 s         27.4 s
+=================================== ============== ============== ==============
 
-The IHP sessions are those of sg13g2_inv_4 (2.2 s), sg13g2_nor2_2 (13.0 s), sg13g2_nand2_1 (11.2 s) and sg13g2_buf_1 (3.0 s). The sky130 session holds all cells of the corner and four model loads. A deck that only loads the sky130 models and solves one resistor took 8.7 to 9.2 s on one core in three runs while other jobs ran, so the loads take about 36 s of each sky130 session. At tt_n40C_1v40, where a21oi_2 is left out, the session of the other three cells takes 36.1 s, so a21oi_2 costs about 70 s of a full session. Both kits' sessions of four cells lie within the architecture's 120 s for five. The sky130 index and tables take longer than IHP's because a21oi_2 has six arcs (five side-state arcs and the default arc of B1) over four states on 3-D tables, against two states at most for the IHP cells. The sky130 Liberty figure is more than the architecture's 30 s for five cells, and stands in signoff/pending. At commit 386da75, before the fingers were merged, the tables' fit and evaluation were made faster and each case left the Newton iteration on its own, the same steps took 109.0 s, 156.7 s and 73.7 s for three sky130 cells at tt_025C_1v80.
+The IHP sessions are those of sg13g2_inv_4 (1.6 s), sg13g2_nor2_2 (8.2 s), sg13g2_nand2_1 (7.7 s) and sg13g2_buf_1 (2.1 s). The sky130 session holds all cells of the corner and five model loads. At commit 1168521, with the models loaded through ``.lib`` and no leakage run, the same steps took 94.5 s for the sky130 session at tt_025C_1v80 and 23.1 s for the IHP sessions, timed at the same time on two other cores, so loading the section's own lines saved about 36 s of each sky130 corner. Both kits' sessions of four cells lie within the architecture's 120 s for five. The sky130 index and tables take longer than IHP's because a21oi_2 has six arcs (five side-state arcs and the default arc of B1) over four states on 3-D tables, against two states at most for the IHP cells. The sky130 Liberty figure is more than the architecture's 30 s for five cells, and stands in signoff/pending. Starting the states from the operating point adds no run and no solve.
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
-In ``.ci/run`` on a fresh clone at commit b040166 with an empty HOME under ``taskset -c 0,1``, the whole job took 24 min 52 s (32 min 6 s at commit 386da75), against the architecture's 55 min.
+In ``.ci/run`` on a fresh clone at commit af86a43 with an empty HOME under ``taskset -c 0,1``, the whole job took 17 min 2 s (24 min 52 s at commit b040166, with a21oi_2 left out at three corners), against the architecture's 55 min.
 
 .. list-table::
    :header-rows: 1
@@ -509,77 +509,77 @@ In ``.ci/run`` on a fresh clone at commit b040166 with an empty HOME under ``tas
      - time
      - detail
    * - Python environment, pending list
-     - 54 s
+     - 47 s
      -
    * - build, 2 workers, empty run cache
-     - 14 min 27 s
-     - IHP 232 s (sessions 22 to 28 s per corner), sky130 634 s (sessions 34 to 133 s, Liberty 9 to 52 s per corner)
-   * - pytest, 474 tests
-     - 5 min 30 s
+     - 11 min 12 s
+     - IHP 215 s (sessions 23 to 29 s per corner), sky130 455 s (sessions 57 to 69 s, Liberty 28 to 33 s per corner)
+   * - pytest, 522 tests
+     - 2 min 27 s
      -
    * - ``signoff run signoff/ihp-sg13g2.toml``
-     - 1 min 1 s
+     - 39 s
      -
    * - ``signoff run signoff/sky130hd.toml``
-     - 3 min 0 s
-     - the fault build and its checks 124 s
+     - 1 min 58 s
+     - the fault build and its checks 78 s
 
-The build no longer refines the nominal index, which the committed ``lib/KIT/index.json`` holds, and the sky130 fault build starts from it too. The sky130 corners without a21oi_2 (tt_n40C_1v60, tt_n40C_1v40, tt_025C_1v40) take about a third of the others' time, and the two corners left out whole take none.
+The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and the sky130 fault build starts from it too. The two sky130 corners left out whole take no time.
 
 
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit b040166, on the build of every corner. Both verdicts are ``SIGNOFF OPEN``. The checks logic, arcs, reference and rebuilt pass for both kits, and faults for sky130. The liberty check passes except for the ``present`` items that signoff/pending lists. All 778 items of the IHP arcs check and all 770 of the sky130 arcs check pass.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit af86a43, on the build of every corner. Both verdicts are ``SIGNOFF OPEN``. The checks logic, reference and rebuilt pass for both kits, arcs for IHP and faults for sky130. The liberty check passes except for the ``present`` items that signoff/pending lists. All 778 items of the IHP arcs check pass, and 923 of the 936 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes.
 
-The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check, and "out" marks a cell left out at that corner.
+The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the error is taken against its slowest side state, as signoff judges it. The figures of commit 1168521, before the states started from the operating point, follow in parentheses where they differ, and "out" marks a cell that was left out then.
 
-=============== ===== ===== ======= ======
-corner          buf_1 inv_4 nand2_1 nor2_2
-=============== ===== ===== ======= ======
-typ_1p20V_m40C  0.160 0.242 0.498   0.445
-typ_1p20V_25C   0.237 0.153 0.294   0.321
-typ_1p20V_125C  0.251 0.283 0.256   0.350
-typ_1p08V_m40C  0.124 0.326 0.345   0.201
-typ_1p08V_25C   0.219 0.167 0.265   0.289
-typ_1p08V_125C  0.207 0.127 0.242   0.279
-typ_0p96V_m40C  0.259 0.051 0.196   0.344
-typ_0p96V_25C   0.215 0.235 0.263   0.252
-typ_0p96V_125C  0.146 0.501 0.055   0.451
-slow_1p08V_125C 0.163 0.048 0.246   0.155
-fast_1p32V_m40C 0.220 0.179 0.165   0.295
-=============== ===== ===== ======= ======
+=============== ===== ===== ============= =============
+corner          buf_1 inv_4 nand2_1       nor2_2
+=============== ===== ===== ============= =============
+typ_1p20V_m40C  0.160 0.242 0.498         0.445
+typ_1p20V_25C   0.237 0.153 0.294         0.321
+typ_1p20V_125C  0.251 0.283 0.335 (0.256) 0.352 (0.350)
+typ_1p08V_m40C  0.124 0.326 0.345         0.201
+typ_1p08V_25C   0.219 0.167 0.265         0.289
+typ_1p08V_125C  0.207 0.127 0.242         0.279
+typ_0p96V_m40C  0.259 0.051 0.210 (0.196) 0.342 (0.344)
+typ_0p96V_25C   0.215 0.235 0.263         0.252
+typ_0p96V_125C  0.146 0.501 0.053 (0.055) 0.451
+slow_1p08V_125C 0.163 0.048 0.246         0.189 (0.155)
+fast_1p32V_m40C 0.220 0.179 0.165         0.295
+=============== ===== ===== ============= =============
 
-=============== ======= ===== ===== =======
-corner          a21oi_2 buf_8 inv_1 nand2_1
-=============== ======= ===== ===== =======
-tt_n40C_1v80    0.926   0.190 0.218 0.153
-tt_025C_1v80    0.485   0.402 0.330 0.306
-tt_125C_1v80    0.314   0.226 0.237 0.205
-tt_n40C_1v60    out     0.228 0.254 0.573
-tt_025C_1v60    0.494   0.168 0.127 0.340
-tt_125C_1v60    0.268   0.337 0.114 0.239
-tt_n40C_1v40    out     0.108 0.137 0.874
-tt_025C_1v40    out     0.278 0.115 0.665
-tt_125C_1v40    0.319   0.187 0.077 0.204
-=============== ======= ===== ===== =======
+=============== ============= ============= ============= =============
+corner          a21oi_2       buf_8         inv_1         nand2_1
+=============== ============= ============= ============= =============
+tt_n40C_1v80    0.687 (0.926) 0.190         0.218         0.173 (0.153)
+tt_025C_1v80    0.509 (0.485) 0.402         0.330         0.306
+tt_125C_1v80    0.327 (0.314) 0.226         0.237         0.205
+tt_n40C_1v60    0.277 (out)   0.197 (0.228) 0.248 (0.254) 0.264 (0.573)
+tt_025C_1v60    0.404 (0.494) 0.168         0.127         0.340
+tt_125C_1v60    0.281 (0.268) 0.337         0.114         0.239
+tt_n40C_1v40    0.374 (out)   0.102 (0.108) 0.137         0.135 (0.874)
+tt_025C_1v40    0.289 (out)   0.276 (0.278) 0.115         0.283 (0.665)
+tt_125C_1v40    0.319         0.187         0.077         0.204
+=============== ============= ============= ============= =============
 
-The worst IHP item is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst written sky130 item is a21oi_2's B1 fall transition with A1 = 1 and A2 = 0 at tt_n40C_1v80, 84.73 ps against 80.98 ps at 392.7 ps and 4.303 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
+The worst IHP item is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.15 ps against 40.54 ps at 1486 ps and 3.461 fF, between grid points. At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
 
-The pin capacitance, leakage and energy items pass within signoff's factor of 1.35. At typ_1p20V_25C sg13g2_buf_1's pin capacitance is 2.634 fF against 2.637 fF of charge over swing in ngspice, its leakage 96.96 pW against 96.96 pW, and its energy from A 11.31 fJ against 11.41 fJ (slew 10 ps, load 0.5 fF). At tt_025C_1v80 sky130_fd_sc_hd__buf_8's pin capacitance is 7.165 fF against 7.34 fF and its energy 104.1 fJ against 110.3 fJ, 5.6% low. The switching energy from A of sg13g2_nor2_2 is 11.35 fJ against 11.65 fJ and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ. The pin capacitances of the two-input cells lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.68 fF against 4.305 to 5.8 fF), because the Liberty value is taken on the arc's own side state.
+The pin capacitance, leakage and energy items pass within signoff's factor of 1.35, except for the sky130 leakage states listed in signoff/pending. At typ_1p20V_25C sg13g2_buf_1's pin capacitance is 2.634 fF against 2.637 fF of charge over swing in ngspice, its leakage 96.96 pW against 96.96 pW, and its energy from A 11.31 fJ against 11.41 fJ (slew 10 ps, load 0.5 fF). At tt_025C_1v80 sky130_fd_sc_hd__buf_8's pin capacitance is 7.165 fF against 7.34 fF and its energy 104.1 fJ against 110.3 fJ, 5.6% low. The switching energy from A of sg13g2_nor2_2 is 11.35 fJ against 11.65 fJ and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ. The pin capacitances of the two-input cells lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.68 fF against 4.305 to 5.8 fF), because the Liberty value is taken on the arc's own side state. The written sky130 leakage is the cell's and no longer the gmin floor. a21oi_2's mean leakage at tt_025C_1v80 is 3.007 pW (14.94 pW at 1168521).
 
 The reference check compares the written tables with the kit's shipped Liberty at the corners that the kit ships, and its limit is a median error of 10%.
 
 =============== ============
 corner          median error
 =============== ============
-typ_1p20V_25C   5.02%
-slow_1p08V_125C 4.41%
-fast_1p32V_m40C 5.05%
-tt_025C_1v80    6.51%
+typ_1p20V_25C   5.07%
+slow_1p08V_125C 4.51%
+fast_1p32V_m40C 5.09%
+tt_025C_1v80    6.45%
 =============== ============
 
-At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. signoff's fault run caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay, 302.6 ps in the patched table against 151.3 ps in ngspice at 294.7 ps and 13.9 fF.
+At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. In ``.ci/run`` at commit af86a43 signoff's fault run caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.6 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.982 fF.
 
 
 Yosys mapping

@@ -1,7 +1,6 @@
 import copy
 import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -257,7 +256,7 @@ def _characterise(kit, corner, cell, cell_path, cache):
 
 def budget_table(budgets):
     """The error budget as reStructuredText rows: figures in ps, errors and shares in percent."""
-    head = ["point", "ngspice", *STEPS, "start", "currents", "charges", "step"]
+    head = ["point", "ngspice", *STEPS, *[f"{step} part" for step in STEPS[1:]]]
     rows = []
     for budget in budgets:
         shares = budget.shares()

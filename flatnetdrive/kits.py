@@ -184,9 +184,9 @@ _KITS = {
         # the kit's own ngspice settings; without hsa every device instance takes tens of
         # milliseconds to expand, growing with the instance count
         spice_init=("set ngbehavior=hsa", "set ng_nomodcheck"),
-        # reported and check gmin of the leakage runs: at -40 C the devices leak less than
-        # the gmin shunts at 1e-12 (a21oi_2 with every input low: 12.96 pW there, 0.0011 pW at
-        # 1e-19), and nand2_1 with both inputs low at ss_n40C_1v40 moves by 0.5% from 1e-20 to 1e-21
+        # reported and check gmin of the leakage runs: at -40 C the devices leak far less than
+        # the gmin shunts at 1e-12 (a21oi_2 with every input low at tt_n40C_1v80: 12.96 pW
+        # there, 0.00107 pW at 1e-20)
         leakage_gmins=("1e-20", "1e-21"),
         # the kit's own buf_8 tables run to 5 ns, where its cell_rise turns negative
         slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0},
