@@ -364,11 +364,11 @@ The error budget, the start states and the leakage runs raised the cases below.
      - fix as built, or the row that lists it
      - test or run
    * - L1
-     - At small gmin, when Newton, gmin stepping and source stepping all fail, ngspice falls back to a transient operating point and reports success. It leaves a floating stack node where the source ramp left it, and a21oi_2 with A1 = 1 gave 3.96 pW instead of 0.0018 pW.
+     - At small gmin, when Newton, gmin stepping and source stepping all fail, ngspice falls back to a transient operating point and reports success. It leaves a floating stack node where the source ramp left it, and a21oi_2 with A1 = 1 gave 3.96 pW instead of 0.0018 pW in the runs that chose the leakage settings, which are not kept.
      - A cell-state or leakage run whose log reports a transient operating point fails.
      - ``tests/test_ngspice.py`` (a refused log line).
    * - L2
-     - Read at the supply, a leakage current is resolved only to about 1.4e-17 A at 1.8 V through the sky130 body resistors, 1% of a state at -40 C. The free output's 1e15 Ohm resistor drew 0.0032 pW by itself.
+     - Read at the supply, a leakage current is resolved only to about 1.4e-17 A at 1.8 V through the sky130 body resistors, 1% of a state at -40 C. The free output's 1e15 Ohm resistor drew 0.0032 pW by itself. Both were seen in the same runs.
      - The leakage run gives every port but the outputs a source of its own, leaves the output open and reads the current returned to the 0 V sources.
      - ``tests/test_leakage.py``.
    * - L3
