@@ -8,8 +8,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import ngspice
-from .netlist import (POSITIVE, SUPPLIES, find_stages, instance_nets, merged_fingers, parse_cell,
-                      stage_segments)
+from .netlist import (POSITIVE, SUPPLIES, NetlistError, find_stages, instance_nets, merged_fingers,
+                      parse_cell, stage_cone, stage_segments)
 from .solver import ArcModel, output_current
 from .tables import Table
 
@@ -210,55 +210,57 @@ def sensitising_states(inputs, outputs, truth):
                     yield output, pin, state, high == 1
 
 
-def stage_path(stages, pin, output):
-    by_output = {s.output: s for s in stages}
-    path = []
-    net = output
-    while net in by_output:
-        stage = by_output[net]
-        path.insert(0, stage)
-        if pin in stage.inputs:
-            return path
-        driven = [i for i in stage.inputs if i in by_output]
-        if len(driven) != 1:
-            break
-        net = driven[0]
-    raise ModelError(f"no stage path from {pin} to {output}")
-
-
 def summary_key(pin, output, side):
     held = ",".join(f"{net}={level}" for net, level in sorted(side.items()))
     return f"{pin}/{output}/{held}"
 
 
 def arc_plan(cell_name, stages, inputs, outputs, truth):
-    """(stage path, related pin, side state) of every arc.
-
-    Every stage after the first takes the previous stage's output and otherwise only primary
-    inputs, which the side state holds.
-    """
+    """(stages that the related pin reaches on the way to the output, related pin, side state)
+    of every arc."""
     plan = []
     for output, pin, state, _ in sensitising_states(inputs, outputs, truth):
-        path = stage_path(stages, pin, output)
-        for previous, stage in zip([None] + path, path):
-            foreign = [net for net in stage.inputs
-                       if net not in inputs and (previous is None or net != previous.output)]
-            if foreign:
-                raise ModelError(f"{cell_name}: arc {pin} to {output} meets {', '.join(foreign)} at the "
-                                 f"stage of {stage.output}, an internal net off its path; side inputs "
-                                 "driven by other stages are not modelled yet")
-        plan.append((path, pin, state))
+        try:
+            found = stage_cone([(stage.inputs, stage.output) for stage in stages], pin, output)
+        except NetlistError as error:
+            raise ModelError(f"{cell_name}: {error}") from None
+        plan.append(([stages[number] for number in found], pin, state))
     return plan
 
 
-def path_summaries(path, pin, side):
-    """(stage, swept input, held side inputs) of every stage along an arc's path."""
+def path_summaries(path, pin, side, stages):
+    """(stage, swept input, held cell inputs, feeding stages) of every stage that an arc reaches.
+
+    A stage's summary copy carries the stages that feed it as well, with the copy's own nets:
+    where the arc reaches the stage through more than one input, every stage of the arc
+    before it, swept from the related pin, and for each held net that another stage drives,
+    that stage and its own feeding stages, held by the side state.
+    """
+    by_output = {stage.output: stage for stage in stages}
+    on_path = {stage.output for stage in path}
+
+    def feeding(nets, within):
+        found = []
+        pending = [by_output[net] for net in nets if net in by_output]
+        while pending:
+            stage = pending.pop()
+            if stage not in found and stage.output in within:
+                found.append(stage)
+                pending += [by_output[net] for net in stage.inputs if net in by_output]
+        return found
+
     found = []
-    swept = pin
     for stage in path:
-        held = {net: side[net] for net in stage.inputs if net != swept}
-        found.append((stage, swept, held))
-        swept = stage.output
+        moving = [net for net in stage.inputs if net == pin or net in on_path]
+        if len(moving) == 1 and moving[0] in on_path:
+            swept, feeders = moving[0], []
+        else:
+            swept, feeders = pin, feeding([net for net in moving if net != pin], on_path)
+        held_nets = [net for net in stage.inputs if net not in moving]
+        feeders += feeding(held_nets, set(by_output) - on_path)
+        reached = set(stage.inputs).union(*(feeder.inputs for feeder in feeders))
+        held = {net: side[net] for net in sorted(reached) if net in side}
+        found.append((stage, swept, held, [s for s in stages if s in feeders]))
     return found
 
 
@@ -385,10 +387,11 @@ class SummaryDeck(_Deck):
         super().__init__(kit, corner)
         self.axis = current_axis(self.vdd)
 
-    def add_summary(self, number, stage, pin, side):
+    def add_summary(self, number, stage, pin, side, feeders=()):
         tag = f"s{number}"
         rename = {}
-        for net in {n for t in stage.transistors for n in (t.drain, t.source, t.gate, t.bulk)}:
+        transistors = [t for s in [*feeders, stage] for t in s.transistors]
+        for net in {n for t in transistors for n in (t.drain, t.source, t.gate, t.bulk)}:
             if net in POSITIVE:
                 rename[net] = f"{tag}_vdd"
             elif net in SUPPLIES:
@@ -401,7 +404,7 @@ class SummaryDeck(_Deck):
                 rename[net] = "vhi" if side[net] else "0"
             else:
                 rename[net] = f"{tag}_{net}"
-        for transistor in merged_fingers(stage.transistors):
+        for transistor in merged_fingers(transistors):
             name, rest = transistor.line(rename).split(" ", 1)
             self.lines.append(f"{name}_{tag} {rest}")
         self.lines += [f"V{tag}DD {tag}_vdd 0 {self.vdd}", f"V{tag}SS {tag}_vss 0 0"]
@@ -661,10 +664,10 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         summary_plan = []
         for name in group:
             for path, pin, side in cells[name][2]:
-                for stage, swept, held in path_summaries(path, pin, side):
+                for stage, swept, held, feeders in path_summaries(path, pin, side, cells[name][1]):
                     key = summary_key(swept, stage.output, held)
                     if (name, key) not in summary_plan:
-                        summary.add_summary(len(summary_plan), stage, swept, held)
+                        summary.add_summary(len(summary_plan), stage, swept, held, feeders)
                         summary_plan.append((name, key))
         result = ngspice.run(summary.text(), kit.name, summary.outputs(), cache=cache,
                              init=kit.spice_init, keep=summary.keep())
@@ -708,7 +711,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                           cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins[0]))
         model.tables = {b.key: tables[b.key] for b in branches}
         for path, pin, side in plan:
-            for stage, swept, held in path_summaries(path, pin, side):
+            for stage, swept, held, _ in path_summaries(path, pin, side, stages):
                 key = summary_key(swept, stage.output, held)
                 model.summary[key] = summaries[name, key]
         for path, pin, side in plan:

@@ -115,10 +115,10 @@ def liberty_arcs(model):
     for (related, output), states in grouped.items():
         if len(states) < 2:
             continue
+        # a select follows one data input up and the other down
         senses = {arc.sense for arc in states}
-        if len(senses) != 1:
-            raise LibertyError(f"{model.cell}: {related} to {output} is unate in no single sense")
-        defaults.append((Arc(related, output, (), senses.pop()), states))
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        defaults.append((Arc(related, output, (), sense), states))
     return arcs, defaults
 
 

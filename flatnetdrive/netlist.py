@@ -344,6 +344,34 @@ def branch_key(fingers, outer, rail):
     return " ".join(words)
 
 
+def stage_cone(stages, related, output):
+    """Indices of the stages that `related` reaches and that drive `output`, in the order given.
+
+    `stages` holds (inputs, output) of every stage in signal order. A select that drives a
+    stage both directly and through another stage (sb of sg13g2_mux2_1) brings both stages.
+    """
+    driver = {net: number for number, (_, net) in enumerate(stages)}
+    if output not in driver:
+        raise NetlistError(f"no stage drives {output}")
+    cone = set()
+    pending = [driver[output]]
+    while pending:
+        number = pending.pop()
+        if number not in cone:
+            cone.add(number)
+            pending += [driver[net] for net in stages[number][0] if net in driver]
+    reached = set()
+    nets = {related}
+    for number, (inputs, net) in enumerate(stages):
+        if nets & set(inputs):
+            reached.add(number)
+            nets.add(net)
+    found = sorted(cone & reached)
+    if driver[output] not in found:
+        raise NetlistError(f"input {related} does not reach {output}")
+    return found
+
+
 def _topological(stages, primary):
     known = set(primary)
     order = []

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import netlist
 from .netlist import POSITIVE
 
 MAX_STEPS = 20000
@@ -50,36 +51,51 @@ class Ramp:
 
 
 class ArcModel:
-    """Node equations of the stages from a related input to an output.
+    """Node equations of the stages that a related input reaches on the way to an output.
 
-    The related input is node 0 and follows the waveform, the primary side inputs of every
-    stage on the path are held at their levels, and the stack nodes and stage outputs are
-    states, the cell output last. Each stage's output is loaded by the next stage's own gate
-    charges, because every branch places its charges at its own nodes.
+    The related input is node 0 and follows the waveform. The other inputs of those stages
+    are held: cell inputs at the side state's levels, and nets of stages that the related
+    input does not reach at their voltage in the cell state's operating point. The stack
+    nodes and stage outputs are states, the cell output last. Each stage's output is loaded
+    by the gate charges of the stages it drives, because every branch places its charges at
+    its own nodes.
     """
 
     def __init__(self, model, related, output, side):
         self.vdd = model.vdd
-        chain = stage_chain(model.stages, related, output)
+        cone = stage_cone(model.stages, related, output)
+        driven_here = [stage["output"] for stage in cone]
         others = []
-        for stage in chain:
+        for stage in cone:
             for net in stage["inputs"]:
-                if net != related and net not in others and net not in [s["output"] for s in chain]:
+                if net != related and net not in others and net not in driven_here:
                     others.append(net)
-        missing = [net for net in others if net not in side]
+        internal = {stage["output"] for stage in model.stages}
+        missing = [net for net in others if net not in side and net not in internal]
         if missing:
             raise SolverError(f"no level for side input {', '.join(missing)} on the path to {output}")
+        levels = [self.vdd * float(side[net]) if net in side else None for net in others]
+        if None in levels:
+            held = held_nets(model, related, side)
+            absent = [net for net, level in zip(others, levels) if level is None and net not in held]
+            if absent:
+                raise SolverError(f"{model.cell}: the operating point lacks {', '.join(absent)}")
+            levels = [held[net] if level is None else level for net, level in zip(others, levels)]
         states = []
-        for stage in chain:
+        for stage in cone:
             states += [*stage["internal"], stage["output"]]
         self.nodes = [related, *others, *states]
         self.driven = 1 + len(others)
-        self.levels = np.array([self.vdd * float(side[net]) for net in others])
-        # stage outputs invert along the path: distance from the cell output, per state node
-        self.parity = np.array([len(chain) - 1 - number for number, stage in enumerate(chain)
+        self.levels = np.array(levels, float)
+        # stages from the cell output back, per state node, so that a guess alternates
+        distance = {output: 0}
+        for stage in reversed(cone):
+            readers = [distance[s["output"]] + 1 for s in cone if stage["output"] in s["inputs"]]
+            distance.setdefault(stage["output"], min(readers, default=0))
+        self.parity = np.array([distance[stage["output"]] for stage in cone
                                 for _ in [*stage["internal"], stage["output"]]])
         self.branches = []
-        for stage in chain:
+        for stage in cone:
             for segment in stage["segments"]:
                 for branch in segment["branches"]:
                     tables = model.tables[branch["key"]]
@@ -173,22 +189,22 @@ class ArcModel:
         return Evaluation(current, jacobian, cap, supply, pull_up)
 
 
-def stage_chain(stages, related, output):
-    """Stages from the one that `related` drives to the one that drives `output`, in signal order."""
-    by_output = {stage["output"]: stage for stage in stages}
-    if output not in by_output:
-        raise SolverError(f"no stage drives {output}")
-    chain = []
-    net = output
-    while True:
-        stage = by_output[net]
-        chain.insert(0, stage)
-        if related in stage["inputs"]:
-            return chain
-        driven = [n for n in stage["inputs"] if n in by_output]
-        if len(driven) != 1:
-            raise SolverError(f"input {related} does not drive the stage of {output} along one path")
-        net = driven[0]
+def stage_cone(stages, related, output):
+    """Stage records that `related` reaches on the way to `output`, in signal order."""
+    try:
+        found = netlist.stage_cone([(stage["inputs"], stage["output"]) for stage in stages], related, output)
+    except netlist.NetlistError as error:
+        raise SolverError(str(error)) from None
+    return [stages[number] for number in found]
+
+
+def held_nets(model, related, side):
+    """Voltages of the internal nets in the operating point of the side state, the related input low."""
+    vector = tuple(0 if pin == related else side[pin] for pin in model.inputs)
+    voltages = model.node_voltages.get(vector)
+    if voltages is None:
+        raise SolverError(f"{model.cell} has no operating point of {dict(zip(model.inputs, vector))}")
+    return voltages
 
 
 def _scatter(tables, nodes):
