@@ -34,7 +34,7 @@ The netlist of a cell is the kit's layout extracted with capacitance by ``signof
 
 The transistors are grouped into channel-connected stages. Two transistors belong to one stage when they share a drain or source net other than a supply. Each stage must drive exactly one net that is a gate or a port, which is the stage output. The gates of its transistors are the stage inputs, and its other nets are internal nodes. The stages are ordered from the cell inputs towards the outputs, and a loop among them stops the build.
 
-An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The path of an arc runs back from the stage that drives the output through the stage that drives its one internal input, until a stage takes the related input. Every other input of a stage on the path must be a cell input, which the side state holds. An internal net driven by a stage off the path, such as sb of sg13g2_mux2_1, stops the build with the message that such side inputs are not modelled yet. A buffer gives a path of two stages (sg13g2_buf_1: A to net1, net1 to X).
+An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The stages of an arc are those that lie in the fan-in of the output and that the related input reaches, directly or through other stages, kept in signal order. A buffer gives two stages (sg13g2_buf_1: A to net1, net1 to X). sg13g2_mux2_1 has three: the select inverter (S to sb), the data stage, whose gates are A0, A1, S and sb, and the output inverter (net6 to X). Its S arcs take all three, because S drives the data stage both directly and through sb. Its A0 and A1 arcs take the data stage and the output inverter, and sb is then a held net like a side input. Other cell inputs of the arc's stages are held at the side state's levels, and a net driven by a stage that the related input does not reach is held at its voltage in the operating point of the cell state (see "Node voltages").
 
 
 Segments
@@ -146,7 +146,7 @@ A capacitance measured with the other terminals held by sources already contains
 Stage summary
 =============
 
-For every arc the stage-summary run sweeps each stage on its path as a whole: one copy per stage and arc with the stage's input on the path on ``VSWEEPIN`` (outer loop) and its output on ``VSWEEPOUT`` (inner loop), both over the current axis, the side inputs at their levels and the stack nodes free. For the second stage of a buffer the internal node is the swept input, forced by the source. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
+For every arc the stage-summary run sweeps each of its stages as a whole: one copy per stage and arc with the stage's input from the arc on ``VSWEEPIN`` (outer loop) and its output on ``VSWEEPOUT`` (inner loop), both over the current axis, the side inputs at their levels and the stack nodes free. For the second stage of a buffer the internal node is the swept input, forced by the source. Where the arc reaches a stage through two of its inputs, as S and sb reach the data stage of sg13g2_mux2_1, the copy also holds the stages between the related input and the stage, and the related input is swept. A held net that another stage drives (sb on the A0 and A1 arcs) is driven in the copy by that stage, whose own inputs are held. The current into the stage ground and the current out of the stage supply, the latter in its rail-referenced coordinates, are stored as the model's summary view I(V_in, V_out). The solver never reads it. A test holds the segment model, with its stack nodes solved at DC, to within 1% of the summary at five points of every arc of the two-input cells.
 
 
 Interpolation
@@ -210,7 +210,7 @@ The cell-state run also records the voltage of every net of the free-output inst
 Solver
 ======
 
-The solver integrates the node equations of the stages on the arc's path. The related input is node 0 and follows the ramp, the other inputs of those stages are held at their side levels, and the stack nodes, the output of every stage and the cell output are states. Each stage output is loaded by the gate rows and columns of the next stage's branches, which are that stage's own input charges, and by the wiring capacitors at the node. The load capacitance is added at the output.
+The solver integrates the node equations of the arc's stages. The related input is node 0 and follows the ramp, the other inputs of those stages are held (cell inputs at their side levels, nets of other stages at their operating-point voltages), and the stack nodes, the output of every stage and the cell output are states. Each stage output is loaded by the gate rows and columns of the branches of every stage it drives, which are those stages' own input charges, and by the wiring capacitors at the node. On an S edge of sg13g2_mux2_1 the data stage sees S at once and sb one inverter later, so for a moment both gates of a stack are on or both off, and the solver follows that from the same tables. The load capacitance is added at the output.
 
 .. math::
 
@@ -245,7 +245,7 @@ The last Newton evaluation lies within 1 uV of the accepted state and serves as 
 
 Every state starts an edge at its voltage in the ngspice operating point of the cell state that the edge starts from, which the cell-state run records at the gmin of the timing runs (see "Node voltages"). A stack node that both of its branches leave off floats, and its voltage is set by leakage that the current tables cannot resolve. a21oi_2's pull-up node a_27_297 with A1 = A2 = 1 and B1 = 0 sits at 0.598 V at tt_n40C_1v40, because the B1 device passes a low level only down to its threshold. Solved from the tables, the node stopped at 0.120 V, and the A1 and A2 rises were 9.8% and 6.6% slow (see "Error budget at the bottom of the supply range").
 
-The operating-point check solves the states from the tables instead, with the output forced. It uses the DC state of the path from a start with the nodes of each stage at that stage's output level, which alternates back along the path from the output's level in the truth table. It is found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond.
+The operating-point check solves the states from the tables instead, with the output forced. It uses the DC state of the arc's stages from a start with the nodes of each stage at that stage's output level, which alternates with the shortest count of stages from the stage to the output, starting from the output's level in the truth table. It is found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond.
 
 The supply charge and the input charge are summed over the accepted steps by the step's own rule: the mean of the capacitances at both ends for the charges, and the trapezoidal rule for the pull-up channel current, so that the sums hold across the corners of the input ramp.
 
@@ -426,7 +426,7 @@ The top load is found at the nominal corner from two batches of 25 loads, each s
 
 The slew axes cover the kit's own tables, which end at 1.5 ns for the sky130 cells and at 2.5 ns for the IHP cells, except sky130_fd_sc_hd__buf_8, whose tables run to 5 ns.
 
-The index of every arc is refined once at the nominal corner by ``flatnetdrive index``, which writes ``lib/KIT/index.json``. The file is generated and committed, and the build starts every corner's tables from it, the nominal corner's too. At each corner the refinement solves every grid point and every cell centre of the committed index in one pass and adds points only where that corner needs them, so a committed index that no longer fits the models costs time but never accuracy. A cell that the file lacks is refined at the nominal corner by the build itself, which says so in its log and report, and an arc that the file lacks stops the build. ``tests/test_index.py`` holds the committed file to every arc of every written cell. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
+The index of every side-state arc is refined once at the nominal corner by ``flatnetdrive index``, which writes ``lib/KIT/index.json``. Default groups have no index of their own. The file is generated and committed, and the build starts every corner's tables from it, the nominal corner's too. At each corner the refinement solves every grid point and every cell centre of the committed index in one pass and adds points only where that corner needs them, so a committed index that no longer fits the models costs time but never accuracy. A cell that the file lacks is refined at the nominal corner by the build itself, which says so in its log and report, and an arc that the file lacks stops the build. ``tests/test_index.py`` holds the committed file to every arc of every written cell. A table that reaches 24 points and still misses is written as it stands. The build report records the worst centre error of every arc as a share of the half bound, so such a table shows a share above 1.
 
 The refined index has 13 or 14 slew points and 14 load points for sg13g2_inv_4, and 12 to 14 slew points and 11 to 13 load points for the arcs of sg13g2_nor2_2 and sg13g2_nand2_1 (build report of ``flatnetdrive build`` in ``.ci/run`` at commit 12798c7).
 
@@ -449,7 +449,7 @@ output pin              ``function``, ``max_capacitance`` at the smallest last l
 ``internal_power``      per arc, ``rise_power`` and ``fall_power``
 ======================= ============================================================================
 
-An input with several side states, such as B1 of a21oi_2 with (A1, A2) at (0, 0), (0, 1) and (1, 0), has one ``timing`` group per state with its ``when``, and a default group without ``when``, as the kits write them. For each output edge the default group takes the tables of one side state whole: the state whose delay, as a share of the largest delay of the states, sums highest over a 3 x 3 probe of the index. Taking the slowest state point by point would make the transition tables jump where two states' delays cross (a21oi_2's B1 fall states lie within 0.1% of each other at large loads), and the refinement then ran to 24 x 24 points at four corners. The default group is refined like any other arc, and its top load is the smallest of its states'. Pin capacitances are the means over the side-state arcs only.
+An input with several side states, such as B1 of a21oi_2 with (A1, A2) at (0, 0), (0, 1) and (1, 0), has one ``timing`` group per state with its ``when``, and a default group without ``when``, as the kits write them. For each output edge the default group takes the tables of one side state whole, with that state's own index: the state whose delay, as a share of the largest delay of the states, sums highest over a 3 x 3 probe of the slew and load ranges. Taking the slowest state point by point would make the transition tables jump where two states' delays cross (a21oi_2's B1 fall states lie within 0.1% of each other at large loads), and the refinement then ran to 24 x 24 points at four corners. The default group's rise tables and fall tables may therefore have different indices, and each table names its own. S of sg13g2_mux2_1 follows A1 up and A0 down, so its two ``timing`` groups are positive unate with ``when : "!A0 & A1"`` and negative unate with ``when : "A0 & !A1"``, and its default group is ``non_unate``. Its ``cell_rise`` comes from S rising in one state or S falling in the other. Pin capacitances are the means over the side-state arcs only.
 
 A cell that signoff/pending names at a corner as ``KIT:liberty:CELL/CORNER/present`` is left out of that corner's Liberty, and a row ``KIT:liberty:CORNER/present`` leaves out the whole corner. The cell and corner fields may hold ``*``. Leaving a cell out is therefore a committed row with its reason. A row without a reason stops the build with the file and line.
 

@@ -97,9 +97,9 @@ def read_index(path, kit):
 
 
 def index_covers(index, model):
-    """Whether an index holds every arc of a model, default arcs included."""
-    arcs, defaults = liberty.liberty_arcs(model)
-    return all(liberty.arc_name(arc) in index for arc in arcs + [arc for arc, _ in defaults])
+    """Whether an index holds every arc of a model. Default arcs take their states' indices."""
+    arcs, _ = liberty.liberty_arcs(model)
+    return all(liberty.arc_name(arc) in index for arc in arcs)
 
 
 def _check_operating_point(model):
@@ -137,7 +137,7 @@ def _liberty_corner(kit_name, corner_name, cells, index, known=None):
         tables = liberty.characterise_arcs(model, thresholds, index=index.get(cell), known=(known or {}).get(cell))
         width, height = sizes[cell]
         written.append((model, tables, width * height))
-        report[cell] = {liberty.arc_name(t.arc): dict(points=[len(t.slews), len(t.loads)],
+        report[cell] = {liberty.arc_name(t.arc): dict(points=[[len(slews), len(loads)] for slews, loads in t.grids()],
                                                       worst_centre=t.worst_centre) for t in tables}
     if written:
         liberty.write_library(liberty_path(kit, corner_name), kit, corner, thresholds, written,
@@ -148,27 +148,16 @@ def _liberty_corner(kit_name, corner_name, cells, index, known=None):
 def nominal_index(kit, cell, thresholds):
     """Index of every arc of a cell, refined at the kit's nominal corner, and the points solved."""
     model = csm.CellModel.load(model_path(kit.name, kit.nominal, cell))
-    arcs, defaults = liberty.liberty_arcs(model)
+    arcs, _ = liberty.liberty_arcs(model)
     result = {}
     solved = {}
-    solvers = {}
-    tops = {}
     for arc in arcs:
-        tops[arc] = liberty.max_load(model, arc, thresholds, kit.slew_range(cell)[0],
-                                     kit.max_transition_ns * 1e-9)
-        solvers[arc] = liberty.ArcSolver(model, arc, thresholds)
-    for arc, states in defaults:
-        # the slowest side state reaches the transition limit first
-        tops[arc] = min(tops[state] for state in states)
-    starts = {arc: (liberty.start_index(*kit.slew_range(cell)),
-                    liberty.start_index(kit.load_min_pf * 1e-12, tops[arc])) for arc in tops}
-    for arc, states in defaults:
-        solvers[arc] = liberty.SlowestSolver([solvers[state] for state in states], *starts[arc])
-    for arc, solver in solvers.items():
-        slews, loads, _ = liberty.refine(solver, *starts[arc])
+        top = liberty.max_load(model, arc, thresholds, kit.slew_range(cell)[0], kit.max_transition_ns * 1e-9)
+        solver = liberty.ArcSolver(model, arc, thresholds)
+        slews, loads, _ = liberty.refine(solver, liberty.start_index(*kit.slew_range(cell)),
+                                         liberty.start_index(kit.load_min_pf * 1e-12, top))
         result[liberty.arc_name(arc)] = (slews, loads)
-    for arc in arcs:
-        solved[liberty.arc_name(arc)] = solvers[arc].known
+        solved[liberty.arc_name(arc)] = solver.known
     return result, solved
 
 

@@ -26,7 +26,24 @@ class ArcTables:
     values: dict                    # name -> (slews, loads) array
     worst_centre: float = 0.0       # worst centre error as a share of the half bound
     input_cap: dict = field(default_factory=dict)
-    default: bool = False           # the arc with no `when`, held to its slowest side state
+    # the arc with no `when`: per output edge, the tables of its slowest side state
+    edges: dict = None
+
+    @property
+    def default(self):
+        return self.edges is not None
+
+    def table(self, name):
+        """Index and values of one table: a default arc's come from the state chosen for its edge."""
+        if self.edges is None:
+            return self.slews, self.loads, self.values[name]
+        state = self.edges["rise" if "rise" in name else "fall"]
+        return state.slews, state.loads, state.values[name]
+
+    def grids(self):
+        if self.edges is None:
+            return [(self.slews, self.loads)]
+        return [(state.slews, state.loads) for state in self.edges.values()]
 
 
 class ArcSolver:
@@ -75,34 +92,20 @@ def slowest(delays):
     return np.argmax(delays, axis=0)
 
 
-class SlowestSolver:
-    """The default arc of a pin with several side states. For each output edge it takes the
-    tables of the side state that is slowest over a 3 x 3 probe of the index, so that its
-    tables stay smooth where the states' delays cross."""
-
-    def __init__(self, solvers, slews, loads):
-        self.solvers = list(solvers)
-        self.known = {}
-        probe_s = np.geomspace(min(slews), max(slews), 3)
-        probe_l = np.geomspace(min(loads), max(loads), 3)
-        grid_s, grid_l = np.meshgrid(probe_s, probe_l, indexing="ij")
-        results = [solver(grid_s, grid_l) for solver in self.solvers]
-        self.chosen = {}
-        for word in ("rise", "fall"):
-            delays = np.stack([r[f"cell_{word}"] for r in results])
-            share = delays / np.max(np.abs(delays), axis=0)
-            self.chosen[word] = int(slowest(share.reshape(len(results), -1).sum(axis=1)))
-
-    def __call__(self, slews, loads):
-        out = {}
-        for word, state in self.chosen.items():
-            result = self.solvers[state](slews, loads)
-            for name in (f"cell_{word}", f"{word}_transition", f"{word}_power"):
-                out[name] = result[name]
-        first = self.solvers[0](slews, loads)
-        for name in ("charge_rise", "charge_fall"):
-            out[name] = first[name]
-        return out
+def slowest_states(solvers, slews, loads):
+    """Index of the side state that each output edge of a default arc takes: the state whose
+    delays, each as a share of the largest at its point, sum highest over a 3 x 3 probe of the
+    slew and load ranges. One state per edge keeps the tables smooth where delays cross."""
+    probe_s = np.geomspace(min(slews), max(slews), 3)
+    probe_l = np.geomspace(min(loads), max(loads), 3)
+    grid_s, grid_l = np.meshgrid(probe_s, probe_l, indexing="ij")
+    results = [solver(grid_s, grid_l) for solver in solvers]
+    chosen = {}
+    for word in ("rise", "fall"):
+        delays = np.stack([r[f"cell_{word}"] for r in results])
+        share = delays / np.max(np.abs(delays), axis=0)
+        chosen[word] = int(slowest(share.reshape(len(results), -1).sum(axis=1)))
+    return chosen
 
 
 def liberty_arcs(model):
@@ -208,7 +211,8 @@ def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range
     """Liberty tables of every arc of a cell, default arcs included.
 
     `index` maps an arc's name to a starting index, and `known` to points already solved on
-    this very model.
+    this very model. A default arc takes, for each output edge, the tables of its slowest side
+    state as they are, with their own index.
     """
     arcs, defaults = liberty_arcs(model)
 
@@ -219,13 +223,10 @@ def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range
         return start_index(*slew_range), start_index(*load_range)
 
     solvers = {}
+    tables = {}
     for arc in arcs:
-        solvers[arc] = ArcSolver(model, arc, thresholds, (known or {}).get(arc_name(arc)),
-                                 [(REFERENCE_SLEW, REFERENCE_LOAD)])
-    for arc, states in defaults:
-        solvers[arc] = SlowestSolver([solvers[state] for state in states], *starting(arc))
-    tables = []
-    for arc, solver in solvers.items():
+        solver = solvers[arc] = ArcSolver(model, arc, thresholds, (known or {}).get(arc_name(arc)),
+                                          [(REFERENCE_SLEW, REFERENCE_LOAD)])
         slews, loads = starting(arc)
         slews, loads, worst = refine(solver, slews, loads)
         grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
@@ -233,8 +234,16 @@ def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range
         reference = solver(np.array([REFERENCE_SLEW]), np.array([REFERENCE_LOAD]))
         cap = {"rise": float(reference["charge_rise"][0]) / model.vdd,
                "fall": -float(reference["charge_fall"][0]) / model.vdd}
-        tables.append(ArcTables(arc, slews, loads, values, worst, cap, isinstance(solver, SlowestSolver)))
-    return tables
+        tables[arc] = ArcTables(arc, slews, loads, values, worst, cap)
+    found = list(tables.values())
+    for arc, states in defaults:
+        slews = np.concatenate([tables[state].slews for state in states])
+        loads = np.concatenate([tables[state].loads for state in states])
+        chosen = slowest_states([solvers[state] for state in states], slews, loads)
+        edges = {word: tables[states[number]] for word, number in chosen.items()}
+        worst = max(state.worst_centre for state in edges.values())
+        found.append(ArcTables(arc, None, None, {}, worst, {}, edges))
+    return found
 
 
 REFERENCE_SLEW = 0.1e-9
@@ -331,7 +340,7 @@ def write_library(path, kit, corner, thresholds, cells, extrapolated=False):
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
-    shapes = sorted({(len(t.slews), len(t.loads)) for _, arcs, _ in cells for t in arcs})
+    shapes = sorted({(len(slews), len(loads)) for _, arcs, _ in cells for t in arcs for slews, loads in t.grids()})
     for rows, columns in shapes:
         lines += [
             f"  lu_table_template (delay_{rows}x{columns}) {{",
@@ -368,7 +377,7 @@ def _cell_lines(model, arc_tables, area):
             raise LibertyError(f"{model.cell}: input {pin} has no arc to measure its capacitance on")
         rise = float(np.mean([c["rise"] for c in caps]))
         fall = float(np.mean([c["fall"] for c in caps]))
-        slew_max = max(float(t.slews[-1]) for t in arc_tables if t.arc.related == pin)
+        slew_max = max(float(slews[-1]) for t in arc_tables if t.arc.related == pin for slews, _ in t.grids())
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {_fmt(0.5 * (rise + fall) * 1e12)};",
                   f"      rise_capacitance : {_fmt(rise * 1e12)};",
@@ -377,7 +386,7 @@ def _cell_lines(model, arc_tables, area):
     for output in model.outputs:
         function = function_string(model.inputs, model.outputs, model.truth, output)
         mine = [t for t in arc_tables if t.arc.output == output]
-        load_max = min(float(t.loads[-1]) for t in mine)
+        load_max = min(float(loads[-1]) for t in mine for _, loads in t.grids())
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "{function}";',
                   f"      max_capacitance : {_fmt(load_max * 1e12)};"]
@@ -389,11 +398,11 @@ def _cell_lines(model, arc_tables, area):
 
 
 def _table(kind, name, tables, scale):
-    rows, columns = len(tables.slews), len(tables.loads)
-    values = tables.values[name]
+    slews, loads, values = tables.table(name)
+    rows, columns = len(slews), len(loads)
     out = [f"        {name} ({kind}_{rows}x{columns}) {{",
-           f'          index_1 ("{_row_text(tables.slews, 1e9)}");',
-           f'          index_2 ("{_row_text(tables.loads, 1e12)}");',
+           f'          index_1 ("{_row_text(slews, 1e9)}");',
+           f'          index_2 ("{_row_text(loads, 1e12)}");',
            "          values ( \\"]
     for row in range(rows):
         end = ", \\" if row < rows - 1 else " \\"

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from flatnetdrive import liberty
-from flatnetdrive.liberty import LibertyError, SlowestSolver, slowest
+from flatnetdrive.liberty import ArcTables, LibertyError, slowest, slowest_states
 
 
 @pytest.mark.parametrize("delays, expected", [
@@ -36,14 +36,23 @@ class Fixed:
 def test_default_arc_takes_each_edge_from_its_slowest_state(order):
     # state 10 is slower rising, state 20 slower falling
     states = [Fixed(rise=40e-12, fall=10e-12, tag=10), Fixed(rise=30e-12, fall=25e-12, tag=20)]
-    solver = SlowestSolver([states[k] for k in order], [1e-11, 1e-9], [1e-15, 1e-13])
-    out = solver(np.array([1e-10, 2e-10]), np.array([1e-15, 2e-15]))
-    assert out["cell_rise"].tolist() == [40e-12, 40e-12]
-    assert out["rise_transition"].tolist() == [10.1, 10.1]
-    assert out["rise_power"].tolist() == [10.2, 10.2]
-    assert out["cell_fall"].tolist() == [25e-12, 25e-12]
-    assert out["fall_transition"].tolist() == [20.3, 20.3]
-    assert out["fall_power"].tolist() == [20.4, 20.4]
+    chosen = slowest_states([states[k] for k in order], [1e-11, 1e-9], [1e-15, 1e-13])
+    assert states[order[chosen["rise"]]].tag == 10
+    assert states[order[chosen["fall"]]].tag == 20
+
+
+def test_default_arc_writes_each_edge_with_its_state_index():
+    rise = ArcTables("A", np.array([1.0, 2.0]), np.array([3.0, 4.0, 5.0]),
+                     {name: np.full((2, 3), k) for k, name in enumerate(liberty.TIMING + liberty.POWER)})
+    fall = ArcTables("A", np.array([1.0, 2.0, 6.0]), np.array([3.0, 7.0]),
+                     {name: np.full((3, 2), 10 + k) for k, name in enumerate(liberty.TIMING + liberty.POWER)})
+    default = ArcTables("A", None, None, {}, 0.0, {}, {"rise": rise, "fall": fall})
+    assert default.default and not rise.default
+    for name in liberty.TIMING + liberty.POWER:
+        slews, loads, values = default.table(name)
+        state = rise if "rise" in name else fall
+        assert slews is state.slews and loads is state.loads and values is state.values[name]
+    assert len(default.grids()) == 2
 
 
 class Crossing:
@@ -63,10 +72,9 @@ class Crossing:
 def test_default_arc_keeps_one_state_where_delays_cross(order):
     # the first is 1 ps slower at 1 fF and 3 ps faster at 100 fF, so the second is slower overall
     states = [Crossing([101e-12, 100e-12, 97e-12], 1.0), Crossing([100e-12, 100e-12, 100e-12], 2.0)]
-    solver = SlowestSolver([states[k] for k in order], [1e-11, 1e-9], [1e-15, 1e-13])
-    out = solver(np.array([1e-10] * 3), np.array([1e-15, 1e-14, 1e-13]))
-    assert out["rise_transition"].tolist() == [2.0, 2.0, 2.0]
-    assert out["fall_transition"].tolist() == [2.0, 2.0, 2.0]
+    chosen = slowest_states([states[k] for k in order], [1e-11, 1e-9], [1e-15, 1e-13])
+    assert states[order[chosen["rise"]]].tag == 2.0
+    assert states[order[chosen["fall"]]].tag == 2.0
 
 
 def test_a21oi_has_one_default_arc_over_the_three_b1_states(sky130_models):
