@@ -4,7 +4,7 @@ Design review
 
 Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10, the three-state ebufn_4 issue 11, and the start states, the error budget and the leakage at the bottom of the supply range issue 16. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
 
-The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 at all eleven IHP corners and sky130_fd_sc_hd__buf_8, a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
+The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1 at all eleven IHP corners and sky130_fd_sc_hd__buf_8, a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
 
 
 Findings
@@ -97,7 +97,7 @@ Findings
      - buf_8 at tt_025C_1v80 with constant C_o and C_m gives an output slew +55% at 1 fF and 1500 ps input, and the internal node is 10% slow. With the capacitance matrix over the node voltages the worst over 32 points is 0.71%.
      - serious
      - Built. Every branch carries its capacitances as tables over its own terminal voltages, measured by slow ramps, and the wiring capacitors are added as constants. An arc across several stages integrates them together, every stage output a state loaded by the next stage's own gate charges.
-     - ``tests/test_buffer.py`` at tt_025C_1v80, 1 fF, 1.5 ns: buf_8 with every capacitance held at its value in the edge's starting state misses ngspice's output slew by +31.0% (rise) and +77.0% (fall), and the table model meets it within +0.78% and +0.84%. On a 10 ps edge the internal node a_27_47 lies within 0.2% of the supply of ngspice's at the instant ngspice's crosses half the supply, and with its own capacitance doubled 24% away. signoff arcs on sg13g2_buf_1 at every IHP corner and on buf_8 at every written sky130 corner (figures in "Characterisation method"). In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges is 0.176 of signoff's bound. mux2_1 is not built yet (issue 10).
+     - ``tests/test_buffer.py`` at tt_025C_1v80, 1 fF, 1.5 ns: buf_8 with every capacitance held at its value in the edge's starting state misses ngspice's output slew by +31.0% (rise) and +77.0% (fall), and the table model meets it within +0.78% and +0.84%. On a 10 ps edge the internal node a_27_47 lies within 0.2% of the supply of ngspice's at the instant ngspice's crosses half the supply, and with its own capacitance doubled 24% away. signoff arcs on sg13g2_buf_1 and sg13g2_mux2_1 at every IHP corner and on buf_8 at every written sky130 corner (figures in "Characterisation method"). In ``tests/test_model_against_ngspice.py`` the worst error of sg13g2_inv_4 against transistor-level edges is 0.176 of signoff's bound. mux2_1 is not built yet (issue 10).
    * - R14
      - Per-stage 2-D tables cannot hold a stack node that the arc moves.
      - sg13g2_nor2_2 A arc at typ_1p20V_25C gives a rise delay of 54.74 ps in the model against 62.40 ps in ngspice (-12.3%). a21oi_2 A2 arc at tt_025C_1v80 gives a fall delay of 42.20 ps against 32.39 ps (+30%). nor2_2's B arc is within 1.1%.
@@ -145,7 +145,7 @@ Findings
      - nor2_2's A-arc pull-up on a 25-point grid needs 963 copies, about 85 s. mux2_1's two S data states need about 340 s, one IHP corner about 520 s against 120 s, and IHP alone 48 min on 2 cores.
      - serious
      - Built. Branch tables are measured once per distinct branch and corner: a rail branch by one copy in a nested DC sweep, a floating branch by one copy per gate value, and the charges on 7 held values per axis. A segment with several gates at a rail is the sum of its 2-D branch tables and needs no 3-D sweep.
-     - ``flatnetdrive benchmark`` on one core (figures in "Characterisation method"): the IHP sessions of four cells take 28.8 s uncached at typ_1p20V_25C with 12 distinct branch tables, and the sky130 session of four cells 104.3 s at tt_025C_1v80 with 17. sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 are not built yet, so the row for all five cells of a kit is not measured (issues 10 and 11).
+     - ``flatnetdrive benchmark`` on one core (figures in "Characterisation method"): the IHP sessions of all five cells take 74.6 s uncached at typ_1p20V_25C with 24 distinct branch tables, sg13g2_mux2_1's 48.3 s of it, within the row of 120 s (commit 875759b). The sky130 session of four cells takes 65.2 s at tt_025C_1v80 with 17. sky130_fd_sc_hd__ebufn_4 is not built yet, so the sky130 row for five cells is not measured (issue 11).
    * - R22
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
@@ -379,3 +379,38 @@ The error budget, the start states and the leakage runs raised the cases below.
      - The charge ramps with 13 held values, which the error budget runs, named two copies alike (held levels 1 and 10 against 11 and 0), and ngspice stopped on a device that already existed.
      - The held levels in a copy's name are separated.
      - ``flatnetdrive budget``.
+
+
+Runs of the select cell
+=======================
+
+Bringing sg13g2_mux2_1 into the build raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - case
+     - failing case
+     - fix as built, or the row that lists it
+     - test or run
+   * - M1
+     - An arc's stages were one chain, each stage taking the one before it and otherwise only cell inputs. The data stage of mux2_1 takes sb from the select inverter, so every arc of the cell stopped the build.
+     - An arc takes every stage in the output's fan-in that its related input reaches. The S arcs integrate the select inverter, the data stage and the output inverter, with sb a state. On the A0 and A1 arcs sb is held at its operating-point voltage of the cell state.
+     - ``tests/test_multistage.py`` (stages, nodes and held levels of every arc), ``tests/test_select_arcs.py`` (S against ngspice at typ_1p20V_25C and typ_0p96V_m40C, both data states and both edges). signoff arcs on mux2_1 at every IHP corner.
+   * - M2
+     - S follows A1 up and A0 down, so the default group of S had two senses and the build stopped.
+     - The default group of an input whose side-state arcs differ in sense is ``non_unate``.
+     - ``tests/test_select_arcs.py``.
+   * - M3
+     - A default group was refined on an index of its own, whose points no side-state arc had solved. In a profile of mux2_1's tables at typ_1p08V_m40C on one core the three default groups took 32 of 70 s.
+     - A default group takes, for each output edge, the tables of the chosen state with that state's index, so it solves only the 3 x 3 probe that chooses the state. The IHP Liberty tables of one corner went from 54.5 s to 41.1 s on one core, and sky130's from 34.3 s to 32.0 s, with every table of a side-state arc unchanged.
+     - ``tests/test_default_arc.py``, ``flatnetdrive benchmark`` at commit 875759b.
+   * - M4
+     - The Liberty tables of one IHP corner take 41.1 s on one core against the architecture's 30 s, 27.6 s of it mux2_1 (six side-state arcs through three stages, with eight floating branches on 3-D tables).
+     - Listed as ``flatnetdrive:miss:budget-liberty-ihp``. Rewriting the table evaluation's weights as outer products kept every bit and gained nothing measurable, so it was not kept.
+     - ``flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C``.
+   * - M5
+     - A default group holds one state per output edge, so where the other state is slower its tables lie below signoff's slowest state. At typ_0p96V_125C the default S rise between grid points gives 799.1 ps against 810.6 to 834 ps over the two data states (slew 1815 ps, load 73.39 fF), 0.84 of the bound.
+     - Not changed. It passes signoff, and the choice by the probe keeps the tables smooth (see "Liberty file" in "Characterisation method").
+     - signoff arcs at commit 875759b.

@@ -65,7 +65,10 @@ def deck_header(title, files):
 
 
 def deck_key(text):
-    return hashlib.sha256(text.encode()).hexdigest()
+    """Cache key of a deck. Paths inside the project count from its root, so a copy of the
+    project (a fault run) finds the runs of its unchanged netlists; the header's digests
+    still tell their contents apart."""
+    return hashlib.sha256(text.replace(str(ROOT), "$ROOT").encode()).hexdigest()
 
 
 def cache_dir():

@@ -147,6 +147,26 @@ def test_deck_header_follows_parser_version(tmp_path, monkeypatch):
     assert ngspice.deck_key(after) != ngspice.deck_key(before)
 
 
+def test_project_copy_keeps_the_key_of_its_netlists(tmp_path, monkeypatch):
+    def deck(root):
+        netlist = root / "build" / "extracted" / "cell.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(".subckt cell a y\n.ends\n")
+        monkeypatch.setattr(ngspice, "ROOT", root)
+        text = ngspice.deck_header("title", [netlist]) + f"\n.include {netlist}\n"
+        return ngspice.deck_key(text)
+
+    main = deck(tmp_path / "main")
+    assert deck(tmp_path / "copy") == main
+
+    # a netlist elsewhere in the copy is another deck
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path / "copy")
+    moved = tmp_path / "copy" / "build" / "extracted" / "fault" / "cell.spice"
+    moved.parent.mkdir(parents=True)
+    moved.write_text(".subckt cell a y\n.ends\n")
+    assert ngspice.deck_key(ngspice.deck_header("title", [moved]) + f"\n.include {moved}\n") != main
+
+
 def test_deck_header_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         ngspice.deck_header("title", [tmp_path / "absent.lib"])
