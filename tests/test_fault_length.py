@@ -67,11 +67,18 @@ def extracted(kit, work):
     return {name: folder / f"{name}.spice" for name in kit.cells}
 
 
+def link(source, target):
+    # cache entries are replaced and never written in place, so a link is as good as a copy
+    try:
+        os.link(source, target)
+    except OSError:
+        shutil.copy2(source, target)
+
+
 @pytest.fixture(scope="module")
 def build(work):
-    # the project's runs, linked, so that the cache written here stays apart
     folder = work / "build"
-    shutil.copytree(ngspice.cache_dir(), folder / "cache", copy_function=os.link)
+    shutil.copytree(ngspice.cache_dir(), folder / "cache", copy_function=link)
     return folder
 
 
@@ -118,6 +125,7 @@ def test_patch_lengthens_exactly_the_output_pull_up(lengthened, extracted):
             assert lengthened["paths"][name] == str(path)
     copy = Path(lengthened["paths"][MUX])
     assert copy.parent.parent == extracted[MUX].parent and copy.name == extracted[MUX].name
+    assert list(copy.parent.iterdir()) == [copy]
 
     # the extracted file stays as it was, and the copy differs from it in X5's length alone
     clean = extracted[MUX].read_text().splitlines()
@@ -175,6 +183,7 @@ def test_model_shift_agrees_with_ngspice(shifts):
     # figures), and a bound of 5% of the shift still fails a model that moves half or twice as far
     wrong = []
     for (name, edge, figure), values in shifts.items():
+        # the fall transition moves by about 0.1%, too little for a share of it to mean anything
         if edge == "fall" and figure == "transition":
             continue
         model, spice = shift(values["model"]), shift(values["ngspice"])
