@@ -66,8 +66,8 @@ Findings
      - Doubling L of one finger of a multi-finger output moves delays by under 5%, so signoff's sampled point may miss it.
      - buf_8 with one of 8 fingers doubled moves by +1.6 to 6.3% over 0.5 to 1077 fF.
      - serious
-     - Planned. The fault doubles L of XP5, the single-finger output pull-up of sg13g2_mux2_1, and a second simulation confirms its shift.
-     - Not built yet (a later issue).
+     - Built. The fault ``driver_length_doubled`` of ``signoff/ihp-sg13g2.toml`` doubles L of X5 (XP5 of the plan), the single-finger output pull-up of sg13g2_mux2_1 (w = 1.12 um), in a copy of the extracted netlist that characterisation reads, builds typ_1p20V_25C alone and must fail signoff's arcs on mux2_1. Against the clean Liberty it moves ``cell_rise`` of every mux2_1 arc by +6.8% to +96% and ``rise_transition`` by +3.8% to +95%, while ``cell_fall`` moves by +1.6% to +20%.
+     - ``tests/test_fault_length.py``: ngspice transients of the clean and the lengthened netlist at 100 ps and 50 fF give rise delays +55% to +66% and rise transitions +94% for the six side-state arcs, and the models' shifts lie within 0.9% of ngspice's shift. The patched copy reruns only mux2_1's five runs. In ``signoff run signoff/ihp-sg13g2.toml`` at commit 30a3472 the fault was caught on A0 to X rise at slew 284.3 ps and load 1.468 fF (191.4 ps in the table against 162.2 ps in ngspice, +18.0% where 8.11 ps is allowed), and 51 mux2_1 items at the corner failed.
    * - R9
      - The build budgets did not add up.
      - 110 cell-corners at 30 s each is 27.5 min on 2 cores against a 15 min build.
@@ -150,8 +150,8 @@ Findings
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.
      - serious
-     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of five runs per corner. The sky130 fault builds one corner from the copied run cache and starts its tables from the committed index, and its ``fails`` names the arcs check. The benches are planned with their shared sessions.
-     - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. In ``.ci/run`` at commit b040166 under ``taskset -c 0,1`` the sky130 fault took 124 s and both signoff runs 4 min 1 s (311 s for the fault at commit 386da75, when it refined the index again). The benches are not built yet (step 8).
+     - Built for the models. Each IHP cell has a session of its own, so a netlist change reruns one cell, and the sky130 cells share one session of five runs per corner. Each fault builds one corner from the copied run cache and starts its tables from the committed index. The cache keys count paths inside the project from its root, because the copy lies elsewhere and the cell-state and leakage decks include the netlist by its path, so before that every one of those runs started again in the copy. The sky130 fault's ``fails`` names the arcs check, and the IHP fault's one arcs item of mux2_1. The benches are planned with their shared sessions.
+     - ``tests/test_session_cache.py``: after one device of nand2_1 is made twice as long, exactly three decks change (nand2_1's cell-state run and its two segment runs) and none of nor2_2's, and unchanged netlists start no ngspice process. ``tests/test_ngspice.py``: a deck under another project root keeps its key. In ``.ci/run`` at commit b040166 under ``taskset -c 0,1`` the sky130 fault took 124 s and both signoff runs 4 min 1 s (311 s for the fault at commit 386da75, when it refined the index again). The benches are not built yet (step 8).
    * - R23
      - A near sink doubles any error in the driver's current.
      - During the edge the driver sees a semi-infinite line, so the near-end delay follows the square of the driver resistance. 900 Ohm on 5 mm met1 with 200 fF far: +1% resistance gives +1.97% near-sink delay and +0.23% far, and a cell at 3.4% on lumped loads lands near 6.8%.
