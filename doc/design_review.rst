@@ -407,7 +407,7 @@ Bringing sg13g2_mux2_1 into the build raised the cases below.
      - A default group takes, for each output edge, the tables of the chosen state with that state's index, so it solves only the 3 x 3 probe that chooses the state. The IHP Liberty tables of one corner went from 54.5 s to 41.1 s on one core, and sky130's from 34.3 s to 32.0 s, with every table of a side-state arc unchanged.
      - ``tests/test_default_arc.py``, ``flatnetdrive benchmark`` at commit 875759b.
    * - M4
-     - The Liberty tables of one IHP corner take 41.1 s on one core against the architecture's 30 s, 27.6 s of it mux2_1 (six side-state arcs through three stages, with eight floating branches on 3-D tables).
+     - The Liberty tables of one IHP corner take 41.1 s on one core against the architecture's 30 s, 27.6 s of it mux2_1 (six side-state arcs through three stages, with four floating branches on 3-D tables).
      - Listed as ``flatnetdrive:miss:budget-liberty-ihp``. Rewriting the table evaluation's weights as outer products kept every bit and gained nothing measurable, so it was not kept.
      - ``flatnetdrive benchmark --kit ihp-sg13g2 --corner typ_1p20V_25C``.
    * - M5

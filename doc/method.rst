@@ -371,6 +371,14 @@ On a 10 ps edge into 1 fF the model's internal node, read at the instant ngspice
 At the slowest slews buf_8's first stage switches before the input crosses half the supply, so ``cell_rise`` falls steeply with slew, from 177 ps at 1.6 ns to 45 ps at 5 ns (0.5 fF, tt_025C_1v80). In the runs of this project it stays above zero at every corner, and 45.1 ps at tt_025C_1v80 is the lowest. The plan's probe, in which it passed through zero between 3.86 and 5 ns, is not reproduced by ngspice on the extracted netlist with the kit's thresholds (48.95 ps at 5 ns and 1 fF). The refinement still has to follow the steep last slew interval. At the centres of its three lightest-load cells (4.19 to 5 ns) the table lies within 0.56 to 2.13 ps of the solved values, inside the half bound of 2.5% or 1 ps, and at the lightest one within 2.3 ps of ngspice (68.81 ps against 71.10 ps), inside signoff's 5%.
 
 
+Select cell
+===========
+
+sg13g2_mux2_1 gives X = S ? A1 : A0 through three stages: the select inverter (S to sb), an inverting data stage, and the output inverter (net6 to X). In the data stage the pull-up holds two stacks from VDD (S then A0, sb then A1) and the pull-down two stacks from VSS (sb then A0, S then A1), so each of the four stack nodes net1, net3, net4 and net5 lies between a rail branch and a floating branch. The four floating branches (the A0 and A1 devices) are tabulated over three axes, and the other eight branches of the cell over two.
+
+On an S edge the data stage sees S at once and sb one inverter later, so for a moment both devices of one stack are on, or both off. The solver integrates the three stages together with sb, the four stack nodes, net6 and X as states, and its A0 and A1 arcs hold sb at its operating-point voltage. ``tests/test_select_arcs.py`` solves both S arcs at typ_1p20V_25C at 20 and 400 ps into 1 and 100 fF, and at typ_0p96V_m40C at 400 ps into 1 fF, with both input edges, against ngspice on the extracted cell. Every delay and transition lies within 0.13 of signoff's bound (the worst is the fall transition with A0 = 0 and A1 = 1 at typ_1p20V_25C, 400 ps and 1 fF, 31.59 ps against 31.35 ps), and exchanging the two data states misses the bound.
+
+
 Delay, slew, energy and input capacitance
 =========================================
 
@@ -457,7 +465,7 @@ A cell that signoff/pending names at a corner as ``KIT:liberty:CELL/CORNER/prese
 ngspice runs and the cache
 ==========================
 
-Decks are rendered from templates in ``flatnetdrive/decks/`` with ``string.Template``. Each deck begins with its title line and a comment that names the ngspice version, the version of the output parser and the sha256 of every model, OSDI and netlist file it loads, so that the deck text changes whenever any of them does. The cache key is the sha256 of the deck text. The parsed results and the last lines of the log are stored under ``build/cache/`` and written to a temporary name before they are renamed into place.
+Decks are rendered from templates in ``flatnetdrive/decks/`` with ``string.Template``. Each deck begins with its title line and a comment that names the ngspice version, the version of the output parser and the sha256 of every model, OSDI and netlist file it loads, so that the deck text changes whenever any of them does. The cache key is the sha256 of the deck text, in which every path inside the project counts from the project's root, so that a copy of the project (a fault run) finds the runs of its unchanged netlists. The header's digests still tell files of different content apart. The parsed results and the last lines of the log are stored under ``build/cache/`` and written to a temporary name before they are renamed into place.
 
 Every worker process has its own run folder for each kit (``build/run/KIT/wPID/``) and every run a folder of its own below it. The IHP OSDI libraries are loaded by lines in the deck, never from a ``.spiceinit``, because a stray ``.spiceinit`` of the other kit makes every sky130 run fail. The sky130 settings are written to the ``.spiceinit`` of the run's own folder just before ngspice starts, an existing one is removed first, and their text is hashed with the deck's. ngspice runs with one thread. The output files of a run are deleted before ngspice starts, so a file left by an earlier failed run is never read. A run fails, and is not cached, on a non-zero exit, an error line in the log, an aborted analysis, a missing output file or a NaN, and the error names the deck and the log.
 
@@ -483,19 +491,38 @@ Build report
 Run times
 =========
 
-``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit af86a43, each on a core of its own while other jobs ran on the remaining cores. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit 875759b, each on a core of its own while other jobs ran on the remaining cores. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
 
-=================================== ============== ============== ==============
-step                                typ_1p20V_25C  tt_025C_1v80   tt_n40C_1v40
-=================================== ============== ============== ==============
-cells                               4              4              4
-sessions of the corner, uncached    20.2 s         58.6 s         63.4 s
-segments, distinct branch tables    12, 12         16, 17         16, 17
-nominal index                       21.2 s         78.0 s         68.7 s
-Liberty tables of the corner        9.6 s          34.3 s         27.4 s
-=================================== ============== ============== ==============
+=================================== ============== ==============
+step                                typ_1p20V_25C  tt_025C_1v80
+=================================== ============== ==============
+cells                               5              4
+sessions of the corner, uncached    74.6 s         65.2 s
+segments, distinct branch tables    24, 24         16, 17
+nominal index                       91.4 s         79.1 s
+Liberty tables of the corner        41.1 s         32.0 s
+=================================== ============== ==============
 
-The IHP sessions are those of sg13g2_inv_4 (1.6 s), sg13g2_nor2_2 (8.2 s), sg13g2_nand2_1 (7.7 s) and sg13g2_buf_1 (2.1 s). The sky130 session holds all cells of the corner and five model loads. At commit 1168521, with the models loaded through ``.lib`` and no leakage run, the same steps took 94.5 s for the sky130 session at tt_025C_1v80 and 23.1 s for the IHP sessions, timed at the same time on two other cores, so loading the section's own lines saved about 36 s of each sky130 corner. Both kits' sessions of four cells lie within the architecture's 120 s for five. The sky130 index and tables take longer than IHP's because a21oi_2 has six arcs (five side-state arcs and the default arc of B1) over four states on 3-D tables, against two states at most for the IHP cells. The sky130 Liberty figure is more than the architecture's 30 s for five cells, and stands in signoff/pending. Starting the states from the operating point adds no run and no solve.
+The IHP sessions are those of sg13g2_inv_4 (2.8 s), sg13g2_nor2_2 (11.5 s), sg13g2_mux2_1 (48.3 s), sg13g2_nand2_1 (8.2 s) and sg13g2_buf_1 (2.1 s). mux2_1's session takes 3.4 s for the cell states, 1.1 s for the leakage, 6.0 s for the stage summaries, 20.9 s for the current sweeps and 16.1 s for the charge ramps. Four of its twelve branches float, and each of them takes 57 copies in the current sweep and 147 in the charge ramps. The sky130 session holds all cells of the corner and five model loads. Both kits' sessions lie within the architecture's 120 s for five cells. Of the Liberty tables mux2_1 takes 27.6 s at typ_1p20V_25C (six side-state arcs through three stages) and a21oi_2 20.1 s at tt_025C_1v80 (five side-state arcs over four states), each timed alone on one core. The Liberty figures of both kits are more than the architecture's 30 s, and each stands in signoff/pending. Taking a default group's tables from its slowest state brought them down from 54.5 s and 34.3 s.
+
+The other IHP corners were timed the same way at commit 3a80469, four at a time on four cores while ``.ci/run`` ran on two others, so they read high against the figures above.
+
+=============== ================ ============= =========
+corner          sessions         of which mux  Liberty
+=============== ================ ============= =========
+typ_1p20V_m40C  97.6 s           61.8 s        50.1 s
+typ_1p20V_125C  88.0 s           61.0 s        30.7 s
+typ_1p08V_m40C  80.8 s           49.3 s        52.9 s
+typ_1p08V_25C   86.9 s           53.4 s        46.2 s
+typ_1p08V_125C  88.0 s           59.4 s        31.6 s
+typ_0p96V_m40C  75.2 s           46.5 s        55.0 s
+typ_0p96V_25C   84.2 s           54.6 s        59.0 s
+typ_0p96V_125C  78.2 s           51.0 s        35.5 s
+slow_1p08V_125C 81.2 s           56.3 s        48.9 s
+fast_1p32V_m40C 88.0 s           58.2 s        37.6 s
+=============== ================ ============= =========
+
+Every corner measures 24 distinct branch tables for 24 segments. Starting the states from the operating point adds no run and no solve.
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
@@ -530,25 +557,25 @@ The build does not refine the nominal index, which the committed ``lib/KIT/index
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit af86a43, on the build of every corner. Both verdicts are ``SIGNOFF OPEN``. The checks logic, reference and rebuilt pass for both kits, arcs for IHP and faults for sky130. The liberty check passes except for the ``present`` items that signoff/pending lists. All 778 items of the IHP arcs check pass, and 923 of the 936 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit 3a80469, on the build of every corner. The IHP verdict is ``SIGNOFF PASS`` and the sky130 verdict ``SIGNOFF OPEN``. The checks logic, reference, rebuilt and faults pass for both kits, and liberty and arcs for IHP. The sky130 liberty check passes except for the ``present`` items that signoff/pending lists. All 1655 items of the IHP arcs check pass, and 923 of the 936 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes.
 
-The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the error is taken against its slowest side state, as signoff judges it. The figures of commit 1168521, before the states started from the operating point, follow in parentheses where they differ, and "out" marks a cell that was left out then.
+The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the delay error is taken against its slowest side state, as signoff judges it, and a slew error counts only outside the range of the side states' slews. Every figure of the cells written before equals that of commit af86a43, and those of commit 1168521, before the states started from the operating point, follow in parentheses where they differ. "out" marks a cell that was left out then.
 
-=============== ===== ===== ============= =============
-corner          buf_1 inv_4 nand2_1       nor2_2
-=============== ===== ===== ============= =============
-typ_1p20V_m40C  0.160 0.242 0.498         0.445
-typ_1p20V_25C   0.237 0.153 0.294         0.321
-typ_1p20V_125C  0.251 0.283 0.335 (0.256) 0.352 (0.350)
-typ_1p08V_m40C  0.124 0.326 0.345         0.201
-typ_1p08V_25C   0.219 0.167 0.265         0.289
-typ_1p08V_125C  0.207 0.127 0.242         0.279
-typ_0p96V_m40C  0.259 0.051 0.210 (0.196) 0.342 (0.344)
-typ_0p96V_25C   0.215 0.235 0.263         0.252
-typ_0p96V_125C  0.146 0.501 0.053 (0.055) 0.451
-slow_1p08V_125C 0.163 0.048 0.246         0.189 (0.155)
-fast_1p32V_m40C 0.220 0.179 0.165         0.295
-=============== ===== ===== ============= =============
+=============== ===== ===== ====== ============= =============
+corner          buf_1 inv_4 mux2_1 nand2_1       nor2_2
+=============== ===== ===== ====== ============= =============
+typ_1p20V_m40C  0.160 0.242 0.470  0.498         0.445
+typ_1p20V_25C   0.237 0.153 0.582  0.294         0.321
+typ_1p20V_125C  0.251 0.283 0.454  0.335 (0.256) 0.352 (0.350)
+typ_1p08V_m40C  0.124 0.326 0.452  0.345         0.201
+typ_1p08V_25C   0.219 0.167 0.412  0.265         0.289
+typ_1p08V_125C  0.207 0.127 0.454  0.242         0.279
+typ_0p96V_m40C  0.259 0.051 0.362  0.210 (0.196) 0.342 (0.344)
+typ_0p96V_25C   0.215 0.235 0.330  0.263         0.252
+typ_0p96V_125C  0.146 0.501 0.837  0.053 (0.055) 0.451
+slow_1p08V_125C 0.163 0.048 0.439  0.246         0.189 (0.155)
+fast_1p32V_m40C 0.220 0.179 0.576  0.165         0.295
+=============== ===== ===== ====== ============= =============
 
 =============== ============= ============= ============= =============
 corner          a21oi_2       buf_8         inv_1         nand2_1
@@ -564,7 +591,27 @@ tt_025C_1v40    0.289 (out)   0.276 (0.278) 0.115         0.283 (0.665)
 tt_125C_1v40    0.319         0.187         0.077         0.204
 =============== ============= ============= ============= =============
 
-The worst IHP item is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.15 ps against 40.54 ps at 1486 ps and 3.461 fF, between grid points. At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
+The worst IHP item is sg13g2_mux2_1's default S rise delay at typ_0p96V_125C, slew 1815 ps and load 73.39 fF, between grid points, where the table gives 799.1 ps and ngspice 810.6 to 834 ps over the two data states. The default group takes its rise tables from one data state, and there the other is slower (see "Liberty file"). The worst of the other IHP cells is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.15 ps against 40.54 ps at 1486 ps and 3.461 fF, between grid points. At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
+
+For sg13g2_mux2_1 the table below gives the worst ratio per arc. The arcs without a side state are the default groups.
+
+=============== ======= ======= ======= ======= ======= ======= ======= ======= =======
+corner          A0      A0,A1=0 A0,A1=1 A1      A1,A0=0 A1,A0=1 S       S,A0=0  S,A0=1
+=============== ======= ======= ======= ======= ======= ======= ======= ======= =======
+typ_1p20V_m40C  0.289   0.289   0.058   0.182   0.224   0.470   0.370   0.197   0.118
+typ_1p20V_25C   0.582   0.338   0.155   0.332   0.258   0.271   0.232   0.447   0.474
+typ_1p20V_125C  0.241   0.207   0.306   0.149   0.324   0.252   0.454   0.237   0.310
+typ_1p08V_m40C  0.452   0.230   0.226   0.260   0.057   0.178   0.312   0.226   0.179
+typ_1p08V_25C   0.412   0.330   0.219   0.221   0.163   0.156   0.289   0.225   0.303
+typ_1p08V_125C  0.454   0.268   0.158   0.203   0.180   0.233   0.287   0.246   0.391
+typ_0p96V_m40C  0.180   0.200   0.092   0.297   0.257   0.223   0.236   0.337   0.362
+typ_0p96V_25C   0.234   0.162   0.156   0.330   0.234   0.073   0.122   0.112   0.195
+typ_0p96V_125C  0.174   0.428   0.244   0.269   0.400   0.200   0.837   0.160   0.306
+slow_1p08V_125C 0.403   0.439   0.117   0.265   0.093   0.091   0.395   0.276   0.101
+fast_1p32V_m40C 0.576   0.195   0.357   0.282   0.186   0.213   0.236   0.143   0.410
+=============== ======= ======= ======= ======= ======= ======= ======= ======= =======
+
+A column names the related pin and the side state that it shows. The A0 arcs also hold S = 0 and the A1 arcs S = 1, and the S arcs with A0 = 0 hold A1 = 1 and those with A0 = 1 hold A1 = 0.
 
 The pin capacitance, leakage and energy items pass within signoff's factor of 1.35, except for the sky130 leakage states listed in signoff/pending. At typ_1p20V_25C sg13g2_buf_1's pin capacitance is 2.634 fF against 2.637 fF of charge over swing in ngspice, its leakage 96.96 pW against 96.96 pW, and its energy from A 11.31 fJ against 11.41 fJ (slew 10 ps, load 0.5 fF). At tt_025C_1v80 sky130_fd_sc_hd__buf_8's pin capacitance is 7.165 fF against 7.34 fF and its energy 104.1 fJ against 110.3 fJ, 5.6% low. The switching energy from A of sg13g2_nor2_2 is 11.35 fJ against 11.65 fJ and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ. The pin capacitances of the two-input cells lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.68 fF against 4.305 to 5.8 fF), because the Liberty value is taken on the arc's own side state. The written sky130 leakage is the cell's and no longer the gmin floor. a21oi_2's mean leakage at tt_025C_1v80 is 3.007 pW (14.94 pW at 1168521).
 
@@ -573,13 +620,13 @@ The reference check compares the written tables with the kit's shipped Liberty a
 =============== ============
 corner          median error
 =============== ============
-typ_1p20V_25C   5.07%
-slow_1p08V_125C 4.51%
-fast_1p32V_m40C 5.09%
+typ_1p20V_25C   4.15%
+slow_1p08V_125C 3.56%
+fast_1p32V_m40C 4.43%
 tt_025C_1v80    6.45%
 =============== ============
 
-At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. In ``.ci/run`` at commit af86a43 signoff's fault run caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.6 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.982 fF.
+At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. The IHP medians were 5.07%, 4.51% and 5.09% at commit af86a43, before mux2_1 was written, and its entries lie closer to the kit's tables than the other cells' (sg13g2_inv_4 lies furthest at every compared corner, at 7.1 to 8.54%). In ``.ci/run`` at commit 3a80469 signoff's fault runs caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.6 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.982 fF, and the lengthened output pull-up of mux2_1 at typ_1p20V_25C on its A0 rise delay with A1 = 0 and S = 0, 191.4 ps against 162.2 ps at 284.3 ps and 1.468 fF.
 
 
 Yosys mapping
@@ -591,4 +638,4 @@ Yosys mapping
 Present limits
 ==============
 
-sg13g2_mux2_1 and sky130_fd_sc_hd__ebufn_4 stand in signoff/pending, because their output stages take the output of another stage off the arc's path as a side input (sb of the mux, the enable inverter's output of ebufn_4), which the solver does not hold yet, and ebufn_4 is three-state. The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one sky130 corner take longer than the architecture's 30 s. Three-state arcs, the disabled-output capacitance and the comparison of the output capacitance with an AC analysis are not built, and each has its row in signoff/pending.
+sky130_fd_sc_hd__ebufn_4 stands in signoff/pending, because three-state outputs, their enable and disable arcs and the disabled-output capacitance are not built yet. The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The comparison of the output capacitance with an AC analysis is not built, and it has its row in signoff/pending.

@@ -35,15 +35,15 @@ def counting(command, *args, **kwargs):
 
 kit = kits.load_kit("ihp-sg13g2")
 corner = kit.corner("typ_1p20V_25C")
-paths = netlist.extract(kit, kit.cells, folder=sys.argv[1])
-again = netlist.extract(kit, kit.cells, folder=sys.argv[1])
+paths = netlist.extract(kit, kit.cells)
+again = netlist.extract(kit, kit.cells)
 truths = {}
 for name, path in paths.items():
     cell = netlist.parse_cell(path, name)
     truths[name] = netlist.verilog_truth(kit, name, cell.inputs, cell.outputs)
 ngspice.subprocess.run = counting
 models = csm.characterise(kit, corner, paths, truths)
-models["sg13g2_mux2_1"].save(sys.argv[2])
+models["sg13g2_mux2_1"].save(sys.argv[1])
 runs = [dict(title=deck.splitlines()[0],
              includes=[line.split(None, 1)[1] for line in deck.splitlines() if line.startswith(".include ")],
              text=deck) for deck in decks]
@@ -60,8 +60,9 @@ def work(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def extracted(kit, work):
-    folder = work / "extracted"
-    folder.mkdir()
+    # the copy's own build/extracted, as signoff's copy of the project holds it
+    folder = work / "copy" / "build" / "extracted"
+    folder.mkdir(parents=True)
     for name, path in netlist.extract(kit, kit.cells).items():
         shutil.copy(path, folder / path.name)
     return {name: folder / f"{name}.spice" for name in kit.cells}
@@ -83,21 +84,22 @@ def build(work):
 
 
 @pytest.fixture(scope="module")
-def clean_models(kit, corner, extracted, build):
+def clean_models(kit, corner, build):
+    # the project's own netlists, whose runs the build has cached
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("FLATNETDRIVE_BUILD", str(build))
-        return characterise_cells(kit, corner, dict(extracted))
+        return characterise_cells(kit, corner, netlist.extract(kit, kit.cells))
 
 
 @pytest.fixture(scope="module")
 def lengthened(work, extracted, build, clean_models):
-    copy = work / "copy"
+    copy = extracted[MUX].parent.parent.parent
     for folder in ("flatnetdrive", "signoff"):
         shutil.copytree(kits.ROOT / folder, copy / folder)
     applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     model = work / "lengthened.npz"
-    proc = subprocess.run([sys.executable, "-c", PROBE, str(extracted[MUX].parent), str(model)], cwd=copy,
+    proc = subprocess.run([sys.executable, "-c", PROBE, str(model)], cwd=copy,
                           capture_output=True, text=True, env=dict(os.environ, FLATNETDRIVE_BUILD=str(build)))
     assert proc.returncode == 0, proc.stderr[-3000:]
     found = json.loads(proc.stdout.splitlines()[-1])
@@ -139,7 +141,8 @@ def test_patch_lengthens_exactly_the_output_pull_up(lengthened, extracted):
 
 
 def test_only_the_lengthened_cell_runs_again(lengthened):
-    # the other four cells' decks are the clean run's text, so the cache serves them
+    # the other four cells' decks name their netlists inside the copy, which the cache keys
+    # count from the copy's root, so the project's cached runs serve them
     runs = lengthened["runs"]
     titles = [run["title"] for run in runs]
     assert len(runs) == 5, titles
