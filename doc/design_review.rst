@@ -414,3 +414,11 @@ Bringing sg13g2_mux2_1 into the build raised the cases below.
      - A default group holds one state per output edge, so where the other state is slower its tables lie below signoff's slowest state. At typ_0p96V_125C the default S rise between grid points gives 799.1 ps against 810.6 to 834 ps over the two data states (slew 1815 ps, load 73.39 fF), 0.84 of the bound.
      - Not changed. It passes signoff, and the choice by the probe keeps the tables smooth (see "Liberty file" in "Characterisation method").
      - signoff arcs at commit 875759b.
+   * - M6
+     - The whole build of both kits took 22 min 6 s and 24 min 44 s in ``.ci/run`` at commit 3a80469 (the first while four benchmarks ran on other cores), against the architecture's 22 min. The IHP build alone took 13 to 16 min, and each kit left one worker idle while the last corner's sessions ran.
+     - A corner's Liberty tables are queued as soon as its sessions end. Branches that differ only in their inner diffusion share one current sweep (the A0 and A1 devices of mux2_1's data stage in each network, and two pull-down branches of a21oi_2), which leaves their tables within 5e-10 of separate sweeps.
+     - ``tests/test_twin_branches.py``. The build times of ``.ci/run`` are given in "Characterisation method".
+   * - M7
+     - The charge ramps of all branches of a session run in one transient, whose time steps every copy shares, so the order of the branches in the deck moves single entries of the charge tables. The sky130 session of tt_025C_1v80 with its cells in the kit's order (as ``flatnetdrive benchmark`` wrote it) and in sorted order (as the build writes it) gave charge tables that differ by up to 7.2% of a table's largest value at one entry (the bulk row of a21oi_2's floating pull-up branch, its outer node ramped through half the supply), 0.4% at the 99th percentile and 3e-5 at the median. Two runs of the same deck agree exactly.
+     - Listed as ``flatnetdrive:miss:charge-ramp-order``. The build always writes a session in one order, so its models and the signoff results are reproducible, while the benchmark's models are not the build's. signoff sees no timing item fail from it, but the charge tables carry this much of the transient's step control.
+     - Found by comparing the models of the benchmark and of the build at commit 3a80469, and two uncached runs of the build's deck, which agree exactly. No test holds it yet.

@@ -63,7 +63,7 @@ sg13g2_buf_1   pull-down X to VSS over (net1, X)      net1 (X0)
 sg13g2_buf_1   pull-up   X to VDD over (net1, X)      net1 (X1)
 ============== ========= ============================ =========================================
 
-The tables are held per branch. A segment's current is the sum of its branches' currents, and its charges the sums of their charges, because parallel devices between the same nodes carry their own currents and charges. A segment over (A, B, Y) therefore needs two 2-D branch tables and never a 3-D sweep. Each branch table is keyed by the device model, the widths and lengths of its fingers, the finger count, the diffusion area and perimeter summed at each of its nodes, and whether it is floating, so equal branches are measured once per corner. The A and B pull-down branches of sg13g2_nor2_2 share one key, and so do the A and B pull-up branches of sg13g2_nand2_1, which gives eight distinct branch tables for those three cells at each corner and twelve with sg13g2_buf_1.
+The tables are held per branch. A segment's current is the sum of its branches' currents, and its charges the sums of their charges, because parallel devices between the same nodes carry their own currents and charges. A segment over (A, B, Y) therefore needs two 2-D branch tables and never a 3-D sweep. Each branch table is keyed by the device model, the widths and lengths of its fingers, the finger count, the diffusion area and perimeter summed at each of its nodes, and whether it is floating, so equal branches are measured once per corner. The A and B pull-down branches of sg13g2_nor2_2 share one key, and so do the A and B pull-up branches of sg13g2_nand2_1, which gives eight distinct branch tables for those three cells at each corner and twelve with sg13g2_buf_1. Branches that differ only in the diffusion of their inner node share one current sweep, because the current is read at the outer node and the inner junction returns its current to the bulk. The A0 and A1 devices of sg13g2_mux2_1's data stage pair up this way in each network, and so do two pull-down branches of sky130_fd_sc_hd__a21oi_2. Their charges are still ramped apart. In ``tests/test_twin_branches.py`` the outer currents of each mux pair agree to the nine digits that ngspice prints at three operating points, from 0.56 pA with the device off to 253 uA.
 
 
 Rail-referenced coordinates
@@ -471,7 +471,7 @@ Every worker process has its own run folder for each kit (``build/run/KIT/wPID/`
 
 A run has no time-out. Its limits are counts, namely the iteration limits of the deck (``itl1`` and ``itl2``) and the solver's limit on step attempts.
 
-The build runs one process per corner for the sessions and for the Liberty tables, with as many workers as ``--jobs``. The nominal index is refined in between, one process per cell. numpy's BLAS keeps to one thread in every process, because the workers already fill the cores.
+The build runs one process per corner for the sessions and one for the Liberty tables, with as many workers as ``--jobs``, in one pool. When the committed index holds every cell, a corner's tables are queued as soon as its sessions end, so no worker waits for the last corner's sessions. A cell that the index lacks is refined at the nominal corner after all sessions, one process per cell, and every corner's tables follow. numpy's BLAS keeps to one thread in every process, because the workers already fill the cores.
 
 A session's runs are cached like any other run. A cell whose netlist changes gets a new cell-state run, and new segment runs only where its branches changed. The other cells' runs keep their text and are taken from the cache, as a test that lengthens one device of sg13g2_nand2_1 shows by the decks it asks for.
 
@@ -526,7 +526,7 @@ Every corner measures 24 distinct branch tables for 24 segments. Starting the st
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
-In ``.ci/run`` on a fresh clone at commit af86a43 with an empty HOME under ``taskset -c 0,1``, the whole job took 17 min 2 s (24 min 52 s at commit b040166, with a21oi_2 left out at three corners), against the architecture's 55 min.
+In ``.ci/run`` on a fresh clone at commit 3a80469 with an empty HOME under ``taskset -c 0,1``, the whole job took 38 min 55 s (17 min 2 s at commit af86a43, before mux2_1 was written), against the architecture's 55 min. A pytest run of its own used two other cores for about eight of those minutes.
 
 .. list-table::
    :header-rows: 1
@@ -536,22 +536,24 @@ In ``.ci/run`` on a fresh clone at commit af86a43 with an empty HOME under ``tas
      - time
      - detail
    * - Python environment, pending list
-     - 47 s
+     - 62 s
      -
    * - build, 2 workers, empty run cache
-     - 11 min 12 s
-     - IHP 215 s (sessions 23 to 29 s per corner), sky130 455 s (sessions 57 to 69 s, Liberty 28 to 33 s per corner)
-   * - pytest, 522 tests
-     - 2 min 27 s
-     -
+     - 24 min 44 s
+     - IHP 955 s (sessions 86 to 117 s, Liberty 45 to 71 s per corner), sky130 528 s (sessions 65 to 87 s, Liberty 29 to 42 s per corner)
+   * - pytest, 583 tests
+     - 5 min 51 s
+     - ``tests/test_fault_length.py`` about 2 min of it
    * - ``signoff run signoff/ihp-sg13g2.toml``
-     - 39 s
-     -
+     - 4 min 28 s
+     - the fault build and its checks 168 s
    * - ``signoff run signoff/sky130hd.toml``
-     - 1 min 58 s
-     - the fault build and its checks 78 s
+     - 2 min 50 s
+     - the fault build and its checks 107 s
 
-The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and the sky130 fault build starts from it too. The two sky130 corners left out whole take no time.
+The build exceeded the architecture's 22 min for both kits, and so the build queues each corner's tables as soon as its sessions end and shares current sweeps between branches that differ only at their inner node (see "Segments" and "ngspice runs and the cache"). Their effect is not in the table above.
+
+The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and both fault builds start from it too. The two sky130 corners left out whole take no time.
 
 
 Results

@@ -3,7 +3,7 @@ import json
 import os
 import re
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -215,51 +215,58 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
 
     paths, truths = _prepare(kit, needed)
 
-    session = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_characterise_corner, kit.name, corner,
-                               {c: paths[c] for c in cells_}, truths)
-                   for corner, cells_ in plan.items() if cells_]
-        for future in futures:
-            corner, elapsed = future.result()
-            session[corner] = elapsed
-            log(f"characterised {kit.name} {corner} in {elapsed:.1f} s")
-
     thresholds = kits.liberty_header(kit.shipped_liberty())
     nominal = kit.nominal
     committed = read_index(index_path(kit.name), kit)
-    index = {}
+    index = {cell: committed[cell] for cell in needed if cell in committed}
     solved = {}
     fresh = [cell for cell in needed if cell not in committed]
-    if fresh and nominal not in corners:
-        with ProcessPoolExecutor(max_workers=1) as pool:
-            pool.submit(_characterise_corner, kit.name, nominal,
-                        {c: paths[c] for c in needed}, truths).result()
-    index_start = time.perf_counter()
-    for cell in needed:
-        if cell in committed:
-            index[cell] = committed[cell]
+    session = {}
+    lib_times = {}
+    report = {}
+    index_time = 0.0
+
+    def written(future):
+        corner, elapsed, arcs_report = future.result()
+        lib_times[corner] = elapsed
+        report[corner] = arcs_report
+        log(f"wrote {kit.name} {corner} Liberty in {elapsed:.1f} s")
+
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        characterised = [pool.submit(_characterise_corner, kit.name, corner, {c: paths[c] for c in cells_}, truths)
+                         for corner, cells_ in plan.items() if cells_]
+        # with every cell in the committed index, a corner's tables start as soon as its models
+        # are saved, so no worker waits for the last corner's sessions
+        tables = [] if fresh else [pool.submit(_liberty_corner, kit.name, corner, [], index)
+                                   for corner, cells_ in plan.items() if not cells_]
+        for future in as_completed(characterised):
+            corner, elapsed = future.result()
+            session[corner] = elapsed
+            log(f"characterised {kit.name} {corner} in {elapsed:.1f} s")
+            if not fresh:
+                tables.append(pool.submit(_liberty_corner, kit.name, corner, plan[corner], index))
+        for future in tables:
+            written(future)
+
     if fresh:
+        if nominal not in corners:
+            with ProcessPoolExecutor(max_workers=1) as pool:
+                pool.submit(_characterise_corner, kit.name, nominal,
+                            {c: paths[c] for c in needed}, truths).result()
+        index_start = time.perf_counter()
         log(f"{', '.join(fresh)}: not in {index_path(kit.name).relative_to(kits.ROOT)}, "
             f"refined at {nominal}")
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {cell: pool.submit(nominal_index, kit, cell, thresholds) for cell in fresh}
             for cell, future in futures.items():
                 index[cell], solved[cell] = future.result()
-    index_time = time.perf_counter() - index_start
-
-    lib_times = {}
-    report = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # the nominal corner's tables reuse the points its index solved
-        futures = [pool.submit(_liberty_corner, kit.name, corner, cells_, index,
-                               solved if corner == nominal else None)
-                   for corner, cells_ in plan.items()]
-        for future in futures:
-            corner, elapsed, arcs_report = future.result()
-            lib_times[corner] = elapsed
-            report[corner] = arcs_report
-            log(f"wrote {kit.name} {corner} Liberty in {elapsed:.1f} s")
+        index_time = time.perf_counter() - index_start
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            # the nominal corner's tables reuse the points its index solved
+            for future in [pool.submit(_liberty_corner, kit.name, corner, cells_, index,
+                                       solved if corner == nominal else None)
+                           for corner, cells_ in plan.items()]:
+                written(future)
 
     total = time.perf_counter() - times["start"]
     summary = dict(kit=kit.name, jobs=jobs, session_s=session, index_s=index_time, refined=fresh,

@@ -611,6 +611,16 @@ def _charge_tables(deck, tables):
     return found
 
 
+def current_key(key):
+    """A branch key without the diffusion of the inner node.
+
+    The current tables are read at the outer node, and the inner node's junction returns its
+    current to the bulk, so branches that differ only there share one sweep (the A0 and A1
+    devices of sg13g2_mux2_1's data stage).
+    """
+    return " ".join(word for word in key.split() if not word.startswith("inner="))
+
+
 def session_groups(kit, names):
     # sky130's cells share one session per corner, five ngspice runs instead of five per cell
     if kit.name == "ihp-sg13g2":
@@ -683,7 +693,13 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         if fresh:
             for kind, reader in (("currents", _current_tables), ("charges", _charge_tables)):
                 branch_deck = BranchDeck(kit, corner, kind)
+                first = {}
                 for number, branch in enumerate(fresh):
+                    # branches that differ only at their inner node carry the same current
+                    twin = first.setdefault(current_key(branch.key), branch.key)
+                    if kind == "currents" and twin != branch.key:
+                        branch_deck.copies[branch.key] = (branch, branch_deck.copies[twin][1])
+                        continue
                     getattr(branch_deck, f"add_{kind}")(number, branch)
                 result = ngspice.run(branch_deck.text(), kit.name, branch_deck.outputs(), cache=cache,
                                      init=kit.spice_init, keep=branch_deck.keep())
