@@ -526,7 +526,7 @@ Every corner measures 24 distinct branch tables for 24 segments. Starting the st
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
-In ``.ci/run`` on a fresh clone at commit 3a80469 with an empty HOME under ``taskset -c 0,1``, the whole job took 38 min 55 s (17 min 2 s at commit af86a43, before mux2_1 was written), against the architecture's 55 min. A pytest run of its own used two other cores for about eight of those minutes.
+In ``.ci/run`` on a fresh clone at commit bf8a827 with an empty HOME under ``taskset -c 0,1``, the whole job took 34 min 25 s (17 min 2 s at commit af86a43, before mux2_1 was written), against the architecture's 55 min.
 
 .. list-table::
    :header-rows: 1
@@ -536,22 +536,22 @@ In ``.ci/run`` on a fresh clone at commit 3a80469 with an empty HOME under ``tas
      - time
      - detail
    * - Python environment, pending list
-     - 62 s
+     - 54 s
      -
    * - build, 2 workers, empty run cache
-     - 24 min 44 s
-     - IHP 955 s (sessions 86 to 117 s, Liberty 45 to 71 s per corner), sky130 528 s (sessions 65 to 87 s, Liberty 29 to 42 s per corner)
-   * - pytest, 583 tests
-     - 5 min 51 s
-     - ``tests/test_fault_length.py`` about 2 min of it
+     - 19 min 42 s
+     - IHP 676 s (sessions 56 to 84 s, Liberty 42 to 64 s per corner), sky130 505 s (sessions 62 to 82 s, Liberty 30 to 47 s per corner)
+   * - pytest, 586 tests
+     - 6 min 12 s
+     -
    * - ``signoff run signoff/ihp-sg13g2.toml``
-     - 4 min 28 s
-     - the fault build and its checks 168 s
+     - 4 min 44 s
+     - the fault build and its checks 175 s
    * - ``signoff run signoff/sky130hd.toml``
-     - 2 min 50 s
-     - the fault build and its checks 107 s
+     - 2 min 53 s
+     - the fault build and its checks 108 s
 
-The build exceeded the architecture's 22 min for both kits, and so the build queues each corner's tables as soon as its sessions end and shares current sweeps between branches that differ only at their inner node (see "Segments" and "ngspice runs and the cache"). Their effect is not in the table above.
+At commit 3a80469, before the build queued each corner's tables as its sessions ended and before twin branches shared their current sweeps, the build took 24 min 44 s in the same job (IHP 955 s, sky130 528 s), against the architecture's 22 min, while a pytest run used two other cores for about eight minutes. The tests took 6 min 12 s there, over the architecture's 6 min. With the S-arc transients of ``tests/test_select_arcs.py`` run two at a time, the same tests took 5 min 38 s on that build under ``taskset -c 0,1``, with the run cache cut back to the build's own runs.
 
 The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and both fault builds start from it too. The two sky130 corners left out whole take no time.
 
@@ -559,7 +559,7 @@ The build does not refine the nominal index, which the committed ``lib/KIT/index
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit 3a80469, on the build of every corner. The IHP verdict is ``SIGNOFF PASS`` and the sky130 verdict ``SIGNOFF OPEN``. The checks logic, reference, rebuilt and faults pass for both kits, and liberty and arcs for IHP. The sky130 liberty check passes except for the ``present`` items that signoff/pending lists. All 1655 items of the IHP arcs check pass, and 923 of the 936 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit 3a80469, on the build of every corner, and the run at commit bf8a827 gave the same figures. The IHP verdict is ``SIGNOFF PASS`` and the sky130 verdict ``SIGNOFF OPEN``. The checks logic, reference, rebuilt and faults pass for both kits, and liberty and arcs for IHP. The sky130 liberty check passes except for the ``present`` items that signoff/pending lists. All 1655 items of the IHP arcs check pass, and 923 of the 936 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes.
 
 The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the delay error is taken against its slowest side state, as signoff judges it, and a slew error counts only outside the range of the side states' slews. Every figure of the cells written before equals that of commit af86a43, and those of commit 1168521, before the states started from the operating point, follow in parentheses where they differ. "out" marks a cell that was left out then.
 

@@ -76,24 +76,29 @@ def relative(value, reference):
     return abs(value / reference - 1)
 
 
-@pytest.fixture(scope="module")
-def branch_currents(spice, reference_models, corner, branches):
-    vdd = corner.vdd
+def outer_sources(spice, reference_models, copies, vdd):
+    """Current of the outer node's source of each copy, tag -> (branch, frame levels), at one operating point."""
     lines = []
-    vectors = []
-    for number, place in enumerate(BRANCHES):
-        branch = branches[place]
-        lines += branch_lines(branch, f"b{number}", frame_point(branch, vdd), vdd)
-        vectors.append(f"i(vb{number}o)")
+    for tag, (branch, levels) in copies.items():
+        lines += branch_lines(branch, tag, levels, vdd)
+    vectors = [f"i(v{tag}o)" for tag in copies]
     deck = "\n".join(["* branch currents at one operating point", reference_models, *lines,
                       ".control", "set wr_singlescale", "set wr_vecnames", "op",
                       "wrdata op.txt " + " ".join(vectors), "quit", ".endc", ".end"])
     names, rows = spice(deck, "op.txt")
+    return {tag: float(rows[0, names.index(vector)]) for tag, vector in zip(copies, vectors)}
+
+
+@pytest.fixture(scope="module")
+def branch_currents(spice, reference_models, corner, branches):
+    vdd = corner.vdd
+    copies = {f"b{number}": (branches[place], frame_point(branches[place], vdd))
+              for number, place in enumerate(BRANCHES)}
+    sources = outer_sources(spice, reference_models, copies, vdd)
     currents = {}
-    for place, vector in zip(BRANCHES, vectors):
+    for place, tag in zip(BRANCHES, copies):
         # ngspice counts a source current into its positive node, so out of the device
-        source = float(rows[0, names.index(vector)])
-        currents[place] = -source if place[1] == "pull_down" else source
+        currents[place] = -sources[tag] if place[1] == "pull_down" else sources[tag]
     return currents
 
 

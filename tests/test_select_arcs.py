@@ -1,4 +1,5 @@
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,12 +43,17 @@ def select_arc(model, side):
 @pytest.fixture(scope="module")
 def truth(kit, thresholds, mux_models, mux_netlist):
     found = {}
-    for corner, points in CORNERS.items():
-        for side in STATES:
-            arc = select_arc(mux_models[corner], side)
-            cases = [(slew, load, rising) for rising in EDGES for slew, load in points]
-            results = transient.arc_edges(kit, kit.corner(corner), str(mux_netlist), MUX, arc, thresholds, cases)
-            for (slew, load, rising), result in zip(cases, results):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {}
+        for corner, points in CORNERS.items():
+            for side in STATES:
+                arc = select_arc(mux_models[corner], side)
+                cases = [(slew, load, rising) for rising in EDGES for slew, load in points]
+                run = pool.submit(transient.arc_edges, kit, kit.corner(corner), str(mux_netlist), MUX, arc,
+                                  thresholds, cases)
+                runs[corner, side] = cases, run
+        for (corner, side), (cases, run) in runs.items():
+            for (slew, load, rising), result in zip(cases, run.result()):
                 found[corner, side, rising, slew, load] = result
     return found
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from flatnetdrive import csm, netlist
-from test_segment_tables import branch_lines
+from test_segment_tables import outer_sources
 
 FIXTURE = Path(__file__).parent / "fixtures" / "sg13g2_mux2_1.spice"
 # shares of vdd in the network's frame: on, in saturation, and off with the inner node high
@@ -40,25 +40,19 @@ def test_current_key_drops_only_the_inner_diffusion():
 @pytest.fixture(scope="module")
 def outer_currents(spice, reference_models, corner, twins):
     vdd = corner.vdd
-    lines = []
-    vectors = []
+    copies = {}
     for group_number, group in enumerate(twins):
         for member, branch in enumerate(group):
             for point_number, point in enumerate(POINTS):
-                tag = f"t{group_number}m{member}p{point_number}"
-                lines += branch_lines(branch, tag, {role: share * vdd for role, share in point.items()}, vdd)
-                vectors.append(f"i(v{tag}o)")
-    deck = "\n".join(["* twin branches at three operating points", reference_models, *lines,
-                      ".control", "set wr_singlescale", "set wr_vecnames", "op",
-                      "wrdata op.txt " + " ".join(vectors), "quit", ".endc", ".end"])
-    names, rows = spice(deck, "op.txt")
-    return {vector: float(rows[0, names.index(vector)]) for vector in vectors}
+                levels = {role: share * vdd for role, share in point.items()}
+                copies[f"t{group_number}m{member}p{point_number}"] = (branch, levels)
+    return outer_sources(spice, reference_models, copies, vdd)
 
 
 def test_twins_carry_the_same_outer_current(twins, outer_currents):
     for group_number, group in enumerate(twins):
         for point_number, point in enumerate(POINTS):
-            first, second = (outer_currents[f"i(vt{group_number}m{member}p{point_number}o)"] for member in (0, 1))
+            first, second = (outer_currents[f"t{group_number}m{member}p{point_number}"] for member in (0, 1))
             assert first != 0.0, point
             assert abs(first - second) <= 1e-9 * abs(first), \
                 f"{group[0].network} {point}: {first:.6e} A against {second:.6e} A"
