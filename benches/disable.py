@@ -1,0 +1,327 @@
+import math
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "sky130hd"
+CELL = "sky130_fd_sc_hd__ebufn_4"
+OUTPUT = "Z"
+ENABLE = "TE_B"
+SETTINGS = ("slew", "load", "input_pct", "slew_low_pct", "slew_high_pct", "slew_derate")
+DELAYS = ("held_0_to_z", "held_1_to_z", "pull_0_to_z", "pull_1_to_z")
+THRESHOLDS = {
+    "input_pct": "input_threshold_pct_rise",
+    "slew_low_pct": "slew_lower_threshold_pct_rise",
+    "slew_high_pct": "slew_upper_threshold_pct_rise",
+    "slew_derate": "slew_derate_from_library",
+}
+TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+# deck figures
+
+def read_figures(log, names):
+    """The values that the deck printed as `name = number`, each exactly once or repeated equal."""
+    if not log.is_file():
+        raise BenchError(f"deck log not found: {log}")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match and match.group(1) in names:
+            value = number(match.group(2), f"{log}: {match.group(1)}")
+            if found.setdefault(match.group(1), value) != value:
+                raise BenchError(f"{log}: {match.group(1)} printed twice with different values")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{log} lacks {', '.join(missing)}; the deck failed or printed them otherwise")
+    return found
+
+
+# liberty reading
+
+SKIPPED = r'\s+|\\[ \t]*\r?\n|/\*.*?\*/|//[^\n]*'
+TOKEN = re.compile(SKIPPED + r'|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    simple: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, args=None):
+        return [g for g in self.groups if g.kind == kind and (args is None or g.args == args)]
+
+
+def tokens(text, path):
+    position = 0
+    out = []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise BenchError(f"{path}: cannot read Liberty at character {position}")
+        word = match.group(0)
+        position = match.end()
+        if re.fullmatch(SKIPPED, word, re.S):
+            continue
+        out.append(word)
+    return out
+
+
+def unquote(word):
+    return word[1:-1] if word.startswith('"') else word
+
+
+def parse_liberty(text, path="Liberty"):
+    words = tokens(text, path)
+    position = 0
+
+    def expect(symbol):
+        nonlocal position
+        if position >= len(words) or words[position] != symbol:
+            seen = words[position] if position < len(words) else "the end"
+            raise BenchError(f"{path}: expected {symbol!r}, found {seen!r}")
+        position += 1
+
+    def body(group):
+        nonlocal position
+        while position < len(words) and words[position] != "}":
+            name = words[position]
+            position += 1
+            if position < len(words) and words[position] == ":":
+                position += 1
+                start = position
+                while position < len(words) and words[position] != ";":
+                    position += 1
+                if position == start:
+                    raise BenchError(f"{path}: attribute {name} has no value")
+                group.simple[name] = " ".join(unquote(w) for w in words[start:position])
+                expect(";")
+            elif position < len(words) and words[position] == "(":
+                position += 1
+                args = []
+                while position < len(words) and words[position] != ")":
+                    if words[position] != ",":
+                        args.append(unquote(words[position]))
+                    position += 1
+                expect(")")
+                if position < len(words) and words[position] == "{":
+                    position += 1
+                    child = Group(name, args)
+                    body(child)
+                    expect("}")
+                    group.groups.append(child)
+                else:
+                    expect(";")
+                    group.complex.setdefault(name, []).append(args)
+                if position < len(words) and words[position] == ";":
+                    position += 1
+            else:
+                raise BenchError(f"{path}: statement {name!r} is neither an attribute nor a group")
+
+    top = Group("file", [])
+    body(top)
+    if position != len(words):
+        raise BenchError(f"{path}: unbalanced '}}' in Liberty")
+    libraries = top.find("library")
+    if len(libraries) != 1:
+        raise BenchError(f"{path}: expected one library group, found {len(libraries)}")
+    return libraries[0]
+
+
+def read_liberty(path):
+    if not path.is_file():
+        raise BenchError(f"Liberty not found: {path}")
+    return parse_liberty(path.read_text(errors="replace"), path)
+
+
+def liberty_path(corner):
+    build = Path(os.environ.get("FLATNETDRIVE_BUILD") or ROOT / "build")
+    return build / "lib" / KIT / f"flatnetdrive_{KIT}_{corner}.lib"
+
+
+# units and thresholds
+
+def units(library):
+    time = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", library.simple.get("time_unit", ""))
+    if not time:
+        raise BenchError(f"library time_unit {library.simple.get('time_unit')!r} is missing or unknown")
+    cap = library.complex.get("capacitive_load_unit", [])
+    if len(cap) != 1 or len(cap[0]) != 2 or cap[0][1].lower() not in CAP_UNITS:
+        raise BenchError(f"library capacitive_load_unit {cap} is missing or unknown")
+    time_scale = float(time.group(1)) * TIME_UNITS[time.group(2)]
+    cap_scale = number(cap[0][0], "capacitive_load_unit") * CAP_UNITS[cap[0][1].lower()]
+    return time_scale, cap_scale
+
+
+def check_thresholds(library, settings):
+    for setting, attribute in THRESHOLDS.items():
+        if attribute not in library.simple:
+            raise BenchError(f"library header lacks {attribute}")
+        written = number(library.simple[attribute], attribute)
+        if abs(written - settings[setting]) > 1e-9 * max(1.0, abs(written)):
+            raise BenchError(f"library {attribute} is {written:g}, the deck assumes {settings[setting]:g}")
+
+
+# disable tables
+
+@dataclass
+class Table:
+    slews: list
+    loads: list
+    values: list
+
+    def at(self, slew, load):
+        rows, row_weights = weights(self.slews, slew, "slew")
+        columns, column_weights = weights(self.loads, load, "load")
+        return sum(rw * cw * self.values[r][c]
+                   for r, rw in zip(rows, row_weights) for c, cw in zip(columns, column_weights))
+
+
+def weights(axis, point, name):
+    """Neighbours of a point on an axis and their linear weights; a one-point axis is constant."""
+    if len(axis) == 1:
+        return [0], [1.0]
+    span = axis[-1] - axis[0]
+    if not axis[0] - 1e-9 * span <= point <= axis[-1] + 1e-9 * span:
+        raise BenchError(f"bench {name} {point:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+    upper = next(k for k in range(1, len(axis)) if point <= axis[k] or k == len(axis) - 1)
+    share = (point - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    return [upper - 1, upper], [1.0 - share, share]
+
+
+def numbers(args, where):
+    out = []
+    for arg in args:
+        out += [number(word.strip(), where) for word in arg.split(",")]
+    return out
+
+
+def axis(table, template, key, where):
+    lists = table.complex.get(key) or (template.complex.get(key) if template else None)
+    if not lists or len(lists) != 1:
+        raise BenchError(f"{where} has no single {key}")
+    values = numbers(lists[0], f"{where} {key}")
+    if not values or any(b <= a for a, b in zip(values, values[1:])):
+        raise BenchError(f"{where} {key} is empty or not increasing: {values}")
+    return values
+
+
+def read_table(library, timing, kind, where):
+    found = timing.find(kind)
+    if len(found) != 1:
+        raise BenchError(f"{where} has {len(found)} {kind} tables, expected one")
+    table = found[0]
+    where = f"{where} {kind}"
+    name = table.args[0] if table.args else ""
+    values_lists = table.complex.get("values")
+    if not values_lists or len(values_lists) != 1:
+        raise BenchError(f"{where} has no single values attribute")
+    if name == "scalar":
+        values = numbers(values_lists[0], f"{where} values")
+        if len(values) != 1:
+            raise BenchError(f"{where} is scalar but holds {len(values)} values")
+        return Table([0.0], [0.0], [values])
+
+    templates = library.find("lu_table_template", [name])
+    if len(templates) != 1:
+        raise BenchError(f"{where}: template {name!r} not found")
+    template = templates[0]
+    variables = (template.simple.get("variable_1"), template.simple.get("variable_2"))
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise BenchError(f"{where}: template {name} has variables {variables}, expected input_net_transition "
+                         "then total_output_net_capacitance")
+    slews = axis(table, template, "index_1", where)
+    loads = axis(table, template, "index_2", where)
+    rows = [numbers([row], f"{where} values") for row in values_lists[0]]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise BenchError(f"{where}: values are not {len(slews)} rows of {len(loads)}")
+    return Table(slews, loads, rows)
+
+
+def disable_tables(library, cell=CELL):
+    """cell_rise (0 to Z) and cell_fall (1 to Z) of the output's three_state_disable group."""
+    cells = library.find("cell", [cell])
+    if len(cells) != 1:
+        raise BenchError(f"library has {len(cells)} cells named {cell}, expected one")
+    pins = cells[0].find("pin", [OUTPUT])
+    if len(pins) != 1:
+        raise BenchError(f"{cell} has {len(pins)} pins {OUTPUT}, expected one")
+    groups = [g for g in pins[0].find("timing") if g.simple.get("related_pin") == ENABLE
+              and g.simple.get("timing_type") == "three_state_disable"]
+    if len(groups) != 1:
+        raise BenchError(f"{cell} pin {OUTPUT} has {len(groups)} three_state_disable groups from {ENABLE}, "
+                         "expected one")
+    where = f"{cell} {ENABLE} to {OUTPUT} three_state_disable"
+    return read_table(library, groups[0], "cell_rise", where), read_table(library, groups[0], "cell_fall", where)
+
+
+# comparison
+
+def bound(kit=KIT):
+    path = ROOT / "signoff" / f"{kit}.limits.toml"
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)["limits"]
+        return limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read arc_error_pct and arc_error_ps from {path}: {error}") from None
+
+
+def ratio(model, truth, share, floor):
+    return abs(model - truth) / max(share * abs(truth), floor)
+
+
+def worst(pairs, share, floor):
+    return max(ratio(model, truth, share, floor) for model, truth in pairs)
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not folder or not corner:
+            raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+        figures = read_figures(Path(folder) / "run.log", SETTINGS + DELAYS)
+        library = read_liberty(liberty_path(corner))
+        check_thresholds(library, figures)
+        time_scale, cap_scale = units(library)
+        rise, fall = disable_tables(library)
+        slew, load = figures["slew"] / time_scale, figures["load"] / cap_scale
+        model = {"0_to_z": rise.at(slew, load) * time_scale, "1_to_z": fall.at(slew, load) * time_scale}
+        share, floor = bound()
+    except BenchError as error:
+        sys.exit(f"disable.py: {error}")
+
+    for edge, value in model.items():
+        print(f"model_{edge}_ps = {value * 1e12:.4f}")
+    for name in DELAYS:
+        print(f"{name}_ps = {figures[name] * 1e12:.4f}")
+    for measure in ("held", "pull"):
+        pairs = [(model[edge], figures[f"{measure}_{edge}"]) for edge in model]
+        print(f"{measure}_ratio = {worst(pairs, share, floor):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,150 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "disable.py"
+FIXTURE = ROOT / "tests" / "cases" / "ebufn_disable.lib"
+
+spec = importlib.util.spec_from_file_location("disable_bench", SCRIPT)
+disable = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(disable)
+
+SHARE, FLOOR = 0.05, 2e-12
+LOG = """\
+slew = 1.0000000000e-10
+load = 1.2500000000e-14
+input_pct = 5.0000000000e+01
+slew_low_pct = 2.0000000000e+01
+slew_high_pct = 8.0000000000e+01
+slew_derate = 1.0000000000e+00
+held_0_to_z = 8.0000000000e-11
+held_1_to_z = 3.6000000000e-11
+pull_0_to_z = 9.0000000000e-11
+pull_1_to_z = 2.0000000000e-11
+"""
+
+
+def fixture_tables(text=None):
+    library = disable.parse_liberty(text or FIXTURE.read_text(), "fixture")
+    return disable.disable_tables(library)
+
+
+def test_interpolates_in_the_last_interval():
+    rise, fall = fixture_tables()
+    # slew a third of the way from 0.05 to 0.2 ns, load half way from 0.005 to 0.02 pF
+    expected = (0.072 + 0.075) / 3 + (0.094 + 0.099) / 6
+    assert rise.at(0.1, 0.0125) == pytest.approx(expected, rel=1e-12)
+    assert rise.at(0.05, 0.005) == pytest.approx(0.072, rel=1e-12)
+    assert rise.at(0.2, 0.02) == pytest.approx(0.099, rel=1e-12)
+    assert fall.at(0.1, 0.0125) == pytest.approx(0.026 + 0.015 / 3, rel=1e-12)
+
+
+def test_refuses_to_extrapolate():
+    rise, _ = fixture_tables()
+    with pytest.raises(disable.BenchError, match="slew .* outside"):
+        rise.at(0.25, 0.01)
+    with pytest.raises(disable.BenchError, match="load .* outside"):
+        rise.at(0.1, 0.0005)
+
+
+@pytest.mark.parametrize("model, truth, above", [
+    (105.1e-12, 100e-12, True),
+    (104.9e-12, 100e-12, False),
+    (22.02e-12, 20e-12, True),
+    (21.98e-12, 20e-12, False),
+    (-5.02e-12, -3e-12, True),
+    (-4.98e-12, -3e-12, False),
+])
+def test_ratio_near_one(model, truth, above):
+    value = disable.ratio(model, truth, SHARE, FLOOR)
+    assert value == pytest.approx(1.0, abs=0.025)
+    assert (value > 1) is above
+
+
+def test_worst_of_two_edges():
+    larger = (106e-12, 100e-12)  # 1.2
+    smaller = (31e-12, 28e-12)  # 1.5
+    assert disable.worst([larger, smaller], SHARE, FLOOR) == pytest.approx(1.5)
+    assert disable.worst([smaller, larger], SHARE, FLOOR) == pytest.approx(1.5)
+    smaller = (29e-12, 28e-12)  # 0.5
+    assert disable.worst([larger, smaller], SHARE, FLOOR) == pytest.approx(1.2)
+    assert disable.worst([smaller, larger], SHARE, FLOOR) == pytest.approx(1.2)
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(disable.BenchError, match="Liberty not found"):
+        disable.read_liberty(tmp_path / "absent.lib")
+
+
+def test_missing_group():
+    text = FIXTURE.read_text().replace("three_state_disable", "three_state_enable")
+    with pytest.raises(disable.BenchError, match="0 three_state_disable groups"):
+        fixture_tables(text)
+
+
+def test_missing_table():
+    text = FIXTURE.read_text().replace("cell_fall (delay_3x3)", "fall_power (delay_3x3)")
+    with pytest.raises(disable.BenchError, match="0 cell_fall tables"):
+        fixture_tables(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"0.070, 0.072, 0.075"', '"0.070, 0.0x72, 0.075"'),
+    ('"0.070, 0.072, 0.075"', '"0.070, 0.072"'),
+    ('index_2 ("0.001, 0.005, 0.02")', 'index_2 ("0.001, 0.02, 0.005")'),
+    ('"0.090, 0.094, 0.099" \\', '"0.090, 0.094, nan" \\'),
+])
+def test_garbled_table(old, new):
+    text = FIXTURE.read_text()
+    assert old in text
+    with pytest.raises(disable.BenchError):
+        fixture_tables(text.replace(old, new, 1))
+
+
+def run_script(tmp_path, log=LOG, liberty=None):
+    build = tmp_path / "build"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    if liberty is not None:
+        path = build / "lib" / "sky130hd" / "flatnetdrive_sky130hd_tt_025C_1v80.lib"
+        path.parent.mkdir(parents=True)
+        path.write_text(liberty)
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt_025C_1v80", FLATNETDRIVE_BUILD=str(build))
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_script_prints_ratios(tmp_path):
+    result = run_script(tmp_path, liberty=FIXTURE.read_text())
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["model_0_to_z_ps"]) == pytest.approx(81.1667, abs=1e-3)
+    assert float(figures["model_1_to_z_ps"]) == pytest.approx(31.0, abs=1e-3)
+    # 0 to Z: 1.1667 / 4, 1 to Z: 5 / 2; pull 0 to Z: 8.8333 / 4.5, 1 to Z: 11 / 2
+    assert float(figures["held_ratio"]) == pytest.approx(2.5, abs=1e-3)
+    assert float(figures["pull_ratio"]) == pytest.approx(5.5, abs=1e-3)
+
+
+def test_script_fails_without_liberty(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "Liberty not found" in result.stderr
+
+
+def test_script_fails_on_a_missing_figure(tmp_path):
+    log = LOG.replace("pull_1_to_z = 2.0000000000e-11\n", "")
+    result = run_script(tmp_path, log=log, liberty=FIXTURE.read_text())
+    assert result.returncode != 0
+    assert "lacks pull_1_to_z" in result.stderr
+
+
+def test_script_fails_on_other_thresholds(tmp_path):
+    liberty = FIXTURE.read_text().replace("slew_lower_threshold_pct_rise : 20", "slew_lower_threshold_pct_rise : 10")
+    result = run_script(tmp_path, liberty=liberty)
+    assert result.returncode != 0
+    assert "slew_lower_threshold_pct_rise is 10" in result.stderr
