@@ -137,6 +137,8 @@ class CellModel:
     op_check: dict = field(default_factory=dict)
     node_voltages: dict = field(default_factory=dict)   # input vector -> net -> volts, output free
     leakage_gmin: float = None                          # gmin of the leakage runs reported
+    rail_voltages: dict = field(default_factory=dict)   # input vector -> rail -> net -> volts, outputs forced
+    disabled_cap: dict = field(default_factory=dict)    # output -> input vector -> (rise, fall) farad
 
     def save(self, path):
         meta = dict(cell=self.cell, corner=self.corner, vdd=self.vdd, temp=self.temp,
@@ -147,7 +149,10 @@ class CellModel:
                     tables=[[key, t.network, list(t.roles)] for key, t in self.tables.items()],
                     summary=list(self.summary), op_check=self.op_check,
                     node_voltages=[[list(k), v] for k, v in self.node_voltages.items()],
-                    leakage_gmin=self.leakage_gmin)
+                    leakage_gmin=self.leakage_gmin,
+                    rail_voltages=[[list(k), v] for k, v in self.rail_voltages.items()],
+                    disabled_cap={out: [[list(k), list(v)] for k, v in caps.items()]
+                                  for out, caps in self.disabled_cap.items()})
         arrays = {"meta": np.array(json.dumps(meta))}
         for number, tables in enumerate(self.tables.values()):
             arrays.update(tables.arrays(f"t{number}_"))
@@ -169,7 +174,10 @@ class CellModel:
                     {tuple(k): tuple(v) for k, v in meta["truth"]},
                     {tuple(k): v for k, v in meta["leakage_w"]},
                     meta["stages"], [tuple(w) for w in meta["wiring"]], {}, {}, meta["op_check"],
-                    {tuple(k): v for k, v in meta["node_voltages"]}, meta["leakage_gmin"])
+                    {tuple(k): v for k, v in meta["node_voltages"]}, meta["leakage_gmin"],
+                    {tuple(k): v for k, v in meta.get("rail_voltages", [])},
+                    {out: {tuple(k): tuple(v) for k, v in caps}
+                     for out, caps in meta.get("disabled_cap", {}).items()})
         for number, (key, network, roles) in enumerate(meta["tables"]):
             model.tables[key] = BranchTables.from_arrays(data, f"t{number}_", key, network, roles,
                                                          model.vdd)
@@ -179,6 +187,12 @@ class CellModel:
 
     def output_level(self, vector, output):
         return self.truth[tuple(vector)][self.outputs.index(output)]
+
+    def start_voltages(self, vector, rail=None):
+        """Node voltages of a cell state, with the outputs free or forced to a rail (0 or 1)."""
+        found = self.node_voltages if rail is None else {
+            key: levels[str(rail)] for key, levels in self.rail_voltages.items()}
+        return found.get(tuple(vector))
 
 
 def internal_nets(cell):
@@ -208,6 +222,25 @@ def sensitising_states(inputs, outputs, truth):
                 high = truth[tuple(state.get(p, 1) for p in inputs)][column]
                 if low != high and "z" not in (low, high):
                     yield output, pin, state, high == 1
+
+
+def three_state_states(inputs, outputs, truth):
+    """Every (output, input, side state, driven level, enabling edge rising) for which the input
+    switches the output between a level and high impedance."""
+    for output in outputs:
+        column = outputs.index(output)
+        for pin in inputs:
+            others = [p for p in inputs if p != pin]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, side))
+                low = truth[tuple(state.get(p, 0) for p in inputs)][column]
+                high = truth[tuple(state.get(p, 1) for p in inputs)][column]
+                if (low == "z") != (high == "z"):
+                    yield output, pin, state, high if low == "z" else low, low == "z"
+
+
+def has_three_state(truth):
+    return any(level in ("z", "x") for levels in truth.values() for level in levels)
 
 
 def summary_key(pin, output, side):
@@ -297,14 +330,18 @@ class _Deck:
 class StatesDeck(_Deck):
     """Whole-cell instances of a group of cells at every input vector."""
 
-    def add_cell_states(self, number, cell):
-        """Free output, and outputs forced to 0.3, 0.7 and 0.5 of the supply."""
+    def add_cell_states(self, number, cell, rails=False):
+        """Free output, and outputs forced to 0.3, 0.7 and 0.5 of the supply and, for a
+        three-state cell, to either rail, where an enable edge starts."""
         vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+        modes = [("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)]
+        if rails:
+            modes += [("r0", 0.0), ("r1", 1.0)]
         for index, vector in enumerate(vectors):
             levels = dict(zip(cell.inputs, vector))
-            for mode, forced in (("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)):
+            for mode, forced in modes:
                 tag = f"c{number}v{index}{mode}"
-                if mode == "f":
+                if mode in ("f", "r0", "r1"):
                     self.vectors += [f"v(x{tag}.{net})" for net in internal_nets(cell)]
                 nets = instance_nets(cell, tag, levels)
                 self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
@@ -336,12 +373,92 @@ class StatesDeck(_Deck):
         return {"states.raw": [v.lower() for v in self.vectors]}
 
 
+DISABLED_RAMP = (0.2e-9, 1.0e-9, 0.4e-9)     # hold, ramp, hold between the ramps
+
+
+class DisabledDeck(_Deck):
+    """Outputs of a three-state cell ramped rail to rail by a source, at every input vector
+    that leaves them high impedance."""
+
+    def add_cell(self, number, cell, truth):
+        hold, ramp, top = DISABLED_RAMP
+        points = [(0, 0), (hold, 0), (hold + ramp, 1), (hold + ramp + top, 1),
+                  (hold + 2 * ramp + top, 0), (2 * hold + 2 * ramp + top, 0)]
+        wave = "pwl(" + " ".join(f"{t:.6g} {level * self.vdd:.6g}" for t, level in points) + ")"
+        vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+        for index, vector in enumerate(vectors):
+            if "z" not in truth[vector]:
+                continue
+            tag = f"c{number}v{index}z"
+            levels = dict(zip(cell.inputs, vector))
+            self.lines.append(f"X{tag} {' '.join(instance_nets(cell, tag, levels))} {cell.name}")
+            self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
+            for output, level in zip(cell.outputs, truth[vector]):
+                if level == "z":
+                    self.lines.append(f"V{tag}{output} {tag}_{output} 0 {wave}")
+                    self.vectors.append(f"i(V{tag}{output})")
+
+    def text(self, cell_paths):
+        hold, ramp, top = DISABLED_RAMP
+        netlist = [f".include {path}" for path in cell_paths]
+        netlist += [f"VHI vhi 0 {self.vdd}"]
+        netlist += self.lines
+        models, osdi = self.kit.model_files()
+        header = ngspice.deck_header(f"flatnetdrive disabled outputs {self.kit.name} {self.corner.name}",
+                                     list(models) + list(osdi) + list(cell_paths))
+        return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol,
+                              models="\n".join(self.kit.model_lines(self.corner)),
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
+                              gmin=TIMING_GMIN, analysis=f"tran 2p {2 * hold + 2 * ramp + top:.6g} 0 2p",
+                              control=_raw_write("disabled"))
+
+    def outputs(self):
+        return ["disabled.raw"]
+
+    def keep(self):
+        return {"disabled.raw": ["time"] + [v.lower() for v in self.vectors]}
+
+
+def _read_disabled(table, number, cell, truth, vdd):
+    """Charge over the swing of every high-impedance output, rising and falling, in farad.
+
+    The plateau currents are leakage and are taken off before the charge is summed.
+    """
+    hold, ramp, top = DISABLED_RAMP
+    time = table["time"]
+    edges = {"rise": (hold, hold + ramp), "fall": (hold + ramp + top, hold + 2 * ramp + top)}
+    plateaus = [(0.5 * hold, hold), (hold + ramp + 0.5 * top, hold + ramp + top)]
+    found = {}
+    vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    for index, vector in enumerate(vectors):
+        for output, level in zip(cell.outputs, truth[vector]):
+            if level != "z":
+                continue
+            name = f"i(vc{number}v{index}z{output.lower()})"
+            if name not in table:
+                raise ModelError(f"{cell.name}: the disabled-output run lacks {name}")
+            current = -np.asarray(table[name], float)
+            if not np.all(np.isfinite(current)):
+                raise ModelError(f"{cell.name}: the disabled-output run of {output} is not finite")
+            leak = np.mean([np.mean(current[(time >= a) & (time <= b)]) for a, b in plateaus])
+            caps = []
+            for word, (begin, end) in edges.items():
+                window = (time >= begin - 0.25 * hold) & (time <= end + 0.25 * top)
+                charge = np.trapezoid(current[window] - leak, time[window])
+                caps.append((charge if word == "rise" else -charge) / vdd)
+            if min(caps) <= 0:
+                raise ModelError(f"{cell.name}: {output} takes no charge over the swing at "
+                                 f"{dict(zip(cell.inputs, vector))}")
+            found.setdefault(output, {})[vector] = tuple(caps)
+    return found
+
+
 class LeakageDeck(_Deck):
     """Free-output instances of a group of cells, every port but the outputs on a source of its own."""
 
-    def __init__(self, kit, corner):
+    def __init__(self, kit, corner, gmins=None):
         super().__init__(kit, corner)
-        self.gmins = tuple(kit.leakage_gmins)
+        self.gmins = tuple(gmins or kit.leakage_gmins)
 
     def add_cell(self, number, cell):
         vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
@@ -643,6 +760,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
 
     measured = {}
     states = {}
+    disabled = {}
     leakages = {}
     summaries = {}
     times = {}
@@ -651,24 +769,41 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         start = time.perf_counter()
         deck = StatesDeck(kit, corner)
         numbers = {}
+        tristate = [name for name in group if has_three_state(verilog_truths[name])]
         for name in group:
-            deck.add_cell_states(len(numbers), cells[name][0])
+            deck.add_cell_states(len(numbers), cells[name][0], rails=name in tristate)
             numbers[name] = len(numbers)
         result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(),
                              cache=cache, init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
         for name in group:
-            states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd)
+            states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd,
+                                        rails=name in tristate)
 
-        leakage_deck = LeakageDeck(kit, corner)
+        if tristate:
+            disabled_deck = DisabledDeck(kit, corner)
+            for name in tristate:
+                disabled_deck.add_cell(numbers[name], cells[name][0], states[name][0])
+            result = ngspice.run(disabled_deck.text([cell_paths[n] for n in tristate]), kit.name,
+                                 disabled_deck.outputs(), cache=cache, init=kit.spice_init,
+                                 keep=disabled_deck.keep())
+            for name in tristate:
+                disabled[name] = _read_disabled(result["disabled.raw"], numbers[name], cells[name][0],
+                                                states[name][0], corner.vdd)
+
+        by_gmins = {}
         for name in group:
-            leakage_deck.add_cell(numbers[name], cells[name][0])
-        result = ngspice.run(leakage_deck.text([cell_paths[n] for n in group]), kit.name,
-                             leakage_deck.outputs(), cache=cache, init=kit.spice_init,
-                             keep=leakage_deck.keep(), refuse=NOT_SETTLED)
-        for name in group:
-            runs = [_read_leakage(result[output], numbers[name], cells[name][0], corner.vdd)
-                    for output in leakage_deck.outputs()]
-            leakages[name] = check_leakage(name, corner.name, leakage_deck.gmins, runs)
+            by_gmins.setdefault(kit.leakage_gmins_of(name), []).append(name)
+        for gmins, members in by_gmins.items():
+            leakage_deck = LeakageDeck(kit, corner, gmins)
+            for name in members:
+                leakage_deck.add_cell(numbers[name], cells[name][0])
+            result = ngspice.run(leakage_deck.text([cell_paths[n] for n in members]), kit.name,
+                                 leakage_deck.outputs(), cache=cache, init=kit.spice_init,
+                                 keep=leakage_deck.keep(), refuse=NOT_SETTLED)
+            for name in members:
+                runs = [_read_leakage(result[output], numbers[name], cells[name][0], corner.vdd)
+                        for output in leakage_deck.outputs()]
+                leakages[name] = check_leakage(name, corner.name, leakage_deck.gmins, runs)
 
         summary = SummaryDeck(kit, corner)
         summary_plan = []
@@ -715,7 +850,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
 
     models = {}
     for name, (cell, stages, plan, branches) in cells.items():
-        truth, op_currents, voltages = states[name]
+        truth, op_currents, voltages, railed = states[name]
         expected = verilog_truths[name]
         for vector, levels in truth.items():
             want = tuple("z" if v in ("z", "x") else v for v in expected[vector])
@@ -724,7 +859,8 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                                  f"{dict(zip(cell.inputs, vector))}, the Verilog model {want}")
         model = CellModel(name, corner.name, corner.vdd, corner.temp, cell.ports, cell.inputs,
                           cell.outputs, truth, leakages[name], [stage_record(s) for s in stages],
-                          cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins[0]))
+                          cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins_of(name)[0]),
+                          rail_voltages=railed, disabled_cap=disabled.get(name, {}))
         model.tables = {b.key: tables[b.key] for b in branches}
         for path, pin, side in plan:
             for stage, swept, held, _ in path_summaries(path, pin, side, stages):
@@ -758,11 +894,12 @@ def _summary_tables(data, number, axis):
     return pull_down, pull_up[::-1, ::-1]
 
 
-def _read_states(table, number, cell, vdd):
+def _read_states(table, number, cell, vdd, rails=False):
     vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     free = {}
     forced = {}
     voltages = {}
+    railed = {}
     for index, vector in enumerate(vectors):
         tag = f"c{number}v{index}"
         free[vector] = [float(table[f"v({tag}f_{o.lower()})"][0]) for o in cell.outputs]
@@ -770,6 +907,12 @@ def _read_states(table, number, cell, vdd):
         voltages[vector].update(zip(cell.outputs, free[vector]))
         forced[vector] = {mode: [-float(table[f"i(v{tag}{mode}{o.lower()})"][0]) for o in cell.outputs]
                           for mode in ("l", "h", "m")}
+        if rails:
+            railed[vector] = {}
+            for rail in (0, 1):
+                nets = {net: float(table[f"v(x{tag}r{rail}.{net.lower()})"][0]) for net in internal_nets(cell)}
+                nets.update((output, rail * vdd) for output in cell.outputs)
+                railed[vector][str(rail)] = nets
     drive = max(abs(c) for f in forced.values() for mode in ("l", "h") for c in f[mode])
     truth = {}
     for vector in vectors:
@@ -788,7 +931,7 @@ def _read_states(table, number, cell, vdd):
                                  f"{dict(zip(cell.inputs, vector))}, neither a level nor high impedance")
         truth[vector] = tuple(levels)
     op_currents = {vector: forced[vector]["m"] for vector in vectors}
-    return truth, op_currents, voltages
+    return truth, op_currents, voltages, railed
 
 
 def _read_leakage(table, number, cell, vdd):

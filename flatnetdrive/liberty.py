@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import __version__
-from .arcs import Arc, find_arcs, solve_edge
+from .arcs import COMBINATIONAL, DISABLE, ENABLE, Arc, find_arcs, solve_disable, solve_edge
 
 HALF_BOUND_SHARE = 0.025
 HALF_BOUND_FLOOR = 1e-12
@@ -61,7 +61,9 @@ class ArcSolver:
         points = list(zip(np.ravel(slews), np.ravel(loads)))
         fresh = sorted({p for p in points + list(self.extra) if p not in self.known})
         self.extra = set()
-        if fresh:
+        if fresh and self.arc.three_state:
+            self._three_state(fresh)
+        elif fresh:
             count = len(fresh)
             s = np.array([p[0] for p in fresh] * 2)
             c = np.array([p[1] for p in fresh] * 2)
@@ -81,6 +83,30 @@ class ArcSolver:
         names = self.known[points[0]].keys()
         return {name: np.array([self.known[p][name] for p in points]).reshape(shape) for name in names}
 
+    def _three_state(self, fresh):
+        """One input edge per point; a disable delay is solved once per slew, because the
+        held output takes no load."""
+        arc = self.arc
+        word = arc.edge_word(self.model)
+        charge = f"charge_{'rise' if arc.input_rising else 'fall'}"
+        if arc.kind == DISABLE:
+            slews = sorted({p[0] for p in fresh})
+            edge = solve_disable(self.model, arc, self.thresholds, np.array(slews))
+            by_slew = {slew: number for number, slew in enumerate(slews)}
+            for point in fresh:
+                number = by_slew[point[0]]
+                self.known[point] = {f"cell_{word}": float(edge.delay[number]),
+                                     charge: float(edge.input_charge[number])}
+            return
+        s = np.array([p[0] for p in fresh])
+        c = np.array([p[1] for p in fresh])
+        edge = solve_edge(self.model, arc, self.thresholds, s, c, arc.input_rising)
+        for number, point in enumerate(fresh):
+            self.known[point] = {f"cell_{word}": float(edge.delay[number]),
+                                 f"{word}_transition": float(edge.transition[number]),
+                                 f"{word}_power": float(edge.energy[number]),
+                                 charge: float(edge.input_charge[number])}
+
 
 def slowest(delays):
     """Index of the side state with the longest delay at each point; the first on a tie."""
@@ -92,7 +118,7 @@ def slowest(delays):
     return np.argmax(delays, axis=0)
 
 
-def slowest_states(solvers, slews, loads):
+def slowest_states(solvers, slews, loads, words=("rise", "fall")):
     """Index of the side state that each output edge of a default arc takes: the state whose
     delays, each as a share of the largest at its point, sum highest over a 3 x 3 probe of the
     slew and load ranges. One state per edge keeps the tables smooth where delays cross."""
@@ -101,7 +127,7 @@ def slowest_states(solvers, slews, loads):
     grid_s, grid_l = np.meshgrid(probe_s, probe_l, indexing="ij")
     results = [solver(grid_s, grid_l) for solver in solvers]
     chosen = {}
-    for word in ("rise", "fall"):
+    for word in words:
         delays = np.stack([r[f"cell_{word}"] for r in results])
         share = delays / np.max(np.abs(delays), axis=0)
         chosen[word] = int(slowest(share.reshape(len(results), -1).sum(axis=1)))
@@ -109,19 +135,23 @@ def slowest_states(solvers, slews, loads):
 
 
 def liberty_arcs(model):
-    """Every arc of a cell, and a default arc for each pin that has several side states."""
+    """Every arc of a cell, and a default arc for each pin that has several side states.
+
+    A three-state arc has one output edge per side state, so its Liberty group is always a
+    default arc that takes each edge from a state that drives it.
+    """
     arcs = find_arcs(model)
     grouped = {}
     for arc in arcs:
-        grouped.setdefault((arc.related, arc.output), []).append(arc)
+        grouped.setdefault((arc.related, arc.output, arc.kind), []).append(arc)
     defaults = []
-    for (related, output), states in grouped.items():
-        if len(states) < 2:
+    for (related, output, kind), states in grouped.items():
+        if len(states) < 2 and kind == COMBINATIONAL:
             continue
         # a select follows one data input up and the other down
         senses = {arc.sense for arc in states}
         sense = senses.pop() if len(senses) == 1 else "non_unate"
-        defaults.append((Arc(related, output, (), sense), states))
+        defaults.append((Arc(related, output, (), sense, kind), states))
     return arcs, defaults
 
 
@@ -143,7 +173,8 @@ def refine(solver, slews, loads, max_points=MAX_POINTS):
         corners = solver(grid_s, grid_l)
         centre = solver(cs, cl)
         worst = np.zeros(cs.shape)
-        for name in TIMING:
+        names = [name for name in TIMING if name in corners]
+        for name in names:
             v = corners[name]
             bilinear = 0.25 * (v[:-1, :-1] + v[1:, :-1] + v[:-1, 1:] + v[1:, 1:])
             worst = np.maximum(worst, np.abs(bilinear - centre[name]) / half_bound(centre[name]))
@@ -161,7 +192,7 @@ def refine(solver, slews, loads, max_points=MAX_POINTS):
             edge_s = solver(es[i:i + 1, j:j + 1], el[i:i + 1, j:j + 1])
             edge_l = solver(fs[i:i + 1, j:j + 1], fl[i:i + 1, j:j + 1])
             error_s = error_l = 0.0
-            for name in TIMING:
+            for name in names:
                 v = corners[name]
                 along_s = 0.5 * (v[i, j] + v[i + 1, j])
                 error_s = max(error_s, abs(along_s - edge_s[name][0, 0]) / half_bound(edge_s[name][0, 0]))
@@ -190,11 +221,19 @@ def max_load(model, arc, thresholds, slew, target_transition, low=1e-15, high=20
 
     Two batches, the second inside the bracket of the first, each interpolated on log scales.
     """
+    if arc.kind == DISABLE:
+        # a held output has no load of its own, so a disable table spans its enable's loads
+        flipped = "negative_unate" if arc.sense == "positive_unate" else "positive_unate"
+        arc = Arc(arc.related, arc.output, arc.side, flipped, ENABLE)
     for _ in range(2):
         loads = np.geomspace(low, high, points)
-        edge = solve_edge(model, arc, thresholds, np.full(2 * points, slew), np.tile(loads, 2),
-                          np.repeat([True, False], points))
-        worst = np.maximum(edge.transition[:points], edge.transition[points:])
+        if arc.kind == ENABLE:
+            edge = solve_edge(model, arc, thresholds, np.full(points, slew), loads, arc.input_rising)
+            worst = edge.transition
+        else:
+            edge = solve_edge(model, arc, thresholds, np.full(2 * points, slew), np.tile(loads, 2),
+                              np.repeat([True, False], points))
+            worst = np.maximum(edge.transition[:points], edge.transition[points:])
         above = np.flatnonzero(worst > target_transition)
         if above.size == 0 or above[0] == 0:
             raise LibertyError(f"{model.cell} {arc_name(arc)}: the output transition at {slew * 1e12:g} ps "
@@ -232,15 +271,27 @@ def characterise_arcs(model, thresholds, index=None, slew_range=None, load_range
         grid_s, grid_l = np.meshgrid(slews, loads, indexing="ij")
         values = solver(grid_s, grid_l)
         reference = solver(np.array([REFERENCE_SLEW]), np.array([REFERENCE_LOAD]))
-        cap = {"rise": float(reference["charge_rise"][0]) / model.vdd,
-               "fall": -float(reference["charge_fall"][0]) / model.vdd}
+        cap = {}
+        if "charge_rise" in reference:
+            cap["rise"] = float(reference["charge_rise"][0]) / model.vdd
+        if "charge_fall" in reference:
+            cap["fall"] = -float(reference["charge_fall"][0]) / model.vdd
         tables[arc] = ArcTables(arc, slews, loads, values, worst, cap)
     found = list(tables.values())
     for arc, states in defaults:
-        slews = np.concatenate([tables[state].slews for state in states])
-        loads = np.concatenate([tables[state].loads for state in states])
-        chosen = slowest_states([solvers[state] for state in states], slews, loads)
-        edges = {word: tables[states[number]] for word, number in chosen.items()}
+        edges = {}
+        for word in ("rise", "fall"):
+            # a three-state edge comes from the states that drive or leave that level
+            takers = [state for state in states
+                      if not state.three_state or state.edge_word(model) == word]
+            if not takers:
+                raise LibertyError(f"{model.cell}: no side state of {arc.related} to {arc.output} "
+                                   f"gives a {word} edge of its {arc.kind} group")
+            slews = np.concatenate([tables[state].slews for state in takers])
+            loads = np.concatenate([tables[state].loads for state in takers])
+            number = (0 if len(takers) == 1 else
+                      slowest_states([solvers[state] for state in takers], slews, loads, (word,))[word])
+            edges[word] = tables[takers[number]]
         worst = max(state.worst_centre for state in edges.values())
         found.append(ArcTables(arc, None, None, {}, worst, {}, edges))
     return found
@@ -252,21 +303,24 @@ REFERENCE_LOAD = 5e-15
 
 def arc_name(arc):
     side = "".join(f"_{pin}{level}" for pin, level in arc.side)
-    return f"{arc.related}_{arc.output}{side}"
+    kind = {ENABLE: "_enable", DISABLE: "_disable"}.get(arc.kind, "")
+    return f"{arc.related}_{arc.output}{side}{kind}"
 
 
-def function_string(inputs, outputs, truth, output):
-    """Sum of products of the output's ones, merged by the Quine-McCluskey method."""
+def function_string(inputs, outputs, truth, output, value=1):
+    """Sum of products of the vectors where the output is `value`, merged by the Quine-McCluskey
+    method. Vectors where the output is high impedance are free to merge into any term."""
     column = outputs.index(output)
     vectors = set(itertools.product((0, 1), repeat=len(inputs)))
     if set(map(tuple, truth)) != vectors or any(len(levels) != len(outputs) for levels in truth.values()):
         raise LibertyError(f"the truth table of {output} does not hold every input vector exactly once")
-    ones = [v for v, levels in truth.items() if levels[column] == 1]
+    ones = [v for v, levels in truth.items() if levels[column] == value]
+    free = [] if value == "z" else [v for v, levels in truth.items() if levels[column] == "z"]
     if not ones:
         return "0"
-    if len(ones) == 2 ** len(inputs):
+    if len(ones) + len(free) == 2 ** len(inputs):
         return "1"
-    terms = {tuple(v) for v in ones}
+    terms = {tuple(v) for v in ones + free}
     primes = set()
     while terms:
         merged = set()
@@ -373,10 +427,12 @@ def _cell_lines(model, arc_tables, area):
                   f"      value : {_fmt(power * 1e12)};", "    }"]
     for pin in model.inputs:
         caps = [t.input_cap for t in arc_tables if t.arc.related == pin and not t.default]
-        if not caps:
+        rises = [c["rise"] for c in caps if "rise" in c]
+        falls = [c["fall"] for c in caps if "fall" in c]
+        if not rises or not falls:
             raise LibertyError(f"{model.cell}: input {pin} has no arc to measure its capacitance on")
-        rise = float(np.mean([c["rise"] for c in caps]))
-        fall = float(np.mean([c["fall"] for c in caps]))
+        rise = float(np.mean(rises))
+        fall = float(np.mean(falls))
         slew_max = max(float(slews[-1]) for t in arc_tables if t.arc.related == pin for slews, _ in t.grids())
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {_fmt(0.5 * (rise + fall) * 1e12)};",
@@ -390,6 +446,16 @@ def _cell_lines(model, arc_tables, area):
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f'      function : "{function}";',
                   f"      max_capacitance : {_fmt(load_max * 1e12)};"]
+        if any(model.output_level(vector, output) == "z" for vector in model.truth):
+            caps = model.disabled_cap.get(output)
+            if not caps:
+                raise LibertyError(f"{model.cell}: three-state output {output} has no disabled capacitance")
+            # the largest over the disabled states, as the bus sees the worst
+            cap = max(0.5 * (rise + fall) for rise, fall in caps.values())
+            enable = function_string(model.inputs, model.outputs, model.truth, output, "z")
+            lines += [f'      three_state : "{enable}";', f"      capacitance : {_fmt(cap * 1e12)};"]
+        order = {COMBINATIONAL: 0, ENABLE: 1, DISABLE: 2}
+        mine.sort(key=lambda t: order[t.arc.kind])
         for tables in mine:
             lines += _timing_lines(tables)
         lines.append("    }")
@@ -414,12 +480,18 @@ def _table(kind, name, tables, scale):
 def _timing_lines(tables):
     arc = tables.arc
     lines = ["      timing () {", f'        related_pin : "{arc.related}";',
-             f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+             f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
     if arc.side:
         lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";']
     for name in TIMING:
-        lines += _table("delay", name, tables, 1e9)
+        if arc.kind == DISABLE and "transition" in name:
+            # the output leaves the level, and no slew follows
+            lines += [f"        {name} (scalar) {{", '          values ("0");', "        }"]
+        else:
+            lines += _table("delay", name, tables, 1e9)
     lines.append("      }")
+    if arc.kind == DISABLE:
+        return lines
     lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
     if arc.side:
         lines.append(f'        when : "{arc.when}";')

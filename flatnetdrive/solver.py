@@ -61,7 +61,7 @@ class ArcModel:
     its own nodes.
     """
 
-    def __init__(self, model, related, output, side):
+    def __init__(self, model, related, output, side, held_output=None):
         self.vdd = model.vdd
         cone = stage_cone(model.stages, related, output)
         driven_here = [stage["output"] for stage in cone]
@@ -70,6 +70,8 @@ class ArcModel:
             for net in stage["inputs"]:
                 if net != related and net not in others and net not in driven_here:
                     others.append(net)
+        # a held output is a source like a side input, and the stack nodes stay states
+        held_here = [] if held_output is None else [output]
         internal = {stage["output"] for stage in model.stages}
         missing = [net for net in others if net not in side and net not in internal]
         if missing:
@@ -83,17 +85,20 @@ class ArcModel:
             levels = [held[net] if level is None else level for net, level in zip(others, levels)]
         states = []
         for stage in cone:
-            states += [*stage["internal"], stage["output"]]
-        self.nodes = [related, *others, *states]
-        self.driven = 1 + len(others)
-        self.levels = np.array(levels, float)
+            states += stage["internal"]
+            if stage["output"] not in held_here:
+                states.append(stage["output"])
+        self.nodes = [related, *others, *held_here, *states]
+        self.driven = 1 + len(others) + len(held_here)
+        self.levels = np.array(levels + ([] if held_output is None else [float(held_output)]), float)
+        self.output = self.nodes.index(output)
         # stages from the cell output back, per state node, so that a guess alternates
         distance = {output: 0}
         for stage in reversed(cone):
             readers = [distance[s["output"]] + 1 for s in cone if stage["output"] in s["inputs"]]
             distance.setdefault(stage["output"], min(readers, default=0))
         self.parity = np.array([distance[stage["output"]] for stage in cone
-                                for _ in [*stage["internal"], stage["output"]]])
+                                for net in [*stage["internal"], stage["output"]] if net not in held_here])
         self.branches = []
         for stage in cone:
             for segment in stage["segments"]:
@@ -156,7 +161,7 @@ class ArcModel:
         current = np.zeros((batch, size))
         jacobian = np.zeros((batch, size, size)) if want_jacobian else None
         cap = np.broadcast_to(self.wire, (batch, size, size)).copy()
-        cap[:, -1, -1] += load
+        cap[:, self.output, self.output] += load
         supply = np.broadcast_to(self.wire_vdd, (batch, size)).copy()
         pull_up = np.zeros(batch)
         for tables, members in self.groups.values():
@@ -294,12 +299,13 @@ class Waveforms:
     leakage: np.ndarray   # per case, static supply current at the start
 
 
-def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=None, max_steps=MAX_STEPS):
+def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=None, max_steps=MAX_STEPS,
+             until=None):
     """Integrate a batch of cases with the trapezoidal rule and Newton iteration.
 
     `initial` holds the state voltages at t = 0, `final_level` the output's final rail, one
     for every case or one per case. A case ends once the input has settled and its output
-    lies within `settle_level` of `final_level`.
+    lies within `settle_level` of `final_level`, or, with `until`, at that time.
     """
     vdd = arc.vdd
     load = np.asarray(load, float)
@@ -340,6 +346,8 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         h = step[index]
         # land exactly on the input's breakpoints
         upcoming = np.where(breaks[index] > t0[:, None] + 1e-18, breaks[index], np.inf).min(axis=1)
+        if until is not None:
+            upcoming = np.minimum(upcoming, np.where(until[index] > t0 + 1e-18, until[index], np.inf))
         h = np.where(t0 + h > upcoming, upcoming - t0, h)
         t1 = t0 + h
         u1 = waveform.value(t1, index)
@@ -419,7 +427,10 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
                 volts[case].append(v1[accept][position].copy())
                 supplies[case].append(supply_total[case])
                 inputs[case].append(input_total[case])
-        done = (t >= waveform.end) & (np.abs(voltage[:, -1] - final_level) <= settle_level)
+        if until is None:
+            done = (t >= waveform.end) & (np.abs(voltage[:, arc.output] - final_level) <= settle_level)
+        else:
+            done = t >= until
         active &= ~done
     else:
         raise SolverError(f"{int(active.sum())} cases did not settle within {max_steps} steps")

@@ -115,8 +115,8 @@ def spice(tmp_path_factory):
 
 SKY130 = "sky130hd"
 SKY130_CORNER = "tt_025C_1v80"
-SKY130_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__inv_1",
-                "sky130_fd_sc_hd__nand2_1")
+SKY130_CELLS = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__ebufn_4",
+                "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 
 
 @pytest.fixture(scope="session")

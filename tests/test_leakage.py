@@ -175,7 +175,7 @@ def test_stack_node_voltage_against_ngspice(sky130_kit, sky130_netlists, tmp_pat
     result = ngspice.run(deck.text(list(sky130_netlists.values())), sky130_kit.name, deck.outputs(),
                          init=sky130_kit.spice_init, keep=deck.keep(), refuse=csm.NOT_SETTLED)
     number = list(sky130_netlists).index(A21OI)
-    _, _, voltages = csm._read_states(result["states.raw"], number, numbers[A21OI], corner.vdd)
+    _, _, voltages, _ = csm._read_states(result["states.raw"], number, numbers[A21OI], corner.vdd)
     recorded = voltages[(1, 1, 0)]["a_27_297"]
 
     levels = {"A1": corner.vdd, "A2": corner.vdd, "B1": 0.0, "VPWR": corner.vdd, "VPB": corner.vdd,
