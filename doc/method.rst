@@ -413,6 +413,69 @@ The last term applies only to the edge on which the output rises. The energies a
 The input charge is the integral of the input current, which is the gate rows of the branches on the related input times the node rates, plus the current of the wiring capacitors at the input. The input capacitance of a rising input is that charge over the supply, and of a falling input its negative over the supply. The pin's ``rise_capacitance`` and ``fall_capacitance`` are the means over the pin's arcs, and its ``capacitance`` is the mean of the two.
 
 
+Output capacitance
+==================
+
+``flatnetdrive outcap`` compares the output capacitance that the tables give with an AC analysis of the whole extracted cell, at each kit's nominal corner. Every written cell is taken at every input vector with its output held at 0.1, 0.5 and 0.9 of the supply, so a single-input cell gives six points and a three-input cell 24. Cells that signoff/pending leaves out at the nominal corner are skipped by name, and a written cell without a model fails the check. The command prints the verdict of each class and of each cell and writes every point to ``build/reports/outcap.json``.
+
+The model's side is the node equation of one arc, linearised at a DC state. A driven output takes the arc of the cell whose path holds the most stages (S of sg13g2_mux2_1, the first input among equals), and a disabled output the input that enables its driver from that vector (TE_B of sky130_fd_sc_hd__ebufn_4). The related input and the other inputs sit at the vector's levels, and nets of stages outside the path at their voltages in the operating point of the vector, as the solver holds them. With the output held at V, the stack nodes and the earlier stage outputs are solved by the DC solve of "Solver", started from the operating point of the vector. The branch currents and capacitances at that state give
+
+.. math::
+
+   Y = G + j\omega C, \qquad G = -\frac{\partial I}{\partial V},
+
+over the arc's nodes, where C holds the branch capacitances and the wiring capacitors. The held nodes are sources and carry no AC voltage. The free nodes f are reduced onto the output o,
+
+.. math::
+
+   Y_{out} = Y_{oo} - Y_{of}\,Y_{ff}^{-1}\,Y_{fo}, \qquad C_{model} = \operatorname{Im}(Y_{out})/\omega .
+
+Im(Y_out) is unchanged when G changes sign or when both matrices are transposed, so the check does not catch those two faults.
+
+The ngspice side is one run per kit with an instance of the extracted cell for every cell, vector and output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the options and the gmin (1e-12) of the cell-state run, solves ``ac lin 1`` at the check's frequency and writes the binary raw file, and a log that reports a transient operating point fails it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A point fails when its current is missing from the raw file, is not finite, or is not one complex value, and the run fails whole when its frequency is not the check's.
+
+The check runs at 10 MHz. A node that follows the output through an on device reads as part of the output only while that device's conductance is large against omega times the node's capacitance. At 100 MHz sky130_fd_sc_hd__a21oi_2 with A1 = A2 = 1, B1 = 0 and Y at 0.9 V read 0.64 fF less in the model and 0.41 fF less in ngspice than at 10 MHz, because its pull-up node a_27_297 then hangs on B1's device near its threshold. Every other point moved by less than 0.003 fF. Between 1 and 10 MHz no point moves by more than 0.008 fF on either side. A node between two off devices is still held by its capacitance at 10 MHz, because 1 fF gives 63 nS there against a few pS of leakage conductance in the tables.
+
+=========================== ============================================ ==================================================
+class                       rule                                         cells
+=========================== ============================================ ==================================================
+single stage                one stage drives the output                  sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1,
+                                                                         sky130_fd_sc_hd__a21oi_2, inv_1, nand2_1
+multi-stage                 stages in series before the output           sg13g2_buf_1, sg13g2_mux2_1, sky130_fd_sc_hd__buf_8
+three-state, driver on      an output that is high impedance at some     sky130_fd_sc_hd__ebufn_4
+                            vector, at the vectors that drive it
+three-state, driver off     the same output at its high-impedance
+                            vectors
+=========================== ============================================ ==================================================
+
+The spread of a cell at a vector is the largest less the smallest C_model over the three output voltages. The bound of a class is half the smallest spread among its cells and vectors, over both kits, because a constant capacitance at the mid value errs by up to half the spread, and the tables must do better than that on every cell of the class. A cell passes when the difference between C_model and C_ac lies within its class bound at each of its points, and a class passes when all its cells pass and no point is missing. A class without a result is reported as absent, and the command then exits with 1, as it does on a miss.
+
+On the models built at commit c2ad05a the check gave the figures below. sky130_fd_sc_hd__ebufn_4 is left out by signoff/pending, so both three-state classes are absent.
+
+================ ======== ================================== ======== ===================================== =====
+class            bound    spread that sets it                worst    at                                    ratio
+================ ======== ================================== ======== ===================================== =====
+single stage     0.083 fF sg13g2_inv_4, A = 1, 0.165 fF      0.430 fF a21oi_2, A1 = 0, A2 = 1, B1 = 0, 1.62 V 5.21
+multi-stage      0.215 fF sg13g2_buf_1, A = 1, 0.430 fF      0.106 fF buf_8, A = 1, 1.62 V                  0.50
+================ ======== ================================== ======== ===================================== =====
+
+======================== ======== ============================== =====
+cell                     worst    at                             ratio
+======================== ======== ============================== =====
+sg13g2_inv_4             0.003 fF A = 1, 1.08 V                  0.03
+sg13g2_nor2_2            0.137 fF A = 1, B = 0, 0.6 V            1.66
+sg13g2_nand2_1           0.065 fF A = 1, B = 0, 0.6 V            0.79
+sky130_fd_sc_hd__a21oi_2 0.430 fF A1 = 0, A2 = 1, B1 = 0, 1.62 V 5.21
+sky130_fd_sc_hd__inv_1   0.012 fF A = 0, 1.62 V                  0.14
+sky130_fd_sc_hd__nand2_1 0.113 fF A = 1, B = 0, 0.18 V           1.37
+sg13g2_buf_1             0.002 fF A = 0, 1.08 V                  0.01
+sg13g2_mux2_1            0.002 fF A0 = A1 = S = 0, 1.08 V        0.01
+sky130_fd_sc_hd__buf_8   0.106 fF A = 1, 1.62 V                  0.50
+======================== ======== ============================== =====
+
+The single-stage class misses, and stands in signoff/pending with its figure. Every miss lies at a state where a stack node is joined to the output through an on device with little voltage across it, so the node's own capacitance adds to the output's, and there the charge tables are read between their held values. For the IHP cells the held grid is the cause. With charge tables ramped at 13 held values instead of 7 (``budget.finer_charges``), sg13g2_nor2_2 with A = 1, B = 0 at 0.6 V gives 7.696 fF against 7.710 fF in ngspice (7.573 fF from the build's tables), and sg13g2_nand2_1 at the same state 3.806 fF against 3.800 fF (3.735 fF). The sky130 misses do not close that way. a21oi_2 with A1 = 0, A2 = 1, B1 = 0 at 1.62 V moves from 5.306 to 5.568 fF against 5.737 fF, while with A1 = 1, A2 = 0, B1 = 0 at 0.9 V it moves away, from 5.555 to 5.879 fF against 5.491 fF, and nand2_1 with A = 1, B = 0 at 0.9 V from 2.976 to 3.144 fF against 2.938 fF. The error there lies in the ramped charges themselves, which also depend on the order of the branches in the ramp deck (see signoff/pending).
+
+
 Liberty index
 =============
 
@@ -640,4 +703,4 @@ Yosys mapping
 Present limits
 ==============
 
-sky130_fd_sc_hd__ebufn_4 stands in signoff/pending, because three-state outputs, their enable and disable arcs and the disabled-output capacitance are not built yet. The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The comparison of the output capacitance with an AC analysis is not built, and it has its row in signoff/pending.
+sky130_fd_sc_hd__ebufn_4 stands in signoff/pending, because three-state outputs, their enable and disable arcs and the disabled-output capacitance are not built yet. The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The output capacitance of the single-stage class misses its bound of 0.083 fF on sg13g2_nor2_2, sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1, and the three-state class waits for ebufn_4 (see "Output capacitance"). Both stand in signoff/pending.

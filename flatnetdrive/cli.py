@@ -3,7 +3,8 @@ import sys
 
 from . import budget as budgets
 from . import build as builder
-from . import kits, ngspice, solver
+from . import kits, netlist, ngspice, solver
+from . import outcap as outcaps
 
 
 def main(argv=None):
@@ -29,6 +30,11 @@ def main(argv=None):
     budget = commands.add_parser("budget", help="split the model's error at the worst points by substitution")
     budget.add_argument("--points", default=str(budgets.POINTS), help="TOML list of points")
 
+    outcap = commands.add_parser("outcap", help="compare the models' output capacitance with an ngspice ac "
+                                                "analysis per cell class at the nominal corners")
+    outcap.add_argument("--pending", default=str(kits.ROOT / "signoff" / "pending"),
+                        help="pending list whose left-out cells are skipped")
+
     pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
 
@@ -37,6 +43,8 @@ def main(argv=None):
         return _pending(args.file)
     if args.command == "budget":
         return _budget(args.points)
+    if args.command == "outcap":
+        return _outcap(args.pending)
     if args.command == "benchmark":
         try:
             builder.benchmark(args.kit, args.corner)
@@ -67,6 +75,22 @@ def _budget(path):
     for budget in found:
         steps = ", ".join(f"{step} {count}" for step, count in budget.steps.items())
         print(f"{budget.point.name}: measured currents settled in {budget.rounds} rounds; solver steps {steps}")
+    return 0
+
+
+def _outcap(pending_path):
+    try:
+        report = outcaps.run_check(pending_path=pending_path)
+    except (OSError, kits.KitError, builder.BuildError, netlist.NetlistError, ngspice.SpiceError,
+            outcaps.OutcapError) as error:
+        print(f"flatnetdrive: {error}", file=sys.stderr)
+        return 2
+    print(outcaps.report_table(report))
+    path = outcaps.write_report(report)
+    print(f"wrote {path}")
+    if not report["passed"]:
+        print("flatnetdrive: the output capacitance check did not pass", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -195,7 +195,8 @@ def parse_wrdata(path, deck=None, log=None):
 
 
 def parse_raw(path, deck=None, log=None):
-    """Columns of a real binary raw file written by `write` with filetype=binary."""
+    """Columns of a binary raw file written by `write` with filetype=binary, complex for an
+    ac analysis."""
     path = Path(path)
     if not path.exists():
         raise SpiceError(f"ngspice wrote no {path.name}", deck, log)
@@ -218,8 +219,10 @@ def parse_raw(path, deck=None, log=None):
         fields[key.strip()] = value.strip()
         if key.strip() == "Variables":
             in_variables = True
-    if fields.get("Flags") != "real":
-        raise SpiceError(f"{path.name}: flags {fields.get('Flags')!r}, not real", deck, log)
+    flags = fields.get("Flags")
+    if flags not in ("real", "complex"):
+        raise SpiceError(f"{path.name}: flags {flags!r}, neither real nor complex", deck, log)
+    width = 2 if flags == "complex" else 1
     try:
         count = int(fields["No. Variables"])
         points = int(fields["No. Points"])
@@ -228,9 +231,9 @@ def parse_raw(path, deck=None, log=None):
     if count != len(names):
         raise SpiceError(f"{path.name}: {len(names)} variables listed, header says {count}", deck, log)
     body = blob[marker + len("Binary:\n"):]
-    if len(body) != 8 * count * points:
+    if len(body) != 8 * width * count * points:
         raise SpiceError(f"{path.name}: {len(body)} bytes, not {points} points of {count}", deck, log)
-    data = np.frombuffer(body, dtype="<f8")
+    data = np.frombuffer(body, dtype="<f8" if width == 1 else "<c16")
     data = data.reshape(points, count)
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"{path.name} holds a NaN or infinite value", deck, log)

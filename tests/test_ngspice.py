@@ -188,7 +188,7 @@ def raw_file(path, names, rows, flags="real", declared=None):
     header = ["Title: test", "Date: now", "Plotname: DC transfer characteristic", f"Flags: {flags}",
               f"No. Variables: {declared or len(names)}", f"No. Points: {len(rows)}", "Variables:"]
     header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    data = np.asarray(rows, "<f8").tobytes()
+    data = np.asarray(rows, "<c16" if flags == "complex" else "<f8").tobytes()
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
     return path
 
@@ -200,9 +200,19 @@ def test_parse_raw(tmp_path):
     assert table["i(vm)"].tolist() == [-2e-3, -1e-3]
 
 
+def test_parse_raw_complex(tmp_path):
+    path = raw_file(tmp_path / "a.raw", ["frequency", "i(vp0o)"], [[1e7, -2e-4 - 3e-7j]], flags="complex")
+    table = ngspice.parse_raw(path)
+    assert table["i(vp0o)"].tolist() == [-2e-4 - 3e-7j]
+    assert table["frequency"].real.tolist() == [1e7]
+
+
 @pytest.mark.parametrize("make, message", [
     (lambda p: p.write_text("Title: x\nVariables:\n"), "not a binary raw"),
-    (lambda p: raw_file(p, ["a", "b"], [[0, 1]], flags="complex"), "not real"),
+    (lambda p: raw_file(p, ["a", "b"], [[0, 1]], flags="padded"), "neither real nor complex"),
+    (lambda p: p.write_bytes(raw_file(p, ["a", "b"], [[0, 1j]], flags="complex").read_bytes()[:-8]),
+     "not 1 points of 2"),
+    (lambda p: raw_file(p, ["a", "b"], [[0, 1 + 1j * np.inf]], flags="complex"), "NaN"),
     (lambda p: raw_file(p, ["a", "b"], [[0, 1]], declared=3), "header says 3"),
     (lambda p: p.write_bytes(raw_file(p, ["a", "b"], [[0, 1]]).read_bytes()[:-4]), "not 1 points of 2"),
     (lambda p: raw_file(p, ["a", "b"], [[0, np.nan]]), "NaN"),

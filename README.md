@@ -42,9 +42,10 @@ The command line is
     flatnetdrive index [--kit K] [--jobs N]
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive budget [--points F]
+    flatnetdrive outcap [--pending F]
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every written cell's model at each kit's nominal corner with an ngspice AC analysis of the extracted cell, prints the verdict of each cell class, writes `build/reports/outcap.json`, and exits with 1 when a class misses its bound or a result is missing. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at the nominal corner are skipped by name. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
@@ -54,8 +55,8 @@ All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 a
 
 | path | contents |
 |---|---|
-| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `budget`, `build`, `cli`) |
-| `flatnetdrive/decks/` | ngspice deck templates for the cell states, the leakage runs, the segment current sweeps and charge ramps of a session, and the transistor-level edges of an arc |
+| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `budget`, `outcap`, `build`, `cli`) |
+| `flatnetdrive/decks/` | ngspice deck templates for the cell states, the leakage runs, the segment current sweeps and charge ramps of a session, the transistor-level edges of an arc, and the AC analysis of the output capacitance |
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
 | `sta/` | Tcl for OpenSTA: `read_mapped.tcl` reads a netlist that Yosys mapped with a written library |
