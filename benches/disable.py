@@ -297,30 +297,90 @@ def worst(pairs, share, floor):
     return max(ratio(model, truth, share, floor) for model, truth in pairs)
 
 
+def compare(figures, corner):
+    """Model delays of the corner's Liberty at the deck's point, and the worst ratio of each measure."""
+    library = read_liberty(liberty_path(corner))
+    check_thresholds(library, figures)
+    time_scale, cap_scale = units(library)
+    rise, fall = disable_tables(library)
+    slew, load = figures["slew"] / time_scale, figures["load"] / cap_scale
+    model = {"0_to_z": rise.at(slew, load) * time_scale, "1_to_z": fall.at(slew, load) * time_scale}
+    share, floor = bound()
+    ratios = {measure: worst([(model[edge], figures[f"{measure}_{edge}"]) for edge in model], share, floor)
+              for measure in ("held", "pull")}
+    return model, ratios
+
+
+def written_corners():
+    """Corners at which signoff/pending lets the cell into the written Liberty."""
+    from flatnetdrive import build, kits
+    kit = kits.load_kit(KIT)
+    rows = build.read_pending(ROOT / "signoff" / "pending")
+    corners = [corner for corner in kit.corners if not build.left_out(rows, KIT, CELL, corner.name)]
+    if not corners:
+        raise BenchError(f"signoff/pending leaves {CELL} out at every corner")
+    return kit, corners
+
+
+def deck_text(kit, corner, netlist):
+    """The bench deck at one corner, with the kit's models and the extracted cell."""
+    body = (ROOT / "benches" / "disable.sp").read_text().splitlines()
+    return "\n".join([body[0], *kit.model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+                      f".include {netlist}", *body[1:]]) + "\n"
+
+
+def run_corners(folder, corner_name=None):
+    """The deck at a written corner, or at every written corner when `corner_name` is left out
+    of the Liberty, each in a folder of its own."""
+    import subprocess
+    from flatnetdrive import netlist as netlists
+    kit, corners = written_corners()
+    chosen = [corner for corner in corners if corner.name == corner_name]
+    corners = chosen or corners
+    path = netlists.extract(kit, [CELL])[CELL]
+    found = {}
+    for corner in corners:
+        place = Path(folder) / corner.name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "disable.sp").write_text(deck_text(kit, corner, path))
+        (place / ".spiceinit").write_text("".join(f"{line}\n" for line in kit.spice_init))
+        with open(place / "run.log", "w") as log:
+            proc = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+        if proc.returncode != 0:
+            raise BenchError(f"ngspice exited with {proc.returncode} at {corner.name}: {place / 'run.log'}")
+        figures = read_figures(place / "run.log", SETTINGS + DELAYS)
+        found[corner.name] = (figures, *compare(figures, corner.name))
+    return found
+
+
 def main():
+    corners = "--corners" in sys.argv[1:]
     try:
         folder = os.environ.get("SIGNOFF_DIR")
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder or not corner:
-            raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-        figures = read_figures(Path(folder) / "run.log", SETTINGS + DELAYS)
-        library = read_liberty(liberty_path(corner))
-        check_thresholds(library, figures)
-        time_scale, cap_scale = units(library)
-        rise, fall = disable_tables(library)
-        slew, load = figures["slew"] / time_scale, figures["load"] / cap_scale
-        model = {"0_to_z": rise.at(slew, load) * time_scale, "1_to_z": fall.at(slew, load) * time_scale}
-        share, floor = bound()
+        if not folder:
+            raise BenchError("SIGNOFF_DIR must be set")
+        if corners:
+            found = run_corners(folder, os.environ.get("SIGNOFF_CORNER"))
+        else:
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise BenchError("SIGNOFF_CORNER must be set")
+            figures = read_figures(Path(folder) / "run.log", SETTINGS + DELAYS)
+            found = {corner: (figures, *compare(figures, corner))}
     except BenchError as error:
         sys.exit(f"disable.py: {error}")
 
-    for edge, value in model.items():
-        print(f"model_{edge}_ps = {value * 1e12:.4f}")
-    for name in DELAYS:
-        print(f"{name}_ps = {figures[name] * 1e12:.4f}")
-    for measure in ("held", "pull"):
-        pairs = [(model[edge], figures[f"{measure}_{edge}"]) for edge in model]
-        print(f"{measure}_ratio = {worst(pairs, share, floor):.4f}")
+    for corner, (figures, model, ratios) in found.items():
+        suffix = f"_{corner}" if corners else ""
+        for edge, value in model.items():
+            print(f"model_{edge}{suffix}_ps = {value * 1e12:.4f}")
+        for name in DELAYS:
+            print(f"{name}{suffix}_ps = {figures[name] * 1e12:.4f}")
+        for measure, value in ratios.items():
+            print(f"{measure}_ratio{suffix} = {value:.4f}")
+    if corners:
+        for measure in ("held", "pull"):
+            print(f"{measure}_ratio = {max(ratios[measure] for _, _, ratios in found.values()):.4f}")
 
 
 if __name__ == "__main__":

@@ -36,8 +36,8 @@ Findings
      - ebufn_4's disable arc never crosses a threshold, a floating Z reads as a level that moves with temperature, and signoff does not simulate disable arcs.
      - TE_B rises with A = 1 and Z stays at 1.8 V on a lumped load. At 1.40 V with TE_B high, Z floats at 75% of the supply at 25 C and at 97% at 125 C.
      - serious
-     - Built. High impedance is found by forcing every output to 0.3 and 0.7 of the supply at each input vector, with a bound of 1% of the drive current. Planned are the disable delay to the driver current falling to 10%, enable arcs from the opposite rail, and an own disable bench with a pull resistor.
-     - signoff logic at every corner, where sg13g2_inv_4 has no high-impedance state. The disable bench and the test of the function finder at tt_125C_1v40 and tt_025C_1v40 are not built yet (a later issue).
+     - Built. High impedance is found by forcing every output to 0.3 and 0.7 of the supply at each input vector, with a bound of 1% of the drive current. The disable delay runs to the current into Z, held at half the supply, falling to 10% of its enabled value, and enable arcs start with Z at the opposite rail (see "Three-state cell" in "Characterisation method"). The own disable bench runs ebufn_4 in ngspice at one point of every written corner both with Z held and with Z pulled by 10 kOhm to the opposite rail. The held measure gates, and the pulled one is printed and listed (T1 below).
+     - ``tests/test_three_state.py`` (the function finder at tt_025C_1v40 and tt_125C_1v40, where a disabled Z with A = 1 floats at 75% and above 90% of the supply; the disable criterion; the enable start). The bench ``disable`` in ``signoff/sky130hd.toml`` at every written sky130 corner, and signoff logic and arcs on ebufn_4.
    * - R4
      - The lowest switching supply was set by the simulation's stop time, and a DC check 5 mV below cannot see an error.
      - mux2_1 S arc at -40 C gives 2.6 ns at 0.60 V, 156 ns at 0.40 V and 64 us at 0.20 V, while the DC swing holds down to 0.10 V.
@@ -108,8 +108,8 @@ Findings
      - The disable criterion at the driven rail cannot tell enabled from disabled.
      - ebufn_4 at tt_025C_1v80 with A = 1 and Z held at 1.80 V gives -7.7 pA enabled and -7.5 pA disabled, against 214 uA at 0.90 V.
      - serious
-     - Planned. Z is held at half the supply for the current criterion.
-     - Not built yet (a later issue).
+     - Built. Z is held at half the supply for the current criterion, and the cell-state run records the currents at both rails and at half the supply for every vector.
+     - ``tests/test_three_state.py`` reads the cell-state run at tt_025C_1v80: with A = 1 and Z at the supply both states carry under 1 nA, and at half the supply the enabled driver carries 213.7 uA and the disabled one under a millionth of that. The bench ``disable`` holds Z the same way.
    * - R16
      - The budget rows did not add up once stack-node tables and ramps were counted.
      - 22 x (40 + 30) s = 12.8 min on 2 cores against 12 min, before stack nodes.
@@ -396,7 +396,7 @@ Bringing sg13g2_mux2_1 into the build raised the cases below.
      - test or run
    * - M1
      - An arc's stages were one chain, each stage taking the one before it and otherwise only cell inputs. The data stage of mux2_1 takes sb from the select inverter, so every arc of the cell stopped the build.
-     - An arc takes every stage in the output's fan-in that its related input reaches. The S arcs integrate the select inverter, the data stage and the output inverter, with sb a state. On the A0 and A1 arcs sb is held at its operating-point voltage of the cell state.
+     - An arc takes every stage in the output's fan-in that its related input reaches. The S arcs integrate the select inverter, the data stage and the output inverter, with sb a state. On the A0 and A1 arcs sb is solved with the select inverter, whose input rests at its level (first it was held at its operating-point voltage, see T2 in "Runs of the three-state cell").
      - ``tests/test_multistage.py`` (stages, nodes and held levels of every arc), ``tests/test_select_arcs.py`` (S against ngspice at typ_1p20V_25C and typ_0p96V_m40C, both data states and both edges). signoff arcs on mux2_1 at every IHP corner.
    * - M2
      - S follows A1 up and A0 down, so the default group of S had two senses and the build stopped.
@@ -422,3 +422,47 @@ Bringing sg13g2_mux2_1 into the build raised the cases below.
      - The charge ramps of all branches of a session run in one transient, whose time steps every copy shares, so the order of the branches in the deck moves single entries of the charge tables. The sky130 session of tt_025C_1v80 with its cells in the kit's order (as ``flatnetdrive benchmark`` wrote it) and in sorted order (as the build writes it) gave charge tables that differ by up to 7.2% of a table's largest value at one entry (the bulk row of a21oi_2's floating pull-up branch, its outer node ramped through half the supply), 0.4% at the 99th percentile and 3e-5 at the median. Two runs of the same deck agree exactly.
      - Listed as ``flatnetdrive:miss:charge-ramp-order``. The build always writes a session in one order, so its models and the signoff results are reproducible, while the benchmark's models are not the build's. signoff sees no timing item fail from it, but the charge tables carry this much of the transient's step control.
      - Found by comparing the models of the benchmark and of the build at commit 3a80469, and two uncached runs of the build's deck, which agree exactly. No test holds it yet.
+
+
+Runs of the three-state cell
+============================
+
+Bringing sky130_fd_sc_hd__ebufn_4 into the build raised the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - case
+     - failing case
+     - fix as built, or the row that lists it
+     - test or run
+   * - T1
+     - A pull resistor cannot time the disable delay that the model defines. ebufn_4's enabled pull-up is weak against 10 kOhm (Z sits at 79% of the supply at tt_025C_1v80), so a pulled Z starts to move while the driver still conducts. At 75 ps and 7 fF the pulled 1 to Z delay is 17.3 ps against 31.1 ps with Z held (tt_025C_1v80), and 23.8 ps against 56.6 ps at tt_125C_1v40. Read from the current into the pulled output instead, the delay grows with the load (179 and 235 ps at 5 and 50 fF against 28 ps held, 100 ps slew).
+     - The bench runs both measures on the transistors at every written corner. The held one gates the ``disable`` row (worst 0.67 of the bound, tt_n40C_1v60), and the pulled one is the stretch row ``disable_pull`` (5.65 to 15.83) and is listed as ``flatnetdrive:miss:disable-pull-bench``.
+     - ``signoff run signoff/sky130hd.toml`` (spec), ``tests/test_disable_bench.py``.
+   * - T2
+     - An arc held the outputs of stages that its related input does not reach by sources. On a TE_B enable of ebufn_4 into 46 fF at tt_025C_1v80 the data inverter's output a_27_47 dips to 1.693 V in ngspice as Z falls, and the held model gave a fall slew of 95.36 ps against signoff's 101.9 ps (-6.4%).
+     - Such stages are solved with the arc, their inputs at the side state's levels. The same point then gives 101.99 ps. sg13g2_mux2_1's A0 and A1 arcs now solve sb the same way, and the IHP configuration still ends with ``SIGNOFF PASS``.
+     - signoff arcs on ebufn_4 and mux2_1 at every corner, ``tests/test_multistage.py``.
+   * - T3
+     - The enable edge started from the DC operating point with Z forced to the opposite rail, where the pull-up stack node a_320_309 leaks down to about 0.45 V. signoff's runs pull Z to the rail for about 1.5 ns after disabling it, which strands the node higher. At tt_n40C_1v40 the enable rise at 23.3 ps into 0.5 fF was 115.4 ps in the table against 106.1 ps in ngspice (+8.8%), and four more enable-rise items missed at the 1.4 V and 125 C corners.
+     - The start is read at the end of a transient in the session's disabled-output run that drives Z, disables it and pulls it to the opposite rail with 0.4 mS for 1.5 ns (a_320_309 ends at 0.89 V at tt_n40C_1v40). The same point gives 104.8 ps.
+     - signoff arcs on ebufn_4 at every written corner, ``tests/test_three_state.py``.
+   * - T4
+     - ngspice's operating point fails at the -40 C corners on ebufn_4 with A = 0 and TE_B = 1, where Z, a_393_47 and a_320_309 float together between off devices. The leakage run at tt_n40C_1v60 fell back to a transient operating point at gmin 1e-20, and at tt_n40C_1v40 even at 1e-16, so the build stopped.
+     - ebufn_4's leakage runs accept the transient operating point in a deck of their own, and the check that each state moves by under 1% from gmin 1e-20 to 1e-21 still holds. The other cells keep refusing it.
+     - The build at every sky130 corner, ``tests/test_leakage.py``.
+   * - T5
+     - The output capacitance with the driver on misses the three-state class bound of 0.191 fF by 0.456 fF (A = 1, TE_B = 0, Z at 1.62 V), where a_320_309 follows Z through the on a_27_47 devices.
+     - Listed as ``flatnetdrive:miss:output-cap-driver-on``. The class with the driver off passes (1.49 fF against 4.18 fF).
+     - ``flatnetdrive outcap``, ``tests/test_output_cap.py``.
+   * - T6
+     - With a [[bench]] in the sky130 configuration, signoff passes a corner that has no lib and asks to remove the rows that leave the ss corners out, which the build reads.
+     - The two rows stay with reasons that start with ``tool:``, so signoff notes them instead of failing.
+     - ``signoff run signoff/sky130hd.toml`` (liberty), ``tests/test_pending.py``.
+   * - T7
+     - Adding ebufn_4 to the sky130 session changed the order of the branches in the ramp deck, and with it the charge tables of the other four cells (M7). The nominal loads of the other sky130 arcs moved in their fifth digit, a21oi_2's B1 arc with A1 = A2 = 0 gained a load point, and one a21oi_2 output-capacitance point moved from 9.427 to 9.998 fF.
+     - The index was written again by ``flatnetdrive index --kit sky130hd``, and ``flatnetdrive:miss:charge-ramp-order`` stands.
+     - ``tests/test_index.py``, ``flatnetdrive outcap``.
+

@@ -34,7 +34,7 @@ The netlist of a cell is the kit's layout extracted with capacitance by ``signof
 
 The transistors are grouped into channel-connected stages. Two transistors belong to one stage when they share a drain or source net other than a supply. Each stage must drive exactly one net that is a gate or a port, which is the stage output. The gates of its transistors are the stage inputs, and its other nets are internal nodes. The stages are ordered from the cell inputs towards the outputs, and a loop among them stops the build.
 
-An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The stages of an arc are those that lie in the fan-in of the output and that the related input reaches, directly or through other stages, kept in signal order. A buffer gives two stages (sg13g2_buf_1: A to net1, net1 to X). sg13g2_mux2_1 has three: the select inverter (S to sb), the data stage, whose gates are A0, A1, S and sb, and the output inverter (net6 to X). Its S arcs take all three, because S drives the data stage both directly and through sb. Its A0 and A1 arcs take the data stage and the output inverter, and sb is then a held net like a side input. Other cell inputs of the arc's stages are held at the side state's levels, and a net driven by a stage that the related input does not reach is held at its voltage in the operating point of the cell state (see "Node voltages").
+An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The stages of an arc are those that lie in the fan-in of the output and that the related input reaches, directly or through other stages, kept in signal order. A buffer gives two stages (sg13g2_buf_1: A to net1, net1 to X). sg13g2_mux2_1 has three: the select inverter (S to sb), the data stage, whose gates are A0, A1, S and sb, and the output inverter (net6 to X). Its S arcs take all three, because S drives the data stage both directly and through sb. Its A0 and A1 arcs take the data stage and the output inverter. A stage that the related input does not reach but whose output feeds the arc's stages is solved with them, its inputs at the side state's levels, so sb is a state of the A0 and A1 arcs too. Such an output rests at its operating point, but the edge couples into it through the stage it drives. On a TE_B enable of sky130_fd_sc_hd__ebufn_4 into 46 fF the data inverter's output dips by 6% of the supply in ngspice, and holding it by a source made the model's output slew 6.4% fast. Other cell inputs of the arc's stages are held at the side state's levels.
 
 
 Segments
@@ -168,9 +168,9 @@ The check is made once after the session and again before the cell's Liberty is 
 Logic function and high impedance
 =================================
 
-The logic function is found by the DC operating point of the whole extracted cell at every input vector. An output is high impedance for a vector when, with the output forced to 0.3 and to 0.7 of the supply, its current stays below 1% of the drive current, which is the largest forced current over every vector. Otherwise the free output must settle above 90% of the supply (a one) or below 10% (a zero), and any other level stops the build. A floating output is never read from its settled voltage, because leakage can park it anywhere between the rails.
+The logic function is found by the DC operating point of the whole extracted cell at every input vector. An output is high impedance for a vector when, with the output forced to 0.3 and to 0.7 of the supply, its current stays below 1% of the drive current, which is the largest forced current over every vector. Otherwise the free output must settle above 90% of the supply (a one) or below 10% (a zero), and any other level stops the build. A floating output is never read from its settled voltage, because leakage can park it anywhere between the rails. The free output is loaded by 1e15 Ohm to ground, and a three-state cell's instances also hold their outputs at either rail, where its enable edges start.
 
-The kit's Verilog model is run in Icarus Verilog over every input vector (``-DFUNCTIONAL``, zero unit delay), where x and z both count as high impedance. The arcs are planned from the Verilog truth table, and the transistors must give the same table at every corner or the build stops. The Liberty ``function`` is the sum of products of the output's ones, merged by the Quine-McCluskey method. A truth table that lacks an input vector stops the Liberty writer with an error.
+The kit's Verilog model is run in Icarus Verilog over every input vector (``-DFUNCTIONAL``, zero unit delay), where x and z both count as high impedance. The arcs are planned from the Verilog truth table, and the transistors must give the same table at every corner or the build stops. The Liberty ``function`` is the sum of products of the output's ones, merged by the Quine-McCluskey method, in which the vectors that leave the output high impedance may join any term. A truth table that lacks an input vector stops the Liberty writer with an error.
 
 
 Leakage
@@ -210,7 +210,7 @@ The cell-state run also records the voltage of every net of the free-output inst
 Solver
 ======
 
-The solver integrates the node equations of the arc's stages. The related input is node 0 and follows the ramp, the other inputs of those stages are held (cell inputs at their side levels, nets of other stages at their operating-point voltages), and the stack nodes, the output of every stage and the cell output are states. Each stage output is loaded by the gate rows and columns of the branches of every stage it drives, which are those stages' own input charges, and by the wiring capacitors at the node. On an S edge of sg13g2_mux2_1 the data stage sees S at once and sb one inverter later, so for a moment both gates of a stack are on or both off, and the solver follows that from the same tables. The load capacitance is added at the output.
+The solver integrates the node equations of the arc's stages. The related input is node 0 and follows the ramp, the other cell inputs of those stages are held at their side levels, and the stack nodes, the output of every stage and the cell output are states. Each stage output is loaded by the gate rows and columns of the branches of every stage it drives, which are those stages' own input charges, and by the wiring capacitors at the node. On an S edge of sg13g2_mux2_1 the data stage sees S at once and sb one inverter later, so for a moment both gates of a stack are on or both off, and the solver follows that from the same tables. The load capacitance is added at the output.
 
 .. math::
 
@@ -376,7 +376,34 @@ Select cell
 
 sg13g2_mux2_1 gives X = S ? A1 : A0 through three stages: the select inverter (S to sb), an inverting data stage, and the output inverter (net6 to X). In the data stage the pull-up holds two stacks from VDD (S then A0, sb then A1) and the pull-down two stacks from VSS (sb then A0, S then A1), so each of the four stack nodes net1, net3, net4 and net5 lies between a rail branch and a floating branch. The four floating branches (the A0 and A1 devices) are tabulated over three axes, and the other eight branches of the cell over two.
 
-On an S edge the data stage sees S at once and sb one inverter later, so for a moment both devices of one stack are on, or both off. The solver integrates the three stages together with sb, the four stack nodes, net6 and X as states, and its A0 and A1 arcs hold sb at its operating-point voltage. ``tests/test_select_arcs.py`` solves both S arcs at typ_1p20V_25C at 20 and 400 ps into 1 and 100 fF, and at typ_0p96V_m40C at 400 ps into 1 fF, with both input edges, against ngspice on the extracted cell. Every delay and transition lies within 0.13 of signoff's bound (the worst is the fall transition with A0 = 0 and A1 = 1 at typ_1p20V_25C, 400 ps and 1 fF, 31.59 ps against 31.35 ps), and exchanging the two data states misses the bound.
+On an S edge the data stage sees S at once and sb one inverter later, so for a moment both devices of one stack are on, or both off. The solver integrates the three stages together with sb, the four stack nodes, net6 and X as states, and its A0 and A1 arcs solve sb with the select inverter, whose input S rests at its level. ``tests/test_select_arcs.py`` solves both S arcs at typ_1p20V_25C at 20 and 400 ps into 1 and 100 fF, and at typ_0p96V_m40C at 400 ps into 1 fF, with both input edges, against ngspice on the extracted cell. Every delay and transition lies within 0.13 of signoff's bound (the worst is the fall transition with A0 = 0 and A1 = 1 at typ_1p20V_25C, 400 ps and 1 fF, 31.59 ps against 31.35 ps), and exchanging the two data states misses the bound.
+
+
+Three-state cell
+================
+
+sky130_fd_sc_hd__ebufn_4 drives Z = A while TE_B is low and leaves Z high impedance while TE_B is high. It has three stages: the data inverter (A to a_27_47), the enable inverter (TE_B to a_214_47), and the output stage, whose pull-up stacks the a_27_47 devices on the TE_B devices (stack node a_320_309) and whose pull-down stacks the a_27_47 devices on the a_214_47 devices (stack node a_393_47). The A arc takes the data inverter and the output stage with TE_B low. TE_B reaches the output stage directly and through the enable inverter, so its arcs take both stages with a_214_47 and both stack nodes as states, and the data inverter is solved with them, its input A at the state's level, so that a_27_47 takes the kick of Z's edge.
+
+A three-state arc is a related input, an output and a side state at which the input switches the output between a level and high impedance. ebufn_4 has four: TE_B falling enables Z to the level of A, and TE_B rising disables it, for A = 0 and A = 1. Each has one input edge, and each Liberty group takes one output edge from each side state, so the groups are written without ``when``.
+
+============================ ============ ========== ========================================
+group                        sense        edge       from
+============================ ============ ========== ========================================
+``three_state_enable``       negative     ``rise``   TE_B falling with A = 1, Z from 0 V
+``three_state_enable``       negative     ``fall``   TE_B falling with A = 0, Z from the supply
+``three_state_disable``      positive     ``rise``   TE_B rising with A = 0 (0 to Z)
+``three_state_disable``      positive     ``fall``   TE_B rising with A = 1 (1 to Z)
+============================ ============ ========== ========================================
+
+An enable edge starts with Z at the rail opposite to the one it is driven to, as signoff's own runs do. The stack node behind Z's on devices keeps the history of how Z got there, because once Z has been pulled past the devices' threshold the node is stranded and only leakage moves it. Its start is therefore taken from a transient in the disabled-output run of the session: the cell drives Z to its level, TE_B disables it at 0.3 ns, a conductance of 0.4 mS pulls Z to the opposite rail from 0.6 to 2.1 ns, and every node is read at 2.2 ns. That is the kind of history signoff's enable runs have (a pull of a few kOhm for about 1.5 ns). At tt_n40C_1v40 with A = 1 it leaves a_320_309 at 0.89 V and Z at 15 mV, while the DC operating point with Z forced to 0 V puts a_320_309 near 0.45 V, and started from that operating point the model's enable rise at 23.3 ps into 0.5 fF was 115.4 ps against signoff's 106.1 ps in ngspice (+8.8%). Started from the transient it gives 104.8 ps. The enable tables are solved and refined like any other arc.
+
+A disabled output is never read from its voltage, because it does not move on a lumped load and a floating Z drifts with leakage. The disable edge is solved instead with Z held at half the supply by a source, where the enabled driver carries its full current (213.7 uA with A = 1 and 637 uA with A = 0 at tt_025C_1v80, against 7.7 pA at the driven rail). The current that the cell delivers into the source is the channel current into Z less the charge that the moving nodes draw through their capacitance to it. The disable delay runs from TE_B crossing its input threshold to the last instant at which that current falls through 10% of its value before the edge, and a current that never falls to 10%, or rises past it again, stops the build. A held output takes no load, so the delay depends on the input slew alone. The table is written over the load index of the enable arc of the same state with equal values along each row, and its transition tables are the scalar 0 that Liberty takes for an edge that ends in high impedance. No ``internal_power`` is written for the disable groups.
+
+The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
+
+At the 1.4 V corners a disabled Z with A = 1 floats at 75% of the supply at 25 C and above 90% at 125 C in the cell-state run, and the function finder gives the same table at both, because it decides high impedance from the forced currents.
+
+ngspice's operating point fails at the -40 C corners on the disabled output stage with A = 0, where Z, a_393_47 and a_320_309 float together between off devices. Direct, gmin-stepping and source-stepping solutions all fail at gmin 1e-20, and at 1e-16 too at tt_n40C_1v40, while a Z held at the supply converges. ebufn_4's leakage runs therefore accept ngspice's transient operating point, in a deck of their own so that the other cells' runs keep refusing it. The floating island is a stack of three off devices from the supply to ground, the cell leaks 0.35 pA with A = 0 and TE_B = 1 at tt_n40C_1v60 (a probe at gmin 1e-16), and the check that each state's leakage moves by under 1% from gmin 1e-20 to 1e-21 holds at every corner of the build.
 
 
 Delay, slew, energy and input capacitance
@@ -515,9 +542,9 @@ header                  ``delay_model : table_lookup``, units, the corner's volt
 templates               one delay and one energy template per table shape
 cell                    area from the ``SIZE`` of the cell's ``MACRO`` in the kit's LEF, ``cell_leakage_power`` and one ``leakage_power`` per input state
 input pin               ``capacitance``, ``rise_capacitance``, ``fall_capacitance``, ``max_transition`` at the last slew point
-output pin              ``function``, ``max_capacitance`` at the smallest last load point of its arcs
-``timing``              per arc, with ``when`` and ``sdf_cond`` for a side state, and the four timing tables
-``internal_power``      per arc, ``rise_power`` and ``fall_power``
+output pin              ``function``, ``max_capacitance`` at the smallest last load point of its arcs, and for a three-state output ``three_state`` and the disabled ``capacitance``
+``timing``              per arc, with ``when`` and ``sdf_cond`` for a side state, its ``timing_type``, and the four timing tables
+``internal_power``      per arc, ``rise_power`` and ``fall_power``, none for a disable group
 ======================= ============================================================================
 
 An input with several side states, such as B1 of a21oi_2 with (A1, A2) at (0, 0), (0, 1) and (1, 0), has one ``timing`` group per state with its ``when``, and a default group without ``when``, as the kits write them. For each output edge the default group takes the tables of one side state whole, with that state's own index: the state whose delay, as a share of the largest delay of the states, sums highest over a 3 x 3 probe of the slew and load ranges. Taking the slowest state point by point would make the transition tables jump where two states' delays cross (a21oi_2's B1 fall states lie within 0.1% of each other at large loads), and the refinement then ran to 24 x 24 points at four corners. The default group's rise tables and fall tables may therefore have different indices, and each table names its own. S of sg13g2_mux2_1 follows A1 up and A0 down, so its two ``timing`` groups are positive unate with ``when : "!A0 & A1"`` and negative unate with ``when : "A0 & !A1"``, and its default group is ``non_unate``. Its ``cell_rise`` comes from S rising in one state or S falling in the other. Pin capacitances are the means over the side-state arcs only.

@@ -75,14 +75,14 @@ class EdgeResult:
     network: object = None
 
 
-def start_state(model, network, vector, rail=None):
-    """State voltages of an arc's path in the ngspice operating point of the cell state, with
-    the outputs free or, for an enable edge, forced to a rail.
+def start_state(model, network, vector, enable=None):
+    """State voltages of an arc's path in the ngspice operating point of the cell state or, for
+    an edge of the `enable` pin, where the disabled output was left at the opposite rail.
 
     A stack node between two off devices is set by leakage that the current tables cannot
     resolve, so every state starts where ngspice puts it at the gmin of the timing runs.
     """
-    voltages = model.start_voltages(vector, rail)
+    voltages = model.start_voltages(vector, enable)
     if voltages is None:
         raise SolverError(f"{model.cell} has no operating point of {dict(zip(model.inputs, vector))}")
     states = network.nodes[network.driven:]
@@ -106,14 +106,13 @@ def solve_edge(model, arc, thresholds, slews, loads, input_rising, initial=None,
     loads = np.asarray(loads, float)
     input_rising = np.broadcast_to(np.asarray(input_rising, bool), slews.shape)
     output_rising = input_rising == (arc.sense == "positive_unate")
-    rail = None
+    enable = None
     if arc.kind == ENABLE:
         if np.any(input_rising != arc.input_rising):
             raise SolverError(f"{model.cell}: an enable arc of {arc.related} has one input edge")
         # the output starts at the rail opposite to the one it is driven to
-        high = arc.driven_level(model) == 1
-        output_rising = np.full(slews.shape, high)
-        rail = 0 if high else 1
+        output_rising = np.full(slews.shape, arc.driven_level(model) == 1)
+        enable = arc.related
     elif arc.kind != COMBINATIONAL:
         raise SolverError(f"{model.cell}: a {arc.kind} arc is solved by solve_disable")
     network = ArcModel(model, arc.related, arc.output, dict(arc.side))
@@ -128,7 +127,7 @@ def solve_edge(model, arc, thresholds, slews, loads, input_rising, initial=None,
         lower, upper = thresholds.slew_levels(rising)
         duration[chosen] = slews[chosen] * thresholds.slew_derate_from_library / (upper - lower)
         if initial is None:
-            states[chosen] = start_state(model, network, arc.vector(model, 0 if rising else 1), rail)
+            states[chosen] = start_state(model, network, arc.vector(model, 0 if rising else 1), enable)
     if initial is not None:
         states[:] = initial
     start = np.full_like(slews, 5e-12)

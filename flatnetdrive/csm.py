@@ -137,7 +137,7 @@ class CellModel:
     op_check: dict = field(default_factory=dict)
     node_voltages: dict = field(default_factory=dict)   # input vector -> net -> volts, output free
     leakage_gmin: float = None                          # gmin of the leakage runs reported
-    rail_voltages: dict = field(default_factory=dict)   # input vector -> rail -> net -> volts, outputs forced
+    enable_voltages: dict = field(default_factory=dict)  # (disabled vector, enable pin) -> net -> volts
     disabled_cap: dict = field(default_factory=dict)    # output -> input vector -> (rise, fall) farad
 
     def save(self, path):
@@ -150,7 +150,7 @@ class CellModel:
                     summary=list(self.summary), op_check=self.op_check,
                     node_voltages=[[list(k), v] for k, v in self.node_voltages.items()],
                     leakage_gmin=self.leakage_gmin,
-                    rail_voltages=[[list(k), v] for k, v in self.rail_voltages.items()],
+                    enable_voltages=[[list(vector), pin, v] for (vector, pin), v in self.enable_voltages.items()],
                     disabled_cap={out: [[list(k), list(v)] for k, v in caps.items()]
                                   for out, caps in self.disabled_cap.items()})
         arrays = {"meta": np.array(json.dumps(meta))}
@@ -175,7 +175,7 @@ class CellModel:
                     {tuple(k): v for k, v in meta["leakage_w"]},
                     meta["stages"], [tuple(w) for w in meta["wiring"]], {}, {}, meta["op_check"],
                     {tuple(k): v for k, v in meta["node_voltages"]}, meta["leakage_gmin"],
-                    {tuple(k): v for k, v in meta.get("rail_voltages", [])},
+                    {(tuple(vector), pin): v for vector, pin, v in meta.get("enable_voltages", [])},
                     {out: {tuple(k): tuple(v) for k, v in caps}
                      for out, caps in meta.get("disabled_cap", {}).items()})
         for number, (key, network, roles) in enumerate(meta["tables"]):
@@ -188,11 +188,12 @@ class CellModel:
     def output_level(self, vector, output):
         return self.truth[tuple(vector)][self.outputs.index(output)]
 
-    def start_voltages(self, vector, rail=None):
-        """Node voltages of a cell state, with the outputs free or forced to a rail (0 or 1)."""
-        found = self.node_voltages if rail is None else {
-            key: levels[str(rail)] for key, levels in self.rail_voltages.items()}
-        return found.get(tuple(vector))
+    def start_voltages(self, vector, enable=None):
+        """Node voltages of a cell state with the outputs free or, with an enable pin, where
+        a disabled output was left at the opposite rail."""
+        if enable is None:
+            return self.node_voltages.get(tuple(vector))
+        return self.enable_voltages.get((tuple(vector), enable))
 
 
 def internal_nets(cell):
@@ -330,18 +331,14 @@ class _Deck:
 class StatesDeck(_Deck):
     """Whole-cell instances of a group of cells at every input vector."""
 
-    def add_cell_states(self, number, cell, rails=False):
-        """Free output, and outputs forced to 0.3, 0.7 and 0.5 of the supply and, for a
-        three-state cell, to either rail, where an enable edge starts."""
+    def add_cell_states(self, number, cell):
+        """Free output, and outputs forced to 0.3, 0.7 and 0.5 of the supply."""
         vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
-        modes = [("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)]
-        if rails:
-            modes += [("r0", 0.0), ("r1", 1.0)]
         for index, vector in enumerate(vectors):
             levels = dict(zip(cell.inputs, vector))
-            for mode, forced in modes:
+            for mode, forced in (("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)):
                 tag = f"c{number}v{index}{mode}"
-                if mode in ("f", "r0", "r1"):
+                if mode == "f":
                     self.vectors += [f"v(x{tag}.{net})" for net in internal_nets(cell)]
                 nets = instance_nets(cell, tag, levels)
                 self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
@@ -374,6 +371,11 @@ class StatesDeck(_Deck):
 
 
 DISABLED_RAMP = (0.2e-9, 1.0e-9, 0.4e-9)     # hold, ramp, hold between the ramps
+# disable at, pull from, pull for, rest: the history that leaves a disabled output at the
+# opposite rail before an enable edge, as signoff's own runs give it (a pull of some kOhm
+# for 1.5 ns); the stack node behind the output's on devices is stranded where it ends
+ENABLE_HISTORY = (0.3e-9, 0.6e-9, 1.5e-9, 0.1e-9)
+ENABLE_PULL = 4e-4                           # siemens
 
 
 class DisabledDeck(_Deck):
@@ -398,6 +400,30 @@ class DisabledDeck(_Deck):
                     self.lines.append(f"V{tag}{output} {tag}_{output} 0 {wave}")
                     self.vectors.append(f"i(V{tag}{output})")
 
+    def add_history(self, number, cell, truth):
+        """Every enable pin of a three-state cell driving its output, then disabling it while a
+        pull takes the output to the opposite rail, as the enable edge expects it."""
+        disable_at, pull_from, pull_for, _ = ENABLE_HISTORY
+        vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+        for output, pin, state, level, enable_rising in three_state_states(cell.inputs, cell.outputs, truth):
+            vector = tuple(state[p] if p != pin else int(not enable_rising) for p in cell.inputs)
+            tag = f"c{number}h{vectors.index(vector)}{pin.lower()}"
+            on, off = (self.vdd, 0.0) if enable_rising else (0.0, self.vdd)
+            nets = instance_nets(cell, tag, state, {pin: f"{tag}_en"})
+            self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
+            self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
+            self.lines.append(f"V{tag}EN {tag}_en 0 pwl(0 {on} {disable_at:.6g} {on} "
+                              f"{disable_at + 20e-12:.6g} {off})")
+            # a conductance that ramps on and off, so that no step stalls the transient
+            ramp = 20e-12
+            self.lines.append(f"V{tag}G {tag}_g 0 pwl(0 0 {pull_from:.6g} 0 {pull_from + ramp:.6g} "
+                              f"{ENABLE_PULL:.6g} {pull_from + pull_for - ramp:.6g} {ENABLE_PULL:.6g} "
+                              f"{pull_from + pull_for:.6g} 0)")
+            rail = 0.0 if level == 1 else self.vdd
+            self.lines.append(f"B{tag} {tag}_{output} 0 i=v({tag}_g)*(v({tag}_{output})-{rail:.6g})")
+            self.vectors += [f"v(x{tag}.{net})" for net in internal_nets(cell)]
+            self.vectors += [f"v({tag}_{port})" for port in cell.outputs]
+
     def text(self, cell_paths):
         hold, ramp, top = DISABLED_RAMP
         netlist = [f".include {path}" for path in cell_paths]
@@ -417,6 +443,27 @@ class DisabledDeck(_Deck):
 
     def keep(self):
         return {"disabled.raw": ["time"] + [v.lower() for v in self.vectors]}
+
+
+def _read_history(table, number, cell, truth, vdd):
+    """Node voltages at the end of every enable pin's history, by disabled vector and pin."""
+    time = table["time"]
+    end = sum(ENABLE_HISTORY)
+    if time[-1] < end:
+        raise ModelError(f"{cell.name}: the disabled-output run ends at {time[-1] * 1e9:.3g} ns, "
+                         f"before the enable history at {end * 1e9:.3g} ns")
+    vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    found = {}
+    for _, pin, state, _, enable_rising in three_state_states(cell.inputs, cell.outputs, truth):
+        vector = tuple(state[p] if p != pin else int(not enable_rising) for p in cell.inputs)
+        tag = f"c{number}h{vectors.index(vector)}{pin.lower()}"
+        names = {net: f"v(x{tag}.{net.lower()})" for net in internal_nets(cell)}
+        names.update({port: f"v({tag}_{port.lower()})" for port in cell.outputs})
+        missing = [name for name in names.values() if name not in table]
+        if missing:
+            raise ModelError(f"{cell.name}: the enable history lacks {', '.join(missing)}")
+        found[vector, pin] = {net: float(np.interp(end, time, table[name])) for net, name in names.items()}
+    return found
 
 
 def _read_disabled(table, number, cell, truth, vdd):
@@ -456,9 +503,9 @@ def _read_disabled(table, number, cell, truth, vdd):
 class LeakageDeck(_Deck):
     """Free-output instances of a group of cells, every port but the outputs on a source of its own."""
 
-    def __init__(self, kit, corner, gmins=None):
+    def __init__(self, kit, corner):
         super().__init__(kit, corner)
-        self.gmins = tuple(gmins or kit.leakage_gmins)
+        self.gmins = tuple(kit.leakage_gmins)
 
     def add_cell(self, number, cell):
         vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
@@ -761,6 +808,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
     measured = {}
     states = {}
     disabled = {}
+    enabling = {}
     leakages = {}
     summaries = {}
     times = {}
@@ -771,35 +819,38 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
         numbers = {}
         tristate = [name for name in group if has_three_state(verilog_truths[name])]
         for name in group:
-            deck.add_cell_states(len(numbers), cells[name][0], rails=name in tristate)
+            deck.add_cell_states(len(numbers), cells[name][0])
             numbers[name] = len(numbers)
         result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(),
                              cache=cache, init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
         for name in group:
-            states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd,
-                                        rails=name in tristate)
+            states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd)
 
         if tristate:
             disabled_deck = DisabledDeck(kit, corner)
             for name in tristate:
                 disabled_deck.add_cell(numbers[name], cells[name][0], states[name][0])
+                disabled_deck.add_history(numbers[name], cells[name][0], states[name][0])
             result = ngspice.run(disabled_deck.text([cell_paths[n] for n in tristate]), kit.name,
                                  disabled_deck.outputs(), cache=cache, init=kit.spice_init,
                                  keep=disabled_deck.keep())
             for name in tristate:
                 disabled[name] = _read_disabled(result["disabled.raw"], numbers[name], cells[name][0],
                                                 states[name][0], corner.vdd)
+                enabling[name] = _read_history(result["disabled.raw"], numbers[name], cells[name][0],
+                                               states[name][0], corner.vdd)
 
-        by_gmins = {}
+        # cells whose leakage takes a transient operating point run in a deck of their own
+        by_op = {}
         for name in group:
-            by_gmins.setdefault(kit.leakage_gmins_of(name), []).append(name)
-        for gmins, members in by_gmins.items():
-            leakage_deck = LeakageDeck(kit, corner, gmins)
+            by_op.setdefault(name in kit.transient_op_leakage, []).append(name)
+        for transient, members in by_op.items():
+            leakage_deck = LeakageDeck(kit, corner)
             for name in members:
                 leakage_deck.add_cell(numbers[name], cells[name][0])
             result = ngspice.run(leakage_deck.text([cell_paths[n] for n in members]), kit.name,
                                  leakage_deck.outputs(), cache=cache, init=kit.spice_init,
-                                 keep=leakage_deck.keep(), refuse=NOT_SETTLED)
+                                 keep=leakage_deck.keep(), refuse=() if transient else NOT_SETTLED)
             for name in members:
                 runs = [_read_leakage(result[output], numbers[name], cells[name][0], corner.vdd)
                         for output in leakage_deck.outputs()]
@@ -850,7 +901,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
 
     models = {}
     for name, (cell, stages, plan, branches) in cells.items():
-        truth, op_currents, voltages, railed = states[name]
+        truth, op_currents, voltages = states[name]
         expected = verilog_truths[name]
         for vector, levels in truth.items():
             want = tuple("z" if v in ("z", "x") else v for v in expected[vector])
@@ -859,8 +910,8 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                                  f"{dict(zip(cell.inputs, vector))}, the Verilog model {want}")
         model = CellModel(name, corner.name, corner.vdd, corner.temp, cell.ports, cell.inputs,
                           cell.outputs, truth, leakages[name], [stage_record(s) for s in stages],
-                          cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins_of(name)[0]),
-                          rail_voltages=railed, disabled_cap=disabled.get(name, {}))
+                          cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins[0]),
+                          enable_voltages=enabling.get(name, {}), disabled_cap=disabled.get(name, {}))
         model.tables = {b.key: tables[b.key] for b in branches}
         for path, pin, side in plan:
             for stage, swept, held, _ in path_summaries(path, pin, side, stages):
@@ -894,12 +945,11 @@ def _summary_tables(data, number, axis):
     return pull_down, pull_up[::-1, ::-1]
 
 
-def _read_states(table, number, cell, vdd, rails=False):
+def _read_states(table, number, cell, vdd):
     vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
     free = {}
     forced = {}
     voltages = {}
-    railed = {}
     for index, vector in enumerate(vectors):
         tag = f"c{number}v{index}"
         free[vector] = [float(table[f"v({tag}f_{o.lower()})"][0]) for o in cell.outputs]
@@ -907,12 +957,6 @@ def _read_states(table, number, cell, vdd, rails=False):
         voltages[vector].update(zip(cell.outputs, free[vector]))
         forced[vector] = {mode: [-float(table[f"i(v{tag}{mode}{o.lower()})"][0]) for o in cell.outputs]
                           for mode in ("l", "h", "m")}
-        if rails:
-            railed[vector] = {}
-            for rail in (0, 1):
-                nets = {net: float(table[f"v(x{tag}r{rail}.{net.lower()})"][0]) for net in internal_nets(cell)}
-                nets.update((output, rail * vdd) for output in cell.outputs)
-                railed[vector][str(rail)] = nets
     drive = max(abs(c) for f in forced.values() for mode in ("l", "h") for c in f[mode])
     truth = {}
     for vector in vectors:
@@ -931,7 +975,7 @@ def _read_states(table, number, cell, vdd, rails=False):
                                  f"{dict(zip(cell.inputs, vector))}, neither a level nor high impedance")
         truth[vector] = tuple(levels)
     op_currents = {vector: forced[vector]["m"] for vector in vectors}
-    return truth, op_currents, voltages, railed
+    return truth, op_currents, voltages
 
 
 def _read_leakage(table, number, cell, vdd):

@@ -41,7 +41,7 @@ class Kit:
     reltol: str = "1e-6"
     spice_init: tuple = ()
     leakage_gmins: tuple = ("1e-15", "1e-16")
-    cell_leakage_gmins: dict = field(default_factory=dict)
+    transient_op_leakage: tuple = ()
     slew_top_ns: dict = field(default_factory=dict)
     section_includes: bool = False
 
@@ -51,9 +51,6 @@ class Kit:
         if not root:
             raise KitError("PDK_ROOT is not set")
         return Path(root) / self.pdk
-
-    def leakage_gmins_of(self, cell):
-        return tuple(self.cell_leakage_gmins.get(cell, self.leakage_gmins))
 
     def slew_range(self, cell):
         """First and last point of a cell's slew axis in seconds."""
@@ -192,10 +189,10 @@ _KITS = {
         # the gmin shunts at 1e-12 (a21oi_2 with every input low at tt_n40C_1v80: 12.96 pW
         # there, 0.00107 pW at 1e-20)
         leakage_gmins=("1e-20", "1e-21"),
-        # ngspice's operating point fails on ebufn_4's disabled output stage with A low at
-        # -40 C and 1e-20 (Z and both stack nodes float together); the cell leaks 0.35 nA
-        # there, which moves by 0.27% from 1e-16 to 1e-17
-        cell_leakage_gmins={"sky130_fd_sc_hd__ebufn_4": ("1e-16", "1e-17")},
+        # ngspice's operating point fails at -40 C on ebufn_4's disabled output stage with A
+        # low, where Z and both stack nodes float between off devices, even at gmin 1e-16, so
+        # its transient operating point is taken; the second gmin still has to agree within 1%
+        transient_op_leakage=("sky130_fd_sc_hd__ebufn_4",),
         # the kit's own buf_8 tables run to 5 ns, where its cell_rise turns negative
         slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0},
         section_includes=True),

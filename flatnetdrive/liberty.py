@@ -454,9 +454,10 @@ def _cell_lines(model, arc_tables, area):
             cap = max(0.5 * (rise + fall) for rise, fall in caps.values())
             enable = function_string(model.inputs, model.outputs, model.truth, output, "z")
             lines += [f'      three_state : "{enable}";', f"      capacitance : {_fmt(cap * 1e12)};"]
+        # a three-state side state holds one edge, and only its group is written
         order = {COMBINATIONAL: 0, ENABLE: 1, DISABLE: 2}
-        mine.sort(key=lambda t: order[t.arc.kind])
-        for tables in mine:
+        groups = sorted((t for t in mine if t.default or not t.arc.three_state), key=lambda t: order[t.arc.kind])
+        for tables in groups:
             lines += _timing_lines(tables)
         lines.append("    }")
     lines.append("  }")

@@ -53,9 +53,9 @@ class Ramp:
 class ArcModel:
     """Node equations of the stages that a related input reaches on the way to an output.
 
-    The related input is node 0 and follows the waveform. The other inputs of those stages
-    are held: cell inputs at the side state's levels, and nets of stages that the related
-    input does not reach at their voltage in the cell state's operating point. The stack
+    The related input is node 0 and follows the waveform. The other cell inputs of those
+    stages are held at the side state's levels, and stages that the related input does not
+    reach but that feed the path are solved with them from the cell state. The stack
     nodes and stage outputs are states, the cell output last. Each stage's output is loaded
     by the gate charges of the stages it drives, because every branch places its charges at
     its own nodes.
@@ -63,7 +63,7 @@ class ArcModel:
 
     def __init__(self, model, related, output, side, held_output=None):
         self.vdd = model.vdd
-        cone = stage_cone(model.stages, related, output)
+        cone = with_feeders(model.stages, stage_cone(model.stages, related, output))
         driven_here = [stage["output"] for stage in cone]
         others = []
         for stage in cone:
@@ -72,17 +72,10 @@ class ArcModel:
                     others.append(net)
         # a held output is a source like a side input, and the stack nodes stay states
         held_here = [] if held_output is None else [output]
-        internal = {stage["output"] for stage in model.stages}
-        missing = [net for net in others if net not in side and net not in internal]
+        missing = [net for net in others if net not in side]
         if missing:
             raise SolverError(f"no level for side input {', '.join(missing)} on the path to {output}")
-        levels = [self.vdd * float(side[net]) if net in side else None for net in others]
-        if None in levels:
-            held = held_nets(model, related, side)
-            absent = [net for net, level in zip(others, levels) if level is None and net not in held]
-            if absent:
-                raise SolverError(f"{model.cell}: the operating point lacks {', '.join(absent)}")
-            levels = [held[net] if level is None else level for net, level in zip(others, levels)]
+        levels = [self.vdd * float(side[net]) for net in others]
         states = []
         for stage in cone:
             states += stage["internal"]
@@ -203,13 +196,22 @@ def stage_cone(stages, related, output):
     return [stages[number] for number in found]
 
 
-def held_nets(model, related, side):
-    """Voltages of the internal nets in the operating point of the side state, the related input low."""
-    vector = tuple(0 if pin == related else side[pin] for pin in model.inputs)
-    voltages = model.node_voltages.get(vector)
-    if voltages is None:
-        raise SolverError(f"{model.cell} has no operating point of {dict(zip(model.inputs, vector))}")
-    return voltages
+def with_feeders(stages, cone):
+    """A cone with the stages that drive its other inputs, in signal order.
+
+    Such a stage's inputs are side inputs, so its output rests at its operating point, but
+    the edge couples into it through the stages it drives (ebufn_4's a_27_47 dips by 6% of
+    the supply on a TE_B enable into 46 fF), so it stays a state of the solve.
+    """
+    by_output = {stage["output"]: stage for stage in stages}
+    chosen = {stage["output"] for stage in cone}
+    pending = [net for stage in cone for net in stage["inputs"]]
+    while pending:
+        net = pending.pop()
+        if net in by_output and net not in chosen:
+            chosen.add(net)
+            pending += by_output[net]["inputs"]
+    return [stage for stage in stages if stage["output"] in chosen]
 
 
 def _scatter(tables, nodes):

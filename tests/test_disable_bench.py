@@ -148,3 +148,19 @@ def test_script_fails_on_other_thresholds(tmp_path):
     result = run_script(tmp_path, liberty=liberty)
     assert result.returncode != 0
     assert "slew_lower_threshold_pct_rise is 10" in result.stderr
+
+
+def test_bench_runs_the_written_corners():
+    _, corners = disable.written_corners()
+    names = [corner.name for corner in corners]
+    # both ss corners are left out whole by signoff/pending
+    assert len(names) == 9 and all(name.startswith("tt_") for name in names), names
+
+
+def test_bench_deck_keeps_its_title_first(tmp_path):
+    kit, corners = disable.written_corners()
+    text = disable.deck_text(kit, corners[0], tmp_path / "cell.spice")
+    lines = text.splitlines()
+    assert lines[0] == (ROOT / "benches" / "disable.sp").read_text().splitlines()[0]
+    assert f".param vdd={corners[0].vdd:g}" in lines
+    assert f".include {tmp_path / 'cell.spice'}" in lines

@@ -64,9 +64,12 @@ def test_picks_the_output_column():
             assert evaluate(function, dict(zip(inputs, vector))) == levels[column]
 
 
-def test_high_impedance_is_not_one():
+def test_high_impedance_is_free_but_never_a_term_alone():
+    # the function holds only where the output is driven, so a high-impedance vector may join a term
     truth = {(0,): ("z",), (1,): (1,)}
-    assert function_string(["A"], ["Y"], truth, "Y") == "A"
+    assert function_string(["A"], ["Y"], truth, "Y") == "1"
+    assert function_string(["A"], ["Y"], truth, "Y", "z") == "!A"
+    assert function_string(["A"], ["Y"], {(0,): ("z",), (1,): (0,)}, "Y") == "0"
 
 
 def test_unknown_output():

@@ -125,6 +125,8 @@ def group_leakage(kit, corner, paths, gmins=None):
         kit = dataclasses.replace(kit, leakage_gmins=gmins)
     deck = csm.LeakageDeck(kit, corner)
     cells = {}
+    # as the build groups them, without the cells whose leakage takes a transient operating point
+    paths = {name: path for name, path in paths.items() if name not in kit.transient_op_leakage}
     for number, (name, path) in enumerate(paths.items()):
         cells[name] = (number, netlist.parse_cell(path, name))
         deck.add_cell(number, cells[name][1])
@@ -175,7 +177,7 @@ def test_stack_node_voltage_against_ngspice(sky130_kit, sky130_netlists, tmp_pat
     result = ngspice.run(deck.text(list(sky130_netlists.values())), sky130_kit.name, deck.outputs(),
                          init=sky130_kit.spice_init, keep=deck.keep(), refuse=csm.NOT_SETTLED)
     number = list(sky130_netlists).index(A21OI)
-    _, _, voltages, _ = csm._read_states(result["states.raw"], number, numbers[A21OI], corner.vdd)
+    _, _, voltages = csm._read_states(result["states.raw"], number, numbers[A21OI], corner.vdd)
     recorded = voltages[(1, 1, 0)]["a_27_297"]
 
     levels = {"A1": corner.vdd, "A2": corner.vdd, "B1": 0.0, "VPWR": corner.vdd, "VPB": corner.vdd,

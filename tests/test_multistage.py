@@ -129,19 +129,18 @@ def test_select_arc_integrates_sb_as_a_state():
     assert list(network.parity) == [2, 1, 1, 1, 1, 1, 0]
 
 
-@pytest.mark.parametrize("select, level", [(0, VDD), (1, 0.0)])
-def test_data_arc_holds_sb_at_its_operating_point(select, level):
+@pytest.mark.parametrize("select", [0, 1])
+def test_data_arc_solves_sb_with_the_select_inverter(select):
     cell, stages = stages_of("sg13g2_mux2_1")
     related = "A1" if select else "A0"
     other = "A0" if select else "A1"
     network = solver.ArcModel(HeldStub(stages, cell), related, "X", {other: 1, "S": select})
-    assert network.nodes[:network.driven] == [related, other, "S", "sb"]
-    assert np.allclose(network.levels, [VDD, select * VDD, level])
+    assert network.nodes[:network.driven] == [related, "S", other]
+    assert np.allclose(network.levels, [select * VDD, VDD])
+    assert network.nodes[network.driven:] == ["sb", "net1", "net3", "net4", "net5", "net6", "X"]
 
 
-def test_held_net_without_an_operating_point_is_refused():
+def test_data_arc_without_the_select_level_is_refused():
     cell, stages = stages_of("sg13g2_mux2_1")
-    model = HeldStub(stages, cell)
-    model.node_voltages = {}
-    with pytest.raises(solver.SolverError, match="operating point"):
-        solver.ArcModel(model, "A0", "X", {"A1": 1, "S": 0})
+    with pytest.raises(solver.SolverError, match="no level for side input S"):
+        solver.ArcModel(HeldStub(stages, cell), "A0", "X", {"A1": 1})

@@ -5,6 +5,8 @@ import pytest
 
 from flatnetdrive import csm, kits, ngspice, outcap
 
+from conftest import listed
+
 VDD = 1.0
 FF = 1e-15
 
@@ -187,3 +189,24 @@ def test_written_cell_without_a_model_fails(tmp_path, monkeypatch):
     assert not report["passed"]
     assert report["kits"]["ihp-sg13g2"]["absent"] == kits.load_kit("ihp-sg13g2").cells
     assert all(verdict["state"] == "absent" for verdict in report["classes"].values())
+
+
+@pytest.fixture(scope="module")
+def built_report():
+    report = outcap.run_check()
+    broken = {kit: summary["error"] for kit, summary in report["kits"].items() if summary["error"]}
+    assert not broken, broken
+    return report
+
+
+@pytest.mark.parametrize("group", [
+    listed("output-cap-single-stage", "single stage"),
+    "multi-stage",
+    listed("output-cap-driver-on", "three-state, driver on"),
+    "three-state, driver off",
+])
+def test_built_models_against_ac(built_report, group):
+    verdict = built_report["classes"][group]
+    assert verdict["state"] == "pass", (
+        f"{group}: {verdict['state']}, worst {verdict['worst_ff']} fF at {verdict['worst_at']} "
+        f"against a bound of {verdict['bound_ff']} fF, missing {verdict['missing']}")

@@ -86,3 +86,10 @@ def test_any_row_matches():
     other = f"{KIT}:liberty:{OTHER_CELL}/*/present"
     assert left_out(rows(matching, other), KIT, CELL, CORNER)
     assert left_out(rows(other, matching), KIT, CELL, CORNER)
+
+
+def test_tool_row_still_leaves_the_corner_out():
+    # signoff may ask to remove such a row, and its reason then starts with tool:
+    pending = [(f"{KIT}:liberty:{CORNER}/present", "tool: signoff passes a corner without lib")]
+    assert left_out(pending, KIT, CELL, CORNER)
+    assert not left_out(pending, KIT, CELL, OTHER_CORNER)

@@ -71,7 +71,7 @@ def cell_truth(kit, corner_name, path):
     deck = csm.StatesDeck(kit, corner)
     deck.add_cell_states(0, cell)
     result = ngspice.run(deck.text([path]), kit.name, deck.outputs(), init=kit.spice_init, keep=deck.keep())
-    truth, _, _, _ = csm._read_states(result["states.raw"], 0, cell, corner.vdd)
+    truth, _, _ = csm._read_states(result["states.raw"], 0, cell, corner.vdd)
     return cell, truth
 
 

@@ -10,11 +10,19 @@ EBUFN = "sky130_fd_sc_hd__ebufn_4"
 DRIVEN = {(0, 0): (0,), (0, 1): ("z",), (1, 0): (1,), (1, 1): ("z",)}
 
 
-def states_run(kit, corner_name, path):
+def states_run(kit, corner_name, path, rail=False):
+    """The cell-state run of ebufn_4, with copies whose Z is held at the supply where asked."""
     corner = kit.corner(corner_name)
     cell = netlist.parse_cell(path, EBUFN)
     deck = csm.StatesDeck(kit, corner)
-    deck.add_cell_states(0, cell, rails=True)
+    deck.add_cell_states(0, cell)
+    if rail:
+        for vector in itertools.product((0, 1), repeat=len(cell.inputs)):
+            tag = f"{vector_tag(cell, vector)}r"
+            nets = netlist.instance_nets(cell, tag, dict(zip(cell.inputs, vector)))
+            deck.lines += [f"X{tag} {' '.join(nets)} {EBUFN}", f"V{tag}DD {tag}_vdd 0 {corner.vdd}",
+                           f"V{tag}Z {tag}_Z 0 {corner.vdd}"]
+            deck.vectors.append(f"i(V{tag}Z)")
     result = ngspice.run(deck.text([path]), kit.name, deck.outputs(), init=kit.spice_init, keep=deck.keep())
     return cell, corner, result["states.raw"]
 
@@ -33,7 +41,7 @@ def low_supply_states(sky130_kit, sky130_netlists):
 def test_function_finder_ignores_where_a_floating_output_parks(sky130_kit, low_supply_states):
     parked = {}
     for name, (cell, corner, table) in low_supply_states.items():
-        truth, _, voltages, _ = csm._read_states(table, 0, cell, corner.vdd, rails=True)
+        truth, _, voltages = csm._read_states(table, 0, cell, corner.vdd)
         assert cell.inputs == ["A", "TE_B"]
         assert truth == DRIVEN, f"{name}: {truth}"
         verilog = netlist.verilog_truth(sky130_kit, EBUFN, cell.inputs, cell.outputs)
@@ -47,14 +55,14 @@ def test_function_finder_ignores_where_a_floating_output_parks(sky130_kit, low_s
 
 
 def test_held_rail_cannot_tell_a_disabled_driver(sky130_kit, sky130_netlists):
-    cell, corner, table = states_run(sky130_kit, "tt_025C_1v80", sky130_netlists[EBUFN])
+    cell, corner, table = states_run(sky130_kit, "tt_025C_1v80", sky130_netlists[EBUFN], rail=True)
 
     def current(vector, mode):
         # delivered by the cell into the source that holds Z
         return float(table[f"i(v{vector_tag(cell, vector)}{mode}z)"][0])
 
     # A = 1 drives Z high: at the driven rail both states carry picoamperes
-    at_rail = (current((1, 0), "r1"), current((1, 1), "r1"))
+    at_rail = (current((1, 0), "r"), current((1, 1), "r"))
     assert max(abs(value) for value in at_rail) < 1e-9, at_rail
     at_half = (current((1, 0), "m"), current((1, 1), "m"))
     assert at_half[0] > 100e-6, at_half
@@ -119,8 +127,11 @@ def test_enable_edge_starts_at_the_opposite_rail(sky130_models, sky130_threshold
     arc = next(arc for arc in arcs.find_arcs(model) if arc.kind == arcs.ENABLE and dict(arc.side) == {"A": 1})
     edge = arcs.solve_edge(model, arc, sky130_thresholds, [50e-12], [5e-15], arc.input_rising)
     output = edge.waves.voltage[0][:, edge.network.output]
-    assert output[0] == pytest.approx(0.0, abs=1e-9)
+    assert output[0] < 0.01 * model.vdd
     assert output[-1] > 0.99 * model.vdd
+    # the pull-up stack node is stranded near the devices' threshold once Z has been pulled low
+    start = model.start_voltages((1, 1), "TE_B")
+    assert 0.1 * model.vdd < start["a_320_309"] < 0.5 * model.vdd, start
     with pytest.raises(SolverError, match="one input edge"):
         arcs.solve_edge(model, arc, sky130_thresholds, [50e-12], [5e-15], not arc.input_rising)
 
