@@ -401,6 +401,24 @@ A disabled output is never read from its voltage, because it does not move on a 
 
 The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
 
+signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py --corners``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. Each is compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) is printed for each measure. The held figure gates the row ``disable`` and the pulled one is the stretch row ``disable_pull``. At a corner that signoff/pending leaves out whole the command runs every written corner and prints their worst, so the row's figure is the worst over the written corners. ``signoff run signoff/sky130hd.toml --only spec`` at commit 251f448 gave the figures below, in ps.
+
+=============== ============ ============ ============ ============ ===== =========== ===========
+corner          model 0 to Z held 0 to Z  model 1 to Z held 1 to Z  held  pull 1 to Z pull ratio
+=============== ============ ============ ============ ============ ===== =========== ===========
+tt_n40C_1v80    64.65        65.59        22.63        23.10        0.29  11.32       5.65
+tt_025C_1v80    68.08        69.81        30.72        31.10        0.50  17.26       6.73
+tt_125C_1v80    75.63        75.82        39.71        39.09        0.31  26.05       6.83
+tt_n40C_1v60    75.33        75.67        27.61        28.95        0.67  7.70        9.95
+tt_025C_1v60    79.35        80.51        35.09        36.06        0.48  14.27       10.41
+tt_125C_1v60    85.93        86.72        45.75        45.58        0.18  23.70       11.03
+tt_n40C_1v40    89.85        90.34        43.84        44.93        0.49  24.14       9.85
+tt_025C_1v40    95.64        95.99        47.75        48.37        0.26  18.14       14.80
+tt_125C_1v40    102.91       103.15       55.47        56.59        0.40  23.81       15.83
+=============== ============ ============ ============ ============ ===== =========== ===========
+
+The pulled measure misses because ebufn_4's enabled pull-up is weak against 10 kOhm. Z sits at 79% of the supply at tt_025C_1v80 before the edge, so the pulled output starts to move while the driver still conducts, and the 1 to Z edge comes 12 to 33 ps before the held one. Timed instead by the current into the pulled output falling to 10%, the same edge took 179 and 235 ps at 5 and 50 fF against 28 ps held (tt_025C_1v80, 100 ps), because the current through the pin then follows the decay of the pulled output. Neither measures when the driver lets go, so the held measure defines the tables, and the pulled one is listed in signoff/pending with its figure.
+
 At the 1.4 V corners a disabled Z with A = 1 floats at 75% of the supply at 25 C and above 90% at 125 C in the cell-state run, and the function finder gives the same table at both, because it decides high impedance from the forced currents.
 
 ngspice's operating point fails at the -40 C corners on the disabled output stage with A = 0, where Z, a_393_47 and a_320_309 float together between off devices. Direct, gmin-stepping and source-stepping solutions all fail at gmin 1e-20, and at 1e-16 too at tt_n40C_1v40, while a Z held at the supply converges. ebufn_4's leakage runs therefore accept ngspice's transient operating point, in a deck of their own so that the other cells' runs keep refusing it. The floating island is a stack of three off devices from the supply to ground, the cell leaks 0.35 pA with A = 0 and TE_B = 1 at tt_n40C_1v60 (a probe at gmin 1e-16), and the check that each state's leakage moves by under 1% from gmin 1e-20 to 1e-21 holds at every corner of the build.
@@ -477,30 +495,36 @@ three-state, driver off     the same output at its high-impedance
 
 The spread of a cell at a vector is the largest less the smallest C_model over the three output voltages. The bound of a class is half the smallest spread among its cells and vectors, over both kits, because a constant capacitance at the mid value errs by up to half the spread, and the tables must do better than that on every cell of the class. A cell passes when the difference between C_model and C_ac lies within its class bound at each of its points, and a class passes when all its cells pass and no point is missing. A class without a result is reported as absent, and the command then exits with 1, as it does on a miss.
 
-On the models built at commit c2ad05a the check gave the figures below. sky130_fd_sc_hd__ebufn_4 is left out by signoff/pending, so both three-state classes are absent.
+The figures below are from ``flatnetdrive outcap`` on the nominal models of the build at commit 251f448, in which ebufn_4 is written.
 
-================ ======== ================================== ======== ===================================== =====
-class            bound    spread that sets it                worst    at                                    ratio
-================ ======== ================================== ======== ===================================== =====
-single stage     0.083 fF sg13g2_inv_4, A = 1, 0.165 fF      0.430 fF a21oi_2, A1 = 0, A2 = 1, B1 = 0, 1.62 V 5.21
-multi-stage      0.215 fF sg13g2_buf_1, A = 1, 0.430 fF      0.106 fF buf_8, A = 1, 1.62 V                  0.50
-================ ======== ================================== ======== ===================================== =====
+======================= ======== =========================================== ======== ============================================= =====
+class                   bound    spread that sets it                         worst    at                                            ratio
+======================= ======== =========================================== ======== ============================================= =====
+single stage            0.083 fF sg13g2_inv_4, A = 1, 0.165 fF               0.738 fF a21oi_2, A1 = A2 = 1, B1 = 0, 1.62 V           8.93
+multi-stage             0.215 fF sg13g2_buf_1, A = 1, 0.430 fF               0.093 fF buf_8, A = 1, 1.62 V                          0.43
+three-state, driver on  0.191 fF ebufn_4, A = 0, TE_B = 0, 0.382 fF          0.456 fF ebufn_4, A = 1, TE_B = 0, 1.62 V              2.39
+three-state, driver off 4.183 fF ebufn_4, A = 0, TE_B = 1, 8.367 fF          1.491 fF ebufn_4, A = 1, TE_B = 1, 1.62 V              0.36
+======================= ======== =========================================== ======== ============================================= =====
 
-======================== ======== ============================== =====
-cell                     worst    at                             ratio
-======================== ======== ============================== =====
-sg13g2_inv_4             0.003 fF A = 1, 1.08 V                  0.03
-sg13g2_nor2_2            0.137 fF A = 1, B = 0, 0.6 V            1.66
-sg13g2_nand2_1           0.065 fF A = 1, B = 0, 0.6 V            0.79
-sky130_fd_sc_hd__a21oi_2 0.430 fF A1 = 0, A2 = 1, B1 = 0, 1.62 V 5.21
-sky130_fd_sc_hd__inv_1   0.012 fF A = 0, 1.62 V                  0.14
-sky130_fd_sc_hd__nand2_1 0.113 fF A = 1, B = 0, 0.18 V           1.37
-sg13g2_buf_1             0.002 fF A = 0, 1.08 V                  0.01
-sg13g2_mux2_1            0.002 fF A0 = A1 = S = 0, 1.08 V        0.01
-sky130_fd_sc_hd__buf_8   0.106 fF A = 1, 1.62 V                  0.50
-======================== ======== ============================== =====
+======================== ======================= ======== ============================== =====
+cell                     class                   worst    at                             ratio
+======================== ======================= ======== ============================== =====
+sg13g2_inv_4             single stage            0.003 fF A = 1, 1.08 V                  0.03
+sg13g2_nor2_2            single stage            0.137 fF A = 1, B = 0, 0.6 V            1.66
+sg13g2_nand2_1           single stage            0.065 fF A = 1, B = 0, 0.6 V            0.79
+sky130_fd_sc_hd__a21oi_2 single stage            0.738 fF A1 = A2 = 1, B1 = 0, 1.62 V    8.93
+sky130_fd_sc_hd__inv_1   single stage            0.010 fF A = 0, 1.62 V                  0.12
+sky130_fd_sc_hd__nand2_1 single stage            0.249 fF A = 1, B = 0, 0.18 V           3.01
+sg13g2_buf_1             multi-stage             0.002 fF A = 0, 1.08 V                  0.01
+sg13g2_mux2_1            multi-stage             0.002 fF A0 = A1 = S = 0, 1.08 V        0.01
+sky130_fd_sc_hd__buf_8   multi-stage             0.093 fF A = 1, 1.62 V                  0.43
+ebufn_4                  three-state, driver on  0.456 fF A = 1, TE_B = 0, 1.62 V        2.39
+ebufn_4                  three-state, driver off 1.491 fF A = 1, TE_B = 1, 1.62 V        0.36
+======================== ======================= ======== ============================== =====
 
-The single-stage class misses, and stands in signoff/pending with its figure. Every miss lies at a state where a stack node is joined to the output through an on device with little voltage across it, so the node's own capacitance adds to the output's, and there the charge tables are read between their held values. For the IHP cells the held grid is the cause. With charge tables ramped at 13 held values instead of 7 (``budget.finer_charges``), sg13g2_nor2_2 with A = 1, B = 0 at 0.6 V gives 7.696 fF against 7.710 fF in ngspice (7.573 fF from the build's tables), and sg13g2_nand2_1 at the same state 3.806 fF against 3.800 fF (3.735 fF). The sky130 misses do not close that way. a21oi_2 with A1 = 0, A2 = 1, B1 = 0 at 1.62 V moves from 5.306 to 5.568 fF against 5.737 fF, while with A1 = 1, A2 = 0, B1 = 0 at 0.9 V it moves away, from 5.555 to 5.879 fF against 5.491 fF, and nand2_1 with A = 1, B = 0 at 0.9 V from 2.976 to 3.144 fF against 2.938 fF. The error there lies in the ramped charges themselves, which also depend on the order of the branches in the ramp deck (see signoff/pending).
+The driver-off spread is large because the on devices of the output stage join Z with their channels over part of the swing only. With A = 1 the model gives 4.14, 10.67 and 15.84 fF at 0.18, 0.9 and 1.62 V, and ngspice 4.15, 10.64 and 14.35 fF. With the driver on, ebufn_4 gives 9.34 fF against 9.79 fF at 1.62 V with A = 1, where the pull-up stack node follows Z. The a21oi_2 worst moved from 0.430 fF at commit c2ad05a to 0.738 fF (9.999 against 9.261 fF), because adding ebufn_4 to the sky130 session changed the order of the ramp deck (see signoff/pending).
+
+The single-stage class and the three-state class with the driver on miss, and stand in signoff/pending with their figures. Every miss lies at a state where a stack node is joined to the output through an on device with little voltage across it, so the node's own capacitance adds to the output's, and there the charge tables are read between their held values. For the IHP cells the held grid is the cause. With charge tables ramped at 13 held values instead of 7 (``budget.finer_charges``), sg13g2_nor2_2 with A = 1, B = 0 at 0.6 V gives 7.696 fF against 7.710 fF in ngspice (7.573 fF from the build's tables), and sg13g2_nand2_1 at the same state 3.806 fF against 3.800 fF (3.735 fF). The sky130 misses do not close that way. a21oi_2 with A1 = 0, A2 = 1, B1 = 0 at 1.62 V moves from 5.306 to 5.568 fF against 5.737 fF, while with A1 = 1, A2 = 0, B1 = 0 at 0.9 V it moves away, from 5.555 to 5.879 fF against 5.491 fF, and nand2_1 with A = 1, B = 0 at 0.9 V from 2.976 to 3.144 fF against 2.938 fF. The error there lies in the ramped charges themselves, which also depend on the order of the branches in the ramp deck (see signoff/pending).
 
 
 Liberty index
@@ -730,4 +754,4 @@ Yosys mapping
 Present limits
 ==============
 
-sky130_fd_sc_hd__ebufn_4 stands in signoff/pending, because three-state outputs, their enable and disable arcs and the disabled-output capacitance are not built yet. The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The output capacitance of the single-stage class misses its bound of 0.083 fF on sg13g2_nor2_2, sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1, and the three-state class waits for ebufn_4 (see "Output capacitance"). Both stand in signoff/pending.
+The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds the disable bench, signoff passes a corner without lib and asks to remove those two rows, which the build reads, so their reasons start with ``tool:``. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The output capacitance misses its class bound for the single-stage cells (sg13g2_nor2_2, sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1) and for ebufn_4 with the driver on (see "Output capacitance"). The pull-resistor measure of ebufn_4's disable delay misses the written tables by 5.7 to 15.8 times the bound, while the held measure that defines them passes (see "Three-state cell"). All of these stand in signoff/pending.

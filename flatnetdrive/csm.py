@@ -211,8 +211,8 @@ def stage_record(stage):
     return dict(inputs=stage.inputs, output=stage.output, internal=stage.internal, segments=segments)
 
 
-def sensitising_states(inputs, outputs, truth):
-    """Every (output, input, side state, positive) for which the output follows the input."""
+def _input_pairs(inputs, outputs, truth):
+    """Every (output, input, side state, output with the input low, output with it high)."""
     for output in outputs:
         column = outputs.index(output)
         for pin in inputs:
@@ -221,23 +221,22 @@ def sensitising_states(inputs, outputs, truth):
                 state = dict(zip(others, side))
                 low = truth[tuple(state.get(p, 0) for p in inputs)][column]
                 high = truth[tuple(state.get(p, 1) for p in inputs)][column]
-                if low != high and "z" not in (low, high):
-                    yield output, pin, state, high == 1
+                yield output, pin, state, low, high
+
+
+def sensitising_states(inputs, outputs, truth):
+    """Every (output, input, side state, positive) for which the output follows the input."""
+    for output, pin, state, low, high in _input_pairs(inputs, outputs, truth):
+        if low != high and "z" not in (low, high):
+            yield output, pin, state, high == 1
 
 
 def three_state_states(inputs, outputs, truth):
     """Every (output, input, side state, driven level, enabling edge rising) for which the input
     switches the output between a level and high impedance."""
-    for output in outputs:
-        column = outputs.index(output)
-        for pin in inputs:
-            others = [p for p in inputs if p != pin]
-            for side in itertools.product((0, 1), repeat=len(others)):
-                state = dict(zip(others, side))
-                low = truth[tuple(state.get(p, 0) for p in inputs)][column]
-                high = truth[tuple(state.get(p, 1) for p in inputs)][column]
-                if (low == "z") != (high == "z"):
-                    yield output, pin, state, high if low == "z" else low, low == "z"
+    for output, pin, state, low, high in _input_pairs(inputs, outputs, truth):
+        if (low == "z") != (high == "z"):
+            yield output, pin, state, high if low == "z" else low, low == "z"
 
 
 def has_three_state(truth):
@@ -327,6 +326,20 @@ class _Deck:
         self.lines = []
         self.vectors = []
 
+    def cell_text(self, title, cell_paths, template, **values):
+        """A deck of whole-cell instances, with the cells' netlists, the shared high level and
+        the options of the timing runs."""
+        netlist = [f".include {path}" for path in cell_paths]
+        netlist += [f"VHI vhi 0 {self.vdd}"]
+        netlist += self.lines
+        models, osdi = self.kit.model_files()
+        header = ngspice.deck_header(f"flatnetdrive {title} {self.kit.name} {self.corner.name}",
+                                     list(models) + list(osdi) + list(cell_paths))
+        return ngspice.render(template, header=header, reltol=self.kit.reltol,
+                              models="\n".join(self.kit.model_lines(self.corner)),
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
+                              gmin=TIMING_GMIN, **values)
+
 
 class StatesDeck(_Deck):
     """Whole-cell instances of a group of cells at every input vector."""
@@ -352,16 +365,8 @@ class StatesDeck(_Deck):
                         self.vectors.append(f"i(V{tag}{output})")
 
     def text(self, cell_paths):
-        netlist = [f".include {path}" for path in cell_paths]
-        netlist += [f"VHI vhi 0 {self.vdd}"]
-        netlist += self.lines
-        models, osdi = self.kit.model_files()
-        header = ngspice.deck_header(f"flatnetdrive cell states {self.kit.name} {self.corner.name}",
-                                     list(models) + list(osdi) + list(cell_paths))
-        return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol,
-                              models="\n".join(self.kit.model_lines(self.corner)),
-                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
-                              gmin=TIMING_GMIN, analysis="op", control=_raw_write("states"))
+        return self.cell_text("cell states", cell_paths, "cell_states.sp", analysis="op",
+                              control=_raw_write("states"))
 
     def outputs(self):
         return ["states.raw"]
@@ -426,16 +431,8 @@ class DisabledDeck(_Deck):
 
     def text(self, cell_paths):
         hold, ramp, top = DISABLED_RAMP
-        netlist = [f".include {path}" for path in cell_paths]
-        netlist += [f"VHI vhi 0 {self.vdd}"]
-        netlist += self.lines
-        models, osdi = self.kit.model_files()
-        header = ngspice.deck_header(f"flatnetdrive disabled outputs {self.kit.name} {self.corner.name}",
-                                     list(models) + list(osdi) + list(cell_paths))
-        return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol,
-                              models="\n".join(self.kit.model_lines(self.corner)),
-                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
-                              gmin=TIMING_GMIN, analysis=f"tran 2p {2 * hold + 2 * ramp + top:.6g} 0 2p",
+        return self.cell_text("disabled outputs", cell_paths, "cell_states.sp",
+                              analysis=f"tran 2p {2 * hold + 2 * ramp + top:.6g} 0 2p",
                               control=_raw_write("disabled"))
 
     def outputs(self):

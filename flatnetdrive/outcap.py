@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from . import build, kits, netlist, ngspice
-from .csm import NOT_SETTLED, TIMING_GMIN, CellModel, sensitising_states
+from .csm import NOT_SETTLED, CellModel, _Deck, sensitising_states
 from .netlist import POSITIVE, SUPPLIES, instance_nets
 from .solver import ArcModel, SolverError, settle, stage_cone
 
@@ -158,16 +158,13 @@ def model_capacitance(model, output, vector, voltage, frequency=FREQUENCY, netwo
 
 # ngspice side
 
-class AcDeck:
+class AcDeck(_Deck):
     """Whole-cell instances, each with its inputs at their levels and its output on a dc
     source that carries the ac drive."""
 
     def __init__(self, kit, corner, frequency=FREQUENCY):
-        self.kit = kit
-        self.corner = corner
-        self.vdd = corner.vdd
+        super().__init__(kit, corner)
         self.frequency = frequency
-        self.lines = []
         self.names = {}         # tag -> current vector of the output source
 
     def add(self, tag, name, ports, levels, output, voltage):
@@ -183,15 +180,8 @@ class AcDeck:
         self.names[tag] = f"i(v{tag}o)".lower()
 
     def text(self, cell_paths):
-        netlist_lines = [f".include {path}" for path in cell_paths]
-        netlist_lines += [f"VHI vhi 0 {self.vdd}"] + self.lines
-        models, osdi = self.kit.model_files()
-        header = ngspice.deck_header(f"flatnetdrive output capacitance {self.kit.name} {self.corner.name}",
-                                     list(models) + list(osdi) + list(cell_paths))
-        return ngspice.render("output_cap.sp", header=header, reltol=self.kit.reltol,
-                              models="\n".join(self.kit.model_lines(self.corner)),
-                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist_lines),
-                              gmin=TIMING_GMIN, frequency=f"{self.frequency:.9g}")
+        return self.cell_text("output capacitance", cell_paths, "output_cap.sp",
+                              frequency=f"{self.frequency:.9g}")
 
     def outputs(self):
         return ["outcap.raw"]
