@@ -447,11 +447,7 @@ def _cell_lines(model, arc_tables, area):
                   f'      function : "{function}";',
                   f"      max_capacitance : {_fmt(load_max * 1e12)};"]
         if any(model.output_level(vector, output) == "z" for vector in model.truth):
-            caps = model.disabled_cap.get(output)
-            if not caps:
-                raise LibertyError(f"{model.cell}: three-state output {output} has no disabled capacitance")
-            # the largest over the disabled states, as the bus sees the worst
-            cap = max(0.5 * (rise + fall) for rise, fall in caps.values())
+            cap = disabled_capacitance(model.cell, output, model.disabled_cap.get(output))
             enable = function_string(model.inputs, model.outputs, model.truth, output, "z")
             lines += [f'      three_state : "{enable}";', f"      capacitance : {_fmt(cap * 1e12)};"]
         # a three-state side state holds one edge, and only its group is written
@@ -462,6 +458,17 @@ def _cell_lines(model, arc_tables, area):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def disabled_capacitance(cell, output, caps):
+    """Pin capacitance of a three-state output: the largest over its disabled states of the
+    mean of the rising and falling charge over the swing, as a bus sees the worst."""
+    if not caps:
+        raise LibertyError(f"{cell}: three-state output {output} has no disabled capacitance")
+    values = [0.5 * (rise + fall) for rise, fall in caps.values()]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise LibertyError(f"{cell}: the disabled capacitance of {output} is {values}")
+    return max(values)
 
 
 def _table(kind, name, tables, scale):

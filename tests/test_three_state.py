@@ -181,3 +181,17 @@ def test_disabled_capacitance_against_ac(sky130_kit, sky130_corner, sky130_netli
     assert measured == pytest.approx(swing, rel=0.15), (
         f"A = {a_level}: charge over the swing {measured * 1e15:.3f} fF, ac mean {swing * 1e15:.3f} fF, "
         f"ac {np.round(caps * 1e15, 3)} fF")
+
+
+@pytest.mark.parametrize("caps", [
+    {(0, 1): (8e-15, 8.2e-15), (1, 1): (9.8e-15, 8.8e-15)},
+    {(1, 1): (9.8e-15, 8.8e-15), (0, 1): (8e-15, 8.2e-15)},
+])
+def test_disabled_capacitance_takes_the_larger_state(caps):
+    assert liberty.disabled_capacitance(EBUFN, "Z", caps) == pytest.approx(9.3e-15)
+
+
+@pytest.mark.parametrize("caps", [None, {}, {(0, 1): (8e-15, np.nan)}, {(0, 1): (-1e-15, -1e-15)}])
+def test_disabled_capacitance_refuses_a_missing_or_garbled_value(caps):
+    with pytest.raises(liberty.LibertyError):
+        liberty.disabled_capacitance(EBUFN, "Z", caps)
