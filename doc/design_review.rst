@@ -145,7 +145,7 @@ Findings
      - nor2_2's A-arc pull-up on a 25-point grid needs 963 copies, about 85 s. mux2_1's two S data states need about 340 s, one IHP corner about 520 s against 120 s, and IHP alone 48 min on 2 cores.
      - serious
      - Built. Branch tables are measured once per distinct branch and corner: a rail branch by one copy in a nested DC sweep, a floating branch by one copy per gate value, and the charges on 7 held values per axis. A segment with several gates at a rail is the sum of its 2-D branch tables and needs no 3-D sweep.
-     - ``flatnetdrive benchmark`` on one core (figures in "Characterisation method"): the IHP sessions of all five cells take 74.6 s uncached at typ_1p20V_25C with 24 distinct branch tables, sg13g2_mux2_1's 48.3 s of it, within the row of 120 s (commit 875759b). The sky130 session of four cells takes 65.2 s at tt_025C_1v80 with 17. sky130_fd_sc_hd__ebufn_4 is not built yet, so the sky130 row for five cells is not measured (issue 11).
+     - ``flatnetdrive benchmark`` on one core (figures in "Characterisation method"): the IHP sessions of all five cells take 74.6 s uncached at typ_1p20V_25C with 24 distinct branch tables, sg13g2_mux2_1's 48.3 s of it, within the row of 120 s (commit 875759b). The sky130 session of four cells takes 65.2 s at tt_025C_1v80 with 17. With ebufn_4 the sky130 session of all five cells takes 95.4 s at tt_025C_1v80 with 23 distinct branch tables (commit f57c4c0), within the same row.
    * - R22
      - sky130's model load was left out of the signoff and bench rows, and fault reruns were not narrow.
      - signoff writes 4 decks per cell and corner, 5 x 11 x 4 = 220 sky130 processes, 9 to 15 min of loading on 2 cores against a 12-min row for both kits with faults. The benches make 132 sessions, 5.5 to 9 min.

@@ -605,19 +605,21 @@ Build report
 Run times
 =========
 
-``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C`` at commit 875759b, each on a core of its own while other jobs ran on the remaining cores. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
+``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C``, each on a core of its own, for IHP at commit 875759b while other jobs ran on the remaining cores, and for sky130 at commit f57c4c0 on a quiet machine. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
 
 =================================== ============== ==============
 step                                typ_1p20V_25C  tt_025C_1v80
 =================================== ============== ==============
-cells                               5              4
-sessions of the corner, uncached    74.6 s         65.2 s
-segments, distinct branch tables    24, 24         16, 17
-nominal index                       91.4 s         79.1 s
-Liberty tables of the corner        41.1 s         32.0 s
+cells                               5              5
+sessions of the corner, uncached    74.6 s         95.4 s
+segments, distinct branch tables    24, 24         24, 23
+nominal index                       91.4 s         88.5 s
+Liberty tables of the corner        41.1 s         44.0 s
 =================================== ============== ==============
 
-The IHP sessions are those of sg13g2_inv_4 (2.8 s), sg13g2_nor2_2 (11.5 s), sg13g2_mux2_1 (48.3 s), sg13g2_nand2_1 (8.2 s) and sg13g2_buf_1 (2.1 s). mux2_1's session takes 3.4 s for the cell states, 1.1 s for the leakage, 6.0 s for the stage summaries, 20.9 s for the current sweeps and 16.1 s for the charge ramps. Four of its twelve branches float, and each of them takes 57 copies in the current sweep and 147 in the charge ramps. The sky130 session holds all cells of the corner and five model loads. Both kits' sessions lie within the architecture's 120 s for five cells. Of the Liberty tables mux2_1 takes 27.6 s at typ_1p20V_25C (six side-state arcs through three stages) and a21oi_2 20.1 s at tt_025C_1v80 (five side-state arcs over four states), each timed alone on one core. The Liberty figures of both kits are more than the architecture's 30 s, and each stands in signoff/pending. Taking a default group's tables from its slowest state brought them down from 54.5 s and 34.3 s.
+Before ebufn_4 was written the sky130 column read 65.2 s, 16 and 17, 79.1 s and 32.0 s for four cells (commit 875759b).
+
+The IHP sessions are those of sg13g2_inv_4 (2.8 s), sg13g2_nor2_2 (11.5 s), sg13g2_mux2_1 (48.3 s), sg13g2_nand2_1 (8.2 s) and sg13g2_buf_1 (2.1 s). mux2_1's session takes 3.4 s for the cell states, 1.1 s for the leakage, 6.0 s for the stage summaries, 20.9 s for the current sweeps and 16.1 s for the charge ramps. Four of its twelve branches float, and each of them takes 57 copies in the current sweep and 147 in the charge ramps. The sky130 session holds all cells of the corner and five model loads. Both kits' sessions lie within the architecture's 120 s for five cells. Of the Liberty tables mux2_1 takes 27.6 s at typ_1p20V_25C (six side-state arcs through three stages) and a21oi_2 20.1 s at tt_025C_1v80 (five side-state arcs over four states, commit 875759b), each timed alone on one core. The Liberty figures of both kits are more than the architecture's 30 s, and each stands in signoff/pending. Taking a default group's tables from its slowest state brought them down from 54.5 s and 34.3 s.
 
 The other IHP corners were timed the same way at commit 3a80469, four at a time on four cores while ``.ci/run`` ran on two others, so they read high against the figures above.
 
@@ -640,7 +642,7 @@ Every corner measures 24 distinct branch tables for 24 segments. Starting the st
 
 A floating branch costs most. sg13g2_nor2_2's session measures its two-finger floating pull-up branch by 57 copies over a 57 x 57 sweep and 147 charge copies, and sg13g2_nand2_1's its one-finger floating pull-down branch the same way, while a rail branch takes one copy and 14.
 
-In ``.ci/run`` on a fresh clone at commit bf8a827 with an empty HOME under ``taskset -c 0,1``, the whole job took 34 min 25 s (17 min 2 s at commit af86a43, before mux2_1 was written), against the architecture's 55 min.
+In ``.ci/run`` on a fresh clone at commit 251f448 with an empty HOME under ``taskset -c 0,1``, the whole job took 34 min 50 s (34 min 25 s at commit bf8a827, before ebufn_4 was written), against the architecture's 55 min.
 
 .. list-table::
    :header-rows: 1
@@ -650,20 +652,22 @@ In ``.ci/run`` on a fresh clone at commit bf8a827 with an empty HOME under ``tas
      - time
      - detail
    * - Python environment, pending list
-     - 54 s
+     - 59 s
      -
    * - build, 2 workers, empty run cache
-     - 19 min 42 s
-     - IHP 676 s (sessions 56 to 84 s, Liberty 42 to 64 s per corner), sky130 505 s (sessions 62 to 82 s, Liberty 30 to 47 s per corner)
-   * - pytest, 586 tests
-     - 6 min 12 s
+     - 21 min 52 s
+     - IHP 680 s, sky130 630 s (sessions 88 to 108 s, Liberty 34 to 48 s per corner, five cells)
+   * - pytest, 647 tests
+     - 5 min 11 s
      -
    * - ``signoff run signoff/ihp-sg13g2.toml``
-     - 4 min 44 s
-     - the fault build and its checks 175 s
+     - 3 min 31 s
+     - the fault build and its checks 128 s
    * - ``signoff run signoff/sky130hd.toml``
-     - 2 min 53 s
-     - the fault build and its checks 108 s
+     - 3 min 18 s
+     - the disable bench 53 s, the fault build and its checks 106 s
+
+At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessions of 62 to 82 s and Liberty of 30 to 47 s per corner for four cells). ebufn_4 added about 25 s to each sky130 session and about 3 s to each corner's tables, so the build now lies 8 s within the architecture's 22 min.
 
 At commit 3a80469, before the build queued each corner's tables as its sessions ended and before twin branches shared their current sweeps, the build took 24 min 44 s in the same job (IHP 955 s, sky130 528 s), against the architecture's 22 min, while a pytest run used two other cores for about eight minutes. The tests took 6 min 12 s there, over the architecture's 6 min. With the S-arc transients of ``tests/test_select_arcs.py`` run two at a time, the same tests took 5 min 38 s on that build under ``taskset -c 0,1``, with the run cache cut back to the build's own runs.
 
@@ -673,76 +677,76 @@ The build does not refine the nominal index, which the committed ``lib/KIT/index
 Results
 =======
 
-The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit 3a80469, on the build of every corner, and the run at commit bf8a827 gave the same figures. The IHP verdict is ``SIGNOFF PASS`` and the sky130 verdict ``SIGNOFF OPEN``. The checks logic, reference, rebuilt and faults pass for both kits, and liberty and arcs for IHP. The sky130 liberty check passes except for the ``present`` items that signoff/pending lists. All 1655 items of the IHP arcs check pass, and 923 of the 936 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes.
+The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit 251f448, on the build of every corner. The IHP verdict is ``SIGNOFF PASS`` and the sky130 verdict ``SIGNOFF OPEN``. The checks logic, liberty, reference, rebuilt, spec and faults pass for both kits (IHP has no spec rows), and arcs for IHP. All 1655 items of the IHP arcs check pass, and 1121 of the 1134 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes, those of ebufn_4 included.
 
-The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the delay error is taken against its slowest side state, as signoff judges it, and a slew error counts only outside the range of the side states' slews. Every figure of the cells written before equals that of commit af86a43, and those of commit 1168521, before the states started from the operating point, follow in parentheses where they differ. "out" marks a cell that was left out then.
+The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the delay error is taken against its slowest side state, as signoff judges it, and a slew error counts only outside the range of the side states' slews. The IHP figures equal those of commit 3a80469 except for sg13g2_mux2_1, whose A0 and A1 arcs now solve sb with the select inverter. Its figures at 3a80469 follow in parentheses where they differ.
 
-=============== ===== ===== ====== ============= =============
-corner          buf_1 inv_4 mux2_1 nand2_1       nor2_2
-=============== ===== ===== ====== ============= =============
-typ_1p20V_m40C  0.160 0.242 0.470  0.498         0.445
-typ_1p20V_25C   0.237 0.153 0.582  0.294         0.321
-typ_1p20V_125C  0.251 0.283 0.454  0.335 (0.256) 0.352 (0.350)
-typ_1p08V_m40C  0.124 0.326 0.452  0.345         0.201
-typ_1p08V_25C   0.219 0.167 0.412  0.265         0.289
-typ_1p08V_125C  0.207 0.127 0.454  0.242         0.279
-typ_0p96V_m40C  0.259 0.051 0.362  0.210 (0.196) 0.342 (0.344)
-typ_0p96V_25C   0.215 0.235 0.330  0.263         0.252
-typ_0p96V_125C  0.146 0.501 0.837  0.053 (0.055) 0.451
-slow_1p08V_125C 0.163 0.048 0.439  0.246         0.189 (0.155)
-fast_1p32V_m40C 0.220 0.179 0.576  0.165         0.295
-=============== ===== ===== ====== ============= =============
+=============== ===== ===== ============= ======= ======
+corner          buf_1 inv_4 mux2_1        nand2_1 nor2_2
+=============== ===== ===== ============= ======= ======
+typ_1p20V_m40C  0.160 0.242 0.471 (0.470) 0.498   0.445
+typ_1p20V_25C   0.237 0.153 0.582         0.294   0.321
+typ_1p20V_125C  0.251 0.283 0.454         0.335   0.352
+typ_1p08V_m40C  0.124 0.326 0.460 (0.452) 0.345   0.201
+typ_1p08V_25C   0.219 0.167 0.414 (0.412) 0.265   0.289
+typ_1p08V_125C  0.207 0.127 0.455 (0.454) 0.242   0.279
+typ_0p96V_m40C  0.259 0.051 0.362         0.210   0.342
+typ_0p96V_25C   0.215 0.235 0.330         0.263   0.252
+typ_0p96V_125C  0.146 0.501 0.837         0.053   0.451
+slow_1p08V_125C 0.163 0.048 0.535 (0.439) 0.246   0.189
+fast_1p32V_m40C 0.220 0.179 0.576         0.165   0.295
+=============== ===== ===== ============= ======= ======
 
-=============== ============= ============= ============= =============
-corner          a21oi_2       buf_8         inv_1         nand2_1
-=============== ============= ============= ============= =============
-tt_n40C_1v80    0.687 (0.926) 0.190         0.218         0.173 (0.153)
-tt_025C_1v80    0.509 (0.485) 0.402         0.330         0.306
-tt_125C_1v80    0.327 (0.314) 0.226         0.237         0.205
-tt_n40C_1v60    0.277 (out)   0.197 (0.228) 0.248 (0.254) 0.264 (0.573)
-tt_025C_1v60    0.404 (0.494) 0.168         0.127         0.340
-tt_125C_1v60    0.281 (0.268) 0.337         0.114         0.239
-tt_n40C_1v40    0.374 (out)   0.102 (0.108) 0.137         0.135 (0.874)
-tt_025C_1v40    0.289 (out)   0.276 (0.278) 0.115         0.283 (0.665)
-tt_125C_1v40    0.319         0.187         0.077         0.204
-=============== ============= ============= ============= =============
+=============== ======= ===== ======= ===== =======
+corner          a21oi_2 buf_8 ebufn_4 inv_1 nand2_1
+=============== ======= ===== ======= ===== =======
+tt_n40C_1v80    0.695   0.197 0.509   0.219 0.292
+tt_025C_1v80    0.506   0.381 0.454   0.330 0.298
+tt_125C_1v80    0.308   0.227 0.386   0.237 0.218
+tt_n40C_1v60    0.295   0.212 0.534   0.256 0.270
+tt_025C_1v60    0.345   0.170 0.486   0.116 0.348
+tt_125C_1v60    0.306   0.336 0.296   0.114 0.160
+tt_n40C_1v40    0.388   0.109 0.352   0.137 0.135
+tt_025C_1v40    0.284   0.275 0.285   0.115 0.311
+tt_125C_1v40    0.355   0.182 0.626   0.074 0.217
+=============== ======= ===== ======= ===== =======
 
-The worst IHP item is sg13g2_mux2_1's default S rise delay at typ_0p96V_125C, slew 1815 ps and load 73.39 fF, between grid points, where the table gives 799.1 ps and ngspice 810.6 to 834 ps over the two data states. The default group takes its rise tables from one data state, and there the other is slower (see "Liberty file"). The worst of the other IHP cells is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.15 ps against 40.54 ps at 1486 ps and 3.461 fF, between grid points. At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
+The worst IHP item is sg13g2_mux2_1's default S rise delay at typ_0p96V_125C, slew 1815 ps and load 73.39 fF, between grid points, where the table gives 799.1 ps and ngspice 810.6 to 834 ps over the two data states. The default group takes its rise tables from one data state, and there the other is slower (see "Liberty file"). The worst of the other IHP cells is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.12 ps against 40.53 ps at 1486 ps and 3.46 fF, between grid points. ebufn_4's worst is its TE_B enable rise slew at tt_125C_1v40, 104 ps against 100.9 ps at 210.6 ps and 5.883 fF, between grid points, and its A arc's worst is 0.509 at tt_n40C_1v80. The figures of the four sky130 cells written before moved by up to 0.12 from those of commit 3a80469 (nand2_1 at tt_n40C_1v80 from 0.173 to 0.292), because their charge tables follow the order of the session's ramp deck, which ebufn_4 changed (see signoff/pending). At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
 
 For sg13g2_mux2_1 the table below gives the worst ratio per arc. The arcs without a side state are the default groups.
 
 =============== ======= ======= ======= ======= ======= ======= ======= ======= =======
 corner          A0      A0,A1=0 A0,A1=1 A1      A1,A0=0 A1,A0=1 S       S,A0=0  S,A0=1
 =============== ======= ======= ======= ======= ======= ======= ======= ======= =======
-typ_1p20V_m40C  0.289   0.289   0.058   0.182   0.224   0.470   0.370   0.197   0.118
-typ_1p20V_25C   0.582   0.338   0.155   0.332   0.258   0.271   0.232   0.447   0.474
-typ_1p20V_125C  0.241   0.207   0.306   0.149   0.324   0.252   0.454   0.237   0.310
-typ_1p08V_m40C  0.452   0.230   0.226   0.260   0.057   0.178   0.312   0.226   0.179
-typ_1p08V_25C   0.412   0.330   0.219   0.221   0.163   0.156   0.289   0.225   0.303
-typ_1p08V_125C  0.454   0.268   0.158   0.203   0.180   0.233   0.287   0.246   0.391
-typ_0p96V_m40C  0.180   0.200   0.092   0.297   0.257   0.223   0.236   0.337   0.362
-typ_0p96V_25C   0.234   0.162   0.156   0.330   0.234   0.073   0.122   0.112   0.195
-typ_0p96V_125C  0.174   0.428   0.244   0.269   0.400   0.200   0.837   0.160   0.306
-slow_1p08V_125C 0.403   0.439   0.117   0.265   0.093   0.091   0.395   0.276   0.101
-fast_1p32V_m40C 0.576   0.195   0.357   0.282   0.186   0.213   0.236   0.143   0.410
+typ_1p20V_m40C  0.274   0.274   0.062   0.185   0.226   0.471   0.370   0.197   0.118
+typ_1p20V_25C   0.582   0.330   0.142   0.334   0.250   0.263   0.232   0.447   0.474
+typ_1p20V_125C  0.120   0.194   0.366   0.141   0.320   0.259   0.454   0.237   0.310
+typ_1p08V_m40C  0.460   0.176   0.258   0.249   0.095   0.167   0.312   0.226   0.179
+typ_1p08V_25C   0.414   0.336   0.230   0.211   0.138   0.149   0.289   0.225   0.303
+typ_1p08V_125C  0.455   0.225   0.162   0.203   0.180   0.236   0.287   0.246   0.391
+typ_0p96V_m40C  0.138   0.211   0.070   0.250   0.245   0.216   0.236   0.337   0.362
+typ_0p96V_25C   0.095   0.164   0.058   0.330   0.229   0.081   0.122   0.112   0.195
+typ_0p96V_125C  0.166   0.437   0.238   0.271   0.447   0.205   0.837   0.160   0.306
+slow_1p08V_125C 0.535   0.449   0.240   0.267   0.096   0.025   0.395   0.276   0.101
+fast_1p32V_m40C 0.576   0.209   0.343   0.284   0.184   0.197   0.236   0.143   0.410
 =============== ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 A column names the related pin and the side state that it shows. The A0 arcs also hold S = 0 and the A1 arcs S = 1, and the S arcs with A0 = 0 hold A1 = 1 and those with A0 = 1 hold A1 = 0.
 
-The pin capacitance, leakage and energy items pass within signoff's factor of 1.35, except for the sky130 leakage states listed in signoff/pending. At typ_1p20V_25C sg13g2_buf_1's pin capacitance is 2.634 fF against 2.637 fF of charge over swing in ngspice, its leakage 96.96 pW against 96.96 pW, and its energy from A 11.31 fJ against 11.41 fJ (slew 10 ps, load 0.5 fF). At tt_025C_1v80 sky130_fd_sc_hd__buf_8's pin capacitance is 7.165 fF against 7.34 fF and its energy 104.1 fJ against 110.3 fJ, 5.6% low. The switching energy from A of sg13g2_nor2_2 is 11.35 fJ against 11.65 fJ and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ. The pin capacitances of the two-input cells lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.68 fF against 4.305 to 5.8 fF), because the Liberty value is taken on the arc's own side state. The written sky130 leakage is the cell's and no longer the gmin floor. a21oi_2's mean leakage at tt_025C_1v80 is 3.007 pW (14.94 pW at 1168521).
+The pin capacitance, leakage and energy items pass within signoff's factor of 1.35, except for the sky130 leakage states listed in signoff/pending. At typ_1p20V_25C sg13g2_buf_1's pin capacitance is 2.634 fF against 2.637 fF of charge over swing in ngspice, its leakage 96.96 pW against 96.96 pW, and its energy from A 11.31 fJ against 11.41 fJ (slew 10 ps, load 0.5 fF). At tt_025C_1v80 sky130_fd_sc_hd__buf_8's pin capacitance is 7.17 fF against 7.34 fF and its energy 104.1 fJ against 110.3 fJ, 5.6% low. ebufn_4's TE_B capacitance is 6.936 fF against 7.019 to 7.048 fF, and its energy from A 55.58 fJ against 57 fJ. signoff does not compare Z's capacitance, which ``tests/test_three_state.py`` compares with an AC analysis (see "Three-state cell"). The switching energy from A of sg13g2_nor2_2 is 11.35 fJ against 11.65 fJ and from B of sg13g2_nand2_1 5.762 fJ against 5.914 fJ. The pin capacitances of the two-input cells lie at the top of signoff's range of charge over swing over the side states (sg13g2_nor2_2 A 5.68 fF against 4.305 to 5.8 fF), because the Liberty value is taken on the arc's own side state. The written sky130 leakage is the cell's and no longer the gmin floor. a21oi_2's mean leakage at tt_025C_1v80 is 3.007 pW (14.94 pW at 1168521).
 
 The reference check compares the written tables with the kit's shipped Liberty at the corners that the kit ships, and its limit is a median error of 10%.
 
 =============== ============
 corner          median error
 =============== ============
-typ_1p20V_25C   4.15%
+typ_1p20V_25C   4.13%
 slow_1p08V_125C 3.56%
-fast_1p32V_m40C 4.43%
-tt_025C_1v80    6.45%
+fast_1p32V_m40C 4.42%
+tt_025C_1v80    6.63%
 =============== ============
 
-At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. The IHP medians were 5.07%, 4.51% and 5.09% at commit af86a43, before mux2_1 was written, and its entries lie closer to the kit's tables than the other cells' (sg13g2_inv_4 lies furthest at every compared corner, at 7.1 to 8.54%). In ``.ci/run`` at commit 3a80469 signoff's fault runs caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.6 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.982 fF, and the lengthened output pull-up of mux2_1 at typ_1p20V_25C on its A0 rise delay with A1 = 0 and S = 0, 191.4 ps against 162.2 ps at 284.3 ps and 1.468 fF.
+At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. The IHP medians were 5.07%, 4.51% and 5.09% at commit af86a43, before mux2_1 was written, and its entries lie closer to the kit's tables than the other cells' (sg13g2_inv_4 lies furthest at every compared corner, at 7.1 to 8.54%). In ``.ci/run`` at commit 251f448 signoff's fault runs caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.4 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.981 fF, and the lengthened output pull-up of mux2_1 at typ_1p20V_25C on its A0 rise delay with A1 = 0 and S = 0, 191.6 ps against 162.2 ps at 284.3 ps and 1.468 fF.
 
 
 Yosys mapping

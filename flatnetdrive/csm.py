@@ -442,7 +442,7 @@ class DisabledDeck(_Deck):
         return {"disabled.raw": ["time"] + [v.lower() for v in self.vectors]}
 
 
-def _read_history(table, number, cell, truth, vdd):
+def _read_history(table, number, cell, truth):
     """Node voltages at the end of every enable pin's history, by disabled vector and pin."""
     time = table["time"]
     end = sum(ENABLE_HISTORY)
@@ -835,7 +835,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                 disabled[name] = _read_disabled(result["disabled.raw"], numbers[name], cells[name][0],
                                                 states[name][0], corner.vdd)
                 enabling[name] = _read_history(result["disabled.raw"], numbers[name], cells[name][0],
-                                               states[name][0], corner.vdd)
+                                               states[name][0])
 
         # cells whose leakage takes a transient operating point run in a deck of their own
         by_op = {}
