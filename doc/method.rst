@@ -34,7 +34,7 @@ The netlist of a cell is the kit's layout extracted with capacitance by ``signof
 
 The transistors are grouped into channel-connected stages. Two transistors belong to one stage when they share a drain or source net other than a supply. Each stage must drive exactly one net that is a gate or a port, which is the stage output. The gates of its transistors are the stage inputs, and its other nets are internal nodes. The stages are ordered from the cell inputs towards the outputs, and a loop among them stops the build.
 
-An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. The stages of an arc are those that lie in the fan-in of the output and that the related input reaches, directly or through other stages, kept in signal order. A buffer gives two stages (sg13g2_buf_1: A to net1, net1 to X). sg13g2_mux2_1 has three: the select inverter (S to sb), the data stage, whose gates are A0, A1, S and sb, and the output inverter (net6 to X). Its S arcs take all three, because S drives the data stage both directly and through sb. Its A0 and A1 arcs take the data stage and the output inverter. A stage that the related input does not reach but whose output feeds the arc's stages is solved with them, its inputs at the side state's levels, so sb is a state of the A0 and A1 arcs too. Such an output rests at its operating point, but the edge couples into it through the stage it drives. On a TE_B enable of sky130_fd_sc_hd__ebufn_4 into 46 fF the data inverter's output dips by 6% of the supply in ngspice, and holding it by a source made the model's output slew 6.4% fast. Other cell inputs of the arc's stages are held at the side state's levels.
+An arc is a related input, an output, a sense and a side state (the levels of the other inputs). For every input and every side state the truth table is read with the input low and with it high. Where the output differs and neither value is high impedance, the pair is an arc, positive unate if the output is high with the input high. Where exactly one value is high impedance, the pair gives an enable arc and a disable arc (see "Three-state cell"). The stages of an arc are those that lie in the fan-in of the output and that the related input reaches, directly or through other stages, kept in signal order. A buffer gives two stages (sg13g2_buf_1: A to net1, net1 to X). sg13g2_mux2_1 has three: the select inverter (S to sb), the data stage, whose gates are A0, A1, S and sb, and the output inverter (net6 to X). Its S arcs take all three, because S drives the data stage both directly and through sb. Its A0 and A1 arcs take the data stage and the output inverter. A stage that the related input does not reach but whose output feeds the arc's stages is solved with them, its inputs at the side state's levels, so sb is a state of the A0 and A1 arcs too. Such an output rests at its operating point, but the edge couples into it through the stage it drives. On a TE_B enable of sky130_fd_sc_hd__ebufn_4 into 46 fF the data inverter's output dips by 6% of the supply in ngspice, and holding it by a source made the model's output slew 6.4% fast. Other cell inputs of the arc's stages are held at the side state's levels.
 
 
 Segments
@@ -544,7 +544,7 @@ tables refined              ``cell_rise``, ``rise_transition``, ``cell_fall``, `
 points per axis             at most 24
 =========================== ================================================================================
 
-The top load is found at the nominal corner from two batches of 25 loads, each solved with both input edges. The first spans 1 fF to 20 pF on a log scale, the second the interval in which the slower transition first passes the target, and the load is interpolated on log scales within the second. In each pass the refinement solves every grid point and every cell centre in one batch. For each cell that misses, it then solves the midpoints of the cell's edges along slew and along load in one more batch, and adds the midpoint on the axis whose edge misses more. When an axis would pass 24 points, the intervals with the worst centres are kept. The pass repeats until every centre is within the bound or no point can be added. Solved points are kept, so no point is solved twice for one arc at one corner.
+The top load is found at the nominal corner from two batches of 25 loads, each solved with both input edges (a three-state arc with its one edge, and a disable arc with the edge of the enable arc of its state, because a held output has no load). The first spans 1 fF to 20 pF on a log scale, the second the interval in which the slower transition first passes the target, and the load is interpolated on log scales within the second. In each pass the refinement solves every grid point and every cell centre in one batch. For each cell that misses, it then solves the midpoints of the cell's edges along slew and along load in one more batch, and adds the midpoint on the axis whose edge misses more. When an axis would pass 24 points, the intervals with the worst centres are kept. The pass repeats until every centre is within the bound or no point can be added. Solved points are kept, so no point is solved twice for one arc at one corner.
 
 The slew axes cover the kit's own tables, which end at 1.5 ns for the sky130 cells and at 2.5 ns for the IHP cells, except sky130_fd_sc_hd__buf_8, whose tables run to 5 ns.
 
@@ -667,7 +667,7 @@ In ``.ci/run`` on a fresh clone at commit 251f448 with an empty HOME under ``tas
      - 3 min 18 s
      - the disable bench 53 s, the fault build and its checks 106 s
 
-At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessions of 62 to 82 s and Liberty of 30 to 47 s per corner for four cells). ebufn_4 added about 25 s to each sky130 session and about 3 s to each corner's tables, so the build now lies 8 s within the architecture's 22 min.
+At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessions of 62 to 82 s and Liberty of 30 to 47 s per corner for four cells). ebufn_4 added about 25 s to each sky130 session and about 3 s to each corner's tables in the job, so the build lies at the architecture's 22 min. In the next fresh-clone run, at commit 4a05cac, it took 22 min 15 s (IHP 629 s, sky130 706 s with sessions of 92 to 118 s), over the row, and it stands in signoff/pending.
 
 At commit 3a80469, before the build queued each corner's tables as its sessions ended and before twin branches shared their current sweeps, the build took 24 min 44 s in the same job (IHP 955 s, sky130 528 s), against the architecture's 22 min, while a pytest run used two other cores for about eight minutes. The tests took 6 min 12 s there, over the architecture's 6 min. With the S-arc transients of ``tests/test_select_arcs.py`` run two at a time, the same tests took 5 min 38 s on that build under ``taskset -c 0,1``, with the run cache cut back to the build's own runs.
 
@@ -703,15 +703,15 @@ corner          a21oi_2 buf_8 ebufn_4 inv_1 nand2_1
 tt_n40C_1v80    0.695   0.197 0.509   0.219 0.292
 tt_025C_1v80    0.506   0.381 0.454   0.330 0.298
 tt_125C_1v80    0.308   0.227 0.386   0.237 0.218
-tt_n40C_1v60    0.295   0.212 0.534   0.256 0.270
-tt_025C_1v60    0.345   0.170 0.486   0.116 0.348
-tt_125C_1v60    0.306   0.336 0.296   0.114 0.160
-tt_n40C_1v40    0.388   0.109 0.352   0.137 0.135
-tt_025C_1v40    0.284   0.275 0.285   0.115 0.311
-tt_125C_1v40    0.355   0.182 0.626   0.074 0.217
+tt_n40C_1v60    0.295   0.212 0.239   0.256 0.270
+tt_025C_1v60    0.345   0.170 0.180   0.116 0.348
+tt_125C_1v60    0.306   0.336 0.295   0.114 0.160
+tt_n40C_1v40    0.388   0.109 0.227   0.137 0.135
+tt_025C_1v40    0.284   0.275 0.356   0.115 0.311
+tt_125C_1v40    0.355   0.182 0.402   0.074 0.217
 =============== ======= ===== ======= ===== =======
 
-The worst IHP item is sg13g2_mux2_1's default S rise delay at typ_0p96V_125C, slew 1815 ps and load 73.39 fF, between grid points, where the table gives 799.1 ps and ngspice 810.6 to 834 ps over the two data states. The default group takes its rise tables from one data state, and there the other is slower (see "Liberty file"). The worst of the other IHP cells is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.12 ps against 40.53 ps at 1486 ps and 3.46 fF, between grid points. ebufn_4's worst is its TE_B enable rise slew at tt_125C_1v40, 104 ps against 100.9 ps at 210.6 ps and 5.883 fF, between grid points, and its A arc's worst is 0.509 at tt_n40C_1v80. The figures of the four sky130 cells written before moved by up to 0.12 from those of commit 3a80469 (nand2_1 at tt_n40C_1v80 from 0.173 to 0.292), because their charge tables follow the order of the session's ramp deck, which ebufn_4 changed (see signoff/pending). At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
+The worst IHP item is sg13g2_mux2_1's default S rise delay at typ_0p96V_125C, slew 1815 ps and load 73.39 fF, between grid points, where the table gives 799.1 ps and ngspice 810.6 to 834 ps over the two data states. The default group takes its rise tables from one data state, and there the other is slower (see "Liberty file"). The worst of the other IHP cells is sg13g2_inv_4's ``cell_rise`` at typ_0p96V_125C, slew 1422 ps and load 4.356 fF, between grid points, where the table gives 116.3 ps and ngspice 119.3 ps. sg13g2_buf_1's worst is its fall delay at typ_0p96V_m40C, 503 ps against 509.6 ps at 1422 ps and 2.891 fF. The worst sky130 item is a21oi_2's B1 fall delay with A1 = 1 and A2 = 0 at tt_n40C_1v80, 39.12 ps against 40.53 ps at 1486 ps and 3.46 fF, between grid points. ebufn_4's worst is its A rise or fall at tt_n40C_1v80 (0.509), and its TE_B enable's worst the rise delay at tt_125C_1v40, 342.1 ps against 349.2 ps at 915 ps and 5.873 fF, between grid points. Its column was taken after ``flatnetdrive index --kit sky130hd`` had refined ebufn_4's arcs again on its final model (``signoff run signoff/sky130hd.toml`` at commit 7f811bb). At commit 251f448, on the index refined before the enable start and the data inverter were settled, it read 0.534 at tt_n40C_1v60 and 0.626 at tt_125C_1v40. The figures of the four sky130 cells written before moved by up to 0.12 from those of commit 3a80469 (nand2_1 at tt_n40C_1v80 from 0.173 to 0.292), because their charge tables follow the order of the session's ramp deck, which ebufn_4 changed (see signoff/pending). At tt_n40C_1v40 a21oi_2's A1 rise, which missed by 9.8% at b040166, gives 163.8 ps against 164.8 ps at 23.3 ps and 0.5 fF, and its A2 rise 231.2 ps against 232.7 ps at 54.29 ps and 0.5 fF. buf_8's worst is its rise delay at tt_025C_1v80, between the slew points 3.39 and 4.19 ns, 109 ps against 111.2 ps at 3791 ps and 1.065 fF, where ``cell_rise`` falls steeply with slew.
 
 For sg13g2_mux2_1 the table below gives the worst ratio per arc. The arcs without a side state are the default groups.
 

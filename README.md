@@ -60,7 +60,7 @@ All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 a
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
 | `sta/` | Tcl for OpenSTA: `read_mapped.tcl` reads a netlist that Yosys mapped with a written library |
-| `benches/` | the signoff bench `disable.sp`, which times the TE_B to Z disable of ebufn_4 in ngspice, and its post script `disable.py`, which compares those delays with the written three_state_disable tables |
+| `benches/` | the deck `disable.sp`, which times the TE_B to Z disable of ebufn_4 in ngspice, and `disable.py`, the command of signoff's bench `disable`, which runs that deck at the corners whose Liberty holds the cell and compares the delays with their three_state_disable tables |
 | `tests/` | pytest tests, with own inputs in `tests/cases/`, extracted netlists from `signoff extract` in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the method reference and the design review table |
 | `Makefile`, `.ci/run` | build, tests and CI |
