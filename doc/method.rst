@@ -667,7 +667,7 @@ In ``.ci/run`` on a fresh clone at commit 251f448 with an empty HOME under ``tas
      - 3 min 18 s
      - the disable bench 53 s, the fault build and its checks 106 s
 
-At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessions of 62 to 82 s and Liberty of 30 to 47 s per corner for four cells). ebufn_4 added about 25 s to each sky130 session and about 3 s to each corner's tables in the job, so the build lies at the architecture's 22 min. In the next fresh-clone run, at commit 4a05cac, it took 22 min 15 s (IHP 629 s, sky130 706 s with sessions of 92 to 118 s), over the row, and it stands in signoff/pending.
+At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessions of 62 to 82 s and Liberty of 30 to 47 s per corner for four cells). ebufn_4 added about 25 s to each sky130 session and about 3 s to each corner's tables in the job, so the build lies at the architecture's 22 min. In the next fresh-clone runs the build took 22 min 15 s at commit 4a05cac (IHP 629 s, sky130 706 s with sessions of 92 to 118 s) and 24 min 47 s at commit 634c4a4 (IHP 636 s, sky130 850 s with sessions of 106 to 140 s), where the tests took 6 min 44 s and the two signoff runs 10 min 2 s with the same work, so that run found the host 25 to 30% slower. The build and signoff rows were exceeded in two of the three runs and the test row in one, and each stands in signoff/pending with its figures.
 
 At commit 3a80469, before the build queued each corner's tables as its sessions ended and before twin branches shared their current sweeps, the build took 24 min 44 s in the same job (IHP 955 s, sky130 528 s), against the architecture's 22 min, while a pytest run used two other cores for about eight minutes. The tests took 6 min 12 s there, over the architecture's 6 min. With the S-arc transients of ``tests/test_select_arcs.py`` run two at a time, the same tests took 5 min 38 s on that build under ``taskset -c 0,1``, with the run cache cut back to the build's own runs.
 
