@@ -14,7 +14,6 @@ FINE_HELD = 13               # held values per axis of the finer charge ramps, 0
 STEP_SHARE = 1 / 8           # truncation error of the trapezoidal rule goes with the step cubed
 SUBSTITUTION_ROUNDS = 8
 SUBSTITUTION_SETTLED = 0.01e-12
-GMIN = "1e-12"
 POINTS = kits.ROOT / "tests" / "cases" / "low_supply_points.toml"
 
 
@@ -109,7 +108,7 @@ def path_transistors(cell_path, model, network):
 
 def operating_currents(kit, corner, cell_path, model, network, voltages, cache=True):
     """Channel current into every node of an arc's path from ngspice operating points, one per
-    row of `voltages`, at the options and gmin of the timing runs.
+    row of `voltages`, at the options of the transistor-level edges.
 
     Every node is forced by a behavioural source that follows the rows as a dc sweep steps
     through their numbers, so one sweep gives every point.
@@ -143,7 +142,7 @@ def operating_currents(kit, corner, cell_path, model, network, voltages, cache=T
                                  list(models) + list(osdi) + [cell_path])
     vectors = [f"i(vm{number})" for number in range(network.size)]
     text = "\n".join([header, *kit.model_lines(corner), f".temp {corner.temp:g}",
-                      f".options reltol=1e-5 abstol=1e-14 gmin={GMIN} method=gear",
+                      kit.options(reltol="1e-5", abstol="1e-14", method="gear"),
                       *_folded(lines), ".control", "set num_threads=1", "set filetype=binary",
                       f"dc VSWEEP 0 {len(voltages)} 1", "write currents.raw", "quit", ".endc", ".end"])
     table = ngspice.run(text, kit.name, ["currents.raw"], cache=cache, init=kit.spice_init,

@@ -23,9 +23,13 @@ RAMP_ROUNDING = 40e-12       # parabolic corners, so that gear steps do not coll
 RAMP_TIME = 1e-9
 RAMP_START = 0.1e-9
 HIGH_Z_SHARE = 0.01
-TIMING_GMIN = "1e-12"
-LEAKAGE_ABSTOL = "1e-16"
-LEAKAGE_VNTOL = "1e-3"
+# a floating stack node at a gmin far below its devices' leakage is resolved only to a few
+# millivolts in double precision, so the operating points take vntol 1e-3 V and resolve
+# currents to 1e-16 A
+OPERATING_POINT = dict(abstol="1e-16", vntol="1e-3", method="gear", itl1=500, itl2=200)
+# transients, the stage summary and the ac run
+FINE = dict(abstol="1e-12", vntol="1e-9", method="gear", itl1=500, itl2=200)
+FORCED = {"l": 0.3, "h": 0.7, "m": 0.5}    # output forced to these shares of the supply
 LEAKAGE_SHARE = 0.01         # largest move of a vector's leakage from its check gmin
 # a transient operating point leaves floating stack nodes where the ramp left them
 NOT_SETTLED = (r"transient op",)
@@ -136,7 +140,7 @@ class CellModel:
     summary: dict = field(default_factory=dict)    # arc key -> (pull_down, pull_up) over (vin, vout)
     op_check: dict = field(default_factory=dict)
     node_voltages: dict = field(default_factory=dict)   # input vector -> net -> volts, output free
-    leakage_gmin: float = None                          # gmin of the leakage runs reported
+    gmin: float = None                                  # gmin of every run
     enable_voltages: dict = field(default_factory=dict)  # (disabled vector, enable pin) -> net -> volts
     disabled_cap: dict = field(default_factory=dict)    # output -> input vector -> (rise, fall) farad
 
@@ -149,7 +153,7 @@ class CellModel:
                     tables=[[key, t.network, list(t.roles)] for key, t in self.tables.items()],
                     summary=list(self.summary), op_check=self.op_check,
                     node_voltages=[[list(k), v] for k, v in self.node_voltages.items()],
-                    leakage_gmin=self.leakage_gmin,
+                    gmin=self.gmin,
                     enable_voltages=[[list(vector), pin, v] for (vector, pin), v in self.enable_voltages.items()],
                     disabled_cap={out: [[list(k), list(v)] for k, v in caps.items()]
                                   for out, caps in self.disabled_cap.items()})
@@ -174,7 +178,7 @@ class CellModel:
                     {tuple(k): tuple(v) for k, v in meta["truth"]},
                     {tuple(k): v for k, v in meta["leakage_w"]},
                     meta["stages"], [tuple(w) for w in meta["wiring"]], {}, {}, meta["op_check"],
-                    {tuple(k): v for k, v in meta["node_voltages"]}, meta["leakage_gmin"],
+                    {tuple(k): v for k, v in meta["node_voltages"]}, meta["gmin"],
                     {(tuple(vector), pin): v for vector, pin, v in meta.get("enable_voltages", [])},
                     {out: {tuple(k): tuple(v) for k, v in caps}
                      for out, caps in meta.get("disabled_cap", {}).items()})
@@ -326,53 +330,55 @@ class _Deck:
         self.lines = []
         self.vectors = []
 
-    def cell_text(self, title, cell_paths, template, **values):
-        """A deck of whole-cell instances, with the cells' netlists, the shared high level and
-        the options of the timing runs."""
+    def cell_text(self, title, cell_paths, template, tolerances=OPERATING_POINT, **values):
+        """A deck of whole-cell instances, with the cells' netlists and the shared high level."""
         netlist = [f".include {path}" for path in cell_paths]
         netlist += [f"VHI vhi 0 {self.vdd}"]
         netlist += self.lines
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive {title} {self.kit.name} {self.corner.name}",
                                      list(models) + list(osdi) + list(cell_paths))
-        return ngspice.render(template, header=header, reltol=self.kit.reltol,
+        return ngspice.render(template, header=header, options=self.kit.options(reltol=self.kit.reltol, **tolerances),
                               models="\n".join(self.kit.model_lines(self.corner)),
-                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
-                              gmin=TIMING_GMIN, **values)
+                              temp=f"{self.corner.temp:g}", netlist="\n".join(netlist), **values)
 
 
-class StatesDeck(_Deck):
-    """Whole-cell instances of a group of cells at every input vector."""
+def cell_vectors(cell):
+    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
 
-    def add_cell_states(self, number, cell):
-        """Free output, and outputs forced to 0.3, 0.7 and 0.5 of the supply."""
-        vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
-        for index, vector in enumerate(vectors):
-            levels = dict(zip(cell.inputs, vector))
-            for mode, forced in (("f", None), ("l", 0.3), ("h", 0.7), ("m", 0.5)):
-                tag = f"c{number}v{index}{mode}"
-                if mode == "f":
-                    self.vectors += [f"v(x{tag}.{net})" for net in internal_nets(cell)]
-                nets = instance_nets(cell, tag, levels)
-                self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
-                self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
-                for output in cell.outputs:
-                    if forced is None:
-                        self.lines.append(f"R{tag}{output} {tag}_{output} 0 1e15")
-                        self.vectors.append(f"v({tag}_{output})")
-                    else:
-                        self.lines.append(f"V{tag}{output} {tag}_{output} 0 {forced * self.vdd}")
-                        self.vectors.append(f"i(V{tag}{output})")
+
+class ForcedDeck(_Deck):
+    """Whole-cell instances of a group of cells at every input vector, each output held by a
+    source that steps through the forced shares of the supply, one operating point each."""
+
+    def __init__(self, kit, corner):
+        super().__init__(kit, corner)
+        self.lines.append(f"VFORCE vforce 0 {FORCED['l'] * self.vdd:.9g}")
+
+    def add_cell(self, number, cell, vectors=None):
+        for index, vector in enumerate(cell_vectors(cell)):
+            if vectors is not None and vector not in vectors:
+                continue
+            tag = f"c{number}v{index}"
+            nets = instance_nets(cell, tag, dict(zip(cell.inputs, vector)))
+            self.lines.append(f"X{tag} {' '.join(nets)} {cell.name}")
+            self.lines.append(f"V{tag}DD {tag}_vdd 0 {self.vdd}")
+            for output in cell.outputs:
+                self.lines.append(f"V{tag}{output} {tag}_{output} vforce 0")
+                self.vectors.append(f"i(V{tag}{output})")
 
     def text(self, cell_paths):
-        return self.cell_text("cell states", cell_paths, "cell_states.sp", analysis="op",
-                              control=_raw_write("states"))
+        control = []
+        for mode, share in FORCED.items():
+            control += [f"alter VFORCE dc = {share * self.vdd:.9g}", "op", _raw_write(f"forced_{mode}")]
+        return self.cell_text("forced outputs", cell_paths, "cell_states.sp", analysis="",
+                              control="\n".join(control))
 
     def outputs(self):
-        return ["states.raw"]
+        return [f"forced_{mode}.raw" for mode in FORCED]
 
     def keep(self):
-        return {"states.raw": [v.lower() for v in self.vectors]}
+        return {name: [v.lower() for v in self.vectors] for name in self.outputs()}
 
 
 DISABLED_RAMP = (0.2e-9, 1.0e-9, 0.4e-9)     # hold, ramp, hold between the ramps
@@ -431,7 +437,7 @@ class DisabledDeck(_Deck):
 
     def text(self, cell_paths):
         hold, ramp, top = DISABLED_RAMP
-        return self.cell_text("disabled outputs", cell_paths, "cell_states.sp",
+        return self.cell_text("disabled outputs", cell_paths, "cell_states.sp", tolerances=FINE,
                               analysis=f"tran 2p {2 * hold + 2 * ramp + top:.6g} 0 2p",
                               control=_raw_write("disabled"))
 
@@ -497,16 +503,14 @@ def _read_disabled(table, number, cell, truth, vdd):
     return found
 
 
-class LeakageDeck(_Deck):
-    """Free-output instances of a group of cells, every port but the outputs on a source of its own."""
+class FreeDeck(_Deck):
+    """Free-output instances of a group of cells, every port but the outputs on a source of its
+    own: node voltages and leakage at the project's gmin, and leakage again at a tenth of it."""
 
-    def __init__(self, kit, corner):
-        super().__init__(kit, corner)
-        self.gmins = tuple(kit.leakage_gmins)
-
-    def add_cell(self, number, cell):
-        vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
-        for index, vector in enumerate(vectors):
+    def add_cell(self, number, cell, vectors=None):
+        for index, vector in enumerate(cell_vectors(cell)):
+            if vectors is not None and vector not in vectors:
+                continue
             levels = dict(zip(cell.inputs, vector))
             tag = f"c{number}v{index}f"
             for port in cell.ports:
@@ -517,25 +521,24 @@ class LeakageDeck(_Deck):
                 if not high:
                     self.vectors.append(f"i(V{tag}P{port})")
             self.lines.append(f"X{tag} {' '.join(f'{tag}_{port}' for port in cell.ports)} {cell.name}")
+            self.vectors += [f"v(x{tag}.{net})" for net in internal_nets(cell)]
+            self.vectors += [f"v({tag}_{output})" for output in cell.outputs]
 
     def text(self, cell_paths):
         netlist = [f".include {path}" for path in cell_paths] + self.lines
-        control = []
-        for number, gmin in enumerate(self.gmins):
-            if number:
-                control.append(f"option gmin={gmin}")
-            control += ["op", _raw_write(f"leakage{number}")]
+        control = ["op", _raw_write("free"), f"option gmin={self.kit.gmin / ngspice.GMIN_CHECK:g}", "op",
+                   _raw_write("check")]
         models, osdi = self.kit.model_files()
-        header = ngspice.deck_header(f"flatnetdrive leakage {self.kit.name} {self.corner.name}",
+        header = ngspice.deck_header(f"flatnetdrive free outputs {self.kit.name} {self.corner.name}",
                                      list(models) + list(osdi) + list(cell_paths))
-        return ngspice.render("leakage.sp", header=header, reltol=self.kit.reltol, abstol=LEAKAGE_ABSTOL,
-                              vntol=LEAKAGE_VNTOL, gmin=self.gmins[0],
+        return ngspice.render("operating_points.sp", header=header,
+                              options=self.kit.options(reltol=self.kit.reltol, **OPERATING_POINT),
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
                               control="\n".join(control))
 
     def outputs(self):
-        return [f"leakage{number}.raw" for number in range(len(self.gmins))]
+        return ["free.raw", "check.raw"]
 
     def keep(self):
         return {name: [v.lower() for v in self.vectors] for name in self.outputs()}
@@ -579,9 +582,8 @@ class SummaryDeck(_Deck):
                                      list(models) + list(osdi))
         step = self.vdd / GRID_DIVISIONS
         sweep = f"{self.axis[0]:.9g} {self.axis[-1]:.9g} {step:.9g}"
-        # a picoampere is nothing beside the stage currents, and at -40 C with 1e-15 the first
-        # point of every inner sweep on sky130 fell back to gmin and source stepping
-        return ngspice.render("cell_states.sp", header=header, reltol=self.kit.reltol, gmin="1e-12",
+        return ngspice.render("cell_states.sp", header=header,
+                              options=self.kit.options(reltol=self.kit.reltol, **FINE),
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
                               analysis=f"dc VSWEEPOUT {sweep} VSWEEPIN {sweep}",
@@ -690,7 +692,9 @@ class BranchDeck:
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive segment {self.kind} {self.kit.name} {self.corner.name}",
                                      list(models) + list(osdi))
-        return ngspice.render("segments.sp", header=header, kind=self.kind, reltol=self.kit.reltol,
+        options = self.kit.options(reltol=self.kit.reltol, abstol="1e-12", vntol="1e-9", chgtol="1e-16",
+                                   method="gear", maxord=2, itl1=500, itl2=200)
+        return ngspice.render("segments.sp", header=header, kind=self.kind, options=options,
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(sources + self.lines),
                               control="\n".join(control))
@@ -812,16 +816,14 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
     owner = {}
     for group in session_groups(kit, list(cell_paths)):
         start = time.perf_counter()
-        deck = StatesDeck(kit, corner)
-        numbers = {}
+        numbers = {name: number for number, name in enumerate(group)}
         tristate = [name for name in group if has_three_state(verilog_truths[name])]
+        found = cell_states(kit, corner, {name: cells[name][0] for name in group},
+                            {name: cell_paths[name] for name in group}, cache)
         for name in group:
-            deck.add_cell_states(len(numbers), cells[name][0])
-            numbers[name] = len(numbers)
-        result = ngspice.run(deck.text([cell_paths[n] for n in group]), kit.name, deck.outputs(),
-                             cache=cache, init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
-        for name in group:
-            states[name] = _read_states(result["states.raw"], numbers[name], cells[name][0], corner.vdd)
+            truth, op_currents, voltages, leakage = found[name]
+            states[name] = truth, op_currents, voltages
+            leakages[name] = leakage
 
         if tristate:
             disabled_deck = DisabledDeck(kit, corner)
@@ -836,22 +838,6 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                                                 states[name][0], corner.vdd)
                 enabling[name] = _read_history(result["disabled.raw"], numbers[name], cells[name][0],
                                                states[name][0])
-
-        # cells whose leakage takes a transient operating point run in a deck of their own
-        by_op = {}
-        for name in group:
-            by_op.setdefault(name in kit.transient_op_leakage, []).append(name)
-        for transient, members in by_op.items():
-            leakage_deck = LeakageDeck(kit, corner)
-            for name in members:
-                leakage_deck.add_cell(numbers[name], cells[name][0])
-            result = ngspice.run(leakage_deck.text([cell_paths[n] for n in members]), kit.name,
-                                 leakage_deck.outputs(), cache=cache, init=kit.spice_init,
-                                 keep=leakage_deck.keep(), refuse=() if transient else NOT_SETTLED)
-            for name in members:
-                runs = [_read_leakage(result[output], numbers[name], cells[name][0], corner.vdd)
-                        for output in leakage_deck.outputs()]
-                leakages[name] = check_leakage(name, corner.name, leakage_deck.gmins, runs)
 
         summary = SummaryDeck(kit, corner)
         summary_plan = []
@@ -907,7 +893,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                                  f"{dict(zip(cell.inputs, vector))}, the Verilog model {want}")
         model = CellModel(name, corner.name, corner.vdd, corner.temp, cell.ports, cell.inputs,
                           cell.outputs, truth, leakages[name], [stage_record(s) for s in stages],
-                          cell.capacitors, node_voltages=voltages, leakage_gmin=float(kit.leakage_gmins[0]),
+                          cell.capacitors, node_voltages=voltages, gmin=kit.gmin,
                           enable_voltages=enabling.get(name, {}), disabled_cap=disabled.get(name, {}))
         model.tables = {b.key: tables[b.key] for b in branches}
         for path, pin, side in plan:
@@ -928,6 +914,78 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
     return models
 
 
+def excepted_vectors(kit, cell):
+    """Input vectors of a cell whose free-output operating point may be ngspice's transient one."""
+    found = []
+    for state in kit.transient_op_states.get(cell.name, ()):
+        if set(state) != set(cell.inputs):
+            raise ModelError(f"{kit.name}: the named exception {state} of {cell.name} does not set "
+                             f"its inputs {cell.inputs}")
+        found.append(tuple(int(state[pin]) for pin in cell.inputs))
+    return found
+
+
+def _solve_states(kit, corner, make, cells, vectors, paths, cache, refuse=NOT_SETTLED):
+    """Tables of one deck that holds the given vectors of every cell, or an error that names each
+    state whose operating point fails alone."""
+    deck = make(kit, corner)
+    for number, (name, cell) in enumerate(cells.items()):
+        if vectors[name]:
+            deck.add_cell(number, cell, vectors[name])
+    if not deck.vectors:
+        return {output: {} for output in deck.outputs()}
+    try:
+        return ngspice.run(deck.text(list(paths.values())), kit.name, deck.outputs(), cache=cache,
+                           init=kit.spice_init, keep=deck.keep(), refuse=refuse)
+    except ngspice.SpiceError as error:
+        reason = str(error).splitlines()[0]
+    failed = []
+    for number, (name, cell) in enumerate(cells.items()):
+        for vector in vectors[name]:
+            alone = make(kit, corner)
+            alone.add_cell(0, cell, [vector])
+            try:
+                ngspice.run(alone.text([paths[name]]), kit.name, alone.outputs(), cache=False,
+                            init=kit.spice_init, keep=alone.keep(), refuse=refuse)
+            except ngspice.SpiceError as error:
+                failed.append(f"{name} with {dict(zip(cell.inputs, vector))} "
+                              f"({str(error).splitlines()[0]})")
+    kind = "free-output" if make is FreeDeck else "forced-output"
+    if failed:
+        raise ModelError(f"at {corner.name} and gmin {kit.gmin:g} the {kind} operating point fails for "
+                         f"{'; '.join(failed)}; only the states that {kit.name} names may take a transient "
+                         f"operating point")
+    raise ModelError(f"at {corner.name} and gmin {kit.gmin:g} the {kind} operating point of "
+                     f"{', '.join(cells)} fails ({reason}), while every state converges alone")
+
+
+def cell_states(kit, corner, cells, paths, cache=True):
+    """Truth table, forced-output currents, node voltages and leakage of every state of each cell.
+
+    The free outputs of every cell share one deck, and the states that the kit names as
+    exceptions run in a deck of their own that accepts a transient operating point. The forced
+    outputs run one cell to a deck: the joint operating point of every cell's forced copies
+    failed at gmin 1e-20 and -40 C where each cell's converged alone.
+    """
+    vectors = {name: cell_vectors(cell) for name, cell in cells.items()}
+    excepted = {name: excepted_vectors(kit, cell) for name, cell in cells.items()}
+    regular = {name: [v for v in vectors[name] if v not in excepted[name]] for name in cells}
+    free = _solve_states(kit, corner, FreeDeck, cells, regular, paths, cache)
+    special = _solve_states(kit, corner, FreeDeck, cells, excepted, paths, cache, refuse=())
+    for output, columns in special.items():
+        free[output] = {**free[output], **columns}
+
+    found = {}
+    for number, (name, cell) in enumerate(cells.items()):
+        forced = _solve_states(kit, corner, ForcedDeck, {name: cell}, {name: vectors[name]},
+                               {name: paths[name]}, cache)
+        truth, op_currents, voltages = _read_states(free["free.raw"], forced, number, 0, cell, corner.vdd)
+        runs = [_read_leakage(free[output], number, cell, corner.vdd) for output in ("free.raw", "check.raw")]
+        leakage = check_leakage(name, corner.name, (kit.gmin, kit.gmin / ngspice.GMIN_CHECK), runs)
+        found[name] = truth, op_currents, voltages, leakage
+    return found
+
+
 def _summary_tables(data, number, axis):
     count = len(axis)
     out = data["v(sweepout)"]
@@ -942,25 +1000,34 @@ def _summary_tables(data, number, axis):
     return pull_down, pull_up[::-1, ::-1]
 
 
-def _read_states(table, number, cell, vdd):
-    vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
-    free = {}
-    forced = {}
+def _read_states(free, forced, number, forced_number, cell, vdd):
+    """Truth table, mid-supply output currents and node voltages of every input vector, from the
+    free-output table and the forced-output tables by mode."""
+    free_out = {}
+    currents = {}
     voltages = {}
-    for index, vector in enumerate(vectors):
-        tag = f"c{number}v{index}"
-        free[vector] = [float(table[f"v({tag}f_{o.lower()})"][0]) for o in cell.outputs]
-        voltages[vector] = {net: float(table[f"v(x{tag}f.{net.lower()})"][0]) for net in internal_nets(cell)}
-        voltages[vector].update(zip(cell.outputs, free[vector]))
-        forced[vector] = {mode: [-float(table[f"i(v{tag}{mode}{o.lower()})"][0]) for o in cell.outputs]
-                          for mode in ("l", "h", "m")}
-    drive = max(abs(c) for f in forced.values() for mode in ("l", "h") for c in f[mode])
+    for index, vector in enumerate(cell_vectors(cell)):
+        tag = f"c{number}v{index}f"
+        names = {net: f"v(x{tag}.{net.lower()})" for net in internal_nets(cell)}
+        names.update({output: f"v({tag}_{output.lower()})" for output in cell.outputs})
+        forced_names = {mode: [f"i(vc{forced_number}v{index}{o.lower()})" for o in cell.outputs] for mode in FORCED}
+        missing = [name for name in names.values() if name not in free]
+        missing += [name for mode, listed in forced_names.items() for name in listed
+                    if name not in forced.get(f"forced_{mode}.raw", {})]
+        if missing:
+            raise ModelError(f"{cell.name}: the cell-state runs lack {', '.join(missing)}")
+        voltages[vector] = {net: float(free[name][0]) for net, name in names.items()}
+        free_out[vector] = [voltages[vector][output] for output in cell.outputs]
+        # a source's current runs from the node into the source, the cell delivers its negative
+        currents[vector] = {mode: [-float(forced[f"forced_{mode}.raw"][name][0]) for name in listed]
+                            for mode, listed in forced_names.items()}
+    drive = max(abs(c) for f in currents.values() for mode in ("l", "h") for c in f[mode])
     truth = {}
-    for vector in vectors:
+    for vector in voltages:
         levels = []
-        for column, voltage in enumerate(free[vector]):
-            low_current = abs(forced[vector]["l"][column])
-            high_current = abs(forced[vector]["h"][column])
+        for column, voltage in enumerate(free_out[vector]):
+            low_current = abs(currents[vector]["l"][column])
+            high_current = abs(currents[vector]["h"][column])
             if max(low_current, high_current) < HIGH_Z_SHARE * drive:
                 levels.append("z")
             elif voltage >= 0.9 * vdd:
@@ -971,7 +1038,7 @@ def _read_states(table, number, cell, vdd):
                 raise ModelError(f"{cell.name}: output settles at {voltage:.3f} V for "
                                  f"{dict(zip(cell.inputs, vector))}, neither a level nor high impedance")
         truth[vector] = tuple(levels)
-    op_currents = {vector: forced[vector]["m"] for vector in vectors}
+    op_currents = {vector: currents[vector]["m"] for vector in voltages}
     return truth, op_currents, voltages
 
 
@@ -1004,14 +1071,14 @@ def check_leakage(cell_name, corner_name, gmins, runs):
     """Leakage of the first gmin, once every vector moves by less than LEAKAGE_SHARE at the second."""
     reported, check = runs
     if set(reported) != set(check) or not reported:
-        raise ModelError(f"{cell_name} at {corner_name}: the leakage runs at gmin {gmins[0]} and "
-                         f"{gmins[1]} hold different input vectors")
+        raise ModelError(f"{cell_name} at {corner_name}: the leakage runs at gmin {float(gmins[0]):g} and "
+                         f"{float(gmins[1]):g} hold different input vectors")
     for vector, power in reported.items():
         other = check[vector]
         finite = np.isfinite(power) and np.isfinite(other)
         if not finite or power <= 0 or not abs(power - other) < LEAKAGE_SHARE * power:
             raise ModelError(f"{cell_name} at {corner_name}: leakage of {vector} is {power * 1e12:.6g} pW "
-                             f"at gmin {gmins[0]} and {other * 1e12:.6g} pW at gmin {gmins[1]}, not within "
+                             f"at gmin {float(gmins[0]):g} and {other * 1e12:.6g} pW at gmin {float(gmins[1]):g}, not within "
                              f"{LEAKAGE_SHARE:.0%}")
     return dict(reported)
 

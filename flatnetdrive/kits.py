@@ -40,10 +40,19 @@ class Kit:
     process_sections: dict = field(default_factory=dict)
     reltol: str = "1e-6"
     spice_init: tuple = ()
-    leakage_gmins: tuple = ("1e-15", "1e-16")
-    transient_op_leakage: tuple = ()
+    transient_op_states: dict = field(default_factory=dict)
     slew_top_ns: dict = field(default_factory=dict)
     section_includes: bool = False
+    gmin: float = None
+
+    def options(self, **settings):
+        """The `.options` line of a deck, with the project's gmin."""
+        if "gmin" in settings:
+            raise KitError("a deck takes its gmin from the signoff configuration, not from its caller")
+        if self.gmin is None:
+            raise KitError(f"{self.name} has no gmin; load the kit with load_kit")
+        words = [f"{key}={value}" for key, value in settings.items() if value is not None]
+        return ".options " + " ".join(words + [f"gmin={self.gmin:g}"])
 
     @property
     def pdk_root(self):
@@ -152,6 +161,46 @@ def _corners(limits):
             for c in limits["corner"]]
 
 
+def configuration_gmin(path):
+    """The gmin of a signoff configuration, the one option that its `[spice] options` may hold."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    options = config.get("spice", {}).get("options") if isinstance(config.get("spice"), dict) else None
+    if not isinstance(options, str):
+        raise KitError(f"{path} has no [spice] options string with the project's gmin")
+    found = {}
+    for word in options.split():
+        key, equals, value = word.partition("=")
+        if not equals or key.lower() in found:
+            raise KitError(f"{path}: [spice] options {options!r} is not a list of distinct key=value words")
+        found[key.lower()] = value
+    if set(found) != {"gmin"}:
+        raise KitError(f"{path}: [spice] options must set gmin and nothing else, not {options!r}")
+    try:
+        gmin = float(found["gmin"])
+    except ValueError:
+        raise KitError(f"{path}: gmin {found['gmin']!r} is not a number") from None
+    if not 0 < gmin < 1e-6:
+        raise KitError(f"{path}: gmin {found['gmin']} is not a conductance between 0 and 1 uS")
+    return gmin
+
+
+def project_gmin(root=ROOT):
+    """The one gmin of every signoff configuration of the project."""
+    paths = sorted(p for p in (Path(root) / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
+    if not paths:
+        raise KitError(f"no signoff configuration under {Path(root) / 'signoff'}")
+    values = {path.name: configuration_gmin(path) for path in paths}
+    if len(set(values.values())) != 1:
+        listed = ", ".join(f"{name} {value:g}" for name, value in values.items())
+        raise KitError(f"the signoff configurations set different gmin values ({listed}); "
+                       f"the project and signoff run at one")
+    return next(iter(values.values()))
+
+
 def load_kit(name, root=ROOT):
     if name not in _KITS:
         raise KitError(f"unknown kit {name!r}; known kits: {', '.join(sorted(_KITS))}")
@@ -162,7 +211,8 @@ def load_kit(name, root=ROOT):
         limits = tomllib.load(handle)
     if limits.get("kit") != name:
         raise KitError(f"{limits_path} is for kit {limits.get('kit')!r}, not {name!r}")
-    return Kit(cells=list(limits["library"]["cells"]), corners=_corners(limits), **_KITS[name])
+    return Kit(cells=list(limits["library"]["cells"]), corners=_corners(limits), gmin=project_gmin(root),
+               **_KITS[name])
 
 
 _KITS = {
@@ -185,14 +235,10 @@ _KITS = {
         # the kit's own ngspice settings; without hsa every device instance takes tens of
         # milliseconds to expand, growing with the instance count
         spice_init=("set ngbehavior=hsa", "set ng_nomodcheck"),
-        # reported and check gmin of the leakage runs: at -40 C the devices leak far less than
-        # the gmin shunts at 1e-12 (a21oi_2 with every input low at tt_n40C_1v80: 12.96 pW
-        # there, 0.00107 pW at 1e-20)
-        leakage_gmins=("1e-20", "1e-21"),
         # ngspice's operating point fails at -40 C on ebufn_4's disabled output stage with A
-        # low, where Z and both stack nodes float between off devices, even at gmin 1e-16, so
-        # its transient operating point is taken; the second gmin still has to agree within 1%
-        transient_op_leakage=("sky130_fd_sc_hd__ebufn_4",),
+        # low, where Z and both stack nodes float between off devices, so these states alone
+        # accept its transient operating point
+        transient_op_states={"sky130_fd_sc_hd__ebufn_4": ({"A": 0, "TE_B": 1},)},
         # the kit's own buf_8 tables run to 5 ns, where its cell_rise turns negative
         slew_top_ns={"sky130_fd_sc_hd__buf_8": 5.0},
         section_includes=True),

@@ -9,9 +9,11 @@ from string import Template
 
 import numpy as np
 
-from .kits import ROOT
+from .kits import ROOT, KitError, project_gmin
 
 PARSER_VERSION = 4
+GMIN_CHECK = 10              # the leakage check's second operating point runs at gmin / GMIN_CHECK
+GMIN_SETTING = re.compile(r"\bgmin\s*=\s*(\S+)", re.IGNORECASE)
 DECKS = Path(__file__).resolve().parent / "decks"
 ERROR_LINE = re.compile(r"^\s*(error|fatal|.*\berror:|.*\bnot found\b|.*could not find)", re.IGNORECASE)
 IGNORED_LINES = re.compile(r"(Unknown model type|ignored|no dc path|ERROR: \(ignored\))", re.IGNORECASE)
@@ -81,6 +83,37 @@ def run_folder(kit):
     return folder
 
 
+def check_gmin(text, gmin):
+    """Refuse a deck that does not run at the project's gmin.
+
+    Every `.option` line that sets gmin must give it, at least one must, and a control line
+    `option gmin=...` may only give the leakage check's tenth of it.
+    """
+    found = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.strip().lower()
+        settings = GMIN_SETTING.findall(line)
+        if not settings:
+            continue
+        if words.startswith(".option"):
+            wanted, found = gmin, True
+        elif words.startswith("option"):
+            wanted = gmin / GMIN_CHECK
+        else:
+            raise SpiceError(f"deck line {number} sets gmin outside an option line: {line.strip()}")
+        for value in settings:
+            try:
+                given = float(value)
+            except ValueError:
+                raise SpiceError(f"deck line {number}: gmin {value!r} is not a number") from None
+            if abs(given - wanted) > 1e-9 * wanted:
+                raise SpiceError(f"deck line {number} sets gmin {value}, where the project's runs take "
+                                 f"{wanted:g}: {line.strip()}")
+    if not found:
+        raise SpiceError(f"the deck sets no gmin; the project's runs take {gmin:g} from the signoff "
+                         f"configurations, not ngspice's own 1e-12")
+
+
 def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=None, refuse=()):
     """Run one deck in batch mode and return {output name: table}.
 
@@ -88,8 +121,13 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=Non
     its folder. Each is parsed into a dict of column name to array, and `keep`, where given,
     names the columns of each output that are returned and cached. `init` lines are written
     to the folder's .spiceinit, which ngspice reads before it parses the deck. A log line
-    that matches one of the `refuse` patterns fails the run.
+    that matches one of the `refuse` patterns fails the run. A deck that does not run at
+    the project's gmin is refused before it runs.
     """
+    try:
+        check_gmin(deck_text, project_gmin())
+    except KitError as error:
+        raise SpiceError(str(error)) from None
     init_text = "".join(f"{line}\n" for line in init)
     key = deck_key(init_text + deck_text + "".join(f"\n* refuse {pattern}" for pattern in refuse))
     cached = cache_dir() / key[:2] / f"{key}.npz"

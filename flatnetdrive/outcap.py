@@ -5,7 +5,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from . import build, kits, netlist, ngspice
-from .csm import NOT_SETTLED, CellModel, _Deck, sensitising_states
+from .csm import FINE, NOT_SETTLED, CellModel, _Deck, sensitising_states
 from .netlist import POSITIVE, SUPPLIES, instance_nets
 from .solver import ArcModel, SolverError, settle, stage_cone
 
@@ -180,7 +180,7 @@ class AcDeck(_Deck):
         self.names[tag] = f"i(v{tag}o)".lower()
 
     def text(self, cell_paths):
-        return self.cell_text("output capacitance", cell_paths, "output_cap.sp",
+        return self.cell_text("output capacitance", cell_paths, "output_cap.sp", tolerances=FINE,
                               frequency=f"{self.frequency:.9g}")
 
     def outputs(self):

@@ -38,6 +38,7 @@ def arc_edges(kit, corner, netlist_path, cell_name, arc, thresholds, cases, node
     header = ngspice.deck_header(f"flatnetdrive arc edges {cell_name} {corner.name}",
                                  list(models) + list(osdi) + [netlist_path])
     text = ngspice.render("arc_transient.sp", header=header,
+                          options=kit.options(reltol="1e-5", abstol="1e-14", method="gear"),
                           models="\n".join(kit.model_lines(corner)), temp=f"{corner.temp:g}",
                           netlist=netlist_path, instances="\n".join(lines), vdd=vdd,
                           tstep="1p", tstop=f"{stop:.6g}", tmax="1p",

@@ -2,7 +2,7 @@ ${header}
 * transistor-level edge of one arc: straight input ramp, lumped load
 ${models}
 .temp ${temp}
-.options reltol=1e-5 abstol=1e-14 method=gear
+${options}
 
 .include ${netlist}
 ${instances}

@@ -2,7 +2,7 @@ ${header}
 * whole cells with the inputs at their levels and the output on a dc source with an ac drive
 ${models}
 .temp ${temp}
-.options reltol=${reltol} abstol=1e-12 vntol=1e-9 gmin=${gmin} method=gear itl1=500 itl2=200
+${options}
 
 ${netlist}
 

@@ -2,7 +2,7 @@ ${header}
 * free-output instances of every input vector, one operating point at each gmin
 ${models}
 .temp ${temp}
-.options reltol=${reltol} abstol=${abstol} vntol=${vntol} gmin=${gmin} method=gear itl1=500 itl2=200
+${options}
 
 ${netlist}
 
