@@ -29,10 +29,14 @@ HIGH_Z_SHARE = 0.01
 OPERATING_POINT = dict(abstol="1e-16", vntol="1e-3", method="gear", itl1=500, itl2=200)
 # transients, the stage summary and the ac run
 FINE = dict(abstol="1e-12", vntol="1e-9", method="gear", itl1=500, itl2=200)
+FORCED_TOLERANCES = OPERATING_POINT
 FORCED = {"l": 0.3, "h": 0.7, "m": 0.5}    # output forced to these shares of the supply
 LEAKAGE_SHARE = 0.01         # largest move of a vector's leakage from its check gmin
 # a transient operating point leaves floating stack nodes where the ramp left them
 NOT_SETTLED = (r"transient op",)
+# every stepping first, then a transient operating point of 2 ns in 100 ps steps with the
+# supplies switched on at once; ngspice's own choice ran an IHP inverter for over 15 minutes
+TRANSIENT_OP = "optran 1 1 1 100p 2n 0"
 ROWS = ("gate", "outer", "inner", "rail")
 
 
@@ -371,7 +375,8 @@ class ForcedDeck(_Deck):
         control = []
         for mode, share in FORCED.items():
             control += [f"alter VFORCE dc = {share * self.vdd:.9g}", "op", _raw_write(f"forced_{mode}")]
-        return self.cell_text("forced outputs", cell_paths, "cell_states.sp", analysis="",
+        control.insert(0, TRANSIENT_OP)
+        return self.cell_text("forced outputs", cell_paths, "cell_states.sp", tolerances=FORCED_TOLERANCES, analysis="",
                               control="\n".join(control))
 
     def outputs(self):
@@ -526,7 +531,7 @@ class FreeDeck(_Deck):
 
     def text(self, cell_paths):
         netlist = [f".include {path}" for path in cell_paths] + self.lines
-        control = ["op", _raw_write("free"), f"option gmin={self.kit.gmin / ngspice.GMIN_CHECK:g}", "op",
+        control = [TRANSIENT_OP, "op", _raw_write("free"), f"option gmin={self.kit.gmin / ngspice.GMIN_CHECK:g}", "op",
                    _raw_write("check")]
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive free outputs {self.kit.name} {self.corner.name}",
