@@ -323,10 +323,10 @@ def written_corners():
 
 
 def deck_text(kit, corner, netlist):
-    """The bench deck at one corner, with the kit's models and the extracted cell."""
+    """The bench deck at one corner, with the kit's models, the project's options and the extracted cell."""
     body = (ROOT / "benches" / "disable.sp").read_text().splitlines()
-    return "\n".join([body[0], *kit.model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-                      f".include {netlist}", *body[1:]]) + "\n"
+    return "\n".join([body[0], *kit.model_lines(corner), kit.options(), f".temp {corner.temp:g}",
+                      f".param vdd={corner.vdd:g}", f".include {netlist}", *body[1:]]) + "\n"
 
 
 def run_corners(folder, corner_name=None):

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -164,3 +165,12 @@ def test_bench_deck_keeps_its_title_first(tmp_path):
     assert lines[0] == (ROOT / "benches" / "disable.sp").read_text().splitlines()[0]
     assert f".param vdd={corners[0].vdd:g}" in lines
     assert f".include {tmp_path / 'cell.spice'}" in lines
+
+
+def test_bench_deck_runs_at_the_project_gmin(tmp_path):
+    kit, corners = disable.written_corners()
+    text = disable.deck_text(kit, corners[0], tmp_path / "cell.spice")
+    options = [line for line in text.splitlines() if line.lower().startswith(".option")]
+    assert options == [kit.options()]
+    found = re.findall(r"(?i)\bgmin\s*=\s*(\S+)", text)
+    assert len(found) == 1 and float(found[0]) == kit.gmin
