@@ -298,7 +298,7 @@ def worst(pairs, share, floor):
 
 
 def compare(figures, corner):
-    """Model delays of the corner's Liberty at the deck's point, and the worst ratio of each measure."""
+    """Model delays of the corner's Liberty at the deck's point, and the worst ratio of the held measure."""
     library = read_liberty(liberty_path(corner))
     check_thresholds(library, figures)
     time_scale, cap_scale = units(library)
@@ -306,8 +306,7 @@ def compare(figures, corner):
     slew, load = figures["slew"] / time_scale, figures["load"] / cap_scale
     model = {"0_to_z": rise.at(slew, load) * time_scale, "1_to_z": fall.at(slew, load) * time_scale}
     share, floor = bound()
-    ratios = {measure: worst([(model[edge], figures[f"{measure}_{edge}"]) for edge in model], share, floor)
-              for measure in ("held", "pull")}
+    ratios = {"held": worst([(model[edge], figures[f"held_{edge}"]) for edge in model], share, floor)}
     return model, ratios
 
 
@@ -379,8 +378,7 @@ def main():
         for measure, value in ratios.items():
             print(f"{measure}_ratio{suffix} = {value:.4f}")
     if corners:
-        for measure in ("held", "pull"):
-            print(f"{measure}_ratio = {max(ratios[measure] for _, _, ratios in found.values()):.4f}")
+        print(f"held_ratio = {max(ratios['held'] for _, _, ratios in found.values()):.4f}")
 
 
 if __name__ == "__main__":

@@ -120,15 +120,17 @@ def run_script(tmp_path, log=LOG, liberty=None):
     return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-def test_script_prints_ratios(tmp_path):
+def test_script_prints_the_held_ratio_and_no_pull_ratio(tmp_path):
     result = run_script(tmp_path, liberty=FIXTURE.read_text())
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["model_0_to_z_ps"]) == pytest.approx(81.1667, abs=1e-3)
     assert float(figures["model_1_to_z_ps"]) == pytest.approx(31.0, abs=1e-3)
-    # 0 to Z: 1.1667 / 4, 1 to Z: 5 / 2; pull 0 to Z: 8.8333 / 4.5, 1 to Z: 11 / 2
+    assert float(figures["pull_0_to_z_ps"]) == pytest.approx(90.0)
+    assert float(figures["pull_1_to_z_ps"]) == pytest.approx(20.0)
+    # 0 to Z: 1.1667 / 4, 1 to Z: 5 / 2
     assert float(figures["held_ratio"]) == pytest.approx(2.5, abs=1e-3)
-    assert float(figures["pull_ratio"]) == pytest.approx(5.5, abs=1e-3)
+    assert not any("pull" in name and "ratio" in name for name in figures)
 
 
 def test_script_fails_without_liberty(tmp_path):
