@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -12,6 +13,7 @@ CELL = "sky130_fd_sc_hd__ebufn_4"
 OUTPUT = "Z"
 ENABLE = "TE_B"
 SETTINGS = ("slew", "load", "input_pct", "slew_low_pct", "slew_high_pct", "slew_derate")
+EDGES = ("0_to_z", "1_to_z")
 DELAYS = ("held_0_to_z", "held_1_to_z", "pull_0_to_z", "pull_1_to_z")
 THRESHOLDS = {
     "input_pct": "input_threshold_pct_rise",
@@ -297,29 +299,46 @@ def worst(pairs, share, floor):
     return max(ratio(model, truth, share, floor) for model, truth in pairs)
 
 
-def compare(figures, corner):
-    """Model delays of the corner's Liberty at the deck's point, and the worst ratio of the held measure."""
-    library = read_liberty(liberty_path(corner))
+def held_ratio(model, figures, share, floor):
+    return worst([(model[edge], figures[f"held_{edge}"]) for edge in EDGES], share, floor)
+
+
+def model_delays(figures, corner_name):
+    """Both disable delays of the corner's written Liberty at the deck's slew and load."""
+    library = read_liberty(liberty_path(corner_name))
     check_thresholds(library, figures)
     time_scale, cap_scale = units(library)
-    rise, fall = disable_tables(library)
+    tables = dict(zip(EDGES, disable_tables(library)))
     slew, load = figures["slew"] / time_scale, figures["load"] / cap_scale
-    model = {"0_to_z": rise.at(slew, load) * time_scale, "1_to_z": fall.at(slew, load) * time_scale}
-    share, floor = bound()
-    ratios = {"held": worst([(model[edge], figures[f"held_{edge}"]) for edge in model], share, floor)}
-    return model, ratios
+    return {edge: table.at(slew, load) * time_scale for edge, table in tables.items()}
 
 
-def written_corners():
-    """Corners at which signoff/pending lets the cell into the written Liberty."""
-    from flatnetdrive import build, kits
-    kit = kits.load_kit(KIT)
-    rows = build.read_pending(ROOT / "signoff" / "pending")
-    corners = [corner for corner in kit.corners if not build.left_out(rows, KIT, CELL, corner.name)]
-    if not corners:
-        raise BenchError(f"signoff/pending leaves {CELL} out at every corner")
-    return kit, corners
+def written(corner_name):
+    """Whether signoff/pending lets the cell into the corner's Liberty."""
+    from flatnetdrive import build
+    try:
+        rows = build.read_pending(ROOT / "signoff" / "pending")
+    except (OSError, build.BuildError) as error:
+        raise BenchError(f"cannot read signoff/pending: {error}") from None
+    return not build.left_out(rows, KIT, CELL, corner_name)
 
+
+def report(figures, corner_name):
+    """The printed figures: ngspice's delays, and at a written corner the model's and the held ratio."""
+    lines = [f"{name}_ps = {figures[name] * 1e12:.4f}" for name in DELAYS]
+    if not written(corner_name):
+        print(f"disable.py: signoff/pending leaves {CELL} out at {corner_name}, so no model is compared",
+              file=sys.stderr)
+        return lines
+    model = model_delays(figures, corner_name)
+    value = held_ratio(model, figures, *bound())
+
+    # rounded up, so that a ratio just past 1 never prints as 1.0000
+    printed = math.ceil(value * 1e4) / 1e4
+    return [f"model_{edge}_ps = {model[edge] * 1e12:.4f}" for edge in EDGES] + lines + [f"held_ratio = {printed:.4f}"]
+
+
+# ngspice run
 
 def deck_text(kit, corner, netlist):
     """The bench deck at one corner, with the kit's models, the project's options and the extracted cell."""
@@ -328,57 +347,37 @@ def deck_text(kit, corner, netlist):
                       f".param vdd={corner.vdd:g}", f".include {netlist}", *body[1:]]) + "\n"
 
 
-def run_corners(folder, corner_name=None):
-    """The deck at a written corner, or at every written corner when `corner_name` is left out
-    of the Liberty, each in a folder of its own."""
-    import subprocess
+def simulate(kit, corner, folder):
     from flatnetdrive import netlist as netlists
-    kit, corners = written_corners()
-    chosen = [corner for corner in corners if corner.name == corner_name]
-    corners = chosen or corners
-    path = netlists.extract(kit, [CELL])[CELL]
-    found = {}
-    for corner in corners:
-        place = Path(folder) / corner.name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "disable.sp").write_text(deck_text(kit, corner, path))
-        (place / ".spiceinit").write_text("".join(f"{line}\n" for line in kit.spice_init))
-        with open(place / "run.log", "w") as log:
-            proc = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-        if proc.returncode != 0:
-            raise BenchError(f"ngspice exited with {proc.returncode} at {corner.name}: {place / 'run.log'}")
-        figures = read_figures(place / "run.log", SETTINGS + DELAYS)
-        found[corner.name] = (figures, *compare(figures, corner.name))
-    return found
+    try:
+        path = netlists.extract(kit, [CELL])[CELL]
+    except netlists.NetlistError as error:
+        raise BenchError(str(error)) from None
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "disable.sp").write_text(deck_text(kit, corner, path))
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in kit.spice_init))
+    with open(folder / "run.log", "w") as log:
+        proc = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited with {proc.returncode} at {corner.name}: {folder / 'run.log'}")
+    return read_figures(folder / "run.log", SETTINGS + DELAYS)
 
 
 def main():
-    corners = "--corners" in sys.argv[1:]
+    from flatnetdrive import kits
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("SIGNOFF_DIR must be set")
-        if corners:
-            found = run_corners(folder, os.environ.get("SIGNOFF_CORNER"))
-        else:
-            corner = os.environ.get("SIGNOFF_CORNER")
-            if not corner:
-                raise BenchError("SIGNOFF_CORNER must be set")
-            figures = read_figures(Path(folder) / "run.log", SETTINGS + DELAYS)
-            found = {corner: (figures, *compare(figures, corner))}
+        folder, corner_name = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER")
+        if not folder or not corner_name:
+            raise BenchError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+        try:
+            kit = kits.load_kit(KIT)
+            corner = kit.corner(corner_name)
+        except kits.KitError as error:
+            raise BenchError(str(error)) from None
+        lines = report(simulate(kit, corner, Path(folder)), corner_name)
     except BenchError as error:
         sys.exit(f"disable.py: {error}")
-
-    for corner, (figures, model, ratios) in found.items():
-        suffix = f"_{corner}" if corners else ""
-        for edge, value in model.items():
-            print(f"model_{edge}{suffix}_ps = {value * 1e12:.4f}")
-        for name in DELAYS:
-            print(f"{name}{suffix}_ps = {figures[name] * 1e12:.4f}")
-        for measure, value in ratios.items():
-            print(f"{measure}_ratio{suffix} = {value:.4f}")
-    if corners:
-        print(f"held_ratio = {max(ratios['held'] for _, _, ratios in found.values()):.4f}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

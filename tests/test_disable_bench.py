@@ -3,9 +3,12 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
+
+from flatnetdrive import kits
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "disable.py"
@@ -16,6 +19,7 @@ disable = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(disable)
 
 SHARE, FLOOR = 0.05, 2e-12
+MODEL = {"0_to_z": 81.16666666666667e-12, "1_to_z": 31e-12}
 LOG = """\
 slew = 1.0000000000e-10
 load = 1.2500000000e-14
@@ -107,23 +111,42 @@ def test_garbled_table(old, new):
         fixture_tables(text.replace(old, new, 1))
 
 
-def run_script(tmp_path, log=LOG, liberty=None):
-    build = tmp_path / "build"
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / "run.log").write_text(log)
+def printed_figures(tmp_path, corner="tt_025C_1v80", liberty=None, log=LOG):
+    """The bench's printed lines at a corner, from a deck log and a Liberty file under a build folder."""
+    (tmp_path / "run.log").write_text(log)
     if liberty is not None:
-        path = build / "lib" / "sky130hd" / "flatnetdrive_sky130hd_tt_025C_1v80.lib"
+        path = tmp_path / "build" / "lib" / "sky130hd" / f"flatnetdrive_sky130hd_{corner}.lib"
         path.parent.mkdir(parents=True)
         path.write_text(liberty)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt_025C_1v80", FLATNETDRIVE_BUILD=str(build))
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+    figures = disable.read_figures(tmp_path / "run.log", disable.SETTINGS + disable.DELAYS)
+    return dict(line.split(" = ") for line in disable.report(figures, corner))
 
 
-def test_script_prints_the_held_ratio_and_no_pull_ratio(tmp_path):
-    result = run_script(tmp_path, liberty=FIXTURE.read_text())
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLATNETDRIVE_BUILD", str(tmp_path / "build"))
+
+
+def test_deck_runs_at_the_project_gmin(tmp_path):
+    kit = kits.load_kit("sky130hd")
+    text = disable.deck_text(kit, kit.corner("tt_025C_1v80"), tmp_path / "cell.spice")
+    options = [line for line in text.splitlines() if line.lower().startswith(".option")]
+    assert options == [kit.options()]
+    found = re.findall(r"(?i)\bgmin\s*=\s*(\S+)", text)
+    assert len(found) == 1 and float(found[0]) == kit.gmin
+
+
+def test_deck_keeps_its_title_first(tmp_path):
+    kit = kits.load_kit("sky130hd")
+    corner = kit.corner("tt_025C_1v80")
+    lines = disable.deck_text(kit, corner, tmp_path / "cell.spice").splitlines()
+    assert lines[0] == (ROOT / "benches" / "disable.sp").read_text().splitlines()[0]
+    assert f".param vdd={corner.vdd:g}" in lines
+    assert f".include {tmp_path / 'cell.spice'}" in lines
+
+
+def test_prints_the_held_ratio_and_no_pull_ratio(tmp_path, build):
+    figures = printed_figures(tmp_path, liberty=FIXTURE.read_text())
     assert float(figures["model_0_to_z_ps"]) == pytest.approx(81.1667, abs=1e-3)
     assert float(figures["model_1_to_z_ps"]) == pytest.approx(31.0, abs=1e-3)
     assert float(figures["pull_0_to_z_ps"]) == pytest.approx(90.0)
@@ -133,46 +156,80 @@ def test_script_prints_the_held_ratio_and_no_pull_ratio(tmp_path):
     assert not any("pull" in name and "ratio" in name for name in figures)
 
 
-def test_script_fails_without_liberty(tmp_path):
-    result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "Liberty not found" in result.stderr
+@pytest.mark.parametrize("corner", ["ss_100C_1v60", "ss_n40C_1v40"])
+def test_left_out_corner_prints_ngspice_alone(tmp_path, build, corner):
+    figures = printed_figures(tmp_path, corner)
+    assert sorted(figures) == sorted(f"{name}_ps" for name in disable.DELAYS)
+    assert float(figures["held_1_to_z_ps"]) == pytest.approx(36.0)
 
 
-def test_script_fails_on_a_missing_figure(tmp_path):
-    log = LOG.replace("pull_1_to_z = 2.0000000000e-11\n", "")
-    result = run_script(tmp_path, log=log, liberty=FIXTURE.read_text())
-    assert result.returncode != 0
-    assert "lacks pull_1_to_z" in result.stderr
+def test_written_corner_without_liberty_fails(tmp_path, build):
+    with pytest.raises(disable.BenchError, match="Liberty not found"):
+        printed_figures(tmp_path)
 
 
-def test_script_fails_on_other_thresholds(tmp_path):
+def test_written_corner_without_the_cell_fails(tmp_path, build):
+    liberty = FIXTURE.read_text().replace("cell (sky130_fd_sc_hd__ebufn_4)", "cell (sky130_fd_sc_hd__ebufn_2)")
+    with pytest.raises(disable.BenchError, match="0 cells named sky130_fd_sc_hd__ebufn_4"):
+        printed_figures(tmp_path, liberty=liberty)
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("old, new, message", [
+    ("pull_1_to_z = 2.0000000000e-11\n", "", "lacks pull_1_to_z"),
+    ("held_0_to_z = 8.0000000000e-11", "held_0_to_z = nan", "not a finite number"),
+])
+def test_missing_or_garbled_figure_fails(tmp_path, build, corner, old, new, message):
+    assert old in LOG
+    with pytest.raises(disable.BenchError, match=message):
+        printed_figures(tmp_path, corner, liberty=FIXTURE.read_text(), log=LOG.replace(old, new))
+
+
+def test_other_thresholds_fail(tmp_path, build):
     liberty = FIXTURE.read_text().replace("slew_lower_threshold_pct_rise : 20", "slew_lower_threshold_pct_rise : 10")
-    result = run_script(tmp_path, liberty=liberty)
+    with pytest.raises(disable.BenchError, match="slew_lower_threshold_pct_rise is 10"):
+        printed_figures(tmp_path, liberty=liberty)
+
+
+def held_log(ratios):
+    """A deck log whose held delays miss the fixture's model by these ratios of the bound."""
+    log = LOG
+    for edge, value in ratios.items():
+        # 0 to Z is bound by 5% of the truth, 1 to Z by the 2 ps floor
+        truth = MODEL[edge] / (1 + SHARE * value) if edge == "0_to_z" else MODEL[edge] - FLOOR * value
+        log = re.sub(rf"held_{edge} = \S+", f"held_{edge} = {truth:.12e}", log)
+    return log
+
+
+@pytest.mark.parametrize("edge, other", [("0_to_z", "1_to_z"), ("1_to_z", "0_to_z")])
+@pytest.mark.parametrize("value, past", [(1.00001, True), (0.99999, False)])
+def test_held_ratio_at_the_bound(tmp_path, build, edge, other, value, past):
+    figures = printed_figures(tmp_path, liberty=FIXTURE.read_text(), log=held_log({edge: value, other: 0.5}))
+    assert float(figures["held_ratio"]) == pytest.approx(value, abs=1e-4)
+    assert (float(figures["held_ratio"]) > 1) is past
+
+
+def test_script_refuses_an_unknown_corner(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ff_n40C_1v95")
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "slew_lower_threshold_pct_rise is 10" in result.stderr
+    assert "no corner 'ff_n40C_1v95'" in result.stderr
 
 
-def test_bench_runs_the_written_corners():
-    _, corners = disable.written_corners()
-    names = [corner.name for corner in corners]
-    # both ss corners are left out whole by signoff/pending
-    assert len(names) == 9 and all(name.startswith("tt_") for name in names), names
+def test_script_runs_ngspice_alone_at_a_left_out_corner(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ss_n40C_1v40")
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert sorted(figures) == sorted(f"{name}_ps" for name in disable.DELAYS)
+    assert all(float(value) > 0 for value in figures.values())
+    assert "leaves sky130_fd_sc_hd__ebufn_4 out at ss_n40C_1v40" in result.stderr
+    assert kits.load_kit("sky130hd").options() in (tmp_path / "disable.sp").read_text().splitlines()
 
 
-def test_bench_deck_keeps_its_title_first(tmp_path):
-    kit, corners = disable.written_corners()
-    text = disable.deck_text(kit, corners[0], tmp_path / "cell.spice")
-    lines = text.splitlines()
-    assert lines[0] == (ROOT / "benches" / "disable.sp").read_text().splitlines()[0]
-    assert f".param vdd={corners[0].vdd:g}" in lines
-    assert f".include {tmp_path / 'cell.spice'}" in lines
-
-
-def test_bench_deck_runs_at_the_project_gmin(tmp_path):
-    kit, corners = disable.written_corners()
-    text = disable.deck_text(kit, corners[0], tmp_path / "cell.spice")
-    options = [line for line in text.splitlines() if line.lower().startswith(".option")]
-    assert options == [kit.options()]
-    found = re.findall(r"(?i)\bgmin\s*=\s*(\S+)", text)
-    assert len(found) == 1 and float(found[0]) == kit.gmin
+def test_spec_row_names_the_written_corners():
+    with open(ROOT / "signoff" / "sky130hd.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    kit = kits.load_kit("sky130hd")
+    assert rows["disable"]["corners"] == [corner.name for corner in kit.corners if disable.written(corner.name)]
+    assert "disable_pull" not in rows
