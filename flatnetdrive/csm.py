@@ -29,9 +29,15 @@ HIGH_Z_SHARE = 0.01
 OPERATING_POINT = dict(abstol="1e-16", vntol="1e-3", method="gear", itl1=500, itl2=200)
 # transients, the stage summary and the ac run
 FINE = dict(abstol="1e-12", vntol="1e-9", method="gear", itl1=500, itl2=200)
-FORCED_TOLERANCES = OPERATING_POINT
+# forced outputs carry microamperes: at abstol 1e-16 an IHP inverter with its output held at 0.7
+# of the supply failed every stepping at slow_1p08V_125C
+FORCED_TOLERANCES = dict(OPERATING_POINT, abstol="1e-12")
 FORCED = {"l": 0.3, "h": 0.7, "m": 0.5}    # output forced to these shares of the supply
 LEAKAGE_SHARE = 0.01         # largest move of a vector's leakage from its check gmin
+# The stage summary is a view that no table, Liberty entry or check reads, and the one run off
+# the project's gmin: its sweep crosses regions where a stack node floats, and at gmin 1e-20
+# a sky130 sweep at tt_n40C_1v40 fell back to gmin stepping 628 times and took 175 s against 8 s
+SUMMARY_GMIN = 1e-12
 # a transient operating point leaves floating stack nodes where the ramp left them
 NOT_SETTLED = (r"transient op",)
 # every stepping first, then a transient operating point of 2 ns in 100 ps steps with the
@@ -587,8 +593,9 @@ class SummaryDeck(_Deck):
                                      list(models) + list(osdi))
         step = self.vdd / GRID_DIVISIONS
         sweep = f"{self.axis[0]:.9g} {self.axis[-1]:.9g} {step:.9g}"
-        return ngspice.render("cell_states.sp", header=header,
-                              options=self.kit.options(reltol=self.kit.reltol, **FINE),
+        options = (f".options reltol={self.kit.reltol} abstol=1e-12 vntol=1e-9 method=gear itl1=500 itl2=200 "
+                   f"gmin={SUMMARY_GMIN:g}")
+        return ngspice.render("cell_states.sp", header=header, options=options,
                               models="\n".join(self.kit.model_lines(self.corner)),
                               temp=f"{self.corner.temp:g}", netlist="\n".join(netlist),
                               analysis=f"dc VSWEEPOUT {sweep} VSWEEPIN {sweep}",
@@ -596,6 +603,10 @@ class SummaryDeck(_Deck):
 
     def outputs(self):
         return ["summary.raw"]
+
+    def run(self, cache=True):
+        return ngspice.run(self.text(), self.kit.name, self.outputs(), cache=cache, init=self.kit.spice_init,
+                           keep=self.keep(), gmin=SUMMARY_GMIN)
 
     def keep(self):
         return {"summary.raw": ["v(sweepout)", "v(sweepin)"] + [v.lower() for v in self.vectors]}
@@ -853,8 +864,7 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                     if (name, key) not in summary_plan:
                         summary.add_summary(len(summary_plan), stage, swept, held, feeders)
                         summary_plan.append((name, key))
-        result = ngspice.run(summary.text(), kit.name, summary.outputs(), cache=cache,
-                             init=kit.spice_init, keep=summary.keep())
+        result = summary.run(cache)
         for number, (name, key) in enumerate(summary_plan):
             summaries[name, key] = _summary_tables(result["summary.raw"], number, summary.axis)
 
@@ -930,62 +940,69 @@ def excepted_vectors(kit, cell):
     return found
 
 
-def _solve_states(kit, corner, make, cells, vectors, paths, cache, refuse=NOT_SETTLED):
-    """Tables of one deck that holds the given vectors of every cell, or an error that names each
-    state whose operating point fails alone."""
+def _run_states(kit, corner, make, number, cell, vectors, path, cache, refuse):
     deck = make(kit, corner)
-    for number, (name, cell) in enumerate(cells.items()):
-        if vectors[name]:
-            deck.add_cell(number, cell, vectors[name])
-    if not deck.vectors:
-        return {output: {} for output in deck.outputs()}
-    try:
-        return ngspice.run(deck.text(list(paths.values())), kit.name, deck.outputs(), cache=cache,
-                           init=kit.spice_init, keep=deck.keep(), refuse=refuse)
-    except ngspice.SpiceError as error:
-        reason = str(error).splitlines()[0]
+    deck.add_cell(number, cell, vectors)
+    return ngspice.run(deck.text([path]), kit.name, deck.outputs(), cache=cache, init=kit.spice_init,
+                       keep=deck.keep(), refuse=refuse)
+
+
+def _solve_states(kit, corner, make, numbers, cells, vectors, paths, cache, refuse=NOT_SETTLED):
+    """Tables of the given vectors of every cell, one deck to a cell, or one to a state where the
+    cell's fails, and an error that names every state whose operating point fails alone.
+
+    The copies of a deck are independent circuits, so a state solved alone is the same state.
+    At gmin 1e-20 and -40 C the joint operating point of sky130 copies that each converge alone
+    failed in Newton, gmin and source stepping, because every floating stack node must meet the
+    tolerance at one iteration.
+    """
+    tables = {}
     failed = []
-    for number, (name, cell) in enumerate(cells.items()):
-        for vector in vectors[name]:
-            alone = make(kit, corner)
-            alone.add_cell(0, cell, [vector])
-            try:
-                ngspice.run(alone.text([paths[name]]), kit.name, alone.outputs(), cache=False,
-                            init=kit.spice_init, keep=alone.keep(), refuse=refuse)
-            except ngspice.SpiceError as error:
-                failed.append(f"{name} with {dict(zip(cell.inputs, vector))} "
-                              f"({str(error).splitlines()[0]})")
-    kind = "free-output" if make is FreeDeck else "forced-output"
+    for name, cell in cells.items():
+        if not vectors[name]:
+            continue
+        try:
+            pieces = [_run_states(kit, corner, make, numbers[name], cell, vectors[name], paths[name], cache, refuse)]
+        except ngspice.SpiceError:
+            pieces = []
+            for vector in vectors[name]:
+                try:
+                    pieces.append(_run_states(kit, corner, make, numbers[name], cell, [vector], paths[name],
+                                              cache, refuse))
+                except ngspice.SpiceError as error:
+                    failed.append(f"{name} with {dict(zip(cell.inputs, vector))} "
+                                  f"({str(error).splitlines()[0]})")
+        for piece in pieces:
+            for output, columns in piece.items():
+                tables.setdefault(output, {}).update(columns)
     if failed:
+        kind = "free-output" if make is FreeDeck else "forced-output"
         raise ModelError(f"at {corner.name} and gmin {kit.gmin:g} the {kind} operating point fails for "
                          f"{'; '.join(failed)}; only the states that {kit.name} names may take a transient "
                          f"operating point")
-    raise ModelError(f"at {corner.name} and gmin {kit.gmin:g} the {kind} operating point of "
-                     f"{', '.join(cells)} fails ({reason}), while every state converges alone")
+    return tables
 
 
 def cell_states(kit, corner, cells, paths, cache=True):
     """Truth table, forced-output currents, node voltages and leakage of every state of each cell.
 
-    The free outputs of every cell share one deck, and the states that the kit names as
-    exceptions run in a deck of their own that accepts a transient operating point. The forced
-    outputs run one cell to a deck: the joint operating point of every cell's forced copies
-    failed at gmin 1e-20 and -40 C where each cell's converged alone.
+    The states that the kit names as exceptions run in a deck of their own that accepts a
+    transient operating point.
     """
+    numbers = {name: number for number, name in enumerate(cells)}
     vectors = {name: cell_vectors(cell) for name, cell in cells.items()}
     excepted = {name: excepted_vectors(kit, cell) for name, cell in cells.items()}
     regular = {name: [v for v in vectors[name] if v not in excepted[name]] for name in cells}
-    free = _solve_states(kit, corner, FreeDeck, cells, regular, paths, cache)
-    special = _solve_states(kit, corner, FreeDeck, cells, excepted, paths, cache, refuse=())
+    free = _solve_states(kit, corner, FreeDeck, numbers, cells, regular, paths, cache)
+    special = _solve_states(kit, corner, FreeDeck, numbers, cells, excepted, paths, cache, refuse=())
     for output, columns in special.items():
-        free[output] = {**free[output], **columns}
+        free[output] = {**free.get(output, {}), **columns}
+    forced = _solve_states(kit, corner, ForcedDeck, numbers, cells, vectors, paths, cache)
 
     found = {}
-    for number, (name, cell) in enumerate(cells.items()):
-        forced = _solve_states(kit, corner, ForcedDeck, {name: cell}, {name: vectors[name]},
-                               {name: paths[name]}, cache)
-        truth, op_currents, voltages = _read_states(free["free.raw"], forced, number, 0, cell, corner.vdd)
-        runs = [_read_leakage(free[output], number, cell, corner.vdd) for output in ("free.raw", "check.raw")]
+    for name, cell in cells.items():
+        truth, op_currents, voltages = _read_states(free["free.raw"], forced, numbers[name], cell, corner.vdd)
+        runs = [_read_leakage(free[output], numbers[name], cell, corner.vdd) for output in ("free.raw", "check.raw")]
         leakage = check_leakage(name, corner.name, (kit.gmin, kit.gmin / ngspice.GMIN_CHECK), runs)
         found[name] = truth, op_currents, voltages, leakage
     return found
@@ -1005,7 +1022,7 @@ def _summary_tables(data, number, axis):
     return pull_down, pull_up[::-1, ::-1]
 
 
-def _read_states(free, forced, number, forced_number, cell, vdd):
+def _read_states(free, forced, number, cell, vdd):
     """Truth table, mid-supply output currents and node voltages of every input vector, from the
     free-output table and the forced-output tables by mode."""
     free_out = {}
@@ -1015,7 +1032,7 @@ def _read_states(free, forced, number, forced_number, cell, vdd):
         tag = f"c{number}v{index}f"
         names = {net: f"v(x{tag}.{net.lower()})" for net in internal_nets(cell)}
         names.update({output: f"v({tag}_{output.lower()})" for output in cell.outputs})
-        forced_names = {mode: [f"i(vc{forced_number}v{index}{o.lower()})" for o in cell.outputs] for mode in FORCED}
+        forced_names = {mode: [f"i(vc{number}v{index}{o.lower()})" for o in cell.outputs] for mode in FORCED}
         missing = [name for name in names.values() if name not in free]
         missing += [name for mode, listed in forced_names.items() for name in listed
                     if name not in forced.get(f"forced_{mode}.raw", {})]

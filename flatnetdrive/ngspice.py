@@ -114,7 +114,7 @@ def check_gmin(text, gmin):
                          f"configurations, not ngspice's own 1e-12")
 
 
-def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=None, refuse=()):
+def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=None, refuse=(), gmin=None):
     """Run one deck in batch mode and return {output name: table}.
 
     `outputs` names the wrdata (.txt) or binary raw (.raw) files that the deck writes into
@@ -122,10 +122,11 @@ def run(deck_text, kit, outputs, cache=True, binary="ngspice", init=(), keep=Non
     names the columns of each output that are returned and cached. `init` lines are written
     to the folder's .spiceinit, which ngspice reads before it parses the deck. A log line
     that matches one of the `refuse` patterns fails the run. A deck that does not run at
-    the project's gmin is refused before it runs.
+    the project's gmin, or at the `gmin` given for the one view that runs off it, is refused
+    before it runs.
     """
     try:
-        check_gmin(deck_text, project_gmin())
+        check_gmin(deck_text, gmin or project_gmin())
     except KitError as error:
         raise SpiceError(str(error)) from None
     init_text = "".join(f"{line}\n" for line in init)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flatnetdrive import arcs, csm, kits, netlist
+from flatnetdrive import arcs, csm, kits, netlist, ngspice
 
 KIT = "ihp-sg13g2"
 CELL = "sg13g2_inv_4"
@@ -91,13 +91,15 @@ def reference_models(corner):
     missing = [str(path) for path in [*osdi, library] if not path.exists()]
     assert not missing, f"PDK files missing: {missing}"
     lines = [".control", *(f"pre_osdi {path}" for path in osdi), ".endc", f".lib {library} mos_tt",
-             f".temp {corner.temp:g}"]
+             f".temp {corner.temp:g}", f".options gmin={kits.project_gmin():g}"]
     return "\n".join(lines)
 
 
 @pytest.fixture(scope="session")
 def spice(tmp_path_factory):
     def run(text, output):
+        # the reference decks run at the project's gmin like every other run
+        ngspice.check_gmin(text, kits.project_gmin())
         folder = tmp_path_factory.mktemp("spice")
         deck = folder / "deck.sp"
         deck.write_text(text)

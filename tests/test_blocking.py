@@ -48,7 +48,7 @@ def sensitised(stacked_models):
 
 
 @pytest.fixture(scope="module")
-def transistors(spice, reference_models, stacked_netlists, corner):
+def transistors(spice, reference_models, stacked_netlists, kit, corner):
     vdd = corner.vdd
     lines = [f"VDD vdd 0 {vdd}"]
     vectors = {}
@@ -63,7 +63,7 @@ def transistors(spice, reference_models, stacked_netlists, corner):
         vectors[name, rising] = f"v(y{number})"
     includes = [f".include {stacked_netlists[name]}" for name, _, _ in CELLS]
     deck = "\n".join(["* blocked input edges", reference_models,
-                      ".options reltol=1e-5 abstol=1e-14 method=gear", *includes, *lines,
+                      kit.options(reltol="1e-5", abstol="1e-14", method="gear"), *includes, *lines,
                       ".control", "set wr_singlescale", "set wr_vecnames",
                       f"tran 0.1p {STOP:.6g} 0 0.2p",
                       "wrdata tran.txt " + " ".join(vectors.values()), "quit", ".endc", ".end"])

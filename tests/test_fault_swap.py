@@ -77,7 +77,7 @@ def mirrored_current(kit, corner, path, side, related, network):
     vdd = corner.vdd
     levels = dict(side)
     levels[related] = 1 if network == "n" else 0
-    lines = [f"mirror {A21OI}", *kit.model_lines(corner), f".temp {corner.temp:g}",
+    lines = [f"mirror {A21OI}", *kit.model_lines(corner), f".temp {corner.temp:g}", kit.options(),
              f"VPWR vpwr 0 {vdd}", f"VY y 0 {vdd / 2}"]
     for pin, level in levels.items():
         lines.append(f"V{pin} g{pin} 0 {vdd - vdd * level}")

@@ -52,7 +52,7 @@ def run_pair(kit, corner, fingers, nodes):
     models, osdi = kit.model_files()
     header = ngspice.deck_header(f"flatnetdrive finger merge {kit.name} {corner.name}", list(models) + list(osdi))
     text = "\n".join([header, *kit.model_lines(corner), f".temp {corner.temp:g}",
-                      f".options reltol={kit.reltol} method=gear", *lines,
+                      kit.options(reltol=kit.reltol, method="gear"), *lines,
                       ".control", "set num_threads=1", "tran 2p 2n 0 2p", "write fingers.raw", "quit",
                       ".endc", ".end"])
     table = ngspice.run(text, kit.name, ["fingers.raw"], init=kit.spice_init)["fingers.raw"]

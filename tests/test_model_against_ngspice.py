@@ -122,7 +122,7 @@ def test_transistor_edges_resolve_a_fast_output(spice, reference_models, kit, co
                   f"VA{number} a{number} 0 pwl(0 {first} {start:.6g} {first} {start + duration:.6g} {last})",
                   f"C{number} y{number} 0 {load:g}"]
     deck = "\n".join(["* fine transient of one point", reference_models,
-                      ".options reltol=1e-5 abstol=1e-14 method=gear", f".include {inverter_netlist}", *lines,
+                      kit.options(reltol="1e-5", abstol="1e-14", method="gear"), f".include {inverter_netlist}", *lines,
                       ".control", "set wr_singlescale", "set wr_vecnames",
                       f"tran 1p {start + duration + 1e-9:.6g} 0 {FINE_STEP:g}",
                       "wrdata tran.txt v(y0) v(y1)", "quit", ".endc", ".end"])

@@ -1,11 +1,11 @@
 import numpy as np
 import pytest
 
-from flatnetdrive import ngspice
+from flatnetdrive import kits, ngspice
 from flatnetdrive.ngspice import SpiceError, check_log, parse_wrdata
 
 GOOD_DATA = "time v(out)\n0 0.0\n1e-12 0.25\n2e-12 1.2\n"
-DECK = "* test deck\nV1 a 0 1\n.end\n"
+DECK = f"* test deck\n.options gmin={kits.project_gmin():g}\nV1 a 0 1\n.end\n"
 
 
 def fake_ngspice(tmp_path, body):
