@@ -88,12 +88,12 @@ The fingers of a branch are written as one instance with ngspice's multiplier ``
    * - run
      - instances
      - analyses and output
-   * - cell states
-     - the whole extracted cell at every input vector, with a free output and with the output forced to 0.3, 0.7 and 0.5 of the supply
-     - ``op`` (``states.raw``)
-   * - leakage
-     - the whole extracted cell at every input vector with a free output, every other port on a source of its own
-     - ``op`` at each of the kit's two leakage gmin values (``leakage0.raw``, ``leakage1.raw``)
+   * - free outputs
+     - the whole extracted cell at every input vector with its outputs open, every other port on a source of its own
+     - ``op`` at the project's gmin (``free.raw``) and again at a tenth of it (``check.raw``)
+   * - forced outputs
+     - the whole extracted cell at every input vector with its outputs on one source
+     - ``op`` with the source at 0.3, 0.7 and 0.5 of the supply (``forced_l.raw``, ``forced_h.raw``, ``forced_m.raw``)
    * - stage summary
      - one copy of every stage on the path of every arc, the stage's input on the path and its output on two shared sources
      - nested ``dc`` of the two sources (``summary.raw``)
@@ -108,7 +108,7 @@ An analysis solves every device of its circuit at every point, and idle sky130 d
 
 The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 the deck holds the ``.param`` and ``.include`` lines of section ``tt``, ``ss`` or ``ff`` of ``combined/sky130.lib.spice``, with each path made absolute, as signoff's decks write them, and the kit's own ngspice settings ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. A deck that only loads the models and solves one resistor took 0.46 s this way and 7.6 s through ``.lib`` with the section's name, which parses the whole library. A section that holds any other line, or an include that is missing, stops the run. In ``tests/test_model_load.py`` an inv_1 edge at tt_n40C_1v40 through the section's lines gives the delay, slew and input charge of the same deck through ``.lib`` within 1e-9. These must be set before the deck is read, so the run writes them to a ``.spiceinit`` in the run's own folder, and they are part of the cache key. Without ``hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the instance count (1,000 instances 29 s, 2,000 instances 102 s). The segment and summary runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist.
 
-The runs use ``abstol=1e-12``, ``vntol=1e-9``, ``method=gear``, ``itl1=500`` and ``itl2=200``, with ``reltol=1e-6`` for IHP and ``reltol=1e-5`` for sky130. At 1e-6 the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis. ``gmin`` is 1e-15 in the segment runs, 1e-12 in the cell-state run of both kits, as in signoff's timing decks, and 1e-12 in the stage summary, where at -40 C and 1e-15 the first point of every inner sweep fell back to gmin and source stepping and a transient operating point. The leakage runs have settings of their own (see "Leakage"). A cell-state or leakage run whose log reports a transient operating point fails, because that analysis leaves a floating stack node where the source ramp left it and not at its DC level.
+Every run takes its ``gmin`` from ``[spice] options`` of the kit's signoff configuration, which signoff also passes to each of its own simulations, so a floating stack node starts an edge where signoff's runs start it (see "Node voltages"). Both configurations must give the same value, and a deck that sets no gmin or another one is refused before it runs. The one exception is the stage summary, a view that no table, Liberty entry or check reads, which keeps ``gmin=1e-12``: at the project's gmin its sweep at tt_n40C_1v40 fell back to gmin stepping 628 times and took 175 s, against 27 s at 1e-12 on the same host. The segment runs, the stage summary and the transients use ``abstol=1e-12``, ``vntol=1e-9``, ``method=gear``, ``itl1=500`` and ``itl2=200``, with ``reltol=1e-6`` for IHP and ``reltol=1e-5`` for sky130. At 1e-6 the sky130 stack nodes stalled every point of a DC sweep into gmin and source stepping. The segment runs add ``chgtol=1e-16`` and ``maxord=2``, and the charge run sets ``reltol`` to 1e-5 before its transient analysis. The operating points of the free outputs take ``abstol=1e-16`` and ``vntol=1e-3``, and those of the forced outputs ``abstol=1e-12`` and ``vntol=1e-3`` (see "Node voltages"). An operating-point run whose log reports a transient operating point fails, because that analysis leaves a floating stack node where the source ramp left it and not at its DC level, except for the states that the kit names (see "Leakage"). Each operating-point run sets ``optran 1 1 1 100p 2n 0``, so that ngspice still tries every stepping but its transient operating point lasts 2 ns: with ngspice's own setting one failing IHP inverter run took over 15 minutes.
 
 ======================================== ===========================================================
 quantity                                 value
@@ -178,33 +178,37 @@ Leakage
 
 The leakage of an input state is the power that the sources of a free-output instance deliver at that state. Every port but the outputs has a source of its own, at the supply for the supply, the well and each high input, and at 0 V for the grounds and each low input, so gate leakage drawn from a high input counts as leakage of the cell. The power is the supply voltage times the current returned to the 0 V sources. It is not read at the supply, because a double resolves a current through the sky130 body resistors at 1.8 V only to about 1.4e-17 A, which is 1% of a sky130 state at -40 C.
 
-Every cell of a session shares one leakage run, which solves the operating point at the kit's reported gmin and again at a tenth of it. The reported figure is the one at the first gmin, and a state whose two figures differ by 1% of it or more stops the build with both figures and both gmin values, as does a figure that is zero, negative or not a number. The model records the reported gmin.
+The free-output run of each cell solves its operating points at the project's gmin and again at a tenth of it. The reported figure is the one at the project's gmin, and a state whose two figures differ by 1% of it or more stops the build with both figures and both gmin values, as does a figure that is zero, negative or not a number. The model records the gmin.
+
+The project's gmin is 1e-20 for both kits, written once in ``[spice] options`` of ``signoff/sky130hd.toml`` and ``signoff/ihp-sg13g2.toml``. It is the only decade at which every cell-state run converges at every corner of both kits without a transient operating point, the named exception below aside, and every leakage state moves by under 1% at a tenth of it. The decades around it were run over all 22 corners with the cell-state runs of the build:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 10 90
 
-   * - kit
-     - reported gmin
-     - check gmin
-     - largest move over the kit's corners
-   * - sky130
-     - 1e-20
-     - 1e-21
-     - 0.82% (a21oi_2, A1 = A2 = 1, B1 = 0, ss_n40C_1v40)
-   * - IHP
-     - 1e-15
-     - 1e-16
-     - below 0.001%
+   * - gmin
+     - result
+   * - 1e-19
+     - every operating point converges, and nand2_1 with both inputs low moves by more than 1% at the four sky130 corners at -40 C (2.554e-5 against 2.522e-5 pW at tt_n40C_1v80)
+   * - 1e-20
+     - every operating point converges and every state moves by under 1%
+   * - 1e-21, 1e-22
+     - ebufn_4 with A = 0 and TE_B = 1 at ss_n40C_1v40 moves from 0.055 pW to 718.5 pW at a tenth of the gmin, where its transient operating point ends far from its DC state
+   * - 1e-16 to 1e-12
+     - the cell states converge, and the leakage at -40 C reads the gmin shunts: a21oi_2 with every input low at tt_n40C_1v80 gives 12.96 pW at 1e-12, 0.01412 pW at 1e-15 and 0.00107 pW at 1e-20
 
-The runs use ``abstol=1e-16`` and ``vntol=1e-3`` with the kit's ``reltol``. At -40 C the sky130 gmin shunts at 1e-12 carry 12.96 pW of a21oi_2 with every input low, against 0.0011 pW of the cell's own leakage at 1e-20. With ``abstol`` at 1e-17 or below, or ``vntol`` at 1e-4 or below, the joint operating point of the sky130 instances failed Newton, gmin stepping and source stepping and ended in a transient operating point, because a floating stack node near a nonzero rail cannot be resolved that finely in double precision. The currents are still held to ``reltol``, and the instances that converged alone at ``vntol=1e-4`` gave the same figures within 0.1%. At tt_n40C_1v80 the sky130 states leak between 2.5e-5 pW (nand2_1 with both inputs low) and 21.6 pW (buf_8 with A low), and the states with a floating stack node move most between the two gmin values.
+The named exception is ebufn_4 with A = 0 and TE_B = 1, where Z and both stack nodes of the output stage float together between off devices. At tt_n40C_1v80 its operating point fails in Newton, gmin and source stepping at 1e-20, so this state alone, at every corner, runs in a deck of its own that accepts ngspice's transient operating point. Its node voltages are then a DC solution: in ``tests/test_gmin.py`` the cell alone, started from them by ``.nodeset`` lines, converges without a transient operating point within 5 mV of every node. Elsewhere the state converges directly.
+
+The runs use ``abstol=1e-16`` and ``vntol=1e-3`` with the kit's ``reltol``. At -40 C and 1e-20 a floating stack node has a conductance far below a picosiemens, and Newton resolves its voltage only to a few millivolts in double precision: a21oi_2's pull-up node with every input high and Y held at 0.7 of the supply at tt_n40C_1v80 converged at 1.849, 1.859 and 1.861 V with three sets of tolerances (``abstol`` and ``vntol`` of 1e-16 and 1e-6, 1e-16 and 1e-3, 1e-14 and 1e-4) and failed with four others, among them 1e-12 and 1e-9. The copies of each cell run in a deck of their own, and a deck that fails runs again one state to a deck, because the copies are independent circuits and each state is the same alone. The joint operating point of copies that each converge alone failed at -40 C, since every floating node must meet the tolerance at the same iteration (two forced copies of a21oi_2 with every input high did so at tt_n40C_1v80). A state that fails alone stops the build with the cell, the state, the corner and the gmin. At tt_n40C_1v80 the sky130 states leak between 2.5e-5 pW (nand2_1 with both inputs low) and 21.6 pW (buf_8 with A low), and the states with a floating stack node move most between the two gmin values.
 
 Liberty receives one ``leakage_power`` group per state with its ``when`` condition, and ``cell_leakage_power`` is the mean over the states.
 
 Node voltages
 =============
 
-The cell-state run also records the voltage of every net of the free-output instance at every input vector, which is each net of the extracted cell that is neither a supply nor an input port. The model holds them by input vector and net name as spelled in the netlist. At gmin 1e-12 the floating pull-up node a_27_297 of a21oi_2 at tt_n40C_1v40 with A1 = A2 = 1 and B1 = 0 sits at about 0.6 V, and at 0.46 V at 1e-15, so the values belong to the timing gmin.
+The free-output run also records the voltage of every net of the cell at every input vector, which is each net of the extracted cell that is neither a supply nor an input port. The model holds them by input vector and net name as spelled in the netlist. They are the start states of the solver, at the project's gmin, which signoff's runs share through ``[spice] options``. The gmin sets where a floating node rests: a21oi_2's pull-up node a_27_297 at tt_n40C_1v40 with A1 = A2 = 1 and B1 = 0 sits at 0.598 V at 1e-12 and 0.410 V at 1e-20, and ngspice's A1 rise at 23.3 ps and 0.5 fF moves from 164.7 to 172.0 ps with it. ``tests/test_leakage.py`` compares the recorded voltage with a deck of its own, and ``tests/test_low_supply.py`` solves that rise against an ngspice transient at the project's gmin.
+
+The forced-output run holds the outputs at 0.3, 0.7 and 0.5 of the supply for the logic function and the operating-point check, with ``abstol=1e-12``, because it carries microamperes: at 1e-16 an IHP inverter with its output held at 0.7 of the supply failed every stepping at slow_1p08V_125C.
 
 
 Solver

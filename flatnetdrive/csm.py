@@ -36,7 +36,7 @@ FORCED = {"l": 0.3, "h": 0.7, "m": 0.5}    # output forced to these shares of th
 LEAKAGE_SHARE = 0.01         # largest move of a vector's leakage from its check gmin
 # The stage summary is a view that no table, Liberty entry or check reads, and the one run off
 # the project's gmin: its sweep crosses regions where a stack node floats, and at gmin 1e-20
-# a sky130 sweep at tt_n40C_1v40 fell back to gmin stepping 628 times and took 175 s against 8 s
+# a sky130 sweep at tt_n40C_1v40 fell back to gmin stepping 628 times and took 175 s against 27 s
 SUMMARY_GMIN = 1e-12
 # a transient operating point leaves floating stack nodes where the ramp left them
 NOT_SETTLED = (r"transient op",)

@@ -255,3 +255,38 @@ def test_refused_log_line_fails_without_caching(tmp_path, build_folder):
 
     ngspice.run(DECK, "kit", ["out.txt"], binary=str(binary))
     assert run_count(tmp_path) == 2
+
+
+# the project's gmin
+
+GMIN = 1e-20
+
+
+@pytest.mark.parametrize("text", [
+    ".options reltol=1e-5 gmin=1e-20\n.end\n",
+    ".OPTION GMIN=1e-20\n.control\noption gmin=1e-21\nop\n.endc\n",
+    ".options gmin=1e-20\n.options gmin = 1.0e-20 abstol=1e-12\n",
+], ids=["options", "check-line", "twice-alike"])
+def test_deck_at_the_project_gmin_runs(text):
+    ngspice.check_gmin(text, GMIN)
+
+
+@pytest.mark.parametrize("text, words", [
+    (".options reltol=1e-5\n.end\n", "sets no gmin"),
+    (".options gmin=1e-12\n", "1e-12"),
+    (".options gmin=1.01e-20\n", "1.01e-20"),
+    (".options gmin=1e-20\n.control\noption gmin=1e-20\n.endc\n", "line 3"),
+    (".options gmin=1e-20\n.control\noption gmin=1e-22\n.endc\n", "1e-22"),
+    (".options gmin=1e-20\nB1 a 0 v=gmin=3\n", "outside an option line"),
+    (".options gmin=tiny\n", "not a number"),
+], ids=["none", "default", "just-off", "check-at-gmin", "check-too-small", "other-line", "garbled"])
+def test_deck_off_the_project_gmin_is_refused(text, words):
+    with pytest.raises(SpiceError, match=words):
+        ngspice.check_gmin(text, GMIN)
+
+
+def test_run_refuses_a_deck_off_the_project_gmin(tmp_path, build_folder):
+    binary = fake_ngspice(tmp_path, "exit 0")
+    with pytest.raises(SpiceError, match="sets no gmin"):
+        ngspice.run("* no gmin\nV1 a 0 1\n.end\n", "kit", ["out.txt"], binary=str(binary))
+    assert run_count(tmp_path) == 0

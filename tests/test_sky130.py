@@ -68,10 +68,7 @@ def test_a21oi_arcs_move_their_stack_nodes(sky130_models):
 def cell_truth(kit, corner_name, path):
     corner = kit.corner(corner_name)
     cell = netlist.parse_cell(path, A21OI)
-    deck = csm.StatesDeck(kit, corner)
-    deck.add_cell_states(0, cell)
-    result = ngspice.run(deck.text([path]), kit.name, deck.outputs(), init=kit.spice_init, keep=deck.keep())
-    truth, _, _ = csm._read_states(result["states.raw"], 0, cell, corner.vdd)
+    truth = csm.cell_states(kit, corner, {A21OI: cell}, {A21OI: path})[A21OI][0]
     return cell, truth
 
 

@@ -10,21 +10,30 @@ EBUFN = "sky130_fd_sc_hd__ebufn_4"
 DRIVEN = {(0, 0): (0,), (0, 1): ("z",), (1, 0): (1,), (1, 1): ("z",)}
 
 
-def states_run(kit, corner_name, path, rail=False):
-    """The cell-state run of ebufn_4, with copies whose Z is held at the supply where asked."""
+def states_run(kit, corner_name, path):
+    """The cell-state runs of ebufn_4: truth table, mid-supply currents and node voltages."""
     corner = kit.corner(corner_name)
     cell = netlist.parse_cell(path, EBUFN)
-    deck = csm.StatesDeck(kit, corner)
-    deck.add_cell_states(0, cell)
-    if rail:
-        for vector in itertools.product((0, 1), repeat=len(cell.inputs)):
-            tag = f"{vector_tag(cell, vector)}r"
+    truth, _, voltages, _ = csm.cell_states(kit, corner, {EBUFN: cell}, {EBUFN: path})[EBUFN]
+    return cell, corner, truth, voltages
+
+
+def held_currents(kit, corner_name, path):
+    """Current that ebufn_4 delivers into a source holding Z at the supply (r) and at half of it (m)."""
+    corner = kit.corner(corner_name)
+    cell = netlist.parse_cell(path, EBUFN)
+    deck = csm._Deck(kit, corner)
+    for vector in ((1, 0), (1, 1)):
+        for mode, share in (("r", 1.0), ("m", 0.5)):
+            tag = f"{vector_tag(cell, vector)}{mode}"
             nets = netlist.instance_nets(cell, tag, dict(zip(cell.inputs, vector)))
             deck.lines += [f"X{tag} {' '.join(nets)} {EBUFN}", f"V{tag}DD {tag}_vdd 0 {corner.vdd}",
-                           f"V{tag}Z {tag}_Z 0 {corner.vdd}"]
-            deck.vectors.append(f"i(V{tag}Z)")
-    result = ngspice.run(deck.text([path]), kit.name, deck.outputs(), init=kit.spice_init, keep=deck.keep())
-    return cell, corner, result["states.raw"]
+                           f"V{tag}Z {tag}_Z 0 {share * corner.vdd}"]
+            deck.vectors.append(f"i(v{tag}z)")
+    text = deck.cell_text("held outputs", [path], "cell_states.sp", tolerances=csm.FORCED_TOLERANCES,
+                          analysis="op", control="write held.raw")
+    return cell, ngspice.run(text, kit.name, ["held.raw"], init=kit.spice_init,
+                             keep={"held.raw": deck.vectors})["held.raw"]
 
 
 def vector_tag(cell, vector):
@@ -40,8 +49,7 @@ def low_supply_states(sky130_kit, sky130_netlists):
 
 def test_function_finder_ignores_where_a_floating_output_parks(sky130_kit, low_supply_states):
     parked = {}
-    for name, (cell, corner, table) in low_supply_states.items():
-        truth, _, voltages = csm._read_states(table, 0, cell, corner.vdd)
+    for name, (cell, corner, truth, voltages) in low_supply_states.items():
         assert cell.inputs == ["A", "TE_B"]
         assert truth == DRIVEN, f"{name}: {truth}"
         verilog = netlist.verilog_truth(sky130_kit, EBUFN, cell.inputs, cell.outputs)
@@ -55,7 +63,7 @@ def test_function_finder_ignores_where_a_floating_output_parks(sky130_kit, low_s
 
 
 def test_held_rail_cannot_tell_a_disabled_driver(sky130_kit, sky130_netlists):
-    cell, corner, table = states_run(sky130_kit, "tt_025C_1v80", sky130_netlists[EBUFN], rail=True)
+    cell, table = held_currents(sky130_kit, "tt_025C_1v80", sky130_netlists[EBUFN])
 
     def current(vector, mode):
         # delivered by the cell into the source that holds Z
@@ -154,9 +162,9 @@ def ac_capacitance(kit, corner, path, levels):
         names.append(f"c{number}")
     models, osdi = kit.model_files()
     header = ngspice.deck_header(f"ebufn_4 disabled output ac {corner.name}", list(models) + list(osdi) + [path])
-    text = ngspice.render("cell_states.sp", header=header, reltol=kit.reltol,
+    text = ngspice.render("cell_states.sp", header=header, options=kit.options(reltol=kit.reltol, **csm.FINE),
                           models="\n".join(kit.model_lines(corner)), temp=f"{corner.temp:g}",
-                          netlist="\n".join(lines), gmin=csm.TIMING_GMIN,
+                          netlist="\n".join(lines),
                           analysis=f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                           control="\n".join(["set wr_singlescale", "set wr_vecnames"]
                                             + [f"let c{number} = imag(i(v{tag}z))" for number, tag in

@@ -32,7 +32,7 @@ On a fresh machine `make` creates the Python environment itself (`python3 -m ven
 
 Note that `make test` passes on `SIGNOFF OPEN`, because signoff exits with 0 then. Read the verdict on the last line of the signoff output.
 
-An accuracy-gate row is a pending row under signoff's `arcs` or `reference` check, under a goal on a median, or under a `[[spec]]` row that is not a stretch row. The one exception is an `arcs` row that names a single leakage state and whose reason starts with `tool:`, because signoff compares leakage to a factor and its own leakage run can read its gmin floor.
+An accuracy-gate row is a pending row under signoff's `arcs` or `reference` check, under a goal on a median, or under a `[[spec]]` row that is not a stretch row. The one exception is an `arcs` row that names a single leakage state and whose reason starts with `tool:`, because signoff compares leakage to a factor and its own leakage run adds options of its own after the project's.
 
 `.ci/run` installs with apt only those of make, Icarus Verilog, ngspice, Yosys, patch and python3-venv that the machine lacks. It stops when `signoff`, `magic` or OpenSTA's `sta` is not installed or `PDK_ROOT` is not set. It then runs `make test` and `make pending`, and fails when either of them fails. The Python packages come from the Makefile's environment.
 
@@ -49,18 +49,18 @@ The command line is
 
 ## Present state
 
-All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1) are characterised and written at all eleven IHP corners, and the five sky130 cells (sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, the three-state sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1) at the sky130 corners that `signoff/pending` does not leave out. ebufn_4 carries its enable and disable arcs and the capacitance of Z with the driver off, and its disable delay is compared with ngspice by the bench `disable` of the sky130 configuration. The stack nodes of the multi-input cells, the internal nodes of the buffers and the select inverter's output of the mux are states of the model, and every state starts an edge from the cell's own operating point in ngspice. Leakage is measured at a gmin small enough to be the cell's. The IHP configuration ends with `SIGNOFF PASS`, its length fault on the mux included. The two ss corners of sky130 miss signoff's reference median and are left out by rows of `signoff/pending`, each with its measured error. At the -40 C sky130 corners signoff's own leakage run reads its gmin floor, and those leakage states stand in `signoff/pending` with a reason that starts with `tool:`, so the sky130 configuration ends with `SIGNOFF OPEN`. The rows of `signoff/pending` that are not signoff's (the steps not built yet and the project's measured misses) still stand, so nothing is released. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
+All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1) are characterised and written at all eleven IHP corners, and the five sky130 cells (sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, the three-state sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1) at the sky130 corners that `signoff/pending` does not leave out. ebufn_4 carries its enable and disable arcs and the capacitance of Z with the driver off, and its disable delay is compared with ngspice by the bench `disable` of the sky130 configuration. The stack nodes of the multi-input cells, the internal nodes of the buffers and the select inverter's output of the mux are states of the model, and every state starts an edge from the cell's own operating point in ngspice. Every ngspice run of the project, and every simulation of signoff, takes one gmin (1e-20) from `[spice] options` of the signoff configurations, small enough for the leakage to be the cell's and for a floating stack node to start where signoff's own runs start it. The IHP configuration ends with `SIGNOFF PASS`, its length fault on the mux included. The two ss corners of sky130 miss signoff's reference median and are left out by rows of `signoff/pending`, each with its measured error. At some sky130 states at -40 C signoff's own leakage run, whose `.option` line follows the project's with `abstol=1e-9` and `vntol=1e-5`, still differs from the written figure by more than its factor, and those states stand in `signoff/pending` with a reason that starts with `tool:`, so the sky130 configuration ends with `SIGNOFF OPEN`. The rows of `signoff/pending` that are not signoff's (the steps not built yet and the project's measured misses) still stand, so nothing is released. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver`, `liberty`, `transient`, `budget`, `outcap`, `build`, `cli`) |
-| `flatnetdrive/decks/` | ngspice deck templates for the cell states, the leakage runs, the segment current sweeps and charge ramps of a session, the transistor-level edges of an arc, and the AC analysis of the output capacitance |
+| `flatnetdrive/decks/` | ngspice deck templates for the free- and forced-output operating points of every cell state, the stage summary, the segment current sweeps and charge ramps of a session, the transistor-level edges of an arc, and the AC analysis of the output capacitance |
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
 | `sta/` | Tcl for OpenSTA: `read_mapped.tcl` reads a netlist that Yosys mapped with a written library |
-| `benches/` | the deck `disable.sp`, which times the TE_B to Z disable of ebufn_4 in ngspice, and `disable.py`, the command of signoff's bench `disable`, which runs that deck at the corners whose Liberty holds the cell and compares the delays with their three_state_disable tables |
+| `benches/` | the deck `disable.sp`, which times the TE_B to Z disable of ebufn_4 in ngspice, and `disable.py`, the command of signoff's bench `disable`, which runs that deck at the corner that signoff names, compares the held delays with the corner's three_state_disable tables, and prints the pulled delays as figures of ngspice alone |
 | `tests/` | pytest tests, with own inputs in `tests/cases/`, extracted netlists from `signoff extract` in `tests/fixtures/` and planted faults in `tests/faults/` |
 | `doc/` | the method reference and the design review table |
 | `Makefile`, `.ci/run` | build, tests and CI |
