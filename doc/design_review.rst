@@ -2,7 +2,7 @@
 Design review
 =============
 
-Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10, the three-state ebufn_4 issue 11, and the start states, the error budget and the leakage at the bottom of the supply range issue 16. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
+Each finding of "Design review of the architecture" is a fault of the plan shown by a failing case. The table below gives every finding with its severity, the fix as it is built or planned, and the test or run that covers it. A fix that belongs to a later step of the work is marked "not built yet" with the issue or step that carries it. Segments with stack nodes are issue 8, the sky130 single-stage cells with the pull-up and pull-down swap fault issue 4, the two-stage buffers issue 9, sg13g2_mux2_1 with the length fault issue 10, the three-state ebufn_4 issue 11, the start states, the error budget and the leakage at the bottom of the supply range issue 16, and the one gmin of the project and signoff with the disable bench's pulled figure issue 24. Wires, their reduction, the driver-and-wire bench and the cell subcircuits are later steps of the architecture ("Order of work", steps 6 to 8) with no issue yet.
 
 The runs named below are the tests in ``tests/`` and the checks of ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` (logic, liberty, arcs, reference and faults), which judge sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1 at all eleven IHP corners and sky130_fd_sc_hd__buf_8, a21oi_2, inv_1 and nand2_1 at the sky130 corners where they are written. The figures of the signoff run and the run times are given in "Characterisation method".
 
@@ -224,6 +224,24 @@ Findings
      - serious
      - Built for the models. The error budget named the start state, so no table was refined and no transform of the current was taken. sky130's models are loaded through the section's own ``.include`` lines, as signoff's decks load them (0.46 s against 7.6 s through ``.lib`` for a deck that only loads them).
      - ``flatnetdrive benchmark`` per corner on one core and ``.ci/run`` on 2 cores with the time of each step, in "Characterisation method", "Run times". ``tests/test_model_load.py`` compares an edge through both loads.
+   * - R37
+     - The pulled disable bench compared a held-current table with a pulled voltage, two different quantities, as the issue that built the bench asked for.
+     - ebufn_4 1 to Z at tt_125C_1v40: 23.8 ps pulled against 55.5 ps in the table and 56.6 ps held in ngspice, so the stretch row ``disable_pull`` read 5.65 to 15.83 times the bound at every corner and stood in signoff/pending as a miss.
+     - serious
+     - Built in part. ``benches/disable.py`` compares only the held delays with the written ``three_state_disable`` tables and prints the pulled delays as figures of ngspice alone, and the row ``disable_pull`` is gone. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. The pulled comparison of the model waits for the solver's linear load, and the row ``flatnetdrive:solver-waveforms`` of signoff/pending says so.
+     - ``tests/test_disable_bench.py``. ``signoff run signoff/sky130hd.toml`` on the build of this change: the row ``disable`` passes at the nine tt corners with held ratios of 0.18 to 0.67, the bench prints the pulled 1 to Z delays of 7.70 to 26.05 ps beside the held 23.10 to 56.59 ps in ngspice, and signoff starts no bench at the two ss corners (table in "Characterisation method", "Three-state cell").
+   * - R38
+     - The ``tool:`` leakage rows blamed signoff's gmin floor, but ``[spice] options`` sets the gmin of every simulation that signoff runs.
+     - With ``gmin=1e-20`` in a scratch configuration, signoff gave a21oi_2 with every input low at tt_n40C_1v80 0.001165 pW against 0.001071 pW written, a pass, while nand2_1 with both inputs low still gave 0.000128 against 2.52e-05 pW, because signoff's own ``.option`` line with ``abstol=1e-9`` and ``vntol=1e-5`` follows the project's options in its leakage deck.
+     - serious
+     - Built. Both configurations pass the project's gmin in ``[spice] options`` (R39). The leakage rows that then pass were dropped, and each row that stays starts with ``tool:``, gives signoff's and the project's figures at the common gmin and names the line that signoff adds.
+     - ``signoff run signoff/sky130hd.toml`` with ``gmin=1e-20`` on the build of this change: 93 of the 99 leakage states at the nine written sky130 corners pass, among them seven of the thirteen that stood in signoff/pending. The six that fail, all at -40 C, stand as ``tool:`` rows with both figures: a21oi_2 with every input low and with A1 alone high at tt_n40C_1v60, nand2_1 with both inputs low at the three tt corners at -40 C and with A alone high at tt_n40C_1v40 (for example 0.000128 pW in signoff against 2.522e-05 pW written for nand2_1 at tt_n40C_1v80).
+   * - R39
+     - A gmin passed to signoff through ``[spice] options`` also moves signoff's timing truth, because gmin sets where a floating stack node rests.
+     - a21oi_2 at tt_n40C_1v40: a_27_297 rests at 0.598 V at gmin 1e-12 and 0.410 V at 1e-20, and ngspice's A1 rise at 23.3 ps and 0.5 fF moves from 164.7 to 172.0 ps.
+     - serious
+     - Built. One gmin, 1e-20, is written in ``[spice] options`` of both configurations and read from there by every ngspice run of the project: the free- and forced-output operating points, the leakage check at a tenth of it, the segment runs, the transistor-level edges of the tests and of ``flatnetdrive budget``, the bench and the output-capacitance ac run. A deck that sets no gmin or another one is refused before it runs. The stage summary alone keeps 1e-12 and is listed as ``flatnetdrive:miss:summary-gmin``. 1e-20 is the only decade at which every cell-state run converges at every corner of both kits and every leakage state moves by under 1% at a tenth of it, with one named exception, ebufn_4 with A = 0 and TE_B = 1, whose transient operating point is a DC solution (see "Characterisation method", "Leakage").
+     - The cell-state runs of the build at gmin 1e-19, 1e-20, 1e-21 and 1e-22 over all 22 corners. ``tests/test_gmin.py`` reads the gmin from the configurations, refuses a missing or garbled one and two that differ, checks that every deck takes it from the kit, names a state that fails, and compares the exception with an operating point started from its voltages by nodesets. ``flatnetdrive budget`` solves the five low-supply points at 1e-20 within 1.1% of ngspice from the operating point (a21oi_2's A1 rise at tt_n40C_1v40: 171.0 ps against 172.0 ps), and ``tests/test_low_supply.py`` holds them to signoff's bound. ``signoff run`` of both kits at 1e-20: every timing item of arcs passes at every written corner, and IHP ends with SIGNOFF PASS.
 
 Second review of the plan
 =========================
@@ -439,7 +457,7 @@ Bringing sky130_fd_sc_hd__ebufn_4 into the build raised the cases below.
      - test or run
    * - T1
      - A pull resistor cannot time the disable delay that the model defines. ebufn_4's enabled pull-up is weak against 10 kOhm (Z sits at 79% of the supply at tt_025C_1v80), so a pulled Z starts to move while the driver still conducts. At 75 ps and 7 fF the pulled 1 to Z delay is 17.3 ps against 31.1 ps with Z held (tt_025C_1v80), and 23.8 ps against 56.6 ps at tt_125C_1v40. Read from the current into the pulled output instead, the delay grows with the load (179 and 235 ps at 5 and 50 fF against 28 ps held, 100 ps slew).
-     - The bench runs both measures on the transistors at every written corner. The held one gates the ``disable`` row (worst 0.67 of the bound, tt_n40C_1v60), and the pulled one is the stretch row ``disable_pull`` (5.65 to 15.83) and is listed as ``flatnetdrive:miss:disable-pull-bench``.
+     - The bench runs both measures on the transistors at every written corner. The held one gates the ``disable`` row (worst 0.67 of the bound, tt_n40C_1v60). Since issue 24 the pulled one is printed as a figure of ngspice alone and compared with nothing of the model's until the solver takes a linear load (R37).
      - ``signoff run signoff/sky130hd.toml`` (spec), ``tests/test_disable_bench.py``.
    * - T2
      - An arc held the outputs of stages that its related input does not reach by sources. On a TE_B enable of ebufn_4 into 46 fF at tt_025C_1v80 the data inverter's output a_27_47 dips to 1.693 V in ngspice as Z falls, and the held model gave a fall slew of 95.36 ps against signoff's 101.9 ps (-6.4%).

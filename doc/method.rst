@@ -194,8 +194,8 @@ The project's gmin is 1e-20 for both kits, written once in ``[spice] options`` o
      - every operating point converges and every state moves by under 1%
    * - 1e-21, 1e-22
      - ebufn_4 with A = 0 and TE_B = 1 at ss_n40C_1v40 moves from 0.055 pW to 718.5 pW at a tenth of the gmin, where its transient operating point ends far from its DC state
-   * - 1e-16 to 1e-12
-     - the cell states converge, and the leakage at -40 C reads the gmin shunts: a21oi_2 with every input low at tt_n40C_1v80 gives 12.96 pW at 1e-12, 0.01412 pW at 1e-15 and 0.00107 pW at 1e-20
+   * - 1e-15, 1e-12
+     - the leakage at -40 C reads the gmin shunts: a21oi_2 with every input low at tt_n40C_1v80 gives 12.96 pW at 1e-12 and 0.01412 pW at 1e-15, against 0.00107 pW at 1e-20 (earlier builds)
 
 The named exception is ebufn_4 with A = 0 and TE_B = 1, where Z and both stack nodes of the output stage float together between off devices. At tt_n40C_1v80 its operating point fails in Newton, gmin and source stepping at 1e-20, so this state alone, at every corner, runs in a deck of its own that accepts ngspice's transient operating point. Its node voltages are then a DC solution: in ``tests/test_gmin.py`` the cell alone, started from them by ``.nodeset`` lines, converges without a transient operating point within 5 mV of every node. Elsewhere the state converges directly.
 
@@ -270,7 +270,7 @@ The models came closest to signoff's bound, or missed it, at 1.40 and 1.60 V. At
    * - model
      - its own state before the edge, solved from the tables from a start at the output's level, as at b040166
    * - start
-     - every state started at its voltage in the ngspice operating point of the cell state at gmin 1e-12
+     - every state started at its voltage in the ngspice operating point of the cell state at the project's gmin
    * - currents
      - the channel current into every state taken from ngspice operating points at the node voltages of the solved trajectory
    * - charges
@@ -278,9 +278,9 @@ The models came closest to signoff's bound, or missed it, at 1.40 and 1.60 V. At
    * - step
      - the solver's error tolerance divided by 8, which halves its steps because the step error grows with the cube of the step
 
-The currents are substituted by repeated solves. A dc sweep forces every node of the path through the solved trajectory by behavioural sources, one point per sweep step, at the options and gmin of the timing runs, and the difference between the measured and the tabled current at each node is added to the next solve as a current in time. The solve is repeated until its figure changes by less than 0.01 ps, at most eight times, and a substitution that does not settle fails. In ``tests/test_budget.py`` the swept currents at a grid point of every table of a21oi_2 match the tables within 1e-6.
+The currents are substituted by repeated solves. A dc sweep forces every node of the path through the solved trajectory by behavioural sources, one point per sweep step, at the options of the transistor-level edges and the project's gmin, and the difference between the measured and the tabled current at each node is added to the next solve as a current in time. The solve is repeated until its figure changes by less than 0.01 ps, at most eight times, and a substitution that does not settle fails. In ``tests/test_budget.py`` the swept currents at a grid point of every table of a21oi_2 match the tables within 1e-6.
 
-The table gives the figure in ps and its error against ngspice at each step, and as the part of each step the error that its substitution removes, as a share of the ngspice figure (``flatnetdrive budget`` at commit ebd22f1).
+The table gives the figure in ps and its error against ngspice at each step, and as the part of each step the error that its substitution removes, as a share of the ngspice figure (``flatnetdrive budget`` on the build of this change, every run at gmin 1e-20).
 
 .. list-table::
    :header-rows: 1
@@ -298,64 +298,91 @@ The table gives the figure in ps and its error against ngspice at each step, and
      - charges part
      - step part
    * - a21oi_2 tt_n40C_1v60 B1 rise, fall slew, 126.5 ps, 1.14 fF
-     - 32.8
-     - 35.4 (+7.9%)
-     - 33.0 (+0.5%)
-     - 33.0 (+0.5%)
-     - 32.9 (+0.4%)
-     - 32.9 (+0.3%)
-     - +7.4%
+     - 33.9
+     - 35.4 (+4.5%)
+     - 34.1 (+0.7%)
+     - 34.1 (+0.6%)
+     - 34.0 (+0.4%)
+     - 34.0 (+0.3%)
+     - +3.8%
      - 0.0%
-     - +0.1%
+     - +0.3%
      - +0.1%
    * - a21oi_2 tt_n40C_1v40 A1 fall, rise delay, 23.3 ps, 0.5 fF
-     - 164.7
-     - 180.9 (+9.8%)
-     - 163.7 (-0.6%)
-     - 163.7 (-0.6%)
-     - 164.5 (-0.1%)
-     - 164.5 (-0.2%)
-     - +10.4%
+     - 172.0
+     - 181.0 (+5.2%)
+     - 171.0 (-0.6%)
+     - 171.0 (-0.6%)
+     - 171.9 (-0.0%)
+     - 171.7 (-0.2%)
+     - +5.8%
      - 0.0%
-     - -0.5%
-     - 0.0%
+     - -0.6%
+     - +0.1%
    * - a21oi_2 tt_n40C_1v40 A2 fall, rise delay, 54.3 ps, 0.5 fF
-     - 232.8
-     - 248.1 (+6.6%)
-     - 231.5 (-0.5%)
-     - 231.5 (-0.5%)
-     - 234.0 (+0.5%)
-     - 233.8 (+0.4%)
-     - +7.1%
+     - 239.8
+     - 248.2 (+3.5%)
+     - 238.5 (-0.5%)
+     - 238.6 (-0.5%)
+     - 241.0 (+0.5%)
+     - 240.8 (+0.4%)
+     - +4.0%
      - 0.0%
      - -1.0%
      - +0.1%
    * - a21oi_2 tt_025C_1v40 A1 fall, rise slew, 1143 ps, 1.15 fF
-     - 151.2
-     - 143.5 (-5.1%)
-     - 152.8 (+1.1%)
-     - 152.8 (+1.1%)
-     - 152.2 (+0.7%)
-     - 151.5 (+0.2%)
-     - -6.1%
+     - 146.4
+     - 143.7 (-1.8%)
+     - 148.0 (+1.1%)
+     - 148.0 (+1.1%)
+     - 147.1 (+0.5%)
+     - 146.7 (+0.2%)
+     - -2.9%
      - 0.0%
-     - +0.4%
-     - +0.5%
-   * - nand2_1 tt_n40C_1v40 B rise, fall slew, 1029 ps, 0.8244 fF
-     - 112.5
-     - 108.4 (-3.6%)
-     - 113.5 (+0.9%)
-     - 113.5 (+0.9%)
-     - 113.1 (+0.5%)
-     - 112.7 (+0.2%)
-     - -4.5%
-     - 0.0%
-     - +0.4%
+     - +0.6%
      - +0.3%
+   * - nand2_1 tt_n40C_1v40 B rise, fall slew, 1029 ps, 0.8244 fF
+     - 109.8
+     - 108.4 (-1.2%)
+     - 110.9 (+1.0%)
+     - 110.9 (+1.0%)
+     - 110.5 (+0.7%)
+     - 110.0 (+0.2%)
+     - -2.2%
+     - 0.0%
+     - +0.3%
+     - +0.5%
 
-The start state carries the error at every point, 4.5 to 10.4% of the ngspice figure, and the model lies within 1.1% once its states start from the operating point. The measured currents move no figure by 0.05% or more, so the current tables are not the cause at these points. The finer charge grid moves them by 0.1 to 1.0% and the halved step by 0.1 to 0.7%, in both directions. The model therefore starts every edge from the operating point (see "Solver"), and no table was refined and no transform of the current was taken.
+At ngspice's default gmin of 1e-12 the same points gave 32.8, 164.7, 232.8, 151.2 and 112.5 ps in ngspice and 33.0, 163.7, 231.5, 152.8 and 113.5 ps in the model started from the operating point (``flatnetdrive budget`` at commit ebd22f1). The truth moves with the gmin by -3.2% to +4.4%, and the model, started from the operating point of the same gmin, follows it within the same 1.1%. The start states that moved are the floating stack nodes:
 
-The start states differ from the operating point only at the floating stack nodes. With A1 = A2 = 1 and B1 = 0 the model solved a21oi_2's pull-up node a_27_297 to 0.120 V at tt_n40C_1v40 and 0.129 V at tt_025C_1v40, where the DC solve stops at its current floor, against 0.599 V and 0.438 V in the operating point. With A1 = 1 and A2 = 0 it solved both pull-down nodes to 1.600 V at tt_n40C_1v60 against 1.120 V, and nand2_1's pull-down node a_113_47 with A = 1 and B = 0 to 1.400 V at tt_n40C_1v40 against 0.940 V. Every other state starts within 0.2 mV of its operating point (``flatnetdrive budget`` at commit ebd22f1, and the models of that build).
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - point
+     - node
+     - gmin 1e-12
+     - gmin 1e-20
+   * - a21oi_2 tt_n40C_1v60 B1 rise (A1 = 1, A2 = 0)
+     - net_0_57_0_235, net_1_425_0_235
+     - 1.120 V
+     - 1.332 V
+   * - a21oi_2 tt_n40C_1v40 A1 and A2 fall (B1 = 0)
+     - a_27_297
+     - 0.598 V
+     - 0.410 V
+   * - a21oi_2 tt_025C_1v40 A1 fall (A2 = 1, B1 = 0)
+     - a_27_297
+     - 0.438 V
+     - 0.285 V
+   * - nand2_1 tt_n40C_1v40 B rise (A = 1)
+     - a_113_47
+     - 0.940 V
+     - 1.153 V
+
+The start state carries the error at every point, 2.2 to 5.8% of the ngspice figure at gmin 1e-20 (4.5 to 10.4% at 1e-12), and the model lies within 1.1% once its states start from the operating point. The measured currents move no figure by 0.05% or more, so the current tables are not the cause at these points. The finer charge grid moves them by 0.3 to 1.0% and the halved step by 0.1 to 0.5%, in both directions. The model therefore starts every edge from the operating point (see "Solver"), and no table was refined and no transform of the current was taken.
+
+The start states differ from the operating point only at the floating stack nodes. With A1 = A2 = 1 and B1 = 0 the model solved a21oi_2's pull-up node a_27_297 to 0.120 V at tt_n40C_1v40 and 0.129 V at tt_025C_1v40, where the DC solve stops at its current floor, against 0.599 V and 0.438 V in the operating point at gmin 1e-12. With A1 = 1 and A2 = 0 it solved both pull-down nodes to 1.600 V at tt_n40C_1v60 against 1.120 V, and nand2_1's pull-down node a_113_47 with A = 1 and B = 0 to 1.400 V at tt_n40C_1v40 against 0.940 V. Every other state starts within 0.2 mV of its operating point (``flatnetdrive budget`` at commit ebd22f1, and the models of that build).
 
 Two-stage cells
 ===============
@@ -405,27 +432,27 @@ A disabled output is never read from its voltage, because it does not move on a 
 
 The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
 
-signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py --corners``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. Each is compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) is printed for each measure. The held figure gates the row ``disable`` and the pulled one is the stretch row ``disable_pull``. At a corner that signoff/pending leaves out whole the command runs every written corner and prints their worst, so the row's figure is the worst over the written corners. ``signoff run signoff/sky130hd.toml --only spec`` at commit 251f448 gave the figures below, in ps.
+signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient at the project's gmin, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. The held delays are compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) gates the row ``disable``. The pulled delays are printed as figures of ngspice alone, because a held-current table is never compared with a pulled voltage. The pulled comparison of the model needs the solver under the same pull and load, which comes with the solver's linear load. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. At a corner that signoff/pending leaves out whole the bench prints the ngspice delays alone. ``signoff run signoff/sky130hd.toml`` on the build of this change gave the figures below, in ps, with the held ratio to the bound.
 
 =============== ============ ============ ============ ============ ===== =========== ===========
-corner          model 0 to Z held 0 to Z  model 1 to Z held 1 to Z  held  pull 1 to Z pull ratio
+corner          model 0 to Z held 0 to Z  model 1 to Z held 1 to Z  held  pull 0 to Z pull 1 to Z
 =============== ============ ============ ============ ============ ===== =========== ===========
-tt_n40C_1v80    64.65        65.59        22.63        23.10        0.29  11.32       5.65
-tt_025C_1v80    68.08        69.81        30.72        31.10        0.50  17.26       6.73
-tt_125C_1v80    75.63        75.82        39.71        39.09        0.31  26.05       6.83
-tt_n40C_1v60    75.33        75.67        27.61        28.95        0.67  7.70        9.95
-tt_025C_1v60    79.35        80.51        35.09        36.06        0.48  14.27       10.41
-tt_125C_1v60    85.93        86.72        45.75        45.58        0.18  23.70       11.03
-tt_n40C_1v40    89.85        90.34        43.84        44.93        0.49  24.14       9.85
-tt_025C_1v40    95.64        95.99        47.75        48.37        0.26  18.14       14.80
-tt_125C_1v40    102.91       103.15       55.47        56.59        0.40  23.81       15.83
+tt_n40C_1v80    64.65        65.59        22.63        23.10        0.29  77.62       11.32
+tt_025C_1v80    68.08        69.81        30.72        31.10        0.50  80.46       17.26
+tt_125C_1v80    75.63        75.82        39.71        39.09        0.31  84.90       26.05
+tt_n40C_1v60    75.33        75.67        27.61        28.95        0.67  84.29       7.70
+tt_025C_1v60    79.35        80.51        35.09        36.06        0.48  86.90       14.27
+tt_125C_1v60    85.93        86.72        45.75        45.58        0.18  90.85       23.70
+tt_n40C_1v40    89.85        90.34        43.84        44.93        0.49  92.02       24.14
+tt_025C_1v40    95.64        95.99        47.75        48.37        0.26  94.59       18.14
+tt_125C_1v40    102.91       103.15       55.47        56.59        0.40  98.39       23.81
 =============== ============ ============ ============ ============ ===== =========== ===========
 
-The pulled measure misses because ebufn_4's enabled pull-up is weak against 10 kOhm. Z sits at 79% of the supply at tt_025C_1v80 before the edge, so the pulled output starts to move while the driver still conducts, and the 1 to Z edge comes 12 to 33 ps before the held one. Timed instead by the current into the pulled output falling to 10%, the same edge took 179 and 235 ps at 5 and 50 fF against 28 ps held (tt_025C_1v80, 100 ps), because the current through the pin then follows the decay of the pulled output. Neither measures when the driver lets go, so the held measure defines the tables, and the pulled one is listed in signoff/pending with its figure.
+With ebufn_4's weak pull-up, Z sits at 79% of the supply at tt_025C_1v80 against 10 kOhm before the edge, so the pulled output starts to move while the driver still conducts, and the 1 to Z edge comes 12 to 33 ps before the held one. Timed instead by the current into the pulled output falling to 10%, the same edge took 179 and 235 ps at 5 and 50 fF against 28 ps held (tt_025C_1v80, 100 ps), because the current through the pin then follows the decay of the pulled output. Neither measures when the driver lets go, so the held measure defines the tables.
 
-At the 1.4 V corners a disabled Z with A = 1 floats at 75% of the supply at 25 C and above 90% at 125 C in the cell-state run, and the function finder gives the same table at both, because it decides high impedance from the forced currents.
+At the 1.4 V corners a disabled Z with A = 1 and its pin open parks at 8% of the supply at 25 C and at 98% at 125 C in the free-output run, where its voltage would read as a 0 and as a 1, and the function finder gives the same table at both, because it decides high impedance from the forced currents.
 
-ngspice's operating point fails at the -40 C corners on the disabled output stage with A = 0, where Z, a_393_47 and a_320_309 float together between off devices. Direct, gmin-stepping and source-stepping solutions all fail at gmin 1e-20, and at 1e-16 too at tt_n40C_1v40, while a Z held at the supply converges. ebufn_4's leakage runs therefore accept ngspice's transient operating point, in a deck of their own so that the other cells' runs keep refusing it. The floating island is a stack of three off devices from the supply to ground, the cell leaks 0.35 pA with A = 0 and TE_B = 1 at tt_n40C_1v60 (a probe at gmin 1e-16), and the check that each state's leakage moves by under 1% from gmin 1e-20 to 1e-21 holds at every corner of the build.
+ngspice's operating point of the disabled output stage with A = 0, where Z, a_393_47 and a_320_309 float together between off devices, fails at tt_n40C_1v80 and the project's gmin in Newton, gmin and source stepping, while a Z held at the supply converges. This state is the one named exception of the cell-state runs, which accepts ngspice's transient operating point (see "Leakage"). The floating island is a stack of three off devices from the supply to ground, and the cell leaks 0.55 pW with A = 0 and TE_B = 1 at tt_n40C_1v60.
 
 
 Delay, slew, energy and input capacitance
@@ -481,7 +508,7 @@ over the arc's nodes, where C holds the branch capacitances and the wiring capac
 
 Im(Y_out) is unchanged when G changes sign or when both matrices are transposed, so the check does not catch those two faults.
 
-The ngspice side is one run per kit with an instance of the extracted cell for every cell, vector and output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the options and the gmin (1e-12) of the cell-state run, solves ``ac lin 1`` at the check's frequency and writes the binary raw file, and a log that reports a transient operating point fails it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A point fails when its current is missing from the raw file, is not finite, or is not one complex value, and the run fails whole when its frequency is not the check's.
+The ngspice side is one run per kit with an instance of the extracted cell for every cell, vector and output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the tolerances of the transients (``abstol=1e-12``, ``vntol=1e-9``) and the project's gmin, solves ``ac lin 1`` at the check's frequency and writes the binary raw file, and a log that reports a transient operating point fails it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A point fails when its current is missing from the raw file, is not finite, or is not one complex value, and the run fails whole when its frequency is not the check's.
 
 The check runs at 10 MHz. A node that follows the output through an on device reads as part of the output only while that device's conductance is large against omega times the node's capacitance. At 100 MHz sky130_fd_sc_hd__a21oi_2 with A1 = A2 = 1, B1 = 0 and Y at 0.9 V read 0.64 fF less in the model and 0.41 fF less in ngspice than at 10 MHz, because its pull-up node a_27_297 then hangs on B1's device near its threshold. Every other point moved by less than 0.003 fF. Between 1 and 10 MHz no point moves by more than 0.008 fF on either side. A node between two off devices is still held by its capacitance at 10 MHz, because 1 fF gives 63 nS there against a few pS of leakage conductance in the tables.
 
@@ -762,4 +789,4 @@ Yosys mapping
 Present limits
 ==============
 
-The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds the disable bench, signoff passes a corner without lib and asks to remove those two rows, which the build reads, so their reasons start with ``tool:``. At the -40 C sky130 corners, and for one a21oi_2 state at tt_025C_1v40, signoff's own leakage run reads its gmin floor (12.96 pW at 1e-12 and 0.0141 pW at 1e-15 for a21oi_2 with every input low at tt_n40C_1v80, against 0.00107 pW at 1e-20), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The output capacitance misses its class bound for the single-stage cells (sg13g2_nor2_2, sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1) and for ebufn_4 with the driver on (see "Output capacitance"). The pull-resistor measure of ebufn_4's disable delay misses the written tables by 5.7 to 15.8 times the bound, while the held measure that defines them passes (see "Three-state cell"). All of these stand in signoff/pending.
+The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds a ``[[spec]]`` row, signoff passes a corner without lib and asks to remove those two rows, which its models page asks for and the build reads, so their reasons start with ``tool:``. At the common gmin of 1e-20 six sky130 leakage states at -40 C still differ from signoff's leakage run by more than its factor, whose deck puts ``abstol=1e-9`` and ``vntol=1e-5`` after the project's options (nand2_1 with both inputs low at tt_n40C_1v80: 0.000128 pW in signoff against 2.522e-05 pW written), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The output capacitance misses its class bound for the single-stage cells (sg13g2_nor2_2, sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1) and for ebufn_4 with the driver on (see "Output capacitance"). The pull-resistor measure of ebufn_4's disable delay is printed as a figure of ngspice alone until the solver takes a linear load (see "Three-state cell"), and the stage summary runs at gmin 1e-12 instead of the project's gmin (see "Characterisation sessions"). All of these stand in signoff/pending.

@@ -147,7 +147,7 @@ def test_only_the_lengthened_cell_runs_again(lengthened):
     titles = [run["title"] for run in runs]
     assert len(runs) == 5, titles
     copy = lengthened["paths"][MUX]
-    for title in ("flatnetdrive cell states", "flatnetdrive leakage"):
+    for title in ("flatnetdrive forced outputs", "flatnetdrive free outputs"):
         decks = [run for run in runs if run["title"].startswith(title)]
         assert len(decks) == 1 and [path for path in decks[0]["includes"] if path.endswith(".spice")] == [copy], title
     copied = [run for run in runs if run["title"].startswith(("flatnetdrive segment", "flatnetdrive stage summary"))]

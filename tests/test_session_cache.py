@@ -53,7 +53,7 @@ def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netli
     titles = [deck.splitlines()[0] for deck in changed]
     assert len(changed) == 5, f"changed {titles}"
     assert all(str(copies["sg13g2_nor2_2"]) not in deck for deck in changed), titles
-    for title in ("flatnetdrive cell states", "flatnetdrive leakage"):
+    for title in ("flatnetdrive forced outputs", "flatnetdrive free outputs"):
         states = [deck for deck in changed if deck.startswith(title)]
         assert len(states) == 1 and str(copies["sg13g2_nand2_1"]) in states[0], title
     segments = [deck for deck in changed if deck.startswith(("flatnetdrive segment", "flatnetdrive stage summary"))]

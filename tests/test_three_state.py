@@ -55,8 +55,9 @@ def test_function_finder_ignores_where_a_floating_output_parks(sky130_kit, low_s
         verilog = netlist.verilog_truth(sky130_kit, EBUFN, cell.inputs, cell.outputs)
         assert {v: tuple("z" if level in ("x", "z") else level for level in row) for v, row in verilog.items()} == truth
         parked[name] = voltages[(1, 1)]["Z"] / corner.vdd
-    # a disabled Z with A high floats well inside the rails, and further up when hot
-    assert 0.6 < parked["tt_025C_1v40"] < 0.9, parked
+    # a disabled Z with A high and its pin open parks where a level would read 0 at 25 C and 1
+    # when hot, and the finder still calls it high impedance
+    assert 0 < parked["tt_025C_1v40"] < 0.1, parked
     assert parked["tt_125C_1v40"] > 0.9, parked
     assert liberty.function_string(["A", "TE_B"], ["Z"], DRIVEN, "Z") == "A"
     assert liberty.function_string(["A", "TE_B"], ["Z"], DRIVEN, "Z", "z") == "TE_B"
