@@ -61,3 +61,11 @@ def test_start_from_the_output_level_misses_a1(solved, bound):
     model, from_level, truth = solved["a21oi_2-tt_n40C_1v40-A1-fall-delay"]
     assert abs(from_level - truth) > bound(truth)
     assert abs(model - truth) <= bound(truth)
+
+
+def test_a1_rise_truth_follows_the_project_gmin(solved, bound):
+    # a_27_297 rests at 0.410 V at gmin 1e-20 and 0.598 V at ngspice's default 1e-12, where the
+    # same ngspice edge took 164.7 ps; the model starts from the operating point of the same gmin
+    model, _, truth = solved["a21oi_2-tt_n40C_1v40-A1-fall-delay"]
+    assert abs(truth - 172.0e-12) < 0.5e-12, f"ngspice {truth * 1e12:.2f} ps"
+    assert abs(model - truth) <= 0.2 * bound(truth), f"model {model * 1e12:.2f} ps, ngspice {truth * 1e12:.2f} ps"
