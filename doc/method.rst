@@ -432,7 +432,7 @@ A disabled output is never read from its voltage, because it does not move on a 
 
 The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
 
-signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient at the project's gmin, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. The held delays are compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) gates the row ``disable``. The pulled delays are printed as figures of ngspice alone, because a held-current table is never compared with a pulled voltage. The pulled comparison of the model needs the solver under the same pull and load, which comes with the solver's linear load. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. At a corner that signoff/pending leaves out whole the bench prints the ngspice delays alone. ``signoff run signoff/sky130hd.toml`` on the build of this change gave the figures below, in ps, with the held ratio to the bound.
+signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient at the project's gmin, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. The held delays are compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) gates the row ``disable``. The pulled delays are printed as figures of ngspice alone, because a held-current table is never compared with a pulled voltage. The pulled comparison of the model needs the solver under the same pull and load, which comes with the solver's linear load. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. At a corner that signoff/pending leaves out whole the bench prints the ngspice delays alone, and its message names the corner, the pending row and its reason. ``signoff run signoff/sky130hd.toml`` on the build of this change gave the figures below, in ps, with the held ratio to the bound.
 
 =============== ============ ============ ============ ============ ===== =========== ===========
 corner          model 0 to Z held 0 to Z  model 1 to Z held 1 to Z  held  pull 0 to Z pull 1 to Z
@@ -606,6 +606,8 @@ An input with several side states, such as B1 of a21oi_2 with (A1, A2) at (0, 0)
 
 A cell that signoff/pending names at a corner as ``KIT:liberty:CELL/CORNER/present`` is left out of that corner's Liberty, and a row ``KIT:liberty:CORNER/present`` leaves out the whole corner. The cell and corner fields may hold ``*``. Leaving a cell out is therefore a committed row with its reason. A row without a reason stops the build with the file and line.
 
+Leaving a cell out removes it from the written Liberty only. The build characterises every requested cell at every requested corner, checks its operating point and saves its model, so that every check that judges a model can measure a left-out cell and its pending row can carry a figure of the current commit. Only the Liberty tables of the written cells are solved. A corner whose cells are all left out (the two sky130 ss corners) gets no Liberty file, and one left by an earlier build is removed. The build log and ``build/reports/build_KIT.json`` list, for each corner, the cells characterised, the cells written and the pending row of each cell left out. ``--write CELL`` writes a cell into the Liberty of every built corner whatever signoff/pending says, because a fault tests tables and not admission: the fault build of ``pullup_pulldown_swap`` writes sky130_fd_sc_hd__a21oi_2 and that of ``driver_length_doubled`` writes sg13g2_mux2_1. A name outside the kit's cells, or outside the cells of the build, stops the build. ``flatnetdrive index`` refines every cell, left out or not.
+
 
 ngspice runs and the cache
 ==========================
@@ -702,7 +704,7 @@ At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessi
 
 At commit 3a80469, before the build queued each corner's tables as its sessions ended and before twin branches shared their current sweeps, the build took 24 min 44 s in the same job (IHP 955 s, sky130 528 s), against the architecture's 22 min, while a pytest run used two other cores for about eight minutes. The tests took 6 min 12 s there, over the architecture's 6 min. With the S-arc transients of ``tests/test_select_arcs.py`` run two at a time, the same tests took 5 min 38 s on that build under ``taskset -c 0,1``, with the run cache cut back to the build's own runs.
 
-The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and both fault builds start from it too. The two sky130 corners left out whole take no time.
+The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and both fault builds start from it too. In the runs above the two sky130 corners left out whole took no time. The build now characterises them too, without Liberty tables, which adds two sky130 sessions that those runs did not include.
 
 
 Results
@@ -783,7 +785,7 @@ At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky1
 Yosys mapping
 =============
 
-``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` (a 4-bit adder, a parity tree and a select) with every written library at every corner: ``synth -flatten``, then ``abc -liberty`` with the library, and ``write_verilog``. OpenSTA then reads the library and the mapped netlist with ``sta/read_mapped.tcl``, and any warning or error fails the case. Every written library maps, twenty in all (eleven IHP corners and the nine written sky130 corners). Before the buffers were written ABC stopped in ``&nf`` on every library and Yosys reported "ABC failed with status B", after ABC had warned that the library had no buffer gate. A corner that signoff/pending leaves out whole has no library and no case.
+``tests/test_yosys_map.py`` maps ``tests/cases/map_design.v`` (a 4-bit adder, a parity tree and a select) with every written library at every corner: ``synth -flatten``, then ``abc -liberty`` with the library, and ``write_verilog``. OpenSTA then reads the library and the mapped netlist with ``sta/read_mapped.tcl``, and any warning or error fails the case. Every written library maps, twenty in all (eleven IHP corners and the nine written sky130 corners). Before the buffers were written ABC stopped in ``&nf`` on every library and Yosys reported "ABC failed with status B", after ABC had warned that the library had no buffer gate. A corner that signoff/pending leaves out whole has no library to map. It is listed by name in a case of its own (``test_left_out_corner_is_listed``), which asserts that every cell there is left out by a row with a reason, prints that row and its reason, and fails if the build wrote a Liberty file for the corner. A mapped corner that leaves out some cells prints those cells with their rows.
 
 
 Present limits

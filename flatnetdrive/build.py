@@ -29,18 +29,23 @@ def read_pending(path):
     return rows
 
 
-def left_out(rows, kit_name, cell, corner):
-    """Whether a pending row leaves the cell out of the corner's Liberty."""
-    for key, _ in rows:
+def leaving_row(rows, kit_name, cell, corner):
+    """The first pending row that leaves the cell out of the corner's Liberty, or None."""
+    for key, reason in rows:
         parts = key.split(":", 2)
         if len(parts) != 3 or parts[1] != "liberty" or not fnmatch.fnmatchcase(kit_name, parts[0]):
             continue
         item = parts[2]
         if fnmatch.fnmatchcase(f"{cell}/{corner}/present", item):
-            return True
+            return key, reason
         if item.count("/") == 1 and fnmatch.fnmatchcase(f"{corner}/present", item):
-            return True
-    return False
+            return key, reason
+    return None
+
+
+def left_out(rows, kit_name, cell, corner):
+    """Whether a pending row leaves the cell out of the corner's Liberty."""
+    return leaving_row(rows, kit_name, cell, corner) is not None
 
 
 def build_root():
@@ -121,11 +126,17 @@ def _characterise_corner(kit_name, corner_name, cell_paths, truths):
     return corner_name, elapsed
 
 
-def _liberty_corner(kit_name, corner_name, cells, index, known=None):
+def _liberty_corner(kit_name, corner_name, cells, index, known=None, write=None):
+    """Tables of the cells at a corner, and its Liberty with the cells of `write` (default all).
+
+    A corner that writes no cell keeps no Liberty file, so that a stale one of an earlier build
+    is never read as this build's.
+    """
     kit = kits.load_kit(kit_name)
     corner = kit.corner(corner_name)
     thresholds = kits.liberty_header(kit.shipped_liberty())
     sizes = kits.lef_sizes(kit.lef())
+    write = set(cells if write is None else write)
     start = time.perf_counter()
     written = []
     report = {}
@@ -136,12 +147,15 @@ def _liberty_corner(kit_name, corner_name, cells, index, known=None):
             raise BuildError(f"the index of {cell} lacks some of its arcs; run `flatnetdrive index --kit {kit_name}`")
         tables = liberty.characterise_arcs(model, thresholds, index=index.get(cell), known=(known or {}).get(cell))
         width, height = sizes[cell]
-        written.append((model, tables, width * height))
+        if cell in write:
+            written.append((model, tables, width * height))
         report[cell] = {liberty.arc_name(t.arc): dict(points=[[len(slews), len(loads)] for slews, loads in t.grids()],
                                                       worst_centre=t.worst_centre) for t in tables}
+    path = liberty_path(kit, corner_name)
     if written:
-        liberty.write_library(liberty_path(kit, corner_name), kit, corner, thresholds, written,
-                              corner.extrapolated)
+        liberty.write_library(path, kit, corner, thresholds, written, corner.extrapolated)
+    else:
+        path.unlink(missing_ok=True)
     return corner_name, time.perf_counter() - start, report
 
 
@@ -170,13 +184,14 @@ def _prepare(kit, cells):
     return paths, truths
 
 
-def regenerate_index(kit_name, jobs=None, log=print, pending_path=None):
-    """Refine every arc at the nominal corner and write the index that the build starts from."""
+def regenerate_index(kit_name, jobs=None, log=print):
+    """Refine every arc at the nominal corner and write the index that the build starts from.
+
+    Every cell is indexed, the ones that signoff/pending leaves out included, because a fault
+    build writes its cells whatever the list says.
+    """
     kit = kits.load_kit(kit_name)
-    pending = read_pending(pending_path or kits.ROOT / "signoff" / "pending")
-    cells = [c for c in kit.cells if not all(left_out(pending, kit.name, c, corner.name) for corner in kit.corners)]
-    if not cells:
-        raise BuildError(f"every {kit.name} cell is left out at every corner")
+    cells = list(kit.cells)
     paths, truths = _prepare(kit, cells)
     jobs = jobs or len(os.sched_getaffinity(0))
     with ProcessPoolExecutor(max_workers=1) as pool:
@@ -195,25 +210,41 @@ def regenerate_index(kit_name, jobs=None, log=print, pending_path=None):
     return index
 
 
-def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path=None):
+def corner_plan(kit, pending, cells, corners, write=()):
+    """Cells written into each corner's Liberty, and the pending row of each cell left out."""
+    written = {}
+    excluded = {}
+    for corner in corners:
+        rows = {cell: leaving_row(pending, kit.name, cell, corner) for cell in cells if cell not in write}
+        excluded[corner] = {cell: row for cell, row in rows.items() if row}
+        written[corner] = [cell for cell in cells if cell not in excluded[corner]]
+    return written, excluded
+
+
+def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path=None, write=()):
+    """Characterise every requested cell at every requested corner and write each corner's Liberty.
+
+    signoff/pending decides only which cells enter a Liberty file. A cell of `write` enters it
+    whatever the list says, as a fault build needs for the cells its patch touches.
+    """
     kit = kits.load_kit(kit_name)
     pending = read_pending(pending_path or kits.ROOT / "signoff" / "pending")
     corners = corners or [c.name for c in kit.corners]
     for name in corners:
         kit.corner(name)
-    wanted = cells or kit.cells
-    unknown = [c for c in wanted if c not in kit.cells]
+    wanted = list(cells or kit.cells)
+    unknown = [c for c in [*wanted, *write] if c not in kit.cells]
     if unknown:
         raise BuildError(f"{', '.join(unknown)} not in the {kit.name} cell list")
-    plan = {corner: [c for c in wanted if not left_out(pending, kit.name, c, corner)] for corner in corners}
+    unbuilt = [c for c in write if c not in wanted]
+    if unbuilt:
+        raise BuildError(f"{', '.join(unbuilt)} cannot be written without being built; add it with --cell")
+    plan, excluded = corner_plan(kit, pending, wanted, corners, set(write))
     needed = sorted({c for cells_ in plan.values() for c in cells_})
-    if not needed:
-        log("every requested cell is left out by signoff/pending; nothing to build")
-        return {}
     jobs = jobs or len(os.sched_getaffinity(0))
     times = {"start": time.perf_counter()}
 
-    paths, truths = _prepare(kit, needed)
+    paths, truths = _prepare(kit, wanted)
 
     thresholds = kits.liberty_header(kit.shipped_liberty())
     nominal = kit.nominal
@@ -226,33 +257,44 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
     report = {}
     index_time = 0.0
 
-    def written(future):
+    def left_out_text(corner):
+        return "; ".join(f"{cell} by {key}" for cell, (key, _) in excluded[corner].items())
+
+    def characterised(future):
+        corner, elapsed = future.result()
+        session[corner] = elapsed
+        log(f"characterised {kit.name} {corner} in {elapsed:.1f} s: {', '.join(wanted)}")
+
+    def tabulated(future):
         corner, elapsed, arcs_report = future.result()
         lib_times[corner] = elapsed
         report[corner] = arcs_report
-        log(f"wrote {kit.name} {corner} Liberty in {elapsed:.1f} s")
+        if plan[corner]:
+            line = f"wrote {kit.name} {corner} Liberty in {elapsed:.1f} s: {', '.join(plan[corner])}"
+        else:
+            line = f"wrote no {kit.name} {corner} Liberty, every cell is left out"
+        if excluded[corner]:
+            line += f"; left out: {left_out_text(corner)}"
+        log(line)
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        characterised = [pool.submit(_characterise_corner, kit.name, corner, {c: paths[c] for c in cells_}, truths)
-                         for corner, cells_ in plan.items() if cells_]
-        # with every cell in the committed index, a corner's tables start as soon as its models
-        # are saved, so no worker waits for the last corner's sessions
-        tables = [] if fresh else [pool.submit(_liberty_corner, kit.name, corner, [], index)
-                                   for corner, cells_ in plan.items() if not cells_]
-        for future in as_completed(characterised):
-            corner, elapsed = future.result()
-            session[corner] = elapsed
-            log(f"characterised {kit.name} {corner} in {elapsed:.1f} s")
+        sessions = {pool.submit(_characterise_corner, kit.name, corner, paths, truths): corner
+                    for corner in corners}
+        # with every written cell in the committed index, a corner's tables start as soon as
+        # its models are saved, so no worker waits for the last corner's sessions
+        tables = []
+        for future in as_completed(sessions):
+            characterised(future)
             if not fresh:
-                tables.append(pool.submit(_liberty_corner, kit.name, corner, plan[corner], index))
+                tables.append(pool.submit(_liberty_corner, kit.name, sessions[future], plan[sessions[future]],
+                                          index))
         for future in tables:
-            written(future)
+            tabulated(future)
 
     if fresh:
         if nominal not in corners:
             with ProcessPoolExecutor(max_workers=1) as pool:
-                pool.submit(_characterise_corner, kit.name, nominal,
-                            {c: paths[c] for c in needed}, truths).result()
+                pool.submit(_characterise_corner, kit.name, nominal, paths, truths).result()
         index_start = time.perf_counter()
         log(f"{', '.join(fresh)}: not in {index_path(kit.name).relative_to(kits.ROOT)}, "
             f"refined at {nominal}")
@@ -263,19 +305,23 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
         index_time = time.perf_counter() - index_start
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             # the nominal corner's tables reuse the points its index solved
-            for future in [pool.submit(_liberty_corner, kit.name, corner, cells_, index,
+            for future in [pool.submit(_liberty_corner, kit.name, corner, plan[corner], index,
                                        solved if corner == nominal else None)
-                           for corner, cells_ in plan.items()]:
-                written(future)
+                           for corner in corners]:
+                tabulated(future)
 
     total = time.perf_counter() - times["start"]
     summary = dict(kit=kit.name, jobs=jobs, session_s=session, index_s=index_time, refined=fresh,
-                   liberty_s=lib_times,
-                   total_s=total, cells=plan, arcs=report)
+                   liberty_s=lib_times, total_s=total,
+                   characterised={corner: wanted for corner in corners}, written=plan,
+                   left_out={corner: {cell: dict(key=key, reason=reason) for cell, (key, reason) in rows.items()}
+                             for corner, rows in excluded.items()},
+                   forced=sorted(set(write)), arcs=report)
     out = build_root() / "reports" / f"build_{kit.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(summary, indent=1, default=_json_default))
-    log(f"built {kit.name}: {len(corners)} corners in {total:.1f} s on {jobs} workers")
+    log(f"built {kit.name}: {len(corners)} corners characterised, {sum(1 for c in plan.values() if c)} "
+        f"with a Liberty, in {total:.1f} s on {jobs} workers")
     return summary
 
 
@@ -332,18 +378,17 @@ def gated_specs(config_paths):
 
 
 def benchmark(kit_name, corner_name, log=print):
-    """Budget figures on one core: an uncached session, the nominal index, one corner's tables."""
+    """Budget figures on one core: an uncached session, the nominal index, one corner's tables.
+
+    Every cell is characterised and tabulated, and the corner's Liberty holds the cells that
+    signoff/pending does not leave out.
+    """
     kit = kits.load_kit(kit_name)
     corner = kit.corner(corner_name)
     pending = read_pending(kits.ROOT / "signoff" / "pending")
-    cells = [c for c in kit.cells if not left_out(pending, kit.name, c, corner_name)]
-    if not cells:
-        raise BuildError(f"every {kit.name} cell is left out at {corner_name}")
-    paths = netlist.extract(kit, cells)
-    truths = {}
-    for cell in cells:
-        parsed = netlist.parse_cell(paths[cell], cell)
-        truths[cell] = netlist.verilog_truth(kit, cell, parsed.inputs, parsed.outputs)
+    cells = list(kit.cells)
+    plan, excluded = corner_plan(kit, pending, cells, [corner_name])
+    paths, truths = _prepare(kit, cells)
 
     stats = {}
     start = time.perf_counter()
@@ -360,8 +405,8 @@ def benchmark(kit_name, corner_name, log=print):
     start = time.perf_counter()
     index = {cell: nominal_index(kit, cell, thresholds)[0] for cell in cells}
     refine_time = time.perf_counter() - start
-    _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index)
-    figures = dict(cells=len(cells), session_s=session, sessions_s=stats["sessions_s"],
+    _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index, write=plan[corner_name])
+    figures = dict(cells=len(cells), written=plan[corner_name], session_s=session, sessions_s=stats["sessions_s"],
                    branch_tables=stats["branch_tables"], segments=stats["segments"],
                    nominal_index_s=refine_time, liberty_corner_s=tables_time)
     sessions = ", ".join(f"{group} {seconds:.1f} s" for group, seconds in stats["sessions_s"].items())
@@ -369,4 +414,9 @@ def benchmark(kit_name, corner_name, log=print):
         f"characterisation {session:.1f} s uncached ({sessions}), {stats['segments']} segments, "
         f"{stats['branch_tables']} distinct branch tables measured, nominal index {refine_time:.1f} s, "
         f"Liberty tables of the corner {tables_time:.1f} s")
+    left = "; ".join(f"{cell} by {key}" for cell, (key, _) in excluded[corner_name].items())
+    log(f"wrote {', '.join(plan[corner_name])} into the {corner_name} Liberty" if plan[corner_name]
+        else f"wrote no {corner_name} Liberty, every cell is left out")
+    if left:
+        log(f"left out: {left}")
     return figures

@@ -16,6 +16,9 @@ def main(argv=None):
                        help="kit to build (default: every kit with a signoff configuration)")
     build.add_argument("--cell", action="append", help="build only this cell")
     build.add_argument("--corner", action="append", help="build only this corner")
+    build.add_argument("--write", action="append", default=[], metavar="CELL",
+                       help="write this cell into the Liberty of the built corners even where "
+                            "signoff/pending leaves it out")
     build.add_argument("--jobs", type=int, help="worker processes (default: the core count)")
 
     bench = commands.add_parser("benchmark", help="time one session and one corner's tables on one core")
@@ -56,7 +59,7 @@ def main(argv=None):
     for kit in chosen:
         try:
             if args.command == "build":
-                builder.build(kit, cells=args.cell, corners=args.corner, jobs=args.jobs)
+                builder.build(kit, cells=args.cell, corners=args.corner, jobs=args.jobs, write=args.write)
             else:
                 builder.regenerate_index(kit, jobs=args.jobs)
         except (kits.KitError, builder.BuildError) as error:

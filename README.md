@@ -38,18 +38,18 @@ An accuracy-gate row is a pending row under signoff's `arcs` or `reference` chec
 
 The command line is
 
-    flatnetdrive build [--kit K] [--cell C] [--corner X] [--jobs N]
+    flatnetdrive build [--kit K] [--cell C] [--corner X] [--write C] [--jobs N]
     flatnetdrive index [--kit K] [--jobs N]
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive budget [--points F]
     flatnetdrive outcap [--pending F]
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every written cell's model at each kit's nominal corner with an ngspice AC analysis of the extracted cell, prints the verdict of each cell class, writes `build/reports/outcap.json`, and exits with 1 when a class misses its bound or a result is missing. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at the nominal corner are skipped by name. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell`, `--corner` and `--write` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. Every requested cell is characterised at every requested corner, and each corner's Liberty holds the cells that `signoff/pending` does not leave out there. A corner whose cells are all left out gets no Liberty file. A cell named by `--write` is written into the Liberty of every built corner whatever `signoff/pending` says, which is how the fault builds of the signoff configurations write the cell that their patch touches. The build log and `build/reports/build_KIT.json` list the cells characterised and written at each corner, and the pending row of each cell left out. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises every cell of the kit at one corner without the run cache, refines the nominal index, tabulates every cell and writes the corner's Liberty with the cells that `signoff/pending` does not leave out, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every written cell's model at each kit's nominal corner with an ngspice AC analysis of the extracted cell, prints the verdict of each cell class, writes `build/reports/outcap.json`, and exits with 1 when a class misses its bound or a result is missing. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at the nominal corner are skipped by name. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
-All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1) are characterised and written at all eleven IHP corners, and the five sky130 cells (sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, the three-state sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1) at the sky130 corners that `signoff/pending` does not leave out. ebufn_4 carries its enable and disable arcs and the capacitance of Z with the driver off, and its disable delay is compared with ngspice by the bench `disable` of the sky130 configuration. The stack nodes of the multi-input cells, the internal nodes of the buffers and the select inverter's output of the mux are states of the model, and every state starts an edge from the cell's own operating point in ngspice. Every ngspice run of the project, and every simulation of signoff, takes one gmin (1e-20) from `[spice] options` of the signoff configurations, small enough for the leakage to be the cell's and for a floating stack node to start where signoff's own runs start it. The IHP configuration ends with `SIGNOFF PASS`, its length fault on the mux included. The two ss corners of sky130 miss signoff's reference median and are left out by rows of `signoff/pending`, each with its measured error. At some sky130 states at -40 C signoff's own leakage run, whose `.option` line follows the project's with `abstol=1e-9` and `vntol=1e-5`, still differs from the written figure by more than its factor, and those states stand in `signoff/pending` with a reason that starts with `tool:`, so the sky130 configuration ends with `SIGNOFF OPEN`. The rows of `signoff/pending` that are not signoff's (the steps not built yet and the project's measured misses) still stand, so nothing is released. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
+All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1) are characterised and written at all eleven IHP corners, and the five sky130 cells (sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, the three-state sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1) are characterised at all eleven sky130 corners and written at the nine that `signoff/pending` does not leave out. ebufn_4 carries its enable and disable arcs and the capacitance of Z with the driver off, and its disable delay is compared with ngspice by the bench `disable` of the sky130 configuration. The stack nodes of the multi-input cells, the internal nodes of the buffers and the select inverter's output of the mux are states of the model, and every state starts an edge from the cell's own operating point in ngspice. Every ngspice run of the project, and every simulation of signoff, takes one gmin (1e-20) from `[spice] options` of the signoff configurations, small enough for the leakage to be the cell's and for a floating stack node to start where signoff's own runs start it. The IHP configuration ends with `SIGNOFF PASS`, its length fault on the mux included. The two ss corners of sky130 miss signoff's reference median and are left out by rows of `signoff/pending`, each with its measured error. At some sky130 states at -40 C signoff's own leakage run, whose `.option` line follows the project's with `abstol=1e-9` and `vntol=1e-5`, still differs from the written figure by more than its factor, and those states stand in `signoff/pending` with a reason that starts with `tool:`, so the sky130 configuration ends with `SIGNOFF OPEN`. The rows of `signoff/pending` that are not signoff's (the steps not built yet and the project's measured misses) still stand, so nothing is released. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
 
 ## Layout
 
