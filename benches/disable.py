@@ -313,22 +313,29 @@ def model_delays(figures, corner_name):
     return {edge: table.at(slew, load) * time_scale for edge, table in tables.items()}
 
 
-def written(corner_name):
-    """Whether signoff/pending lets the cell into the corner's Liberty."""
+def leaving_row(corner_name):
+    """The signoff/pending row that leaves the cell out of the corner's Liberty, or None."""
     from flatnetdrive import build
     try:
         rows = build.read_pending(ROOT / "signoff" / "pending")
     except (OSError, build.BuildError) as error:
         raise BenchError(f"cannot read signoff/pending: {error}") from None
-    return not build.left_out(rows, KIT, CELL, corner_name)
+    return build.leaving_row(rows, KIT, CELL, corner_name)
+
+
+def written(corner_name):
+    """Whether signoff/pending lets the cell into the corner's Liberty."""
+    return leaving_row(corner_name) is None
 
 
 def report(figures, corner_name):
     """The printed figures: ngspice's delays, and at a written corner the model's and the held ratio."""
     lines = [f"{name}_ps = {figures[name] * 1e12:.4f}" for name in DELAYS]
-    if not written(corner_name):
-        print(f"disable.py: signoff/pending leaves {CELL} out at {corner_name}, so no model is compared",
-              file=sys.stderr)
+    row = leaving_row(corner_name)
+    if row:
+        key, reason = row
+        print(f"disable.py: signoff/pending leaves {CELL} out at {corner_name}, so no model is compared "
+              f"({key}: {reason})", file=sys.stderr)
         return lines
     model = model_delays(figures, corner_name)
     value = held_ratio(model, figures, *bound())

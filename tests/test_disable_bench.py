@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from flatnetdrive import build as build_module
 from flatnetdrive import kits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -156,11 +157,21 @@ def test_prints_the_held_ratio_and_no_pull_ratio(tmp_path, build):
     assert not any("pull" in name and "ratio" in name for name in figures)
 
 
+def pending_reason(key):
+    rows = dict(build_module.read_pending(ROOT / "signoff" / "pending"))
+    assert key in rows, f"signoff/pending has no row {key}"
+    return rows[key]
+
+
 @pytest.mark.parametrize("corner", ["ss_100C_1v60", "ss_n40C_1v40"])
-def test_left_out_corner_prints_ngspice_alone(tmp_path, build, corner):
+def test_left_out_corner_prints_ngspice_alone(tmp_path, build, corner, capsys):
     figures = printed_figures(tmp_path, corner)
     assert sorted(figures) == sorted(f"{name}_ps" for name in disable.DELAYS)
     assert float(figures["held_1_to_z_ps"]) == pytest.approx(36.0)
+    key = f"sky130hd:liberty:{corner}/present"
+    message = capsys.readouterr().err
+    assert f"out at {corner}" in message
+    assert f"({key}: {pending_reason(key)})" in message
 
 
 def test_written_corner_without_liberty_fails(tmp_path, build):
@@ -224,6 +235,8 @@ def test_script_runs_ngspice_alone_at_a_left_out_corner(tmp_path):
     assert sorted(figures) == sorted(f"{name}_ps" for name in disable.DELAYS)
     assert all(float(value) > 0 for value in figures.values())
     assert "leaves sky130_fd_sc_hd__ebufn_4 out at ss_n40C_1v40" in result.stderr
+    key = "sky130hd:liberty:ss_n40C_1v40/present"
+    assert f"({key}: {pending_reason(key)})" in result.stderr
     assert kits.load_kit("sky130hd").options() in (tmp_path / "disable.sp").read_text().splitlines()
 
 

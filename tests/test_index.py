@@ -70,17 +70,11 @@ def test_tables_refuse_an_index_without_the_arc(build_folder, kit, corner, inver
         build._liberty_corner(kit.name, corner.name, [inverter_model.cell], {inverter_model.cell: {}})
 
 
+# every cell, the ones that signoff/pending leaves out included, because the build characterises
+# them all and a fault build writes its cells whatever the list says
 def committed_cells():
-    found = []
-    for name in kits.KIT_NAMES:
-        if not (kits.ROOT / "signoff" / f"{name}.toml").exists():
-            continue
-        rows = build.read_pending(kits.ROOT / "signoff" / "pending")
-        kit = kits.load_kit(name)
-        for cell in kit.cells:
-            if not all(build.left_out(rows, name, cell, corner.name) for corner in kit.corners):
-                found.append(pytest.param(name, cell, id=cell))
-    return found
+    return [pytest.param(name, cell, id=cell) for name in kits.KIT_NAMES
+            if (kits.ROOT / "signoff" / f"{name}.toml").exists() for cell in kits.load_kit(name).cells]
 
 
 @pytest.mark.parametrize("kit_name, cell", committed_cells())

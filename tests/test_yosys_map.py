@@ -12,20 +12,41 @@ READ_BACK = kits.ROOT / "sta" / "read_mapped.tcl"
 TOP = "map_design"
 
 
-def libraries():
-    """Every written library: each corner of a kit with a configuration, less the corners that
-    signoff/pending leaves out whole."""
+def configured_kits():
+    return [kits.load_kit(name) for name in kits.KIT_NAMES if (kits.ROOT / "signoff" / f"{name}.toml").exists()]
+
+
+def leaving_rows(kit, corner_name):
+    """The signoff/pending row that leaves each cell of a kit out at a corner."""
     rows = build.read_pending(kits.ROOT / "signoff" / "pending")
+    found = {cell: build.leaving_row(rows, kit.name, cell, corner_name) for cell in kit.cells}
+    return {cell: row for cell, row in found.items() if row}
+
+
+def libraries():
+    """Every corner of a kit with a configuration whose Liberty holds at least one cell."""
     found = []
-    for name in kits.KIT_NAMES:
-        if not (kits.ROOT / "signoff" / f"{name}.toml").exists():
-            continue
-        kit = kits.load_kit(name)
+    for kit in configured_kits():
         for corner in kit.corners:
-            if all(build.left_out(rows, name, cell, corner.name) for cell in kit.cells):
-                continue
-            found.append(listed(f"yosys-map:{name}", name, corner.name, name=f"{name}-{corner.name}"))
+            if len(leaving_rows(kit, corner.name)) < len(kit.cells):
+                found.append(listed(f"yosys-map:{kit.name}", kit.name, corner.name,
+                                    name=f"{kit.name}-{corner.name}"))
     return found
+
+
+def left_out_corners():
+    """Every corner whose cells signoff/pending leaves out, so that it has no Liberty to map."""
+    return [pytest.param(kit.name, corner.name, id=f"{kit.name}-{corner.name}")
+            for kit in configured_kits() for corner in kit.corners
+            if len(leaving_rows(kit, corner.name)) == len(kit.cells)]
+
+
+def describe(rows):
+    """Left-out cells grouped by the pending row that leaves them out."""
+    cells = {}
+    for cell, row in rows.items():
+        cells.setdefault(row, []).append(cell)
+    return "; ".join(f"{', '.join(names)} by {key}: {reason}" for (key, reason), names in cells.items())
 
 
 def yosys_script(liberty, netlist):
@@ -39,11 +60,27 @@ def yosys_script(liberty, netlist):
     ]) + "\n"
 
 
+# a corner without a Liberty is listed with the pending row that leaves it out, until its
+# cells return
+@pytest.mark.parametrize("kit_name, corner", left_out_corners())
+def test_left_out_corner_is_listed(kit_name, corner):
+    kit = kits.load_kit(kit_name)
+    rows = leaving_rows(kit, corner)
+    assert sorted(rows) == sorted(kit.cells), f"{corner} writes {sorted(set(kit.cells) - set(rows))}"
+    assert all(reason for _, reason in rows.values())
+    print(f"{kit_name} {corner}: no Liberty to map, every cell left out ({describe(rows)})")
+    liberty = build.liberty_path(kit, corner)
+    assert not liberty.exists(), f"{liberty} was written although {corner} leaves every cell out"
+
+
 @pytest.mark.parametrize("kit_name, corner", libraries())
 def test_yosys_maps_and_opensta_reads(kit_name, corner, tmp_path):
     for tool in ("yosys", "sta"):
         assert shutil.which(tool), f"{tool} is not installed"
     kit = kits.load_kit(kit_name)
+    left = leaving_rows(kit, corner)
+    if left:
+        print(f"{kit_name} {corner}: mapped without the cells left out ({describe(left)})")
     liberty = build.liberty_path(kit, corner)
     assert liberty.exists(), f"{liberty} was not built"
     netlist = tmp_path / "mapped.v"
@@ -55,7 +92,8 @@ def test_yosys_maps_and_opensta_reads(kit_name, corner, tmp_path):
                             cwd=tmp_path, capture_output=True, text=True, env=env)
     log = (tmp_path / "yosys.log").read_text(errors="replace") if (tmp_path / "yosys.log").exists() else ""
     errors = [line for line in (log + mapped.stderr).splitlines() if "ERROR" in line]
-    assert mapped.returncode == 0 and netlist.exists(), f"yosys: {'; '.join(errors) or mapped.stderr[-500:]}"
+    assert mapped.returncode == 0 and netlist.exists(), \
+        f"yosys: {'; '.join(errors) or mapped.stderr[-500:]}" + (f" (left out: {describe(left)})" if left else "")
     cells = [line.split()[0] for line in netlist.read_text().splitlines()
              if line.strip().startswith(kit.library.split("_")[0])]
     assert cells, "the mapped netlist holds no cell of the library"
