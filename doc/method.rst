@@ -608,6 +608,8 @@ A cell that signoff/pending names at a corner as ``KIT:liberty:CELL/CORNER/prese
 
 Leaving a cell out removes it from the written Liberty only. The build characterises every requested cell at every requested corner, checks its operating point and saves its model, so that every check that judges a model can measure a left-out cell and its pending row can carry a figure of the current commit. Only the Liberty tables of the written cells are solved. A corner whose cells are all left out (the two sky130 ss corners) gets no Liberty file, and one left by an earlier build is removed. The build log and ``build/reports/build_KIT.json`` list, for each corner, the cells characterised, the cells written and the pending row of each cell left out. ``--write CELL`` writes a cell into the Liberty of every built corner whatever signoff/pending says, because a fault tests tables and not admission: the fault build of ``pullup_pulldown_swap`` writes sky130_fd_sc_hd__a21oi_2 and that of ``driver_length_doubled`` writes sg13g2_mux2_1. A name outside the kit's cells, or outside the cells of the build, stops the build. ``flatnetdrive index`` refines every cell, left out or not.
 
+``flatnetdrive pending`` fails on a row of the project's own keys (``flatnetdrive:...``) that carries an output-capacitance miss, that is a key part starting with ``output-cap`` or ``outcap`` or a reason citing ``flatnetdrive outcap``. The output-capacitance check is a gate, so a cell that misses it is left out at that corner under ``KIT:liberty:CELL/CORNER/present`` with the same figure, which passes.
+
 
 ngspice runs and the cache
 ==========================

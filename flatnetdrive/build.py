@@ -332,6 +332,8 @@ def _json_default(value):
 
 
 GATE_CHECKS = ("arcs", "reference")
+OUTCAP_NAMES = ("output-cap", "outcap")
+OUTCAP_COMMAND = "flatnetdrive outcap"
 
 
 def accuracy_gates(rows, gated_specs=()):
@@ -344,7 +346,9 @@ def accuracy_gates(rows, gated_specs=()):
         check = parts[1]
         if check == "arcs" and _tool_leakage_row(parts, reason):
             continue
-        if check in GATE_CHECKS:
+        if parts[0] == "flatnetdrive" and _outcap_row(parts, reason):
+            found.append(key)
+        elif check in GATE_CHECKS:
             found.append(key)
         elif check == "goals" and len(parts) > 2 and "median" in parts[2]:
             found.append(key)
@@ -352,6 +356,15 @@ def accuracy_gates(rows, gated_specs=()):
                 fnmatch.fnmatchcase(spec, parts[2].split("/")[0]) for spec in gated_specs):
             found.append(key)
     return found
+
+
+def _outcap_row(parts, reason):
+    """A row of the project's own keys that carries an output-capacitance miss.
+
+    The output-capacitance check is a gate, so a cell that misses it is left out by its
+    `KIT:liberty:CELL/CORNER/present` row and never stays written under a miss row.
+    """
+    return any(part.lower().startswith(OUTCAP_NAMES) for part in parts[1:]) or OUTCAP_COMMAND in reason
 
 
 def _tool_leakage_row(parts, reason):

@@ -38,7 +38,8 @@ def main(argv=None):
     outcap.add_argument("--pending", default=str(kits.ROOT / "signoff" / "pending"),
                         help="pending list whose left-out cells are skipped")
 
-    pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
+    pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate and "
+                                                   "output-capacitance miss rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
 
     args = parser.parse_args(argv)

@@ -1,6 +1,7 @@
 import pytest
 
-from flatnetdrive.build import BuildError, left_out, read_pending
+from flatnetdrive import cli
+from flatnetdrive.build import BuildError, accuracy_gates, left_out, read_pending
 
 KIT = "ihp-sg13g2"
 CELL = "sg13g2_nand2_1"
@@ -93,3 +94,62 @@ def test_tool_row_still_leaves_the_corner_out():
     pending = [(f"{KIT}:liberty:{CORNER}/present", "tool: signoff passes a corner without lib")]
     assert left_out(pending, KIT, CELL, CORNER)
     assert not left_out(pending, KIT, CELL, OTHER_CORNER)
+
+
+# output-capacitance misses
+FIGURE = ("flatnetdrive outcap at 10 MHz: 0.738 fF against the single-stage bound of 0.0826 fF "
+          "with A1 = A2 = 1, B1 = 0 and Y at 1.62 V (8.93 times the bound)")
+PRESENT = "sky130hd:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present"
+
+
+def pending_command(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text + "\n")
+    return cli.main(["pending", "--file", str(path)])
+
+
+@pytest.mark.parametrize("row", [
+    f"flatnetdrive:miss:output-cap-single-stage  {FIGURE}",
+    "flatnetdrive:miss:output-cap-driver-on  0.456 fF against 0.191 fF",
+    "flatnetdrive:miss:outcap  0.456 fF against 0.191 fF",
+    "flatnetdrive:outcap:sky130_fd_sc_hd__a21oi_2  0.738 fF against 0.0826 fF",
+    "flatnetdrive:miss:Output-Capacitance  0.738 fF against 0.0826 fF",
+    f"flatnetdrive:miss:a21oi-stack-node  {FIGURE}",
+], ids=["output-cap", "driver-on", "outcap", "outcap-check", "capitals", "reason-only"])
+def test_pending_command_fails_on_an_outcap_miss(tmp_path, capsys, row):
+    assert pending_command(tmp_path, f"flatnetdrive:vmin  not reported yet\n{row}") == 1
+    assert row.split()[0] in capsys.readouterr().err
+
+
+def test_pending_command_passes_the_figure_under_a_present_row(tmp_path, capsys):
+    assert pending_command(tmp_path, f"{PRESENT}  {FIGURE}") == 0
+    assert PRESENT in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", [
+    "flatnetdrive:miss:outca  a key short of the name",
+    "flatnetdrive:miss:budget-outcap  the name past the start of the key",
+    "flatnetdrive:miss:charge-ramp-order  flatnetdrive outca names no command",
+    f"sky130hd:outcap:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80  {FIGURE}",
+], ids=["short-name", "name-inside", "short-command", "kit-key"])
+def test_pending_command_passes_rows_short_of_an_outcap_miss(tmp_path, row):
+    assert pending_command(tmp_path, row) == 0
+
+
+@pytest.mark.parametrize("order", ["miss-first", "miss-last"])
+def test_outcap_miss_is_found_in_either_order(order):
+    miss = ("flatnetdrive:miss:output-cap-single-stage", FIGURE)
+    present = (PRESENT, FIGURE)
+    found = accuracy_gates([miss, present] if order == "miss-first" else [present, miss])
+    assert found == [miss[0]]
+
+
+@pytest.mark.parametrize("text", [
+    "flatnetdrive:miss:output-cap-single-stage",
+    "flatnetdrive:miss:output-cap-single-stage   ",
+    f"flatnetdrive {FIGURE}",
+    "flatnetdrive",
+], ids=["no-reason", "blank-reason", "no-check", "key-alone"])
+def test_pending_command_fails_on_a_garbled_row(tmp_path, capsys, text):
+    assert pending_command(tmp_path, f"{PRESENT}  {FIGURE}\n{text}") == 2
+    assert "pending:2:" in capsys.readouterr().err

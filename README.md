@@ -45,7 +45,7 @@ The command line is
     flatnetdrive outcap [--pending F]
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell`, `--corner` and `--write` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. Every requested cell is characterised at every requested corner, and each corner's Liberty holds the cells that `signoff/pending` does not leave out there. A corner whose cells are all left out gets no Liberty file. A cell named by `--write` is written into the Liberty of every built corner whatever `signoff/pending` says, which is how the fault builds of the signoff configurations write the cell that their patch touches. The build log and `build/reports/build_KIT.json` list the cells characterised and written at each corner, and the pending row of each cell left out. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises every cell of the kit at one corner without the run cache, refines the nominal index, tabulates every cell and writes the corner's Liberty with the cells that `signoff/pending` does not leave out, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every written cell's model at each kit's nominal corner with an ngspice AC analysis of the extracted cell, prints the verdict of each cell class, writes `build/reports/outcap.json`, and exits with 1 when a class misses its bound or a result is missing. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at the nominal corner are skipped by name. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell`, `--corner` and `--write` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. Every requested cell is characterised at every requested corner, and each corner's Liberty holds the cells that `signoff/pending` does not leave out there. A corner whose cells are all left out gets no Liberty file. A cell named by `--write` is written into the Liberty of every built corner whatever `signoff/pending` says, which is how the fault builds of the signoff configurations write the cell that their patch touches. The build log and `build/reports/build_KIT.json` list the cells characterised and written at each corner, and the pending row of each cell left out. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises every cell of the kit at one corner without the run cache, refines the nominal index, tabulates every cell and writes the corner's Liberty with the cells that `signoff/pending` does not leave out, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every written cell's model at each kit's nominal corner with an ngspice AC analysis of the extracted cell, prints the verdict of each cell class, writes `build/reports/outcap.json`, and exits with 1 when a class misses its bound or a result is missing. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at the nominal corner are skipped by name. `flatnetdrive pending` is the command behind `make pending`. It exits with 1 when the list holds a row of an accuracy gate, or a row of the project's own keys that carries an output-capacitance miss (a key part that starts with `output-cap` or `outcap`, or a reason that cites `flatnetdrive outcap`), because a cell that misses that check is left out by its `KIT:liberty:CELL/CORNER/present` row instead.
 
 ## Present state
 
