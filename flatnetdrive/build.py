@@ -221,6 +221,14 @@ def corner_plan(kit, pending, cells, corners, write=()):
     return written, excluded
 
 
+def left_out_text(rows):
+    """Left-out cells grouped by the key of the pending row that leaves them out."""
+    cells = {}
+    for cell, (key, _) in rows.items():
+        cells.setdefault(key, []).append(cell)
+    return "; ".join(f"{', '.join(names)} by {key}" for key, names in cells.items())
+
+
 def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path=None, write=()):
     """Characterise every requested cell at every requested corner and write each corner's Liberty.
 
@@ -257,9 +265,6 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
     report = {}
     index_time = 0.0
 
-    def left_out_text(corner):
-        return "; ".join(f"{cell} by {key}" for cell, (key, _) in excluded[corner].items())
-
     def characterised(future):
         corner, elapsed = future.result()
         session[corner] = elapsed
@@ -274,7 +279,7 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
         else:
             line = f"wrote no {kit.name} {corner} Liberty, every cell is left out"
         if excluded[corner]:
-            line += f"; left out: {left_out_text(corner)}"
+            line += f"; left out: {left_out_text(excluded[corner])}"
         log(line)
 
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -427,7 +432,7 @@ def benchmark(kit_name, corner_name, log=print):
         f"characterisation {session:.1f} s uncached ({sessions}), {stats['segments']} segments, "
         f"{stats['branch_tables']} distinct branch tables measured, nominal index {refine_time:.1f} s, "
         f"Liberty tables of the corner {tables_time:.1f} s")
-    left = "; ".join(f"{cell} by {key}" for cell, (key, _) in excluded[corner_name].items())
+    left = left_out_text(excluded[corner_name])
     log(f"wrote {', '.join(plan[corner_name])} into the {corner_name} Liberty" if plan[corner_name]
         else f"wrote no {corner_name} Liberty, every cell is left out")
     if left:

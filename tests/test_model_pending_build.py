@@ -156,3 +156,18 @@ def test_wrong_kit_stops_the_build(tmp_path, build_folder):
 def test_wrong_corner_stops_the_build(tmp_path, build_folder):
     with pytest.raises(kits.KitError):
         run_build(pending_file(tmp_path, f"{KEY}  {REASON}"), corner="typ_1p20V_99C")
+
+
+@pytest.mark.parametrize("order", ["row-first", "row-last"])
+def test_log_groups_left_out_cells_by_row(order):
+    corner_row = (f"{KIT}:liberty:{CORNER}/present", REASON)
+    cell_row = (KEY, REASON)
+    rows = {CELL: cell_row, OTHER: corner_row, "sg13g2_nand2_1": corner_row}
+    if order == "row-last":
+        rows = dict(reversed(rows.items()))
+    text = build.left_out_text(rows)
+    assert f"{CELL} by {KEY}" in text
+    assert f"{OTHER}, sg13g2_nand2_1 by {corner_row[0]}" in text or \
+        f"sg13g2_nand2_1, {OTHER} by {corner_row[0]}" in text
+    assert text.count(corner_row[0]) == 1
+    assert text.count(";") == 1
