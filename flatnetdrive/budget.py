@@ -169,12 +169,16 @@ def finer_charges(kit, corner, cell_path, model, held=FINE_HELD, cache=True):
     cell = netlist.parse_cell(cell_path, model.cell)
     branches = {b.key: b for stage in netlist.find_stages(cell)
                 for segment in netlist.stage_segments(stage) for b in segment.branches}
-    deck = csm.BranchDeck(kit, corner, "charges", held)
-    for number, key in enumerate(model.tables):
-        deck.add_charges(number, branches[key])
-    result = ngspice.run(deck.text(), kit.name, deck.outputs(), cache=cache, init=kit.spice_init,
-                         keep=deck.keep())
-    charges = csm._charge_tables(deck, result)
+    found = {}
+    for kind, reader in (("charges", csm._charge_tables), ("crossings", csm._crossing_charges)):
+        deck = csm.BranchDeck(kit, corner, kind, held)
+        for number, key in enumerate(model.tables):
+            getattr(deck, f"add_{kind}")(number, branches[key])
+        result = ngspice.run(deck.text(), kit.name, deck.outputs(), cache=cache, init=kit.spice_init,
+                             keep=deck.keep())
+        found[kind] = reader(deck, result)
+    charges = {key: csm.with_crossings(values, found["crossings"][key], model.vdd)
+               for key, values in found["charges"].items()}
     finer = copy.copy(model)
     finer.tables = {key: csm.BranchTables(key, t.network, t.roles, t.vdd, t.current, charges[key])
                     for key, t in model.tables.items()}

@@ -15,13 +15,18 @@ from .tables import Table
 
 GRID_DIVISIONS = 40          # current-table step, vdd / 40
 CURRENT_SPAN = (-0.2, 1.2)
-CHARGE_HELD = 7              # held values per axis of the charge ramps
+CHARGE_HELD = 7              # held values per channel axis of the charge ramps
 CHARGE_SPAN = (-0.1, 1.1)
+# held gate values fall on both rails, where inputs rest
+GATE_HELD = 8
+GATE_SPAN = (-0.2, 1.2)
 SWEEP_DIVISIONS = 80         # dc line under the ramps and charge-axis step, vdd / 80
 RAMP_SPAN = (-0.2, 1.2)      # ramps start and end outside the tables
 RAMP_ROUNDING = 40e-12       # parabolic corners, so that gear steps do not collapse
 RAMP_TIME = 1e-9
 RAMP_START = 0.1e-9
+RAMP_STEP = 5e-12
+RAMP_TRTOL = 1e9
 HIGH_Z_SHARE = 0.01
 # a floating stack node at a gmin far below its devices' leakage is resolved only to a few
 # millivolts in double precision, so the operating points take vntol 1e-3 V and resolve
@@ -44,6 +49,9 @@ NOT_SETTLED = (r"transient op",)
 # supplies switched on at once; ngspice's own choice ran an IHP inverter for over 15 minutes
 TRANSIENT_OP = "optran 1 1 1 100p 2n 0"
 ROWS = ("gate", "outer", "inner", "rail")
+CHANNEL = ("outer", "inner")
+# small-signal capacitances where drain and source cross
+CROSSING_FREQUENCY = 1e6
 
 
 class ModelError(RuntimeError):
@@ -65,6 +73,15 @@ def charge_axis(vdd):
 
 def held_axis(vdd, count=CHARGE_HELD):
     return np.linspace(CHARGE_SPAN[0] * vdd, CHARGE_SPAN[1] * vdd, count)
+
+
+def gate_axis(vdd):
+    return np.linspace(GATE_SPAN[0] * vdd, GATE_SPAN[1] * vdd, GATE_HELD)
+
+
+def held_values(vdd, role, count=CHARGE_HELD):
+    """Held values of a role in the charge ramps."""
+    return gate_axis(vdd) if role == "gate" else held_axis(vdd, count)
 
 
 @dataclass
@@ -92,17 +109,25 @@ class BranchTables:
         missing = [role for role in self.roles if role not in self.charges]
         if missing:
             raise ValueError(f"{self.key}: no charge table of {', '.join(missing)}")
+        counts = {size for role in self.roles for r, size in zip(self.roles, self.charges[role].shape)
+                  if r not in (role, "gate")}
+        if len(counts) > 1:
+            raise ValueError(f"{self.key}: charge tables hold the channel at {sorted(counts)} values")
+        held = held_axis(self.vdd, counts.pop() if counts else CHARGE_HELD)
         for role in self.roles:
             values = self.charges[role]
-            counts = {size for r, size in zip(self.roles, values.shape) if r != role}
-            if len(counts) != 1:
-                raise ValueError(f"{self.key}: charge table of {role} has held axes of {sorted(counts)} values")
-            held = held_axis(self.vdd, counts.pop())
-            axes = [charge_axis(self.vdd) if r == role else held for r in self.roles]
+            axes = [charge_axis(self.vdd) if r == role else gate_axis(self.vdd) if r == "gate" else held
+                    for r in self.roles]
+            if values.shape[:-1] != tuple(len(axis) for axis in axes):
+                raise ValueError(f"{self.key}: charge table of {role} has shape {values.shape[:-1]}, not "
+                                 f"{tuple(len(axis) for axis in axes)}")
             if values.shape[-1] != len(self.rows):
                 raise ValueError(f"{self.key}: charge table of {role} has {values.shape[-1]} rows, "
                                  f"not {len(self.rows)}")
-            self.charge_tables[role] = Table(axes, values)
+            if len(self.roles) == 3 and role in CHANNEL:
+                self.charge_tables[role] = SkewedCharges(role, self.vdd, held, values)
+            else:
+                self.charge_tables[role] = Table(axes, values)
 
         # current and every capacitance on the current grid, so that the solver reads a
         # branch with one evaluation: quantity 0 is the current, 1 + column * rows + row a charge
@@ -130,6 +155,57 @@ class BranchTables:
     def from_arrays(cls, data, prefix, key, network, roles, vdd):
         charges = {role: data[f"{prefix}charge_{role}"] for role in roles}
         return cls(key, network, roles, vdd, data[f"{prefix}current"], charges)
+
+
+class SkewedCharges:
+    """Charges of a floating branch ramped at one channel terminal, read over the gate, the
+    drain-source voltage and the other channel terminal.
+
+    The capacitances of a conducting device jump where its drain and source swap (sky130's
+    hvt pfet in a21oi_2 by 0.7 fF at the outer node), and that edge runs diagonally through
+    the outer and inner axes. Across the coarse held axis a cubic read mixes both sides of
+    it, so the entries are moved onto a fine axis of the difference, along which the edge
+    lies, and the held axis is read at a fixed difference.
+    """
+
+    def __init__(self, role, vdd, held, values):
+        self.role = role
+        fine = charge_axis(vdd)
+        step = fine[1] - fine[0]
+        shift = (held[1] - held[0]) / step
+        if abs(shift - round(shift)) > 1e-6:
+            raise ValueError(f"held step of {held[1] - held[0]:.4g} V is not a whole number of charge steps")
+        shift = int(round(shift))
+        count = len(fine)
+        self.difference = step * np.arange(-(count - 1), count)
+        # outer ramp: (gate, outer, inner) -> (gate, outer - inner, inner);
+        # inner ramp: (gate, outer, inner) -> (gate, outer, outer - inner)
+        moved = np.empty((values.shape[0], len(self.difference), len(held), values.shape[-1]))
+        for number in range(len(held)):
+            offset = number * shift
+            if role == "outer":
+                index = np.clip(np.arange(len(self.difference)) - (count - 1) + offset, 0, count - 1)
+                moved[:, :, number] = values[:, index, number]
+            else:
+                index = np.clip(offset + (count - 1) - np.arange(len(self.difference)), 0, count - 1)
+                moved[:, :, number] = values[:, number, index]
+        self.table = Table([gate_axis(vdd), self.difference, held], moved)
+
+    def on_grid(self, axes):
+        gate, outer, inner = (np.asarray(axis, float) for axis in axes)
+        difference = outer[:, None] - inner[None, :]
+        values, where = np.unique(np.round(difference, 12), return_inverse=True)
+        where = where.reshape(difference.shape)
+        held = inner if self.role == "outer" else outer
+        grid = self.table.on_grid([gate, values, held])
+        if self.role == "outer":
+            return grid[:, where, np.arange(len(inner))[None, :]]
+        return grid[:, where, np.arange(len(outer))[:, None]]
+
+    def __call__(self, gate, outer, inner):
+        gate, outer, inner = np.broadcast_arrays(*(np.asarray(c, float) for c in (gate, outer, inner)))
+        held = inner if self.role == "outer" else outer
+        return self.table(gate, outer - inner, held)
 
 
 @dataclass
@@ -672,21 +748,44 @@ class BranchDeck:
         self.copies[branch.key] = (branch, copies)
 
     def add_charges(self, number, branch):
-        held = held_axis(self.vdd, self.held)
         roles = branch.roles
         rows = roles + ("rail",)
         copies = []
         for ramped in roles:
             others = [r for r in roles if r != ramped]
-            for levels in itertools.product(range(self.held), repeat=len(others)):
+            held = {role: held_values(self.vdd, role, self.held) for role in others}
+            for levels in itertools.product(*(range(len(held[role])) for role in others)):
                 tag = f"b{number}r{ramped[0]}{'_'.join(map(str, levels))}"
                 drives = {ramped: self._drive(branch, "ramp")}
                 for role, level in zip(others, levels):
                     self.lines.append(f"V{tag}{role[0]} {tag}_{role[0]}h 0 "
-                                      f"{self._level(branch, held[level]):.9g}")
+                                      f"{self._level(branch, held[role][level]):.9g}")
                     drives[role] = f"{tag}_{role[0]}h"
                 self._copy(branch, tag, drives, rows)
                 copies.append((tag, ramped, dict(zip(others, levels))))
+        self.copies[branch.key] = (branch, copies)
+
+    def add_crossings(self, number, branch):
+        """Copies with every terminal on a dc source, the outer and inner nodes at one held
+        value (the outer node at its rail off a stack), and the ac drive on one of them."""
+        held = held_axis(self.vdd, self.held)
+        gates = gate_axis(self.vdd)
+        copies = []
+        columns = CHANNEL if branch.floating else ("outer",)
+        for column in columns:
+            for gate in range(len(gates)):
+                for level in range(self.held if branch.floating else 1):
+                    tag = f"b{number}x{column[0]}{gate}_{level}"
+                    channel = held[level] if branch.floating else 0.0
+                    values = {"gate": gates[gate], "outer": channel, "inner": channel}
+                    drives = {}
+                    for role in branch.roles:
+                        ac = " ac 1" if role == column else ""
+                        self.lines.append(f"V{tag}{role[0]}s {tag}_{role[0]}s 0 dc "
+                                          f"{self._level(branch, values[role]):.9g}{ac}")
+                        drives[role] = f"{tag}_{role[0]}s"
+                    self._copy(branch, tag, drives, branch.roles + ("rail",))
+                    copies.append((tag, column, gate, level))
         self.copies[branch.key] = (branch, copies)
 
     def text(self):
@@ -698,12 +797,17 @@ class BranchDeck:
             step = self.vdd / GRID_DIVISIONS
             sweep = f"{axis[0]:.9g} {axis[-1]:.9g} {step:.9g}"
             control = [f"dc VSWEEPA {sweep} VSWEEPB {sweep}", _raw_write("currents")]
+        elif self.kind == "crossings":
+            control = [f"ac lin 1 {CROSSING_FREQUENCY:g} {CROSSING_FREQUENCY:g}", _raw_write("crossings")]
         else:
             sources += [f"VRAMP ramp 0 dc 0 {_ramp_points(self.vdd)}", "ERAMPM rampm 0 vhi ramp 1"]
             low, high = RAMP_SPAN[0] * self.vdd, RAMP_SPAN[1] * self.vdd
+            # with the truncation error out of the step control, the step is the ramp's 5 ps
+            # whatever else the deck holds (the order of one session's deck moved a charge
+            # by 7.2% of its table's largest value under ngspice's own steps)
             control = [f"dc VRAMP {low:.9g} {high:.9g} {self.vdd / SWEEP_DIVISIONS:.9g}",
-                       _raw_write("lines"), "option reltol=1e-5",
-                       f"tran 5p {RAMP_START + RAMP_TIME + 2 * RAMP_ROUNDING:.6g} 0 5p",
+                       _raw_write("lines"), f"option reltol=1e-5 trtol={RAMP_TRTOL:g}",
+                       f"tran {RAMP_STEP:g} {RAMP_START + RAMP_TIME + 2 * RAMP_ROUNDING:.6g} 0 {RAMP_STEP:g}",
                        _raw_write("ramps")]
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive segment {self.kind} {self.kit.name} {self.corner.name}",
@@ -718,12 +822,16 @@ class BranchDeck:
     def outputs(self):
         if self.kind == "currents":
             return ["currents.raw"]
+        if self.kind == "crossings":
+            return ["crossings.raw"]
         return ["lines.raw", "ramps.raw"]
 
     def keep(self):
         names = [v.lower() for v in self.vectors]
         if self.kind == "currents":
             return {"currents.raw": ["v(sweepa)", "v(sweepb)"] + names}
+        if self.kind == "crossings":
+            return {"crossings.raw": ["frequency"] + names}
         return {"lines.raw": ["v(ramp)"] + names, "ramps.raw": ["time", "v(ramp)"] + names}
 
 
@@ -759,6 +867,10 @@ def _charge_tables(deck, tables):
     time = ramps["time"]
     margin = 1.5 * RAMP_ROUNDING
     inside = (time > RAMP_START + margin) & (time < RAMP_START + RAMP_TIME - margin)
+    steps = np.diff(time[inside])
+    if not np.allclose(steps, RAMP_STEP, rtol=1e-6, atol=0):
+        raise ModelError(f"the ramps took steps of {steps.min():.4g} to {steps.max():.4g} s, "
+                         f"not {RAMP_STEP:g} s throughout")
     voltage = ramps["v(ramp)"][inside]
     axis = charge_axis(vdd)
     half_width = 0.5 * (axis[1] - axis[0])
@@ -783,13 +895,60 @@ def _charge_tables(deck, tables):
         caps = caps.reshape(len(copies), len(rows), len(axis))
         charges = {}
         for role in roles:
-            shape = [len(axis) if r == role else deck.held for r in roles] + [len(rows)]
-            charges[role] = np.empty(shape)
+            shape = [len(axis) if r == role else len(held_values(vdd, r, deck.held)) for r in roles]
+            charges[role] = np.empty(shape + [len(rows)])
         for number, (_, ramped, levels) in enumerate(copies):
             index = tuple(slice(None) if r == ramped else levels[r] for r in roles)
             charges[ramped][index] = caps[number].T
         found[key] = charges
     return found
+
+
+def _crossing_charges(deck, tables):
+    """Capacitance columns at every crossing, per branch key and (column, gate, level)."""
+    data = tables["crossings.raw"]
+    frequency = np.asarray(data["frequency"])
+    if frequency.shape != (1,) or abs(frequency[0].real - CROSSING_FREQUENCY) > 1e-6 * CROSSING_FREQUENCY:
+        raise ModelError(f"the crossing run gives frequency {frequency!r}, not {CROSSING_FREQUENCY:g} Hz")
+    omega = 2 * np.pi * CROSSING_FREQUENCY
+    found = {}
+    for key, (branch, copies) in deck.copies.items():
+        rows = branch.roles + ("rail",)
+        columns = {}
+        for tag, column, gate, level in copies:
+            values = np.array([np.asarray(data[f"i(vm{tag}{row[0]})"])[0] for row in rows])
+            if not np.all(np.isfinite(values)):
+                raise ModelError(f"{key}: the crossing run gives {values!r}")
+            # current into each terminal per volt at the driven one
+            columns[column, gate, level] = values.imag / omega
+        found[key] = columns
+    return found
+
+
+def with_crossings(charges, crossings, vdd):
+    """Ramp tables with their entries where drain and source cross replaced by ac values.
+
+    The capacitances of a conducting device change within about 25 mV of zero drain-source
+    voltage, which the ramp's 12 mV samples do not resolve. Averaged over a window there, a
+    stack node that follows the output through an on device read up to 0.7 fF off in the
+    output capacitance of sky130_fd_sc_hd__a21oi_2.
+    """
+    fine = charge_axis(vdd)
+    step = fine[1] - fine[0]
+    merged = {role: values.copy() for role, values in charges.items()}
+    for (column, gate, level), values in crossings.items():
+        table = merged[column]
+        if table.ndim == 3:
+            # outer node at its rail
+            table[gate, int(round(-fine[0] / step))] = values
+            continue
+        held = held_axis(vdd, table.shape[2] if column == "outer" else table.shape[1])
+        crossing = int(round((held[level] - fine[0]) / step))
+        if column == "outer":
+            table[gate, crossing, level] = values
+        else:
+            table[gate, level, crossing] = values
+    return merged
 
 
 def current_key(key):
@@ -875,7 +1034,8 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
                     owner[branch.key] = name
                     fresh.append(branch)
         if fresh:
-            for kind, reader in (("currents", _current_tables), ("charges", _charge_tables)):
+            for kind, reader in (("currents", _current_tables), ("charges", _charge_tables),
+                                 ("crossings", _crossing_charges)):
                 branch_deck = BranchDeck(kit, corner, kind)
                 first = {}
                 for number, branch in enumerate(fresh):
@@ -895,7 +1055,8 @@ def characterise(kit, corner, cell_paths, verilog_truths, cache=True, stats=None
     network_of = {b.key: (b.network, b.roles) for _, _, _, branches in cells.values() for b in branches}
     for key, parts in measured.items():
         network, roles = network_of[key]
-        tables[key] = BranchTables(key, network, roles, corner.vdd, parts["currents"], parts["charges"])
+        charges = with_crossings(parts["charges"], parts["crossings"], corner.vdd)
+        tables[key] = BranchTables(key, network, roles, corner.vdd, parts["currents"], charges)
 
     models = {}
     for name, (cell, stages, plan, branches) in cells.items():

@@ -10,7 +10,8 @@ def branch(slope):
     fine, held = csm.charge_axis(VDD), csm.held_axis(VDD)
     # every row rises along the ramped axis: 1 fF at 0 V plus `slope` per volt
     gate = np.broadcast_to((1e-15 + slope * fine)[:, None, None], (len(fine), len(held), 3)).copy()
-    outer = np.broadcast_to((1e-15 + slope * fine)[None, :, None], (len(held), len(fine), 3)).copy()
+    gates = csm.gate_axis(VDD)
+    outer = np.broadcast_to((1e-15 + slope * fine)[None, :, None], (len(gates), len(fine), 3)).copy()
     return csm.BranchTables("b", "pull_down", ("gate", "outer"), VDD, current, {"gate": gate, "outer": outer})
 
 

@@ -24,7 +24,7 @@ def linear_model(coupling):
     fine, held = len(csm.charge_axis(VDD)), csm.CHARGE_HELD
     # rows gate, outer, rail
     by_gate = np.broadcast_to([INPUT_CAP, -coupling, 0.0], (fine, held, 3)).copy()
-    by_output = np.broadcast_to([-coupling, OUTPUT_CAP, 0.0], (held, fine, 3)).copy()
+    by_output = np.broadcast_to([-coupling, OUTPUT_CAP, 0.0], (csm.GATE_HELD, fine, 3)).copy()
     tables = csm.BranchTables(KEY, "pull_down", ("gate", "outer"), VDD, current,
                               {"gate": by_gate, "outer": by_output})
     branch = dict(gate="A", outer="Y", inner="VSS", key=KEY)
