@@ -17,6 +17,7 @@ build: $(VENV)/installed
 	time $(BIN)/flatnetdrive build
 
 test: build
+	time $(BIN)/flatnetdrive outcap
 	time $(BIN)/python -m pytest -q
 	for kit in $(KITS); do time signoff run signoff/$$kit.toml || exit 1; done
 

@@ -492,7 +492,7 @@ The input charge is the integral of the input current, which is the gate rows of
 Output capacitance
 ==================
 
-``flatnetdrive outcap`` compares the output capacitance that the tables give with an AC analysis of the whole extracted cell, at each kit's nominal corner. Every written cell is taken at every input vector with its output held at 0.1, 0.5 and 0.9 of the supply, so a single-input cell gives six points and a three-input cell 24. Cells that signoff/pending leaves out at the nominal corner are skipped by name, and a written cell without a model fails the check. The command prints the verdict of each class and of each cell and writes every point to ``build/reports/outcap.json``.
+``flatnetdrive outcap`` compares the output capacitance that the tables give with an AC analysis of the whole extracted cell, at every corner of each kit. Every cell is characterised at every corner, so every cell is taken there at every input vector with its output held at 0.1, 0.5 and 0.9 of the supply (a single-input cell gives six points and a three-input cell 24). ``--kit`` and ``--corner`` narrow the check, and ``--jobs`` sets the number of worker processes, each of which takes one corner at a time (default: the core count). The command prints per corner the verdict of each class, the worst point of each cell and every point compared off the check frequency, and writes every point to ``build/reports/outcap.json`` with its corner, the frequency used, the three readings at a third of it, at it and at three times it, whether the cell is written, and the pending row that leaves it out.
 
 The model's side is the node equation of one arc, linearised at a DC state. A driven output takes the arc of the cell whose path holds the most stages (S of sg13g2_mux2_1, the first input among equals), and a disabled output the input that enables its driver from that vector (TE_B of sky130_fd_sc_hd__ebufn_4). The related input and the other inputs sit at the vector's levels, and nets of stages outside the path at their voltages in the operating point of the vector, as the solver holds them. With the output held at V, the stack nodes and the earlier stage outputs are solved by the DC solve of "Solver", started from the operating point of the vector. The branch currents and capacitances at that state give
 
@@ -508,9 +508,11 @@ over the arc's nodes, where C holds the branch capacitances and the wiring capac
 
 Im(Y_out) is unchanged when G changes sign or when both matrices are transposed, so the check does not catch those two faults.
 
-The ngspice side is one run per kit with an instance of the extracted cell for every cell, vector and output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the tolerances of the transients (``abstol=1e-12``, ``vntol=1e-9``) and the project's gmin, solves ``ac lin 1`` at the check's frequency and writes the binary raw file, and a log that reports a transient operating point fails it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A point fails when its current is missing from the raw file, is not finite, or is not one complex value, and the run fails whole when its frequency is not the check's.
+The ngspice side is one run per kit and corner with an instance of the extracted cell for every cell, vector and output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the tolerances of the transients (``abstol=1e-12``, ``vntol=1e-9``) and the project's gmin, and a log that reports a transient operating point fails it. It solves three ``ac dec 40`` sweeps, from 100 kHz to 1 GHz, from a third of 100 kHz to a third of 1 GHz, and from 300 kHz to 3 GHz, and writes each to a binary raw file of its own. Every frequency f of the first sweep therefore has readings at exactly f/3 and 3f, and 10 MHz is a point of it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A raw file that does not hold exactly the expected 161 frequencies, each within 1e-6 of its value, fails every point of the run. A point fails when its current is missing from a raw file, is not finite, or does not hold one value per frequency.
 
-The check runs at 10 MHz. A node that follows the output through an on device reads as part of the output only while that device's conductance is large against omega times the node's capacitance. At 100 MHz sky130_fd_sc_hd__a21oi_2 with A1 = A2 = 1, B1 = 0 and Y at 0.9 V read 0.64 fF less in the model and 0.41 fF less in ngspice than at 10 MHz, because its pull-up node a_27_297 then hangs on B1's device near its threshold. Every other point moved by less than 0.003 fF. Between 1 and 10 MHz no point moves by more than 0.008 fF on either side. A node between two off devices is still held by its capacitance at 10 MHz, because 1 fF gives 63 nS there against a few pS of leakage conductance in the tables.
+The check runs at 10 MHz. A node that follows the output through an on device reads as part of the output only while that device's conductance is large against omega times the node's capacitance. At 100 MHz sky130_fd_sc_hd__a21oi_2 with A1 = A2 = 1, B1 = 0 and Y at 0.9 V read 0.64 fF less in the model and 0.41 fF less in ngspice than at 10 MHz, because its pull-up node a_27_297 then hangs on B1's device near its threshold. A node between two off devices is still held by its capacitance at 10 MHz, because 1 fF gives 63 nS there against a few pS of leakage conductance in the tables. When cold or at low supply the same device puts the pole near 10 MHz (a21oi_2 at the same state and Y at half the supply read 6.431, 5.572 and 4.027 fF at 3, 10 and 30 MHz at tt_n40C_1v80).
+
+The check frequency is therefore confirmed at every point. ngspice's readings at a third of it and at three times it must each lie within a tenth of the class bound of the reading at it, the limit included. Where they do not, the point is compared at the nearest frequency of the first sweep at which the reading is flat by the same rule, nearest in log frequency, and of two frequencies at the same distance the lower one is taken. The model is evaluated at that frequency. A point with no flat frequency in the sweep fails.
 
 =========================== ============================================ ==================================================
 class                       rule                                         cells
@@ -524,7 +526,20 @@ three-state, driver off     the same output at its high-impedance
                             vectors
 =========================== ============================================ ==================================================
 
-The spread of a cell at a vector is the largest less the smallest C_model over the three output voltages. The bound of a class is half the smallest spread among its cells and vectors, over both kits, because a constant capacitance at the mid value errs by up to half the spread, and the tables must do better than that on every cell of the class. A cell passes when the difference between C_model and C_ac lies within its class bound at each of its points, and a class passes when all its cells pass and no point is missing. A class without a result is reported as absent, and the command then exits with 1, as it does on a miss.
+The bound of each class is fixed:
+
+=========================== ========
+class                       bound
+=========================== ========
+single stage                0.083 fF
+multi-stage                 0.215 fF
+three-state, driver on      0.191 fF
+three-state, driver off     4.18 fF
+=========================== ========
+
+The spread of a cell at a vector is the largest less the smallest C_model over the three output voltages. Each bound is half the smallest spread among the cells and vectors of its class, over both kits, measured on the nominal models at commit 251f448 (below), because a constant capacitance at the mid value errs by up to half the spread, and the tables must do better than that on every cell of the class. Half the smallest spread is still printed per corner as a figure, but it does not set the bound.
+
+A written cell passes when the difference between C_model and C_ac lies within its class bound at each of its points. A cell that signoff/pending leaves out at a corner is measured in the same run and printed with the key of its pending row, and its miss does not fail the check. A point that cannot be measured (no model of the cell at the corner, no AC result, no flat frequency) fails the check, whether the cell is written or not. A class passes at a corner when its written cells pass and none of its points is missing, and a class that holds no cell of the kit is reported as absent. A corner passes when every cell of the kit has a model there and every class passes or is absent, and the command exits with 1 when a corner fails. ``make test`` runs the command after the build and before pytest.
 
 The figures below are from ``flatnetdrive outcap`` on the nominal models of the build at commit 251f448, in which ebufn_4 is written.
 

@@ -31,9 +31,13 @@ def main(argv=None):
     budget.add_argument("--points", default=str(budgets.POINTS), help="TOML list of points")
 
     outcap = commands.add_parser("outcap", help="compare the models' output capacitance with an ngspice ac "
-                                                "analysis per cell class at the nominal corners")
+                                                "analysis per cell class at every corner")
+    outcap.add_argument("--kit", action="append", choices=kits.KIT_NAMES,
+                        help="kit to check (default: every kit with a signoff configuration)")
+    outcap.add_argument("--corner", action="append", help="check only this corner")
+    outcap.add_argument("--jobs", type=int, help="worker processes (default: the core count)")
     outcap.add_argument("--pending", default=str(kits.ROOT / "signoff" / "pending"),
-                        help="pending list whose left-out cells are skipped")
+                        help="pending list whose left-out cells are measured without failing the check")
 
     pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
@@ -44,7 +48,7 @@ def main(argv=None):
     if args.command == "budget":
         return _budget(args.points)
     if args.command == "outcap":
-        return _outcap(args.pending)
+        return _outcap(args.kit, args.corner, args.pending, args.jobs)
     if args.command == "benchmark":
         try:
             builder.benchmark(args.kit, args.corner)
@@ -78,9 +82,9 @@ def _budget(path):
     return 0
 
 
-def _outcap(pending_path):
+def _outcap(kit_names, corner_names, pending_path, jobs):
     try:
-        report = outcaps.run_check(pending_path=pending_path)
+        report = outcaps.run_check(kit_names, corner_names, pending_path, jobs)
     except (OSError, kits.KitError, builder.BuildError, netlist.NetlistError, ngspice.SpiceError,
             outcaps.OutcapError) as error:
         print(f"flatnetdrive: {error}", file=sys.stderr)

@@ -1,5 +1,7 @@
 import json
 import math
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 
 import numpy as np
@@ -15,6 +17,15 @@ SHARES = (0.1, 0.5, 0.9)     # output voltages as shares of the supply
 # devices stays capacitive
 FREQUENCY = 10e6
 CLASSES = ("single stage", "multi-stage", "three-state, driver on", "three-state, driver off")
+# half the smallest spread of C_oo over the output swing per class, measured at 251f448
+BOUNDS = {"single stage": 0.083e-15, "multi-stage": 0.215e-15, "three-state, driver on": 0.191e-15,
+          "three-state, driver off": 4.18e-15}
+FLAT_SHARE = 0.1             # of the class bound, between a reading and those at a third and three times
+SWEEP = (1e5, 1e9)
+PER_DECADE = 40
+# every frequency f of the first sweep has exact readings at f/3 and 3f in the other two
+SCALES = {"outcap.raw": 1.0, "outcap_third.raw": 1 / 3, "outcap_triple.raw": 3.0}
+MATCH = 1e-6                 # relative, between a swept frequency and the expected one
 
 
 class OutcapError(RuntimeError):
@@ -35,6 +46,12 @@ class Point:
     c_model: float = None
     c_ac: float = None
     problem: str = None
+    corner: str = None
+    written: bool = True
+    pending: str = None
+    frequency: float = None
+    c_third: float = None
+    c_triple: float = None
 
     @property
     def label(self):
@@ -158,13 +175,18 @@ def model_capacitance(model, output, vector, voltage, frequency=FREQUENCY, netwo
 
 # ngspice side
 
+def sweep_frequencies(scale=1.0):
+    """Frequencies of one `ac dec` sweep of SWEEP scaled by `scale`, as ngspice steps them."""
+    steps = round(math.log10(SWEEP[1] / SWEEP[0]) * PER_DECADE)
+    return SWEEP[0] * scale * 10.0 ** (np.arange(steps + 1) / PER_DECADE)
+
+
 class AcDeck(_Deck):
     """Whole-cell instances, each with its inputs at their levels and its output on a dc
     source that carries the ac drive."""
 
-    def __init__(self, kit, corner, frequency=FREQUENCY):
+    def __init__(self, kit, corner):
         super().__init__(kit, corner)
-        self.frequency = frequency
         self.names = {}         # tag -> current vector of the output source
 
     def add(self, tag, name, ports, levels, output, voltage):
@@ -180,51 +202,105 @@ class AcDeck(_Deck):
         self.names[tag] = f"i(v{tag}o)".lower()
 
     def text(self, cell_paths):
+        analyses = []
+        for raw, scale in SCALES.items():
+            low, high = (SWEEP[0] * scale, SWEEP[1] * scale)
+            analyses += [f"ac dec {PER_DECADE} {low:.15g} {high:.15g}", f"write {raw}"]
         return self.cell_text("output capacitance", cell_paths, "output_cap.sp", tolerances=FINE,
-                              frequency=f"{self.frequency:.9g}")
+                              analyses="\n".join(analyses))
 
     def outputs(self):
-        return ["outcap.raw"]
+        return list(SCALES)
 
     def keep(self):
-        return {"outcap.raw": ["frequency", *self.names.values()]}
+        return {raw: ["frequency", *self.names.values()] for raw in SCALES}
 
 
-def read_ac(table, names, frequency):
-    """Capacitance Im(I)/omega of every tag from the current into the cell, and the problem
-    of every tag that has none."""
-    found = {}
+def read_ac(tables, names):
+    """Capacitance Im(I)/omega of every tag over each sweep, from the current into the cell,
+    and the problem of every tag that has none.
+
+    The readings of a tag are three arrays over `sweep_frequencies()`: at a third of each
+    frequency, at it, and at three times it.
+    """
+    found = {tag: {} for tag in names}
     problems = {}
-    swept = np.asarray(table.get("frequency", []))
-    if swept.shape != (1,) or not np.isfinite(swept).all() or abs(swept[0] - frequency) > 1e-6 * frequency:
-        return found, {tag: f"the ac run gives frequency {swept!r}, not {frequency:g} Hz" for tag in names}
-    omega = 2 * math.pi * frequency
-    for tag, name in names.items():
-        if name not in table:
-            problems[tag] = f"the ac run lacks {name}"
-            continue
+    for raw, scale in SCALES.items():
+        expected = sweep_frequencies(scale)
+        table = tables.get(raw)
+        if table is None:
+            return {}, {tag: f"the ac run wrote no {raw}" for tag in names}
         try:
-            values = np.asarray(table[name], dtype=complex)
+            swept = np.asarray(table.get("frequency", []), dtype=complex)
         except (TypeError, ValueError):
-            problems[tag] = f"the ac run gives {table[name]!r} for {name}"
-            continue
-        if values.shape != (1,) or not np.isfinite(values).all():
-            problems[tag] = f"the ac run gives {table[name]!r} for {name}"
-            continue
-        # ngspice counts a source's current from its positive node through the source
-        found[tag] = -values[0].imag / omega
-    return found, problems
+            swept = np.array([np.nan])
+        if (swept.shape != expected.shape or not np.isfinite(swept).all()
+                or np.any(np.abs(swept.imag) > 0)
+                or np.any(np.abs(swept.real / expected - 1) > MATCH)):
+            return {}, {tag: f"{raw} holds {swept.size} frequencies that are not the {expected.size} of "
+                             f"ac dec {PER_DECADE} from {expected[0]:.6g} to {expected[-1]:.6g} Hz"
+                        for tag in names}
+        omega = 2 * math.pi * expected
+        for tag, name in names.items():
+            if tag in problems:
+                continue
+            if name not in table:
+                problems[tag] = f"{raw} lacks {name}"
+                continue
+            try:
+                values = np.asarray(table[name], dtype=complex)
+            except (TypeError, ValueError):
+                problems[tag] = f"{raw} gives {table[name]!r} for {name}"
+                continue
+            if values.shape != expected.shape or not np.isfinite(values).all():
+                problems[tag] = f"{raw} gives {values.size} values for {name}, not {expected.size} finite ones"
+                continue
+            # ngspice counts a source's current from its positive node through the source
+            found[tag][raw] = -values.imag / omega
+    readings = {tag: tuple(found[tag][raw] for raw in ("outcap_third.raw", "outcap.raw", "outcap_triple.raw"))
+                for tag in names if tag not in problems}
+    return readings, problems
+
+
+def flat(third, at, triple, bound):
+    """Whether a reading lies within FLAT_SHARE of the bound of those at a third and at three
+    times its frequency (inclusive)."""
+    limit = FLAT_SHARE * bound
+    return abs(third - at) <= limit and abs(triple - at) <= limit
+
+
+def check_frequency(readings, bound, frequencies=None):
+    """Index of the sweep frequency at which a point is compared, or None where none is flat.
+
+    The check frequency is kept where it is flat. Otherwise the nearest flat frequency in log
+    frequency is taken, and of two at the same distance the lower one.
+    """
+    frequencies = sweep_frequencies() if frequencies is None else np.asarray(frequencies)
+    third, at, triple = (np.asarray(values) for values in readings)
+    found = [k for k in range(len(frequencies)) if flat(third[k], at[k], triple[k], bound)]
+    if not found:
+        return None
+    # whole sweep steps, so that two frequencies at the same distance tie exactly
+    return min(found, key=lambda k: (round(abs(math.log10(frequencies[k] / FREQUENCY)) * PER_DECADE, 6),
+                                     frequencies[k]))
 
 
 # verdict
 
 def judge(points, groups=CLASSES):
-    """Bound, spread, worst difference and verdict of every class."""
+    """Spread, worst difference and verdict of every class among the points of one corner.
+
+    A written cell outside its class bound fails the class. A left-out cell is measured and
+    listed with its pending row, and its miss does not fail it. A point without a result
+    fails it, written or not.
+    """
     verdicts = {}
     for group in groups:
         members = [point for point in points if point.group == group]
-        verdict = dict(cells=sorted({p.cell for p in members}), bound_ff=None, spread_at=None,
-                       worst_ff=None, worst_at=None, ratio=None, missing=[], failing_cells=[], by_cell={})
+        bound = BOUNDS[group]
+        verdict = dict(cells=sorted({p.cell for p in members}), bound_ff=bound * 1e15, half_spread_ff=None,
+                       spread_at=None, worst_ff=None, worst_at=None, ratio=None, missing=[], failing_cells=[],
+                       left_out_misses={}, off_check=[], by_cell={})
         verdicts[group] = verdict
         if not members:
             verdict["state"] = "absent"
@@ -243,29 +319,33 @@ def judge(points, groups=CLASSES):
             found.append((max(values) - min(values), sweep[0]))
         if found:
             spread, origin = min(found, key=lambda item: item[0])
-            verdict["bound_ff"] = spread / 2 * 1e15
-            verdict["spread_ff"] = spread * 1e15
-            verdict["spread_at"] = dict(kit=origin.kit, cell=origin.cell, output=origin.output,
-                                        vector=origin.label)
+            verdict["half_spread_ff"] = spread / 2 * 1e15
+            verdict["spread_at"] = dict(cell=origin.cell, output=origin.output, vector=origin.label)
 
         compared = [p for p in members if p.difference is not None]
-        if compared:
-            worst = max(compared, key=lambda p: p.difference)
+        written = [p for p in compared if p.written]
+        if written:
+            worst = max(written, key=lambda p: p.difference)
             verdict["worst_ff"] = worst.difference * 1e15
-            verdict["worst_at"] = dict(kit=worst.kit, cell=worst.cell, output=worst.output,
-                                       vector=worst.label, voltage=worst.voltage,
+            verdict["ratio"] = worst.difference / bound
+            verdict["worst_at"] = dict(cell=worst.cell, output=worst.output, vector=worst.label,
+                                       voltage=worst.voltage, frequency_hz=worst.frequency,
                                        c_model_ff=worst.c_model * 1e15, c_ac_ff=worst.c_ac * 1e15)
-        bound = None if verdict["bound_ff"] is None else verdict["bound_ff"] * 1e-15
         for cell in verdict["cells"]:
             own = [p for p in compared if p.cell == cell]
             if own:
                 top = max(own, key=lambda p: p.difference)
-                verdict["by_cell"][cell] = dict(worst_ff=top.difference * 1e15, vector=top.label,
-                                                voltage=top.voltage, ratio=_ratio(top.difference, bound))
-        if bound is not None and compared:
-            verdict["ratio"] = _ratio(worst.difference, bound)
-            verdict["failing_cells"] = sorted({p.cell for p in compared if not p.difference <= bound})
-        if verdict["missing"] or verdict["bound_ff"] is None:
+                verdict["by_cell"][cell] = dict(worst_ff=top.difference * 1e15, ratio=top.difference / bound,
+                                                vector=top.label, voltage=top.voltage,
+                                                frequency_hz=top.frequency, written=top.written,
+                                                pending=top.pending)
+        verdict["failing_cells"] = sorted({p.cell for p in written if not p.difference <= bound})
+        verdict["left_out_misses"] = {p.cell: p.pending for p in compared
+                                      if not p.written and not p.difference <= bound}
+        verdict["off_check"] = [dict(cell=p.cell, output=p.output, vector=p.label, voltage=p.voltage,
+                                     frequency_hz=p.frequency)
+                                for p in members if p.frequency is not None and not _at_check(p.frequency)]
+        if verdict["missing"]:
             verdict["state"] = "incomplete"
         elif verdict["failing_cells"]:
             verdict["state"] = "miss"
@@ -274,10 +354,8 @@ def judge(points, groups=CLASSES):
     return verdicts
 
 
-def _ratio(difference, bound):
-    if bound is None:
-        return None
-    return difference / bound if bound > 0 else math.inf
+def _at_check(frequency):
+    return abs(frequency / FREQUENCY - 1) <= MATCH
 
 
 def _describe(point):
@@ -286,19 +364,19 @@ def _describe(point):
 
 # command
 
-def plan_kit(kit_name, pending):
-    """Points of every written cell of a kit at its nominal corner, and the cells left out
-    or without a model."""
-    kit = kits.load_kit(kit_name)
-    corner = kit.corner(kit.nominal)
-    skipped = {}
+def pending_row(rows, kit_name, cell, corner_name):
+    """Key of the first pending row that leaves the cell out at the corner, or None."""
+    for row in rows:
+        if build.left_out([row], kit_name, cell, corner_name):
+            return row[0]
+    return None
+
+
+def plan_corner(kit, corner, pending):
+    """Points of every cell of a kit that has a model at the corner, and the cells without one."""
     absent = []
     models = {}
     for cell in kit.cells:
-        rows = [row for row in pending if build.left_out([row], kit.name, cell, corner.name)]
-        if rows:
-            skipped[cell] = rows[0][1]
-            continue
         path = build.model_path(kit.name, corner.name, cell)
         if not path.exists():
             absent.append(cell)
@@ -306,35 +384,30 @@ def plan_kit(kit_name, pending):
         models[cell] = CellModel.load(path)
     points = []
     for cell, model in models.items():
+        row = pending_row(pending, kit.name, cell, corner.name)
         for output in model.outputs:
             for vector in sorted(model.truth):
                 for share in SHARES:
                     points.append(Point(kit.name, cell, output, cell_group(model, output, vector),
-                                        tuple(model.inputs), vector, share, share * model.vdd))
-    return kit, corner, models, points, skipped, absent
+                                        tuple(model.inputs), vector, share, share * model.vdd,
+                                        corner=corner.name, written=row is None, pending=row))
+    return models, points, absent
 
 
-def check_kit(kit_name, pending, frequency=FREQUENCY):
-    kit, corner, models, points, skipped, absent = plan_kit(kit_name, pending)
-    summary = dict(corner=corner.name, cells=sorted(models), skipped=skipped, absent=absent, error=None)
+def check_corner(kit_name, corner_name, pending, paths):
+    """Points and summary of one kit at one corner, in one ngspice run."""
+    kit = kits.load_kit(kit_name)
+    corner = kit.corner(corner_name)
+    models, points, absent = plan_corner(kit, corner, pending)
+    summary = dict(kit=kit.name, corner=corner.name, cells=sorted(models), absent=absent, error=None,
+                   left_out={cell: row for cell in models
+                             if (row := pending_row(pending, kit.name, cell, corner.name)) is not None})
     if not models:
+        summary["classes"] = judge(points)
+        summary["passed"] = False
         return points, summary
 
-    networks = {}
-    for point in points:
-        model = models[point.cell]
-        key = (point.cell, point.output, point.vector)
-        try:
-            if key not in networks:
-                networks[key] = output_network(model, point.output, point.vector)
-            point.related = networks[key][0].nodes[0]
-            point.c_model = model_capacitance(model, point.output, point.vector, point.voltage, frequency,
-                                              networks[key])
-        except (OutcapError, SolverError, np.linalg.LinAlgError) as error:
-            point.problem = f"model: {error}"
-
-    paths = netlist.extract(kit, sorted(models))
-    deck = AcDeck(kit, corner, frequency)
+    deck = AcDeck(kit, corner)
     tags = {}
     for number, point in enumerate(points):
         model = models[point.cell]
@@ -345,84 +418,132 @@ def check_kit(kit_name, pending, frequency=FREQUENCY):
     try:
         result = ngspice.run(deck.text([paths[cell] for cell in sorted(models)]), kit.name, deck.outputs(),
                              init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
+        readings, problems = read_ac(result, deck.names)
     except ngspice.SpiceError as error:
         summary["error"] = str(error)
-        for point in points:
-            point.problem = point.problem or "the ac run failed"
-        return points, summary
-    found, problems = read_ac(result["outcap.raw"], deck.names, frequency)
+        readings, problems = {}, {tag: "the ac run failed" for tag in tags}
+
+    frequencies = sweep_frequencies()
+    networks = {}
     for tag, point in tags.items():
-        if tag in found:
-            point.c_ac = found[tag]
-        else:
-            point.problem = point.problem or problems[tag]
+        if tag not in readings:
+            point.problem = problems[tag]
+            continue
+        third, at, triple = readings[tag]
+        chosen = check_frequency(readings[tag], BOUNDS[point.group], frequencies)
+        if chosen is None:
+            point.problem = f"no flat frequency from {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz"
+            continue
+        point.frequency = float(frequencies[chosen])
+        point.c_third, point.c_ac, point.c_triple = (float(values[chosen]) for values in (third, at, triple))
+        model = models[point.cell]
+        key = (point.cell, point.output, point.vector)
+        try:
+            if key not in networks:
+                networks[key] = output_network(model, point.output, point.vector)
+            point.related = networks[key][0].nodes[0]
+            point.c_model = model_capacitance(model, point.output, point.vector, point.voltage, point.frequency,
+                                              networks[key])
+        except (OutcapError, SolverError, np.linalg.LinAlgError) as error:
+            point.problem = f"model: {error}"
+
+    summary["classes"] = judge(points)
+    summary["passed"] = (not absent and summary["error"] is None
+                         and all(v["state"] in ("pass", "absent") for v in summary["classes"].values()))
     return points, summary
 
 
-def run_check(kit_names=None, pending_path=None, frequency=FREQUENCY):
+def run_check(kit_names=None, corner_names=None, pending_path=None, jobs=None):
+    """The check at every corner of each kit, or at the named corners, one process per corner."""
     pending = build.read_pending(pending_path or kits.ROOT / "signoff" / "pending")
     kit_names = kit_names or [name for name in kits.KIT_NAMES
                               if (kits.ROOT / "signoff" / f"{name}.toml").exists()]
-    points = []
-    summaries = {}
+    work = []
     for name in kit_names:
-        found, summaries[name] = check_kit(name, pending, frequency)
-        points += found
-    verdicts = judge(points)
-    missing = [f"{name} {cell}" for name, summary in summaries.items() for cell in summary["absent"]]
-    failed = [name for name, summary in summaries.items() if summary["error"]]
-    passed = not missing and not failed and all(v["state"] == "pass" for v in verdicts.values())
-    report = dict(frequency_hz=frequency, shares=list(SHARES), passed=passed, kits=summaries,
-                  classes=verdicts, points=[_point_record(point) for point in points])
-    return report
+        kit = kits.load_kit(name)
+        corners = [c.name for c in kit.corners if corner_names is None or c.name in corner_names]
+        if not corners:
+            continue
+        paths = netlist.extract(kit, kit.cells)
+        work += [(kit.name, corner, pending, paths) for corner in corners]
+    unknown = sorted(set(corner_names or ()) - {item[1] for item in work})
+    if unknown or not work:
+        raise OutcapError(f"no corner {', '.join(unknown)} in {', '.join(kit_names)}" if unknown
+                          else f"no corner to check in {', '.join(kit_names)}")
+
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
+        results = [future.result() for future in [pool.submit(check_corner, *item) for item in work]]
+    points = [point for found, _ in results for point in found]
+    summaries = [summary for _, summary in results]
+    return dict(check_frequency_hz=FREQUENCY, sweep_hz=list(SWEEP), per_decade=PER_DECADE,
+                flat_share=FLAT_SHARE, shares=list(SHARES), bounds_ff={g: b * 1e15 for g, b in BOUNDS.items()},
+                passed=all(summary["passed"] for summary in summaries), corners=summaries,
+                points=[_point_record(point) for point in points])
 
 
 def _point_record(point):
     record = asdict(point)
     record["inputs"] = list(point.inputs)
     record["vector"] = point.label
-    for name in ("c_model", "c_ac"):
+    record["frequency_hz"] = record.pop("frequency")
+    for name in ("c_model", "c_ac", "c_third", "c_triple"):
         value = record.pop(name)
         record[f"{name}_ff"] = None if value is None else value * 1e15
     return record
 
 
 def report_table(report):
-    rows = [("class", "cells", "bound fF", "spread set by", "worst fF", "worst at", "ratio", "verdict")]
-    for group, verdict in report["classes"].items():
-        spread = verdict.get("spread_at")
-        worst = verdict.get("worst_at")
-        rows.append((
-            group,
-            str(len(verdict["cells"])),
-            "-" if verdict["bound_ff"] is None else f"{verdict['bound_ff']:.4g}",
-            "-" if spread is None else f"{_short(spread['cell'])} {spread['vector']} "
-                                       f"({verdict['spread_ff']:.4g} fF)",
-            "-" if verdict["worst_ff"] is None else f"{verdict['worst_ff']:.4g}",
-            "-" if worst is None else f"{_short(worst['cell'])} {worst['vector']} {worst['voltage']:.3g} V",
-            "-" if verdict["ratio"] is None else f"{verdict['ratio']:.3f}",
-            verdict["state"],
-        ))
-    lines = _columns(rows)
-    rows = [("cell", "class", "worst fF", "at", "ratio")]
-    for group, verdict in report["classes"].items():
-        for cell, worst in verdict["by_cell"].items():
-            rows.append((cell, group, f"{worst['worst_ff']:.4g}", f"{worst['vector']} {worst['voltage']:.3g} V",
-                         "-" if worst["ratio"] is None else f"{worst['ratio']:.3f}"))
-    lines += [""] + _columns(rows) + [""]
-    for group, verdict in report["classes"].items():
-        if verdict["failing_cells"]:
-            lines.append(f"{group}: outside the bound: {', '.join(verdict['failing_cells'])}")
-        for item in verdict["missing"]:
-            lines.append(f"{group}: missing {item}")
-    for name, summary in report["kits"].items():
-        for cell in summary["skipped"]:
-            lines.append(f"{name}: {cell} skipped, left out at {summary['corner']} by the pending list")
-        for cell in summary["absent"]:
-            lines.append(f"{name}: {cell} has no model at {summary['corner']}")
+    lines = []
+    for summary in report["corners"]:
+        lines.append(f"{summary['kit']} {summary['corner']}: {'pass' if summary['passed'] else 'FAIL'}")
+        rows = [("class", "cells", "bound fF", "half spread fF", "spread at", "worst fF", "worst at", "ratio",
+                 "verdict")]
+        for group, verdict in summary["classes"].items():
+            spread = verdict.get("spread_at")
+            worst = verdict.get("worst_at")
+            rows.append((
+                group,
+                str(len(verdict["cells"])),
+                f"{verdict['bound_ff']:.4g}",
+                "-" if verdict["half_spread_ff"] is None else f"{verdict['half_spread_ff']:.4g}",
+                "-" if spread is None else f"{_short(spread['cell'])} {spread['vector']}",
+                "-" if verdict["worst_ff"] is None else f"{verdict['worst_ff']:.4g}",
+                "-" if worst is None else f"{_short(worst['cell'])} {worst['vector']} {worst['voltage']:.3g} V "
+                                          f"{_hertz(worst['frequency_hz'])}",
+                "-" if verdict["ratio"] is None else f"{verdict['ratio']:.3f}",
+                verdict["state"],
+            ))
+        lines += ["  " + line for line in _columns(rows)] + [""]
+        rows = [("cell", "class", "worst fF", "ratio", "at", "frequency", "written")]
+        for group, verdict in summary["classes"].items():
+            for cell, worst in verdict["by_cell"].items():
+                rows.append((cell, group, f"{worst['worst_ff']:.4g}", f"{worst['ratio']:.3f}",
+                             f"{worst['vector']} {worst['voltage']:.3g} V", _hertz(worst["frequency_hz"]),
+                             "yes" if worst["written"] else f"no, {worst['pending']}"))
+        lines += ["  " + line for line in _columns(rows)]
+        notes = []
+        for group, verdict in summary["classes"].items():
+            for item in verdict["off_check"]:
+                notes.append(f"compared at {_hertz(item['frequency_hz'])}: {item['cell']} {item['output']} "
+                             f"{item['vector']} {item['voltage']:.3g} V")
+            if verdict["failing_cells"]:
+                notes.append(f"{group}: outside the bound: {', '.join(verdict['failing_cells'])}")
+            for cell, row in verdict["left_out_misses"].items():
+                notes.append(f"{group}: {cell} outside the bound, left out by {row}")
+            for item in verdict["missing"]:
+                notes.append(f"{group}: missing {item}")
+        notes += [f"{cell} has no model" for cell in summary["absent"]]
         if summary["error"]:
-            lines.append(f"{name}: {summary['error']}")
+            notes.append(summary["error"])
+        lines += [""] + ["  " + note for note in notes] + ([""] if notes else [])
+    failed = [f"{s['kit']} {s['corner']}" for s in report["corners"] if not s["passed"]]
+    lines.append(f"{len(report['corners'])} corners, {len(failed)} failed" + (f": {', '.join(failed)}" if failed else ""))
     return "\n".join(lines)
+
+
+def _hertz(frequency):
+    return "-" if frequency is None else f"{frequency / 1e6:.4g} MHz"
 
 
 def _columns(rows):

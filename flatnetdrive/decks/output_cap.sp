@@ -9,8 +9,7 @@ ${netlist}
 .control
 set num_threads=1
 set filetype=binary
-ac lin 1 ${frequency} ${frequency}
-write outcap.raw
+${analyses}
 quit
 .endc
 .end

@@ -42,10 +42,10 @@ The command line is
     flatnetdrive index [--kit K] [--jobs N]
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive budget [--points F]
-    flatnetdrive outcap [--pending F]
+    flatnetdrive outcap [--kit K] [--corner X] [--jobs N] [--pending F]
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every written cell's model at each kit's nominal corner with an ngspice AC analysis of the extracted cell, prints the verdict of each cell class, writes `build/reports/outcap.json`, and exits with 1 when a class misses its bound or a result is missing. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at the nominal corner are skipped by name. `flatnetdrive pending` is the command behind `make pending`.
+`--kit`, `--cell` and `--corner` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises the kit's cells that `signoff/pending` does not leave out at one corner without the run cache, refines the nominal index and writes the corner's Liberty, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every cell's model at every corner of each kit with an ngspice AC analysis of the extracted cell, one corner to a worker process, prints per corner the verdict of each cell class and the worst point of each cell, writes `build/reports/outcap.json`, and exits with 1 when a written cell misses its class bound or a point cannot be measured. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at a corner are measured and printed with their pending row, and their misses do not fail it. `make test` runs it after the build and before pytest. `flatnetdrive pending` is the command behind `make pending`.
 
 ## Present state
 
