@@ -7,7 +7,7 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from . import build, kits, netlist, ngspice
-from .csm import FINE, NOT_SETTLED, CellModel, _Deck, sensitising_states
+from .csm import FORCED_TOLERANCES, NOT_SETTLED, TRANSIENT_OP, CellModel, _Deck, sensitising_states
 from .netlist import POSITIVE, SUPPLIES, instance_nets
 from .solver import ArcModel, SolverError, settle, stage_cone
 
@@ -202,11 +202,14 @@ class AcDeck(_Deck):
         self.names[tag] = f"i(v{tag}o)".lower()
 
     def text(self, cell_paths):
-        analyses = []
+        # a bounded transient operating point, which the run refuses, so that a failing run ends
+        analyses = [TRANSIENT_OP]
         for raw, scale in SCALES.items():
             low, high = (SWEEP[0] * scale, SWEEP[1] * scale)
             analyses += [f"ac dec {PER_DECADE} {low:.15g} {high:.15g}", f"write {raw}"]
-        return self.cell_text("output capacitance", cell_paths, "output_cap.sp", tolerances=FINE,
+        # outputs held as in the cell-state run, whose operating point resolves floating stack
+        # nodes to a millivolt; at vntol 1e-9 the cold sky130 corners fell back to a transient
+        return self.cell_text("output capacitance", cell_paths, "output_cap.sp", tolerances=FORCED_TOLERANCES,
                               analyses="\n".join(analyses))
 
     def outputs(self):
@@ -394,6 +397,18 @@ def plan_corner(kit, corner, pending):
     return models, points, absent
 
 
+def run_ac(kit, corner, models, tags, paths, cells):
+    """AC readings of the tagged points of some cells in one ngspice run."""
+    deck = AcDeck(kit, corner)
+    for tag, point in tags.items():
+        model = models[point.cell]
+        deck.add(tag, point.cell, model.ports, dict(zip(model.inputs, point.vector)), point.output,
+                 point.voltage)
+    result = ngspice.run(deck.text([paths[cell] for cell in cells]), kit.name, deck.outputs(),
+                         init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
+    return read_ac(result, deck.names)
+
+
 def check_corner(kit_name, corner_name, pending, paths):
     """Points and summary of one kit at one corner, in one ngspice run."""
     kit = kits.load_kit(kit_name)
@@ -407,21 +422,32 @@ def check_corner(kit_name, corner_name, pending, paths):
         summary["passed"] = False
         return points, summary
 
-    deck = AcDeck(kit, corner)
-    tags = {}
-    for number, point in enumerate(points):
-        model = models[point.cell]
-        tag = f"p{number}"
-        deck.add(tag, point.cell, model.ports, dict(zip(model.inputs, point.vector)), point.output,
-                 point.voltage)
-        tags[tag] = point
+    tags = {f"p{number}": point for number, point in enumerate(points)}
+    readings, problems = {}, {}
     try:
-        result = ngspice.run(deck.text([paths[cell] for cell in sorted(models)]), kit.name, deck.outputs(),
-                             init=kit.spice_init, keep=deck.keep(), refuse=NOT_SETTLED)
-        readings, problems = read_ac(result, deck.names)
-    except ngspice.SpiceError as error:
-        summary["error"] = str(error)
-        readings, problems = {}, {tag: "the ac run failed" for tag in tags}
+        readings, problems = run_ac(kit, corner, models, tags, paths, sorted(models))
+    except ngspice.SpiceError:
+        # the joint operating point of copies that each converge alone failed at the cold sky130
+        # corners (a21oi_2 and ebufn_4 even within a run of their own), so a failing run is
+        # split by cell and then by point; a point whose own run fails fails
+        failed = []
+        for cell in sorted(models):
+            own = {tag: point for tag, point in tags.items() if point.cell == cell}
+            try:
+                pieces = [run_ac(kit, corner, models, own, paths, [cell])]
+            except ngspice.SpiceError:
+                pieces = []
+                for tag, point in own.items():
+                    try:
+                        pieces.append(run_ac(kit, corner, models, {tag: point}, paths, [cell]))
+                    except ngspice.SpiceError as error:
+                        failed.append(f"{cell} {_describe(point)}: {error}")
+                        pieces.append(({}, {tag: f"the ac run of {cell} {_describe(point)} failed"}))
+            for found, missing in pieces:
+                readings.update(found)
+                problems.update(missing)
+        if failed:
+            summary["error"] = "; ".join(failed)
 
     frequencies = sweep_frequencies()
     networks = {}
