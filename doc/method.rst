@@ -103,8 +103,11 @@ The fingers of a branch are written as one instance with ngspice's multiplier ``
    * - segment charges
      - one copy of each branch for every ramped terminal and every combination of held values of its other terminals
      - ``dc`` along the ramp (``lines.raw``) and ``tran`` (``ramps.raw``)
+   * - segment crossings
+     - one copy of each branch for every held gate value and channel value, its outer and inner nodes at the same voltage
+     - ``ac`` at 1 MHz (``crossings.raw``)
 
-An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded five times per corner, about 0.5 s each. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
+An analysis solves every device of its circuit at every point, and idle sky130 devices cost as much as active ones, so the runs are not merged into one circuit. The stage summary joined to the current sweep of the three sky130 cells took 193 s at tt_025C_1v80 on one core, against 44 s for the current sweep alone, because the summary's floating stack nodes raised the Newton iterations of the whole sweep from 19,700 to 59,500. The sky130 models are therefore loaded once for each run, about 0.5 s each. Each run writes its analyses with ``write`` to a binary raw file and the reader keeps the vectors it needs. ``wrdata`` looks every vector up through the whole plot and took about 3 s per call of 400 vectors in a charge run of 900 copies.
 
 The device models are loaded as signoff loads them. For IHP the deck loads the PSP103, PSP103 NQS, R3 and varactor OSDI libraries by ``pre_osdi`` lines written into the deck and then ``cornerMOSlv.lib`` with section ``mos_tt``, ``mos_ss`` or ``mos_ff``. For sky130 the deck holds the ``.param`` and ``.include`` lines of section ``tt``, ``ss`` or ``ff`` of ``combined/sky130.lib.spice``, with each path made absolute, as signoff's decks write them, and the kit's own ngspice settings ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. A deck that only loads the models and solves one resistor took 0.46 s this way and 7.6 s through ``.lib`` with the section's name, which parses the whole library. A section that holds any other line, or an include that is missing, stops the run. In ``tests/test_model_load.py`` an inv_1 edge at tt_n40C_1v40 through the section's lines gives the delay, slew and input charge of the same deck through ``.lib`` within 1e-9. These must be set before the deck is read, so the run writes them to a ``.spiceinit`` in the run's own folder, and they are part of the cache key. Without ``hsa`` every sky130 device instance took tens of milliseconds to expand, growing with the instance count (1,000 instances 29 s, 2,000 instances 102 s). The segment and summary runs hold only device lines, copied from the netlist with their parameters, so their text and cache key depend on the branches they measure and on the corner, and never on the path of a netlist.
 
@@ -114,7 +117,10 @@ Every run takes its ``gmin`` from ``[spice] options`` of the kit's signoff confi
 quantity                                 value
 ======================================== ===========================================================
 current axis, every branch axis          -0.2 to 1.2 times vdd in steps of vdd/40, 57 points
-held values of the charge ramps          -0.1 to 1.1 times vdd in steps of 0.2 vdd, 7 values
+held gate values of the charge ramps     -0.2 to 1.2 times vdd in steps of 0.2 vdd, 8 values
+held node values of the charge ramps     -0.1 to 1.1 times vdd in steps of 0.2 vdd, 7 values
+ramp step                                5 ps, fixed
+crossing analysis                        ``ac`` at 1 MHz
 charge axis along a ramp                 -0.1 to 1.1 times vdd in steps of vdd/80, 97 points
 ramp                                     -0.2 to 1.2 times vdd in 1 ns, starting at 0.1 ns
 ramp corners                             parabolas from 40 ps before to 40 ps after each corner
@@ -136,9 +142,29 @@ The current tables come from one nested DC sweep of two shared sources, ``VSWEEP
 Charge tables
 =============
 
-The charges come from one slow ramp. For every terminal of a branch that is an axis, one copy is driven by the ramp while the other axis terminals sit at each combination of the 7 held values, so a rail branch needs 14 copies and a floating branch 147. Each ammeter's current less its DC current at the same voltage, divided by the ramp's slope, is the derivative of that terminal's charge with respect to the ramped one. The rows are the gate, the outer node, the inner node of a floating branch, and the rail with the bulk.
+The charges come from one slow ramp. For every terminal of a branch that is an axis, one copy is driven by the ramp while the other axis terminals sit at each combination of their held values. A held gate takes 8 values from -0.2 to 1.2 times vdd, so that both rails, where inputs rest, are held values, and a held outer or inner node takes the 7 values from -0.1 to 1.1 times vdd. A rail branch therefore needs 15 copies and a floating branch 161. Each ammeter's current less its DC current at the same voltage, divided by the ramp's slope, is the derivative of that terminal's charge with respect to the ramped one. The rows are the gate, the outer node, the inner node of a floating branch, and the rail with the bulk.
 
-The DC current subtracted is that of the same copy in the DC analysis along the ramp's line, interpolated at the ramp voltage by a cubic spline (scipy's ``CubicSpline``), because a current table's interpolation error is larger than a capacitive current of a few microamperes. Single samples scatter near the rails, where the output conductance is largest, so each table entry is the mean of the samples within vdd/160 of its point. The ramp's corners are rounded by parabolas because the gear steps of ngspice collapse at a sharp corner, and the samples within 60 ps of a corner are not used.
+The DC current subtracted is that of the same copy in the DC analysis along the ramp's line, interpolated at the ramp voltage by a cubic spline (scipy's ``CubicSpline``), because a current table's interpolation error is larger than a capacitive current of a few microamperes. Each table entry is the mean of the samples within vdd/160 of its point. The ramp's corners are rounded by parabolas because the gear steps of ngspice collapse at a sharp corner, and the samples within 60 ps of a corner are not used.
+
+The transient runs at a fixed step of 5 ps. ``trtol=1e9`` takes the truncation error out of ngspice's step control, so the step is set by the maximum step and the ramp's breakpoints alone, and a copy is sampled at the same times whatever else its deck holds. The reader refuses a run whose steps between the corners are not all 5 ps. Under ngspice's own step control every copy of a deck shared the steps that the most demanding copy needed, and the sky130 deck of tt_025C_1v80 in the kit's cell order and in reverse gave charge tables that differed by up to 1.3% of a table's largest value, and by up to 7.2% between two other orders (the row ``flatnetdrive:miss:charge-ramp-order`` at 3a80469). At the fixed step the same two orders agree to 2.4e-11, and ``tests/test_charge_ramps.py`` holds a21oi_2's B1 branch alone, within the whole session and within the reversed session, and every branch of the two sessions, to 1e-3 of the table's largest value.
+
+Where drain and source of a conducting device cross, its capacitances change within about 25 mV. On a21oi_2's B1 pull-up device, with the gate held on and the inner node at 0.54 V in its frame, the outer node's self-capacitance steps from 1.3 to 2.0 fF as the ramp passes the inner node, which the ramp's samples, 12.6 mV apart, do not resolve. A stack node that follows the output through such a device sits exactly there, and the output capacitance then depended on where the samples fell. Each crossing is therefore measured by a small-signal AC analysis at 1 MHz with every terminal of the branch on a DC source (``crossings.raw``). A floating branch takes one copy for each held gate and channel value, with the outer and inner nodes both at the channel value and the AC drive on one of them, and a rail branch one copy for each held gate with its outer node at the rail. The AC column replaces the ramp's entry at the crossing. The run holds 112 copies of each floating branch and 8 of each rail branch, and it took 5.0 s at tt_025C_1v80 for the 23 sky130 branches.
+
+The charge tables of the two channel terminals of a floating branch are read along the drain-source voltage. A cubic read across the coarse held axis at a fixed outer voltage mixes both sides of the crossing, because the crossing runs diagonally through the outer and inner axes. The entries are therefore moved onto a fine axis of the outer less the inner voltage (193 points at vdd/80), at each held value of the other channel terminal, and the held axis is read at a fixed drain-source voltage. The held step is a whole number of charge steps (16 at 7 held values), so the moved entries fall on the fine axis.
+
+Each of these changes was tried on the output capacitance of the nominal sky130 models, with the ramp decks of the build run again in single runs of the nominal session and their tables substituted into the models. The table gives the worst difference from the AC analysis over every point of each cell, in fF.
+
+========================================== ========= ========= ================= ==========
+tables                                     a21oi_2   nand2_1   ebufn_4 driver on buf_8
+========================================== ========= ========= ================= ==========
+build at 63fdad6                           0.738     0.249     0.456             0.093
+read along the drain-source voltage        0.737     0.249     0.136             0.093
+the same and a fixed step                  0.655     0.215     not read          0.107
+the same and AC values at the crossings    0.166     0.072     0.100             0.107
+the same and the held gates on the rails   0.038     0.004     0.026             0.048
+========================================== ========= ========= ================= ==========
+
+The fixed step alone made the crossings worse, because ngspice's own steps had crowded around them. Ramps with 13 held values on every held axis (the grid that closed the IHP misses at 251f448) cost 477 s for the sky130 deck of tt_025C_1v80 on one core, against 62 s at 7, and were not taken. With the changes above that deck took 73 s, and the crossing run 5 s.
 
 A capacitance measured with the other terminals held by sources already contains the coupling to them, so the solver uses every term as it is and never adds a separate Miller capacitor. The wiring capacitors of the extracted netlist are added to the node equations as constants. A capacitor between two nodes of the stage couples them, a capacitor to a supply or to any other net loads its node, and a capacitor to the positive supply also adds its current to the supply current. The rail rows of the pull-up branches give the charge drawn from the supply while the nodes move, which enters the switching energy.
 

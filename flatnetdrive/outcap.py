@@ -410,7 +410,7 @@ def run_ac(kit, corner, models, tags, paths, cells):
 
 
 def check_corner(kit_name, corner_name, pending, paths):
-    """Points and summary of one kit at one corner, in one ngspice run."""
+    """Points and summary of one kit at one corner."""
     kit = kits.load_kit(kit_name)
     corner = kit.corner(corner_name)
     models, points, absent = plan_corner(kit, corner, pending)
@@ -422,32 +422,31 @@ def check_corner(kit_name, corner_name, pending, paths):
         summary["passed"] = False
         return points, summary
 
+    # one run per cell state: the joint operating point of copies that each converge alone
+    # failed at the cold sky130 corners, for a21oi_2 and ebufn_4 even in a run per cell (50 s
+    # and 29 s to fail at tt_n40C_1v40), so a state's run that fails is split by point, and a
+    # point whose own run fails fails
     tags = {f"p{number}": point for number, point in enumerate(points)}
-    readings, problems = {}, {}
-    try:
-        readings, problems = run_ac(kit, corner, models, tags, paths, sorted(models))
-    except ngspice.SpiceError:
-        # the joint operating point of copies that each converge alone failed at the cold sky130
-        # corners (a21oi_2 and ebufn_4 even within a run of their own), so a failing run is
-        # split by cell and then by point; a point whose own run fails fails
-        failed = []
-        for cell in sorted(models):
-            own = {tag: point for tag, point in tags.items() if point.cell == cell}
-            try:
-                pieces = [run_ac(kit, corner, models, own, paths, [cell])]
-            except ngspice.SpiceError:
-                pieces = []
-                for tag, point in own.items():
-                    try:
-                        pieces.append(run_ac(kit, corner, models, {tag: point}, paths, [cell]))
-                    except ngspice.SpiceError as error:
-                        failed.append(f"{cell} {_describe(point)}: {error}")
-                        pieces.append(({}, {tag: f"the ac run of {cell} {_describe(point)} failed"}))
-            for found, missing in pieces:
-                readings.update(found)
-                problems.update(missing)
-        if failed:
-            summary["error"] = "; ".join(failed)
+    states = {}
+    for tag, point in tags.items():
+        states.setdefault((point.cell, point.vector), {})[tag] = point
+    readings, problems, failed = {}, {}, []
+    for (cell, _), own in states.items():
+        try:
+            pieces = [run_ac(kit, corner, models, own, paths, [cell])]
+        except ngspice.SpiceError:
+            pieces = []
+            for tag, point in own.items():
+                try:
+                    pieces.append(run_ac(kit, corner, models, {tag: point}, paths, [cell]))
+                except ngspice.SpiceError as error:
+                    failed.append(f"{cell} {_describe(point)}: {error}")
+                    pieces.append(({}, {tag: f"the ac run of {cell} {_describe(point)} failed"}))
+        for found, missing in pieces:
+            readings.update(found)
+            problems.update(missing)
+    if failed:
+        summary["error"] = "; ".join(failed)
 
     frequencies = sweep_frequencies()
     networks = {}
