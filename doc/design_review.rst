@@ -224,6 +224,12 @@ Findings
      - serious
      - Built for the models. The error budget named the start state, so no table was refined and no transform of the current was taken. sky130's models are loaded through the section's own ``.include`` lines, as signoff's decks load them (0.46 s against 7.6 s through ``.lib`` for a deck that only loads them).
      - ``flatnetdrive benchmark`` per corner on one core and ``.ci/run`` on 2 cores with the time of each step, in "Characterisation method", "Run times". ``tests/test_model_load.py`` compares an edge through both loads.
+   * - R35
+     - The project's own output-capacitance check stood on the pending list as two ``flatnetdrive:miss`` rows while the cells stayed written, its tests were expected failures, and it ran at the nominal corners only.
+     - At accb035 a21oi_2 differed from the AC analysis by 0.738 fF against the single-stage bound of 0.083 fF (8.93 times), nand2_1 by 3.01 and sg13g2_nor2_2 by 1.66 times the bound, and ebufn_4 with the driver on by 2.39 times, and CI passed. The charges behind the misses moved by up to 7.2% of a table's largest value with the order of the session's ramp deck.
+     - serious
+     - Built. The check runs at every corner of both kits with the bounds of 251f448, and ``make test`` runs it before pytest, so CI fails on a miss of a written cell. ``flatnetdrive pending`` fails on a row of the project's own keys that carries such a miss. The charge ramps run at a fixed 5 ps step, the crossings of drain and source are measured by an AC analysis, the channel tables are read along the drain-source voltage, and the held gate values fall on both rails ("Charge tables"). a21oi_2 and nand2_1 still miss at tt_n40C_1v40, by 4.35 and 4.34 times the bound, and are left out there by their ``present`` rows with the figures.
+     - ``flatnetdrive outcap`` at 185fc91 on the build at 912773c: every written cell passes at all 22 corners, the worst being a21oi_2 at tt_n40C_1v60 (0.91 of the bound). ``tests/test_charge_ramps.py`` holds a segment's tables alone, in the session and in the reversed session to 1e-3 of their largest value. ``tests/test_output_cap.py`` and ``tests/test_pending.py``.
    * - R37
      - The pulled disable bench compared a held-current table with a pulled voltage, two different quantities, as the issue that built the bench asked for.
      - ebufn_4 1 to Z at tt_125C_1v40: 23.8 ps pulled against 55.5 ps in the table and 56.6 ps held in ngspice, so the stretch row ``disable_pull`` read 5.65 to 15.83 times the bound at every corner and stood in signoff/pending as a miss.
@@ -242,6 +248,18 @@ Findings
      - serious
      - Built. One gmin, 1e-20, is written in ``[spice] options`` of both configurations and read from there by every ngspice run of the project: the free- and forced-output operating points, the leakage check at a tenth of it, the segment runs, the transistor-level edges of the tests and of ``flatnetdrive budget``, the bench and the output-capacitance ac run. A deck that sets no gmin or another one is refused before it runs. The stage summary alone keeps 1e-12 and is listed as ``flatnetdrive:miss:summary-gmin``. 1e-20 is the only decade at which every cell-state run converges at every corner of both kits and every leakage state moves by under 1% at a tenth of it, with one named exception, ebufn_4 with A = 0 and TE_B = 1, whose transient operating point is a DC solution (see "Characterisation method", "Leakage").
      - The cell-state runs of the build at gmin 1e-19, 1e-20, 1e-21 and 1e-22 over all 22 corners. ``tests/test_gmin.py`` reads the gmin from the configurations, refuses a missing or garbled one and two that differ, checks that every deck takes it from the kit, names a state that fails, and compares the exception with an operating point started from its voltages by nodesets. ``flatnetdrive budget`` solves the five low-supply points at 1e-20 within 1.1% of ngspice from the operating point (a21oi_2's A1 rise at tt_n40C_1v40: 171.0 ps against 172.0 ps), and ``tests/test_low_supply.py`` holds them to signoff's bound. ``signoff run`` of both kits at 1e-20: every timing item of arcs passes at every written corner, and IHP ends with SIGNOFF PASS.
+   * - R40
+     - Cells that the new gates leave out lost their models, and with them the fault, the Yosys mapping, the benches and the figures of their pending rows.
+     - Had a21oi_2, nand2_1 and ebufn_4 missed at tt_025C_1v80, that corner's Liberty would have held buf_8 and inv_1 only: the swap fault's build would have written no a21oi_2, ABC could not have mapped the design, and the disable bench would have had no arc.
+     - serious
+     - Built. Every cell is characterised at every corner, the two ss corners included, and the output-capacitance check measures it there, so a left-out cell's row carries a figure of the current build. Leaving a cell out removes it from the Liberty only. A fault build names the cell its patch touches with ``--write``, which writes it whatever signoff/pending says. The Yosys test and the disable bench list a corner that leaves their cells out by name with its pending row.
+     - ``tests/test_model_pending_build.py`` (a left-out cell is characterised and absent from the Liberty, ``--write`` writes it), ``tests/test_yosys_map.py``, ``tests/test_disable_bench.py``, and the ss and tt_n40C_1v40 points of ``flatnetdrive outcap``.
+   * - R41
+     - The 10 MHz output-capacitance check sat on a stack node's pole at cold and low-supply corners.
+     - a21oi_2 with A1 = A2 = 1, B1 = 0 and Y at half the supply read 6.431, 5.572 and 4.027 fF at 3, 10 and 30 MHz at tt_n40C_1v80, and 6.602, 5.730 and 4.173 fF at tt_025C_1v40, and was flat at tt_025C_1v80.
+     - serious
+     - Built. ngspice's readings at a third and at three times the check frequency must lie within a tenth of the class bound of the reading at it. Elsewhere the point is compared at the nearest flat frequency of a sweep from 100 kHz to 1 GHz, taken from three ``ac dec 40`` sweeps a factor of three apart, and the report names that frequency.
+     - ``flatnetdrive outcap`` at 185fc91: 34 of the 1,320 points were compared off 10 MHz, from 0.25 MHz (a21oi_2 at tt_025C_1v40) to 84 MHz (sg13g2_nor2_2 at typ_0p96V_125C). ``tests/test_output_cap.py`` tests the rule just inside and past a tenth of the bound and the choice of the nearest flat frequency.
 
 Second review of the plan
 =========================
@@ -473,7 +491,7 @@ Bringing sky130_fd_sc_hd__ebufn_4 into the build raised the cases below.
      - The build at every sky130 corner, ``tests/test_leakage.py``.
    * - T5
      - The output capacitance with the driver on misses the three-state class bound of 0.191 fF by 0.456 fF (A = 1, TE_B = 0, Z at 1.62 V), where a_320_309 follows Z through the on a_27_47 devices.
-     - Listed as ``flatnetdrive:miss:output-cap-driver-on``. The class with the driver off passes (1.49 fF against 4.18 fF).
+     - Closed by the charge tables of R35. With the driver on ebufn_4 now lies within 0.63 of the bound at every corner (tt_n40C_1v40) and with the driver off within 0.61, and the row ``flatnetdrive:miss:output-cap-driver-on`` is gone.
      - ``flatnetdrive outcap``, ``tests/test_output_cap.py``.
    * - T6
      - With a [[bench]] in the sky130 configuration, signoff passes a corner that has no lib and asks to remove the rows that leave the ss corners out, which the build reads.
@@ -481,6 +499,6 @@ Bringing sky130_fd_sc_hd__ebufn_4 into the build raised the cases below.
      - ``signoff run signoff/sky130hd.toml`` (liberty), ``tests/test_pending.py``.
    * - T7
      - Adding ebufn_4 to the sky130 session changed the order of the branches in the ramp deck, and with it the charge tables of the other four cells (M7). The nominal loads of the other sky130 arcs moved in their fifth digit, a21oi_2's B1 arc with A1 = A2 = 0 gained a load point, and one a21oi_2 output-capacitance point moved from 9.427 to 9.998 fF.
-     - The index was written again by ``flatnetdrive index --kit sky130hd``, and ``flatnetdrive:miss:charge-ramp-order`` stands.
+     - The index was written again by ``flatnetdrive index --kit sky130hd``. Since the charge ramps run at a fixed step (R35) a segment's tables no longer depend on the deck, and the row ``flatnetdrive:miss:charge-ramp-order`` is gone.
      - ``tests/test_index.py``, ``flatnetdrive outcap``.
 

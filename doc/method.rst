@@ -534,7 +534,7 @@ over the arc's nodes, where C holds the branch capacitances and the wiring capac
 
 Im(Y_out) is unchanged when G changes sign or when both matrices are transposed, so the check does not catch those two faults.
 
-The ngspice side is one run per kit and corner with an instance of the extracted cell for every cell, vector and output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the tolerances of the transients (``abstol=1e-12``, ``vntol=1e-9``) and the project's gmin, and a log that reports a transient operating point fails it. It solves three ``ac dec 40`` sweeps, from 100 kHz to 1 GHz, from a third of 100 kHz to a third of 1 GHz, and from 300 kHz to 3 GHz, and writes each to a binary raw file of its own. Every frequency f of the first sweep therefore has readings at exactly f/3 and 3f, and 10 MHz is a point of it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A raw file that does not hold exactly the expected 161 frequencies, each within 1e-6 of its value, fails every point of the run. A point fails when its current is missing from a raw file, is not finite, or does not hold one value per frequency.
+The ngspice side is one run per cell state (a cell and an input vector) with an instance of the extracted cell for each output voltage. The inputs sit on the shared supply node or on ground, every instance has a supply source of its own, and the output is driven by ``V... dc V ac 1``. The run takes the project's gmin and the operating-point tolerances of the forced outputs (``abstol=1e-12``, ``vntol=1e-3``), and a log that reports a transient operating point fails it. It solves three ``ac dec 40`` sweeps, from 100 kHz to 1 GHz, from a third of 100 kHz to a third of 1 GHz, and from 300 kHz to 3 GHz, and writes each to a binary raw file of its own. Every frequency f of the first sweep therefore has readings at exactly f/3 and 3f, and 10 MHz is a point of it. ngspice counts a source's current from its positive node through the source, so the current into the cell is the negative of the source current and C_ac = -Im(I_V)/omega. A raw file that does not hold exactly the expected 161 frequencies, each within 1e-6 of its value, fails every point of the run. A point fails when its current is missing from a raw file, is not finite, or does not hold one value per frequency.
 
 The check runs at 10 MHz. A node that follows the output through an on device reads as part of the output only while that device's conductance is large against omega times the node's capacitance. At 100 MHz sky130_fd_sc_hd__a21oi_2 with A1 = A2 = 1, B1 = 0 and Y at 0.9 V read 0.64 fF less in the model and 0.41 fF less in ngspice than at 10 MHz, because its pull-up node a_27_297 then hangs on B1's device near its threshold. A node between two off devices is still held by its capacitance at 10 MHz, because 1 fF gives 63 nS there against a few pS of leakage conductance in the tables. When cold or at low supply the same device puts the pole near 10 MHz (a21oi_2 at the same state and Y at half the supply read 6.431, 5.572 and 4.027 fF at 3, 10 and 30 MHz at tt_n40C_1v80).
 
@@ -596,10 +596,7 @@ ebufn_4                  three-state, driver off 1.491 fF A = 1, TE_B = 1, 1.62 
 
 The driver-off spread is large because the on devices of the output stage join Z with their channels over part of the swing only. With A = 1 the model gives 4.14, 10.67 and 15.84 fF at 0.18, 0.9 and 1.62 V, and ngspice 4.15, 10.64 and 14.35 fF. With the driver on, ebufn_4 gives 9.34 fF against 9.79 fF at 1.62 V with A = 1, where the pull-up stack node follows Z. The a21oi_2 worst moved from 0.430 fF at commit c2ad05a to 0.738 fF (9.999 against 9.261 fF), because adding ebufn_4 to the sky130 session changed the order of the ramp deck (see signoff/pending).
 
-The single-stage class and the three-state class with the driver on missed at 251f448. Every miss lies at a state where a stack node is joined to the output through an on device with little voltage across it, so the node's own capacitance adds to the output's, and there the charge tables are read between their held values. For the IHP cells the held grid is the cause. With charge tables ramped at 13 held values instead of 7 (``budget.finer_charges``), sg13g2_nor2_2 with A = 1, B = 0 at 0.6 V gives 7.696 fF against 7.710 fF in ngspice (7.573 fF from the build's tables), and sg13g2_nand2_1 at the same state 3.806 fF against 3.800 fF (3.735 fF). The sky130 misses do not close that way. a21oi_2 with A1 = 0, A2 = 1, B1 = 0 at 1.62 V moves from 5.306 to 5.568 fF against 5.737 fF, while with A1 = 1, A2 = 0, B1 = 0 at 0.9 V it moves away, from 5.555 to 5.879 fF against 5.491 fF, and nand2_1 with A = 1, B = 0 at 0.9 V from 2.976 to 3.144 fF against 2.938 fF. The error there lies in the ramped charges themselves, which also depend on the order of the branches in the ramp deck (see signoff/pending).
-
-
-The check at every corner of the same models (taken from the build at 63fdad6) fails. The table gives the worst written point per class and corner, in units of the class bound, and the frequency where it is not 10 MHz.
+The single-stage class and the three-state class with the driver on missed at 251f448. Every miss lay at a state where a stack node is joined to the output through an on device with little voltage across it, so that the node's own capacitance adds to the output's, and there the charge tables read the crossing of drain and source poorly (see "Charge tables"). The check at every corner of those models, run on the build at 63fdad6 with the command of commit 2c4b8d2, gave the worst written point per class and corner below, in units of the class bound.
 
 ============== ================================ ================ ================ ================
 kit            corner                           single stage     multi-stage      driver on
@@ -619,9 +616,59 @@ sky130hd       tt_125C_1v40                     11.17 a21oi_2    0.28           
                                                 (7.499 MHz)
 ============== ================================ ================ ================ ================
 
-Every written sky130_fd_sc_hd__nand2_1 misses too (1.64 to 3.20), and ebufn_4 with the driver off passes everywhere (0.21 to 0.45). At tt_n40C_1v80, tt_n40C_1v60 and tt_n40C_1v40 the AC run's operating point reaches ngspice's transient operating point, which the run refuses, so no point of those corners is measured, and the two ss corners have no models. Points compared off 10 MHz are few: a21oi_2 with A1 = A2 = 1, B1 = 0 at half the supply (4.467 MHz at tt_025C_1v80, 1.189 MHz at tt_025C_1v60, 0.2512 MHz at tt_025C_1v40, 7.499 MHz at tt_125C_1v40), sg13g2_nor2_2 and sg13g2_nand2_1 near a rail at the 125 C IHP corners (14 to 84 MHz), and sg13g2_nor2_2 with A = 1, B = 0 at 0.48 V at typ_0p96V_m40C (6.31 MHz).
+Every written sky130_fd_sc_hd__nand2_1 missed too (1.64 to 3.20). That command ran one AC run per corner, whose operating point reached ngspice's transient operating point at tt_n40C_1v80, tt_n40C_1v60 and tt_n40C_1v40, so no point of those corners was measured, and the ss corners had no models.
 
-The three sweeps cost more than the single frequency. The sky130 run of tt_025C_1v80 took 4.5 s on one core with ``ac lin 1`` and 12.3 s with the three sweeps, because ngspice solves the operating point again before each sweep and then 161 frequencies. The whole check of both kits took 8 min 9 s on two cores with an empty run cache, most of it in the three cold sky130 runs, whose operating point is stepped three times before it is refused.
+Since then the AC runs hold one cell state each, with the outputs' operating-point tolerances (``abstol=1e-12``, ``vntol=1e-3``) and the bounded transient operating point of the cell-state runs, which the run refuses. A state's run that fails is split into one run per point. At the -40 C sky130 corners one state of a21oi_2 and one of ebufn_4 need that split, and every point then converges alone (0.5 s each). The whole check of both kits takes about 1 min 20 s on five cores with an empty cache and 66 s on two cores with a full one, in which the runs that fail are repeated.
+
+On the tables of "Charge tables" every written cell passes at every corner. The figures are from ``flatnetdrive outcap`` at commit 185fc91 on the build at 912773c. The first table gives the worst written point per class and corner in units of the class bound, with the frequency where it is not 10 MHz.
+
+========== =============== ============================= ================== ============ =======================
+kit        corner          single stage                  multi-stage        driver on    driver off
+========== =============== ============================= ================== ============ =======================
+ihp-sg13g2 typ_1p20V_m40C  0.03 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_1p20V_25C   0.04 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_1p20V_125C  0.07 sg13g2_nor2_2 (75 MHz)   0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_1p08V_m40C  0.03 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_1p08V_25C   0.03 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_1p08V_125C  0.06 sg13g2_nor2_2 (79.4 MHz) 0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_0p96V_m40C  0.03 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_0p96V_25C   0.03 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 typ_0p96V_125C  0.04 sg13g2_nor2_2 (84.1 MHz) 0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 slow_1p08V_125C 0.04 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+ihp-sg13g2 fast_1p32V_m40C 0.08 sg13g2_nor2_2            0.00 sg13g2_mux2_1 absent       absent
+sky130hd   tt_n40C_1v80    0.77 a21oi_2                  0.32 buf_8         0.30 ebufn_4 0.61 ebufn_4 (2.66 MHz)
+sky130hd   tt_025C_1v80    0.46 a21oi_2                  0.22 buf_8         0.14 ebufn_4 0.00 ebufn_4
+sky130hd   tt_125C_1v80    0.13 a21oi_2                  0.14 buf_8         0.21 ebufn_4 0.00 ebufn_4
+sky130hd   tt_n40C_1v60    0.91 a21oi_2                  0.27 buf_8         0.61 ebufn_4 0.24 ebufn_4 (23.7 MHz)
+sky130hd   tt_025C_1v60    0.62 a21oi_2                  0.17 buf_8         0.19 ebufn_4 0.00 ebufn_4
+sky130hd   tt_125C_1v60    0.17 a21oi_2                  0.10 buf_8         0.08 ebufn_4 0.00 ebufn_4
+sky130hd   tt_n40C_1v40    0.00 inv_1                    0.12 buf_8         0.63 ebufn_4 0.00 ebufn_4 (5.62 MHz)
+sky130hd   tt_025C_1v40    0.82 a21oi_2                  0.07 buf_8         0.54 ebufn_4 0.00 ebufn_4
+sky130hd   tt_125C_1v40    0.14 a21oi_2                  0.07 buf_8         0.09 ebufn_4 0.00 ebufn_4
+sky130hd   ss_100C_1v60    absent                        absent             absent       absent
+sky130hd   ss_n40C_1v40    absent                        absent             absent       absent
+========== =============== ============================= ================== ============ =======================
+
+The second gives the worst written point of each cell over all corners.
+
+======================== ======================= ======== ===== =============== ============================== =========
+cell                     class                   worst    ratio corner          at                             frequency
+======================== ======================= ======== ===== =============== ============================== =========
+sg13g2_inv_4             single stage            0.001 fF 0.01  slow_1p08V_125C A = 0, 0.972 V                 10 MHz
+sg13g2_nor2_2            single stage            0.006 fF 0.08  fast_1p32V_m40C A = 1, B = 0, 0.132 V          10 MHz
+sg13g2_mux2_1            multi-stage             0.001 fF 0.00  slow_1p08V_125C A0 = 0, A1 = 1, S = 1, 0.972 V 10 MHz
+sg13g2_nand2_1           single stage            0.004 fF 0.04  fast_1p32V_m40C A = 1, B = 0, 1.19 V           10 MHz
+sg13g2_buf_1             multi-stage             0.000 fF 0.00  slow_1p08V_125C A = 1, 0.972 V                 10 MHz
+sky130_fd_sc_hd__buf_8   multi-stage             0.068 fF 0.32  tt_n40C_1v80    A = 0, 1.62 V                  10 MHz
+sky130_fd_sc_hd__a21oi_2 single stage            0.075 fF 0.91  tt_n40C_1v60    A1 = 0, A2 = 0, B1 = 0, 1.44 V 10 MHz
+sky130_fd_sc_hd__ebufn_4 three-state, driver on  0.121 fF 0.63  tt_n40C_1v40    A = 1, TE_B = 0, 1.26 V        10 MHz
+sky130_fd_sc_hd__ebufn_4 three-state, driver off 2.558 fF 0.61  tt_n40C_1v80    A = 1, TE_B = 1, 0.9 V         2.661 MHz
+sky130_fd_sc_hd__inv_1   single stage            0.000 fF 0.00  tt_125C_1v40    A = 1, 0.14 V                  10 MHz
+sky130_fd_sc_hd__nand2_1 single stage            0.005 fF 0.06  tt_125C_1v40    A = 0, B = 0, 0.14 V           10 MHz
+======================== ======================= ======== ===== =============== ============================== =========
+
+Two cells miss at tt_n40C_1v40 and are left out of that corner's Liberty by their ``present`` rows. a21oi_2 differs by 0.361 fF (4.35 times the bound) with A1 = 1, A2 = 0, B1 = 1 and Y at 0.7 V, compared at 1.778 MHz (5.009 against 4.648 fF), and nand2_1 by 0.361 fF (4.34 times) with A = 1, B = 0 and Y at 0.7 V, compared at 2.512 MHz (2.305 against 2.666 fF). In both the stack node follows Y through a device near its threshold, so the reading rests on a conductance of well under a microsiemens, which the current tables at a step of vdd/40 do not resolve at -40 C and 1.4 V. At the ss corners, which are left out whole, every cell passes at ss_100C_1v60 (worst a21oi_2 at 0.27 of the bound) and a21oi_2 misses at ss_n40C_1v40 by 0.115 fF (1.39 times, A1 = A2 = 1, B1 = 0 and Y at 0.7 V). Of the 1,320 points 34 were compared off 10 MHz, from 0.25 MHz (a21oi_2 with A1 = A2 = 1, B1 = 0 at half the supply at tt_025C_1v40) to 84 MHz (sg13g2_nor2_2 near a rail at typ_0p96V_125C).
+
 
 Liberty index
 =============
