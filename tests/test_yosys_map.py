@@ -24,21 +24,22 @@ def leaving_rows(kit, corner_name):
 
 
 def libraries():
-    """Every corner of a kit with a configuration whose Liberty holds at least one cell."""
+    """Every corner of a kit with a configuration whose Liberty holds every cell of the kit."""
     found = []
     for kit in configured_kits():
         for corner in kit.corners:
-            if len(leaving_rows(kit, corner.name)) < len(kit.cells):
+            if not leaving_rows(kit, corner.name):
                 found.append(listed(f"yosys-map:{kit.name}", kit.name, corner.name,
                                     name=f"{kit.name}-{corner.name}"))
     return found
 
 
 def left_out_corners():
-    """Every corner whose cells signoff/pending leaves out, so that it has no Liberty to map."""
+    """Every corner that signoff/pending leaves a cell out of. The design needs the kit's
+    gates, and ABC cannot map it on sky130's tt_n40C_1v40 without nand2_1 and a21oi_2."""
     return [pytest.param(kit.name, corner.name, id=f"{kit.name}-{corner.name}")
             for kit in configured_kits() for corner in kit.corners
-            if len(leaving_rows(kit, corner.name)) == len(kit.cells)]
+            if leaving_rows(kit, corner.name)]
 
 
 def describe(rows):
@@ -60,17 +61,23 @@ def yosys_script(liberty, netlist):
     ]) + "\n"
 
 
-# a corner without a Liberty is listed with the pending row that leaves it out, until its
-# cells return
+# a corner that leaves a cell out is listed with the pending rows that leave them out, until
+# its cells return, and its Liberty must lack exactly those cells
 @pytest.mark.parametrize("kit_name, corner", left_out_corners())
 def test_left_out_corner_is_listed(kit_name, corner):
     kit = kits.load_kit(kit_name)
     rows = leaving_rows(kit, corner)
-    assert sorted(rows) == sorted(kit.cells), f"{corner} writes {sorted(set(kit.cells) - set(rows))}"
     assert all(reason for _, reason in rows.values())
-    print(f"{kit_name} {corner}: no Liberty to map, every cell left out ({describe(rows)})")
+    print(f"{kit_name} {corner}: not mapped, cells left out ({describe(rows)})")
     liberty = build.liberty_path(kit, corner)
-    assert not liberty.exists(), f"{liberty} was written although {corner} leaves every cell out"
+    if len(rows) == len(kit.cells):
+        assert not liberty.exists(), f"{liberty} was written although {corner} leaves every cell out"
+        return
+    assert liberty.exists(), f"{liberty} was not built"
+    text = liberty.read_text()
+    for cell in kit.cells:
+        written = f"cell ({cell})" in text or f'cell ("{cell}")' in text
+        assert written == (cell not in rows), f"{cell} {'is' if written else 'is not'} in {liberty.name}"
 
 
 @pytest.mark.parametrize("kit_name, corner", libraries())
@@ -78,9 +85,6 @@ def test_yosys_maps_and_opensta_reads(kit_name, corner, tmp_path):
     for tool in ("yosys", "sta"):
         assert shutil.which(tool), f"{tool} is not installed"
     kit = kits.load_kit(kit_name)
-    left = leaving_rows(kit, corner)
-    if left:
-        print(f"{kit_name} {corner}: mapped without the cells left out ({describe(left)})")
     liberty = build.liberty_path(kit, corner)
     assert liberty.exists(), f"{liberty} was not built"
     netlist = tmp_path / "mapped.v"
@@ -93,7 +97,7 @@ def test_yosys_maps_and_opensta_reads(kit_name, corner, tmp_path):
     log = (tmp_path / "yosys.log").read_text(errors="replace") if (tmp_path / "yosys.log").exists() else ""
     errors = [line for line in (log + mapped.stderr).splitlines() if "ERROR" in line]
     assert mapped.returncode == 0 and netlist.exists(), \
-        f"yosys: {'; '.join(errors) or mapped.stderr[-500:]}" + (f" (left out: {describe(left)})" if left else "")
+        f"yosys: {'; '.join(errors) or mapped.stderr[-500:]}"
     cells = [line.split()[0] for line in netlist.read_text().splitlines()
              if line.strip().startswith(kit.library.split("_")[0])]
     assert cells, "the mapped netlist holds no cell of the library"
