@@ -145,13 +145,13 @@ def test_only_the_lengthened_cell_runs_again(lengthened):
     # count from the copy's root, so the project's cached runs serve them
     runs = lengthened["runs"]
     titles = [run["title"] for run in runs]
-    assert len(runs) == 5, titles
+    assert len(runs) == 6, titles
     copy = lengthened["paths"][MUX]
     for title in ("flatnetdrive forced outputs", "flatnetdrive free outputs"):
         decks = [run for run in runs if run["title"].startswith(title)]
         assert len(decks) == 1 and [path for path in decks[0]["includes"] if path.endswith(".spice")] == [copy], title
     copied = [run for run in runs if run["title"].startswith(("flatnetdrive segment", "flatnetdrive stage summary"))]
-    assert len(copied) == 3 and all(LONG.search(run["text"]) for run in copied), titles
+    assert len(copied) == 4 and all(LONG.search(run["text"]) for run in copied), titles
 
 
 @pytest.fixture(scope="module")

@@ -13,7 +13,7 @@ def rail_branch(key, network, conductance, cap):
     axis = csm.current_axis(VDD)
     current = conductance * np.broadcast_to(axis[None, :], (len(axis), len(axis)))
     fine, held = csm.charge_axis(VDD), csm.held_axis(VDD)
-    charges = {"gate": np.zeros((len(fine), len(held), 3)), "outer": np.zeros((len(held), len(fine), 3))}
+    charges = {"gate": np.zeros((len(fine), len(held), 3)), "outer": np.zeros((csm.GATE_HELD, len(fine), 3))}
     charges["outer"][..., 1] = cap
     return csm.BranchTables(key, network, ("gate", "outer"), VDD, current, charges)
 
@@ -22,8 +22,9 @@ def floating_branch(key, conductance, cap_outer, cap_inner):
     axis = csm.current_axis(VDD)
     current = conductance * (axis[None, :, None] - axis[None, None, :]) * np.ones((len(axis), 1, 1))
     fine, held = len(csm.charge_axis(VDD)), len(csm.held_axis(VDD))
-    charges = {"gate": np.zeros((fine, held, held, 4)), "outer": np.zeros((held, fine, held, 4)),
-               "inner": np.zeros((held, held, fine, 4))}
+    gates = csm.GATE_HELD
+    charges = {"gate": np.zeros((fine, held, held, 4)), "outer": np.zeros((gates, fine, held, 4)),
+               "inner": np.zeros((gates, held, fine, 4))}
     charges["outer"][..., 1] = cap_outer
     charges["inner"][..., 2] = cap_inner
     return csm.BranchTables(key, "pull_down", ("gate", "outer", "inner"), VDD, current, charges)

@@ -51,13 +51,13 @@ def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netli
     # every other deck is the same text, so the cache serves it
     changed = [deck for deck in requests if deck not in before]
     titles = [deck.splitlines()[0] for deck in changed]
-    assert len(changed) == 5, f"changed {titles}"
+    assert len(changed) == 6, f"changed {titles}"
     assert all(str(copies["sg13g2_nor2_2"]) not in deck for deck in changed), titles
     for title in ("flatnetdrive forced outputs", "flatnetdrive free outputs"):
         states = [deck for deck in changed if deck.startswith(title)]
         assert len(states) == 1 and str(copies["sg13g2_nand2_1"]) in states[0], title
     segments = [deck for deck in changed if deck.startswith(("flatnetdrive segment", "flatnetdrive stage summary"))]
-    assert len(segments) == 3 and all("l=0.26u" in deck for deck in segments)
+    assert len(segments) == 4 and all("l=0.26u" in deck for deck in segments)
 
 
 def test_unchanged_netlists_rerun_nothing(kit, corner, stacked_netlists, runs):
