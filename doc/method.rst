@@ -824,6 +824,8 @@ The build does not refine the nominal index, which the committed ``lib/KIT/index
 Results
 =======
 
+The charge tables changed after these figures were taken (see "Charge tables"). On the build at 912773c ``signoff run signoff/ihp-sg13g2.toml`` passes all 1655 items of its arcs check, the worst again being sg13g2_mux2_1's default S rise delay at typ_0p96V_125C (798.5 ps against 809.9 to 833.3 ps in ngspice at 1815 ps and 73.21 fF), and ``signoff run signoff/sky130hd.toml`` passes every item of its arcs check but the four leakage states of its ``tool:`` rows, at the nine tt corners less a21oi_2 and nand2_1 at tt_n40C_1v40. The tables below were not taken again for that build.
+
 The figures below are from ``signoff run signoff/ihp-sg13g2.toml`` and ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` on a fresh clone at commit 251f448, on the build of every corner. The IHP verdict is ``SIGNOFF PASS`` and the sky130 verdict ``SIGNOFF OPEN``. The checks logic, liberty, reference, rebuilt, spec and faults pass for both kits (IHP has no spec rows), and arcs for IHP. All 1655 items of the IHP arcs check pass, and 1121 of the 1134 sky130 items. The other 13 are leakage states at which signoff's own run reads its gmin floor (see "Present limits"), and every delay, slew, capacitance and energy item passes, those of ebufn_4 included.
 
 The table gives the worst ratio of the timing error to signoff's bound, max(5% of ngspice, 2 ps), for every cell and corner, over the grid and between-grid items of the arcs check. For a default arc the delay error is taken against its slowest side state, as signoff judges it, and a slew error counts only outside the range of the side states' slews. The IHP figures equal those of commit 3a80469 except for sg13g2_mux2_1, whose A0 and A1 arcs now solve sb with the select inverter. Its figures at 3a80469 follow in parentheses where they differ.
@@ -893,7 +895,7 @@ fast_1p32V_m40C 4.42%
 tt_025C_1v80    6.63%
 =============== ============
 
-At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` at commit b040166, with both corners built and written for the run, gave 14.64% and 14.49%. buf_8 lies furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), while nand2_1 gives 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. The IHP medians were 5.07%, 4.51% and 5.09% at commit af86a43, before mux2_1 was written, and its entries lie closer to the kit's tables than the other cells' (sg13g2_inv_4 lies furthest at every compared corner, at 7.1 to 8.54%). In ``.ci/run`` at commit 251f448 signoff's fault runs caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.4 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.981 fF, and the lengthened output pull-up of mux2_1 at typ_1p20V_25C on its A0 rise delay with A1 = 0 and S = 0, 191.6 ps against 162.2 ps at 284.3 ps and 1.468 fF.
+At ss_100C_1v60 and ss_n40C_1v40, which are left out, ``signoff run signoff/sky130hd.toml --only reference,arcs`` on the build at 912773c, with both corners written for the run and given to the configuration, gave 14.77% and 14.49%, with buf_8 furthest at ss_100C_1v60 (20.9%) and inv_1 at ss_n40C_1v40 (21.8%). Every timing item at the two corners passed, and three leakage states at ss_n40C_1v40 failed as the ``tool:`` rows do. At commit b040166 the same run gave 14.64% and 14.49%, buf_8 lay furthest at ss_100C_1v60 (20.2%) and inv_1 at ss_n40C_1v40 (21.7%), and nand2_1 gave 9.9% and 15.3%. In that run every arc item at the two corners passed except a21oi_2's A2 rise between grid points at ss_n40C_1v40 (589.3 ps against 558.8 ps, +5.4%), so the models agree with signoff's own ngspice runs with the kit's ss models, and the kit's ss tables lie about 15% from both. The IHP medians were 5.07%, 4.51% and 5.09% at commit af86a43, before mux2_1 was written, and its entries lie closer to the kit's tables than the other cells' (sg13g2_inv_4 lies furthest at every compared corner, at 7.1 to 8.54%). In ``.ci/run`` at commit 251f448 signoff's fault runs caught the swapped a21oi_2 at tt_025C_1v80 on its A1 fall delay (A1 rising, Y falling), 272.4 ps in the patched table against 133.9 ps in ngspice at 294.7 ps and 9.981 fF, and the lengthened output pull-up of mux2_1 at typ_1p20V_25C on its A0 rise delay with A1 = 0 and S = 0, 191.6 ps against 162.2 ps at 284.3 ps and 1.468 fF.
 
 
 Yosys mapping
@@ -905,4 +907,4 @@ Yosys mapping
 Present limits
 ==============
 
-The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds a ``[[spec]]`` row, signoff passes a corner without lib and asks to remove those two rows, which its models page asks for and the build reads, so their reasons start with ``tool:``. At the common gmin of 1e-20 six sky130 leakage states at -40 C still differ from signoff's leakage run by more than its factor, whose deck puts ``abstol=1e-9`` and ``vntol=1e-5`` after the project's options (nand2_1 with both inputs low at tt_n40C_1v80: 0.000128 pW in signoff against 2.522e-05 pW written), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The pull-resistor measure of ebufn_4's disable delay is printed as a figure of ngspice alone until the solver takes a linear load (see "Three-state cell"), and the stage summary runs at gmin 1e-12 instead of the project's gmin (see "Characterisation sessions"). All of these stand in signoff/pending.
+The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds a ``[[spec]]`` row, signoff passes a corner without lib and asks to remove those two rows, which its models page asks for and the build reads, so their reasons start with ``tool:``. sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1 miss the output-capacitance bound at tt_n40C_1v40, where a stack node follows the output through a device near its threshold, and are left out of that corner's Liberty with their figures (see "Output capacitance"). They are characterised and measured there like every other cell. At the common gmin of 1e-20 four sky130 leakage states at -40 C still differ from signoff's leakage run by more than its factor, whose deck puts ``abstol=1e-9`` and ``vntol=1e-5`` after the project's options (nand2_1 with both inputs low at tt_n40C_1v80: 0.000128 pW in signoff against 2.522e-05 pW written), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The pull-resistor measure of ebufn_4's disable delay is printed as a figure of ngspice alone until the solver takes a linear load (see "Three-state cell"), and the stage summary runs at gmin 1e-12 instead of the project's gmin (see "Characterisation sessions"). All of these stand in signoff/pending.
