@@ -766,6 +766,8 @@ Liberty tables of the corner        41.1 s         44.0 s
 
 Before ebufn_4 was written the sky130 column read 65.2 s, 16 and 17, 79.1 s and 32.0 s for four cells (commit 875759b).
 
+The charge ramps of "Charge tables" were timed against those before them by running the benchmarks of commit 63fdad6 and of commit 79e932e for both kits at the same time, four processes each on a core of its own. The sessions of a corner took 79.1 s before and 86.3 s after at typ_1p20V_25C, and 130.6 s before and 136.9 s after at tt_025C_1v80, about 9% and 5% more for the held gate values and the crossing run. The nominal index took 103.3 and 109.9 s and 114.5 and 102.5 s, and the Liberty tables 45.3 and 48.7 s and 44.0 and 48.4 s.
+
 The IHP sessions are those of sg13g2_inv_4 (2.8 s), sg13g2_nor2_2 (11.5 s), sg13g2_mux2_1 (48.3 s), sg13g2_nand2_1 (8.2 s) and sg13g2_buf_1 (2.1 s). mux2_1's session takes 3.4 s for the cell states, 1.1 s for the leakage, 6.0 s for the stage summaries, 20.9 s for the current sweeps and 16.1 s for the charge ramps. Four of its twelve branches float, and each of them takes 57 copies in the current sweep and 147 in the charge ramps. The sky130 session holds all cells of the corner and five model loads. Both kits' sessions lie within the architecture's 120 s for five cells. Of the Liberty tables mux2_1 takes 27.6 s at typ_1p20V_25C (six side-state arcs through three stages) and a21oi_2 20.1 s at tt_025C_1v80 (five side-state arcs over four states, commit 875759b), each timed alone on one core. The Liberty figures of both kits are more than the architecture's 30 s, and each stands in signoff/pending. Taking a default group's tables from its slowest state brought them down from 54.5 s and 34.3 s.
 
 The other IHP corners were timed the same way at commit 3a80469, four at a time on four cores while ``.ci/run`` ran on two others, so they read high against the figures above.

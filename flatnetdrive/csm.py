@@ -161,11 +161,11 @@ class SkewedCharges:
     """Charges of a floating branch ramped at one channel terminal, read over the gate, the
     drain-source voltage and the other channel terminal.
 
-    The capacitances of a conducting device jump where its drain and source swap (sky130's
-    hvt pfet in a21oi_2 by 0.7 fF at the outer node), and that edge runs diagonally through
-    the outer and inner axes. Across the coarse held axis a cubic read mixes both sides of
-    it, so the entries are moved onto a fine axis of the difference, along which the edge
-    lies, and the held axis is read at a fixed difference.
+    The capacitances of a conducting device change sharply where its drain and source swap
+    (the outer node of a21oi_2's hvt B1 pfet by 0.7 fF within about 25 mV), and that edge
+    runs diagonally through the outer and inner axes. Across the coarse held axis a cubic
+    read mixes both sides of it, so the entries are moved onto a fine axis of the difference,
+    along which the edge lies, and the held axis is read at a fixed difference.
     """
 
     def __init__(self, role, vdd, held, values):

@@ -195,13 +195,22 @@ def measured(role):
 def test_skewed_read_keeps_each_side_of_the_crossing(role):
     values, held = measured(role)
     table = csm.SkewedCharges(role, VDD, held, values)
-    plain = csm.Table([csm.gate_axis(VDD), csm.charge_axis(VDD), held] if role == "outer"
-                      else [csm.gate_axis(VDD), held, csm.charge_axis(VDD)], values)
-    # off the grid in every axis, both sides of the crossing, and in the last interval
-    for gate, outer, inner in [(0.93, 0.47, 0.2), (0.93, 0.2, 0.47), (1.13, 1.06, 0.81), (0.07, 0.33, 0.61)]:
+    # off the grid in every axis, both sides of the crossing, and in the last interval of the
+    # gate and held axes; the difference axis ends where outer and inner sit at opposite ends
+    # of their span, and its last point is read exactly
+    for gate, outer, inner in [(0.93, 0.47, 0.2), (0.93, 0.2, 0.47), (1.13, 1.06, 0.81), (0.07, 0.33, 0.61),
+                               (1.15, 1.07, 1.03), (1.15, 1.03, 1.07), (0.9, 1.1, -0.1)]:
         truth = stepped(gate, outer, inner)
         assert table(gate, outer, inner)[0] == pytest.approx(truth, rel=2e-3), (gate, outer, inner)
-        assert abs(plain(gate, outer, inner)[0] - truth) > 2e-17
+
+
+@pytest.mark.parametrize("role", ["outer", "inner"])
+def test_plain_read_mixes_the_sides(role):
+    values, held = measured(role)
+    plain = csm.Table([csm.gate_axis(VDD), csm.charge_axis(VDD), held] if role == "outer"
+                      else [csm.gate_axis(VDD), held, csm.charge_axis(VDD)], values)
+    for gate, outer, inner in [(0.93, 0.47, 0.2), (0.93, 0.2, 0.47)]:
+        assert abs(plain(gate, outer, inner)[0] - stepped(gate, outer, inner)) > 2e-17
 
 
 @pytest.mark.parametrize("role", ["outer", "inner"])
