@@ -820,7 +820,23 @@ At commit bf8a827 the build took 19 min 42 s (IHP 676 s, sky130 505 s with sessi
 
 At commit 3a80469, before the build queued each corner's tables as its sessions ended and before twin branches shared their current sweeps, the build took 24 min 44 s in the same job (IHP 955 s, sky130 528 s), against the architecture's 22 min, while a pytest run used two other cores for about eight minutes. The tests took 6 min 12 s there, over the architecture's 6 min. With the S-arc transients of ``tests/test_select_arcs.py`` run two at a time, the same tests took 5 min 38 s on that build under ``taskset -c 0,1``, with the run cache cut back to the build's own runs.
 
-The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and both fault builds start from it too. In the runs above the two sky130 corners left out whole took no time. The build now characterises them too, without Liberty tables, which adds two sky130 sessions that those runs did not include.
+The build does not refine the nominal index, which the committed ``lib/KIT/index.json`` holds, and both fault builds start from it too. In the runs above the two sky130 corners left out whole took no time.
+
+In the same job at commit 6323bdf, with every cell characterised at every corner and the output-capacitance check at every corner, the whole job took 53 min 25 s, against the architecture's 46 min.
+
+=================================== ============== ==================================================
+step                                time           detail
+=================================== ============== ==================================================
+Python environment                  47 s
+build, 2 workers, empty run cache   29 min 53 s    IHP 766 s, sky130 1025 s (sessions 132 to 157 s,
+                                                   the two ss corners 140 and 132 s without tables)
+``flatnetdrive outcap``             3 min 37 s     22 corners
+pytest, 797 tests                   10 min 22 s
+``signoff run`` IHP                 4 min 51 s     the fault build and its checks 179 s
+``signoff run`` sky130              3 min 55 s     the disable bench 45 s, the fault build 132 s
+=================================== ============== ==================================================
+
+The tests of that run still ran the output-capacitance check at every corner a second time. They now read the report that the command writes before them.
 
 
 Results

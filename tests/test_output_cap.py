@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -387,12 +388,40 @@ def test_output_step_charge_at_a_slow_corner():
     assert abs(steady) > 0.3 * abs(charge - steady)
 
 
-@pytest.fixture(scope="module")
-def built_report():
-    report = outcap.run_check()
+def read_built_report(path):
+    """The report that `flatnetdrive outcap` wrote, which `make test` runs before pytest, checked
+    to hold every corner of every configured kit with the cells that signoff/pending writes."""
+    assert path.exists(), f"{path} is missing; run `flatnetdrive outcap`"
+    report = json.loads(path.read_text())
+    pending = build.read_pending(kits.ROOT / "signoff" / "pending")
+    checked = {(summary["kit"], summary["corner"]): summary for summary in report["corners"]}
+    for name in kits.KIT_NAMES:
+        if not (kits.ROOT / "signoff" / f"{name}.toml").exists():
+            continue
+        kit = kits.load_kit(name)
+        for corner in kit.corners:
+            summary = checked.get((kit.name, corner.name))
+            assert summary is not None, f"{path} lacks {kit.name} {corner.name}"
+            left = {cell for cell in kit.cells if build.left_out(pending, kit.name, cell, corner.name)}
+            assert set(summary["left_out"]) == left, f"{kit.name} {corner.name} was checked with another pending list"
     broken = {f"{s['kit']} {s['corner']}": s["error"] for s in report["corners"] if s["error"]}
     assert not broken, broken
     return report
+
+
+def test_report_without_a_corner_fails(tmp_path):
+    report = {"corners": [{"kit": "ihp-sg13g2", "corner": "typ_1p20V_25C", "left_out": {}, "error": None}]}
+    path = tmp_path / "outcap.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(AssertionError, match="lacks"):
+        read_built_report(path)
+    with pytest.raises(AssertionError, match="missing"):
+        read_built_report(tmp_path / "none.json")
+
+
+@pytest.fixture(scope="module")
+def built_report():
+    return read_built_report(build.build_root() / "reports" / "outcap.json")
 
 
 @pytest.mark.parametrize("group", outcap.CLASSES)
