@@ -6,7 +6,7 @@ flatnetdrive describes a standard cell by the currents and charges of its transi
 
 The method follows "The future is frozen: cryogenic CMOS for high-performance computing", section "Standard cells characterization". Every cell is characterised again at each supply and temperature instead of being derated from the nominal corner.
 
-The build covers cells whose arcs cross one stage or a chain of stages, each taking the previous stage's output and otherwise only cell inputs. At present sg13g2_inv_4, sg13g2_nor2_2, sg13g2_nand2_1 and sg13g2_buf_1 are characterised at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd, a21oi_2 less three of them. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
+The build covers cells whose arcs cross one stage or a chain of stages, each taking the previous stage's output and otherwise only cell inputs. Every cell is characterised at every corner. sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1 are written at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd, less a21oi_2 and nand2_1 at tt_n40C_1v40. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
 
 =================== ======= ====== ===========
 corner              process supply temperature
