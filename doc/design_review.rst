@@ -49,7 +49,7 @@ Findings
      - buf_8 scores 1.3 at tt_n40C_1v40. It is already in that Liberty when the bench runs, the gated row fails, and it may not be pending.
      - serious
      - Built. Membership is a committed input, and the build leaves out each cell listed in signoff/pending as ``KIT:liberty:CELL/CORNER/present``. ``flatnetdrive pending`` refuses a pending list that holds an accuracy-gate row. Planned are benches at every corner, the gate as the worst over written cells, and per-cell figures under stretch rows.
-     - ``tests/test_pending.py`` covers which rows leave which cells out, ``tests/test_model_pending_build.py`` a build under such a row, which characterises the cell and leaves it out of the Liberty only, ``--write``, and a row without a reason, which stops the build. ``tests/test_gates.py`` covers the accuracy-gate check of the pending list. In signoff liberty the ``present`` items of the four left-out IHP cells stand under their pending rows. The benches and their stretch rows are not built yet (a later issue).
+     - ``tests/test_pending.py`` covers which rows leave which cells out, ``tests/test_model_pending_build.py`` a build under such a row, which characterises the cell and leaves it out of the Liberty only, ``--write``, and a row without a reason, which stops the build. ``tests/test_gates.py`` covers the accuracy-gate check of the pending list. In signoff liberty the ``present`` items of a21oi_2 and nand2_1 at tt_n40C_1v40 stand under their pending rows. The benches and their stretch rows are not built yet (a later issue).
    * - R6
      - The pi model's driver-pin waveform on a resistance-shielded net exceeds the bound before any model error.
      - Linear 900 Ohm driver, 5 mm met1, 200 fF far load. The driver-pin delay goes from 55.0 to 76.4 ps (+39%), while the far end stays within 0.2%.

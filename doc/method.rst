@@ -925,4 +925,4 @@ Yosys mapping
 Present limits
 ==============
 
-The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds a ``[[spec]]`` row, signoff passes a corner without lib and asks to remove those two rows, which its models page asks for and the build reads, so their reasons start with ``tool:``. sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1 miss the output-capacitance bound at tt_n40C_1v40, where a stack node follows the output through a device near its threshold, and are left out of that corner's Liberty with their figures (see "Output capacitance"). They are characterised and measured there like every other cell. At the common gmin of 1e-20 four sky130 leakage states at -40 C still differ from signoff's leakage run by more than its factor, whose deck puts ``abstol=1e-9`` and ``vntol=1e-5`` after the project's options (nand2_1 with both inputs low at tt_n40C_1v80: 0.000128 pW in signoff against 2.522e-05 pW written), and those states stand in signoff/pending with reasons that start with ``tool:``. The Liberty tables of one corner take longer than the architecture's 30 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of it), and each kit has its row in signoff/pending. The pull-resistor measure of ebufn_4's disable delay is printed as a figure of ngspice alone until the solver takes a linear load (see "Three-state cell"), and the stage summary runs at gmin 1e-12 instead of the project's gmin (see "Characterisation sessions"). All of these stand in signoff/pending.
+The two kit-shipped sky130 ss corners miss signoff's reference median, so they are left out with their figures. Once the sky130 configuration holds a ``[[spec]]`` row, signoff passes a corner without lib and asks to remove those two rows, which its models page asks for and the build reads, so their reasons start with ``tool:``. sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__nand2_1 miss the output-capacitance bound at tt_n40C_1v40, where a stack node follows the output through a device near its threshold, and are left out of that corner's Liberty with their figures (see "Output capacitance"). They are characterised and measured there like every other cell. At the common gmin of 1e-20 four sky130 leakage states at -40 C still differ from signoff's leakage run by more than its factor, whose deck puts ``abstol=1e-9`` and ``vntol=1e-5`` after the project's options (nand2_1 with both inputs low at tt_n40C_1v80: 0.000128 pW in signoff against 2.522e-05 pW written), and those states stand in signoff/pending with reasons that start with ``tool:``. The sessions and the Liberty tables of one corner take longer than the architecture's 75 s and 8 s on one core for both kits (sg13g2_mux2_1 and sky130_fd_sc_hd__a21oi_2 take most of the tables), and those figures stand in signoff/pending. The pull-resistor measure of ebufn_4's disable delay is printed as a figure of ngspice alone until the solver takes a linear load (see "Three-state cell"), and the stage summary runs at gmin 1e-12 instead of the project's gmin (see "Characterisation sessions"). All of these stand in signoff/pending.
