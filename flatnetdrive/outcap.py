@@ -368,11 +368,9 @@ def _describe(point):
 # command
 
 def pending_row(rows, kit_name, cell, corner_name):
-    """Key of the first pending row that leaves the cell out at the corner, or None."""
-    for row in rows:
-        if build.left_out([row], kit_name, cell, corner_name):
-            return row[0]
-    return None
+    """Key of the pending row that leaves the cell out at the corner, or None."""
+    row = build.leaving_row(rows, kit_name, cell, corner_name)
+    return None if row is None else row[0]
 
 
 def plan_corner(kit, corner, pending):

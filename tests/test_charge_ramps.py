@@ -69,20 +69,14 @@ def ramp_result(steps):
     ramp = np.clip(low + slope * (time - csm.RAMP_START), low, high)
     ramps = {"time": time, "v(ramp)": ramp}
     lines = {"v(ramp)": np.linspace(low, high, 113)}
-    gates = csm.gate_axis(VDD)
-    for level in range(len(gates)):
-        tag = f"b0ro{level}"
-        deck.copies["b"][1].append((tag, "outer", {"gate": level}))
-        for row in "gor":
-            ramps[f"i(vm{tag}{row})"] = np.full(len(time), 1e-15 * slope)
-            lines[f"i(vm{tag}{row})"] = np.zeros(113)
-    held = csm.held_axis(VDD)
-    for level in range(len(held)):
-        tag = f"b0rg{level}"
-        deck.copies["b"][1].append((tag, "gate", {"outer": level}))
-        for row in "gor":
-            ramps[f"i(vm{tag}{row})"] = np.full(len(time), 1e-15 * slope)
-            lines[f"i(vm{tag}{row})"] = np.zeros(113)
+    # outer ramps over the held gates, gate ramps over the held outer values
+    for ramped, held, axis in (("outer", "gate", csm.gate_axis(VDD)), ("gate", "outer", csm.held_axis(VDD))):
+        for level in range(len(axis)):
+            tag = f"b0r{ramped[0]}{level}"
+            deck.copies["b"][1].append((tag, ramped, {held: level}))
+            for row in "gor":
+                ramps[f"i(vm{tag}{row})"] = np.full(len(time), 1e-15 * slope)
+                lines[f"i(vm{tag}{row})"] = np.zeros(113)
     return deck, {"lines.raw": lines, "ramps.raw": ramps}
 
 
