@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .csm import sensitising_states, three_state_states
-from .solver import ArcModel, CrossingError, Ramp, SolverError, _rates, crossing, initial_state, simulate
+from .solver import ArcModel, CrossingError, Ramp, SolverError, crossing, initial_state, rates, simulate
 
 SETTLE_SHARE = 0.005
 DISABLED_SHARE = 0.1         # driver current left at the end of a disable edge
@@ -185,9 +185,9 @@ def held_output_current(network, waveform, case, time, voltage):
     count = len(time)
     index = np.full(count, case)
     point = network.evaluate(voltage, np.zeros(count), want_jacobian=False, time=time)
-    rates = _rates(point.cap, point.current, waveform.slope(time, index), network.driven)
+    moving = rates(network, point, waveform.slope(time, index))
     out = network.output
-    return point.current[:, out] - np.einsum("bj,bj->b", point.cap[:, out, :], rates)
+    return point.current[:, out] - np.einsum("bj,bj->b", point.cap[:, out, :], moving)
 
 
 def solve_disable(model, arc, thresholds, slews, window=DISABLE_WINDOW, tolerance=None):

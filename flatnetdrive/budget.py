@@ -204,11 +204,7 @@ def measured_currents(kit, corner, cell_path, model, arc, thresholds, point, ini
         tables = network.evaluate(voltage, np.full(len(time), point.load), want_jacobian=False).current
         correction = operating_currents(kit, corner, cell_path, model, network, voltage) - tables
         correction[:, :network.driven] = 0.0
-
-        def added(at, _, time=time, correction=correction):
-            return np.stack([np.interp(at, time, column) for column in correction.T], axis=1)
-
-        edge = solve_edge(model, arc, thresholds, added_current=added, **solve)
+        edge = solve_edge(model, arc, thresholds, added_current=(time, correction), **solve)
         figure = _figure(edge, point.quantity)
         if abs(figure - previous) < SUBSTITUTION_SETTLED:
             return edge, rounds

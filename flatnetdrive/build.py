@@ -2,13 +2,17 @@ import fnmatch
 import json
 import os
 import re
+import subprocess
+import sys
+import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
-from . import csm, kits, liberty, netlist
+from . import arcs as arc_solver
+from . import csm, kernel, kits, liberty, netlist
 
 OP_CHECK_LIMIT = 0.01
 
@@ -194,6 +198,7 @@ def regenerate_index(kit_name, jobs=None, log=print):
     cells = list(kit.cells)
     paths, truths = _prepare(kit, cells)
     jobs = jobs or len(os.sched_getaffinity(0))
+    kernel.warm()
     with ProcessPoolExecutor(max_workers=1) as pool:
         pool.submit(_characterise_corner, kit.name, kit.nominal, paths, truths).result()
     thresholds = kits.liberty_header(kit.shipped_liberty())
@@ -251,6 +256,9 @@ def build(kit_name, cells=None, corners=None, jobs=None, log=print, pending_path
     needed = sorted({c for cells_ in plan.values() for c in cells_})
     jobs = jobs or len(os.sched_getaffinity(0))
     times = {"start": time.perf_counter()}
+
+    # compiled once here, so that the forked workers start with it
+    log(f"solver kernel ready in {kernel.warm():.1f} s")
 
     paths, truths = _prepare(kit, wanted)
 
@@ -395,6 +403,38 @@ def gated_specs(config_paths):
     return names
 
 
+def kernel_start():
+    """Seconds that a fresh process takes to import and compile the solver kernel into an empty
+    cache, and then to import and load it from that cache."""
+    code = ("import time; start = time.perf_counter(); from flatnetdrive import kernel; kernel.warm(); "
+            "print(time.perf_counter() - start)")
+    figures = []
+    with tempfile.TemporaryDirectory() as folder:
+        env = dict(os.environ, NUMBA_CACHE_DIR=folder)
+        for _ in range(2):
+            done = subprocess.run([sys.executable, "-c", code], env=env, cwd=kits.ROOT, capture_output=True,
+                                  text=True)
+            if done.returncode != 0:
+                raise BuildError(f"the solver kernel did not start: {done.stderr.strip()[-500:]}")
+            figures.append(float(done.stdout.split()[-1]))
+    return figures
+
+
+def lumped_solve_cost(kit, corner_name, cell, index):
+    """Seconds per case of one batch solve of a cell's first combinational arc over its index,
+    both edges, with a lumped load, after a first solve has loaded the kernel."""
+    model = csm.CellModel.load(model_path(kit.name, corner_name, cell))
+    thresholds = kits.liberty_header(kit.shipped_liberty())
+    arc = next(a for a in liberty.liberty_arcs(model)[0] if a.kind == arc_solver.COMBINATIONAL)
+    slews, loads = index[cell][liberty.arc_name(arc)]
+    grid_slews, grid_loads = (np.tile(a.ravel(), 2) for a in np.meshgrid(slews, loads, indexing="ij"))
+    rising = np.repeat([True, False], len(grid_slews) // 2)
+    arc_solver.solve_edge(model, arc, thresholds, grid_slews[:1], grid_loads[:1], rising[:1])
+    start = time.perf_counter()
+    arc_solver.solve_edge(model, arc, thresholds, grid_slews, grid_loads, rising)
+    return (time.perf_counter() - start) / len(grid_slews), liberty.arc_name(arc), len(grid_slews)
+
+
 def benchmark(kit_name, corner_name, log=print):
     """Budget figures on one core: an uncached session, the nominal index, one corner's tables.
 
@@ -424,14 +464,21 @@ def benchmark(kit_name, corner_name, log=print):
     index = {cell: nominal_index(kit, cell, thresholds)[0] for cell in cells}
     refine_time = time.perf_counter() - start
     _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index, write=plan[corner_name])
+    compiled, loaded = kernel_start()
+    per_case, arc_name, cases = lumped_solve_cost(kit, corner_name, cells[0], index)
     figures = dict(cells=len(cells), written=plan[corner_name], session_s=session, sessions_s=stats["sessions_s"],
                    branch_tables=stats["branch_tables"], segments=stats["segments"],
-                   nominal_index_s=refine_time, liberty_corner_s=tables_time)
+                   nominal_index_s=refine_time, liberty_corner_s=tables_time, kernel_compile_s=compiled,
+                   kernel_load_s=loaded, lumped_case_s=per_case)
     sessions = ", ".join(f"{group} {seconds:.1f} s" for group, seconds in stats["sessions_s"].items())
     log(f"benchmark {kit.name} {corner_name}, one core, {len(cells)} cells: "
         f"characterisation {session:.1f} s uncached ({sessions}), {stats['segments']} segments, "
         f"{stats['branch_tables']} distinct branch tables measured, nominal index {refine_time:.1f} s, "
         f"Liberty tables of the corner {tables_time:.1f} s")
+    log(f"solver kernel in a fresh process: {compiled:.1f} s to compile into an empty cache, {loaded:.2f} s "
+        f"to load from it; Liberty tables with the kernel's load {tables_time + loaded:.1f} s")
+    log(f"lumped-load solve: {per_case * 1e3:.3f} ms per case ({cells[0]} {arc_name}, {cases} cases of its "
+        f"index, both edges, one batch)")
     left = left_out_text(excluded[corner_name])
     log(f"wrote {', '.join(plan[corner_name])} into the {corner_name} Liberty" if plan[corner_name]
         else f"wrote no {corner_name} Liberty, every cell is left out")

@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from . import build, kits, netlist, ngspice
+from . import build, kernel, kits, netlist, ngspice
 from .csm import FORCED_TOLERANCES, NOT_SETTLED, TRANSIENT_OP, CellModel, _Deck, sensitising_states
 from .netlist import POSITIVE, SUPPLIES, instance_nets
 from .solver import ArcModel, SolverError, settle, stage_cone
@@ -495,6 +495,7 @@ def run_check(kit_names=None, corner_names=None, pending_path=None, jobs=None):
                           else f"no corner to check in {', '.join(kit_names)}")
 
     jobs = jobs or len(os.sched_getaffinity(0))
+    kernel.warm()
     with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
         results = [future.result() for future in [pool.submit(check_corner, *item) for item in work]]
     points = [point for found, _ in results for point in found]

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import netlist
+from . import kernel, netlist
 from .netlist import POSITIVE
 
 MAX_STEPS = 20000
@@ -44,6 +44,15 @@ class Ramp:
 
     def breakpoints(self):
         return [self.start, self.start + self.duration]
+
+    def pieces(self):
+        """Corner times and voltages per case, (cases, 2) each, held before and after."""
+        return np.stack([self.start, self.start + self.duration], 1), np.stack([self.v0, self.v1], 1)
+
+    @property
+    def restart(self):
+        """Per case, fifty times the step taken after a corner."""
+        return self.duration
 
     @property
     def end(self):
@@ -100,17 +109,15 @@ class ArcModel:
                     nodes = [self.nodes.index(branch[role]) for role in tables.roles]
                     inner = self.nodes.index(branch["inner"]) if branch["inner"] in self.nodes else None
                     self.branches.append((tables, nodes, inner, _scatter(tables, nodes)))
-        # branches that share a table are read in one evaluation
-        self.groups = {}
-        for number, (tables, _, _, _) in enumerate(self.branches):
-            self.groups.setdefault(id(tables), (tables, []))[1].append(number)
 
         size = len(self.nodes)
         self.wire = np.zeros((size, size))
         self.wire_vdd = np.zeros(size)
-        # a current source per node, as a function of time and the node voltages, which the
+        # a current per node over time, (times, values of shape (times, nodes)), which the
         # error budget uses to substitute measured currents for the tables' own
         self.added_current = None
+        self._model = model
+        self._packed = None
 
         for first, second, farad in model.wiring:
             for near, far in ((first, second), (second, first)):
@@ -146,45 +153,38 @@ class ArcModel:
         x = voltages[:, nodes]
         return x if tables.network == "pull_down" else self.vdd - x
 
+    @property
+    def packed(self):
+        if self._packed is None:
+            self._packed = kernel.Packed(self, self._model)
+        return self._packed
+
+    def _added(self):
+        if self.added_current is None:
+            return np.zeros(0), np.zeros((0, self.size))
+        time, values = self.added_current
+        time = _writable(time, np.shape(time))
+        values = _writable(values, np.shape(values))
+        if values.shape != (len(time), self.size) or len(time) == 0 or np.any(np.diff(time) < 0):
+            raise SolverError(f"an added current needs rising times and one column per node, not "
+                              f"{len(time)} times and values of shape {values.shape}")
+        return time, values
+
     def evaluate(self, voltages, load, want_jacobian=True, time=None):
         """Channel currents into each node, their jacobian, the capacitance matrix with wiring and
         load, the supply row of the capacitances and the channel current out of the supply."""
+        voltages = _writable(voltages, np.shape(voltages))
         batch = voltages.shape[0]
-        size = self.size
-        current = np.zeros((batch, size))
-        jacobian = np.zeros((batch, size, size)) if want_jacobian else None
-        cap = np.broadcast_to(self.wire, (batch, size, size)).copy()
-        cap[:, self.output, self.output] += load
-        supply = np.broadcast_to(self.wire_vdd, (batch, size)).copy()
-        pull_up = np.zeros(batch)
-        for tables, members in self.groups.values():
-            frames = [self._frame(tables, voltages, self.branches[number][1]) for number in members]
-            values, grads = tables.combined.evaluate(np.concatenate(frames), 1 if want_jacobian else False)
-            for part, number in enumerate(members):
-                _, nodes, inner, (rows, columns, quantities, supply_columns, supply_quantities) = \
-                    self.branches[number]
-                value = values[part * batch:(part + 1) * batch]
-                flow = tables.sign * value[:, 0]
-                outer = nodes[1]
-                current[:, outer] -= flow
-                if inner is not None:
-                    current[:, inner] += flow
-                elif tables.network == "pull_up":
-                    pull_up += value[:, 0]
-                if want_jacobian:
-                    # the frame's sign and the flow's sign cancel
-                    grad = grads[part * batch:(part + 1) * batch, :, 0]
-                    jacobian[:, outer, nodes] -= grad
-                    if inner is not None:
-                        jacobian[:, inner, nodes] += grad
-                cap[:, rows, columns] += value[:, quantities]
-                if supply_columns:
-                    supply[:, supply_columns] += value[:, supply_quantities]
-        if self.added_current is not None:
-            if time is None:
+        added = self._added()
+        if time is None:
+            if added[0].size:
                 raise SolverError("an added current needs the time of each case")
-            current += self.added_current(np.broadcast_to(time, (batch,)), voltages)
-        return Evaluation(current, jacobian, cap, supply, pull_up)
+            time = np.zeros(batch)
+        packed = self.packed
+        current, jacobian, cap, supply, pull_up = kernel.evaluate_cases(
+            *packed.arrays(), packed.quantities, voltages, _writable(load, (batch,)), bool(want_jacobian),
+            _writable(time, (batch,)), *added)
+        return Evaluation(current, jacobian if want_jacobian else None, cap, supply, pull_up)
 
 
 def stage_cone(stages, related, output):
@@ -307,146 +307,51 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
 
     `initial` holds the state voltages at t = 0, `final_level` the output's final rail, one
     for every case or one per case. A case ends once the input has settled and its output
-    lies within `settle_level` of `final_level`, or, with `until`, at that time.
+    lies within `settle_level` of `final_level`, or, with `until`, at that time. Each case
+    takes its own steps, so its waveform never depends on the other cases of the batch.
     """
-    vdd = arc.vdd
-    load = np.asarray(load, float)
+    load = _writable(load, np.shape(load))
     batch = load.shape[0]
-    size = arc.size
+    tolerance = tolerance or 2e-4 * arc.vdd
+    times, values = waveform.pieces()
+    initial = _writable(initial, (batch, arc.size - arc.driven))
+    final_level = _writable(final_level, (batch,))
+    until = np.full(batch, np.nan) if until is None else _writable(until, (batch,))
+    packed = arc.packed
+    offsets, time, voltage, supply, charge, leakage, status = kernel.simulate_cases(
+        *packed.arrays(), packed.quantities, arc.driven, _writable(arc.levels, np.shape(arc.levels)),
+        _writable(times, times.shape), _writable(values, values.shape),
+        _writable(waveform.restart, (batch,)), load, initial, float(settle_level), final_level,
+        float(tolerance), int(max_steps), until, *arc._added(), NEWTON_ITERATIONS, NEWTON_TOLERANCE)
+
+    failed = np.flatnonzero(status != kernel.OK)
+    if failed.size:
+        def named(case):
+            reason = (f"did not settle within {max_steps} steps" if status[case] == kernel.STEPS_EXHAUSTED
+                      else "met a singular capacitance or newton matrix")
+            return (f"case {case} (load {load[case] * 1e15:.4g} fF, input {values[case][0]:.4g} to "
+                    f"{values[case][-1]:.4g} V from {times[case][0] * 1e12:.4g} to {times[case][-1] * 1e12:.4g} "
+                    f"ps) {reason}")
+        raise SolverError("; ".join(named(case) for case in failed))
+    parts = [slice(offsets[case], offsets[case + 1]) for case in range(batch)]
+    return Waveforms([time[part] for part in parts], [voltage[part] for part in parts],
+                     [supply[part] for part in parts], [charge[part] for part in parts], leakage)
+
+
+def _writable(values, shape):
+    """A fresh C-ordered float copy, so that the kernel always sees one array type (a
+    broadcast view is read-only, and numba compiles it as another type)."""
+    return np.array(np.broadcast_to(np.asarray(values, float), shape), float, order="C")
+
+
+def rates(arc, point, input_slope):
+    """Time derivative of every node voltage, the related input moving at `input_slope`."""
     driven = arc.driven
-    tolerance = tolerance or 2e-4 * vdd
-    breaks = np.stack(waveform.breakpoints(), axis=1)
-
-    t = np.zeros(batch)
-    voltage = np.zeros((batch, size))
-    voltage[:, 0] = waveform.value(t)
-    voltage[:, 1:driven] = arc.levels
-    voltage[:, driven:] = initial
-    point = arc.evaluate(voltage, load, want_jacobian=False, time=t)
-    rate = _rates(point.cap, point.current, waveform.slope(t), driven)
-    step = np.clip(waveform.duration / 50, 1e-14, 1e-12)
-    previous_rate = rate.copy()
-    previous_step = step.copy()
-    fresh = np.ones(batch, bool)
-    active = np.ones(batch, bool)
-
-    times = [[0.0] for _ in range(batch)]
-    volts = [[voltage[i].copy()] for i in range(batch)]
-    leakage = point.pull_up.copy()
-    supply_total = np.zeros(batch)
-    input_total = np.zeros(batch)
-    supplies = [[0.0] for _ in range(batch)]
-    inputs = [[0.0] for _ in range(batch)]
-
-    for _ in range(max_steps):
-        if not np.any(active):
-            break
-        index = np.flatnonzero(active)
-        t0 = t[index]
-        v0 = voltage[index]
-        r0 = rate[index]
-        h = step[index]
-        # land exactly on the input's breakpoints
-        upcoming = np.where(breaks[index] > t0[:, None] + 1e-18, breaks[index], np.inf).min(axis=1)
-        if until is not None:
-            upcoming = np.minimum(upcoming, np.where(until[index] > t0 + 1e-18, until[index], np.inf))
-        h = np.where(t0 + h > upcoming, upcoming - t0, h)
-        t1 = t0 + h
-        u1 = waveform.value(t1, index)
-        du = u1 - v0[:, 0]
-        start = point.take(index)
-        case_load = load[index]
-
-        # second-order predictor, which also serves the truncation error
-        predicted = np.where(fresh[index][:, None],
-                             v0 + h[:, None] * r0,
-                             v0 + h[:, None] * r0 + 0.5 * h[:, None] ** 2
-                             * (r0 - previous_rate[index]) / previous_step[index][:, None])
-        v1 = predicted.copy()
-        v1[:, 0] = u1
-        converged = np.zeros(len(index), bool)
-        # each case leaves the iteration once it has converged, with its last evaluation, so
-        # that its steps never depend on the other cases of the batch
-        pending = np.arange(len(index))
-        end = None
-        for _ in range(NEWTON_ITERATIONS):
-            part = arc.evaluate(v1[pending], case_load[pending], time=t1[pending])
-            if end is None:
-                end = part
-            else:
-                end.put(pending, part)
-            first = start.take(pending)
-            # charge by the mean of the capacitances at both ends of the step
-            cap = 0.5 * (first.cap + part.cap)
-            states = cap[:, driven:, driven:]
-            residual = (np.einsum("bij,bj->bi", states, v1[pending, driven:] - v0[pending, driven:])
-                        + cap[:, driven:, 0] * du[pending, None]
-                        - 0.5 * h[pending, None] * (first.current[:, driven:] + part.current[:, driven:]))
-            matrix = states - 0.5 * h[pending, None, None] * part.jacobian[:, driven:, driven:]
-            delta = np.linalg.solve(matrix, -residual[..., None])[..., 0]
-            delta = np.clip(delta, -0.2 * vdd, 0.2 * vdd)
-            v1[pending, driven:] += delta
-            settled = np.max(np.abs(delta), axis=1) < NEWTON_TOLERANCE
-            converged[pending[settled]] = True
-            pending = pending[~settled]
-            if pending.size == 0:
-                break
-
-        # the last evaluation lies within the newton tolerance of v1 and stands for it
-        slope1 = waveform.slope(t1, index)
-        r1 = _rates(end.cap, end.current, slope1, driven)
-
-        # local truncation error against the predictor
-        factor = np.where(fresh[index], 0.5, 1.0 / 6.0)
-        error = factor * np.max(np.abs(v1[:, driven:] - predicted[:, driven:]), axis=1)
-        accept = converged & (error <= tolerance)
-        grow = np.clip(0.9 * (tolerance / np.maximum(error, 1e-30)) ** (1 / 3), 0.25, 2.0)
-        grow = np.where(converged, grow, 0.25)
-
-        taken = index[accept]
-        previous_rate[taken] = rate[taken]
-        previous_step[taken] = h[accept]
-        t[taken] = t1[accept]
-        voltage[taken] = v1[accept]
-        rate[taken] = r1[accept]
-        at_break = np.isclose(t1, upcoming, rtol=0, atol=1e-18)
-        fresh[taken] = at_break[accept]
-        step[index] = np.maximum(h * grow, 1e-16)
-        if np.any(at_break & accept):
-            # keep the step that was cut short by the breakpoint
-            step[index[at_break & accept]] = np.maximum(step[index[at_break & accept]],
-                                                        waveform.duration[index[at_break & accept]] / 50)
-        if np.any(accept):
-            # charges by the step's own rule, so that the sums hold across ramp corners
-            change = v1[accept] - v0[accept]
-            first, last = start.take(accept), end.take(accept)
-            supply_total[taken] += (np.einsum("bj,bj->b", 0.5 * (first.supply + last.supply), change)
-                                    + 0.5 * h[accept] * (first.pull_up + last.pull_up))
-            input_total[taken] += np.einsum("bj,bj->b", 0.5 * (first.cap[:, 0, :] + last.cap[:, 0, :]), change)
-            point.put(taken, last)
-            for position, case in enumerate(taken):
-                times[case].append(t1[accept][position])
-                volts[case].append(v1[accept][position].copy())
-                supplies[case].append(supply_total[case])
-                inputs[case].append(input_total[case])
-        if until is None:
-            done = (t >= waveform.end) & (np.abs(voltage[:, arc.output] - final_level) <= settle_level)
-        else:
-            done = t >= until
-        active &= ~done
-    else:
-        raise SolverError(f"{int(active.sum())} cases did not settle within {max_steps} steps")
-
-    return Waveforms([np.array(x) for x in times], [np.array(x) for x in volts],
-                     [np.array(x) for x in supplies], [np.array(x) for x in inputs], leakage)
-
-
-def _rates(cap, current, input_slope, driven):
-    rhs = current[:, driven:] - cap[:, driven:, 0] * input_slope[:, None]
-    rates = np.zeros_like(current)
-    rates[:, 0] = input_slope
-    rates[:, driven:] = np.linalg.solve(cap[:, driven:, driven:], rhs[..., None])[..., 0]
-    return rates
+    rhs = point.current[:, driven:] - point.cap[:, driven:, 0] * input_slope[:, None]
+    found = np.zeros_like(point.current)
+    found[:, 0] = input_slope
+    found[:, driven:] = np.linalg.solve(point.cap[:, driven:, driven:], rhs[..., None])[..., 0]
+    return found
 
 
 def crossing(time, values, level, rising, last=False):

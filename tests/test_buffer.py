@@ -1,4 +1,6 @@
+import copy
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -37,30 +39,49 @@ def bound():
     return arc_bound("sky130hd")
 
 
+def own_tables(network, change):
+    """Give every branch of a network its own copy of its combined table, with the coefficient
+    columns of its quantities passed through `change(number, nodes, coefficients)`."""
+    for number, (tables, nodes, inner, scatter) in enumerate(network.branches):
+        table = copy.copy(tables.combined)
+        table.coefficients = change(number, scatter, table.coefficients.copy())
+        network.branches[number] = (SimpleNamespace(combined=table, network=tables.network), nodes, inner, scatter)
+    network._packed = None
+
+
 class ConstantCapacitance(solver.ArcModel):
     """The same current tables with every capacitance held at its value in the edge's
     starting state, as a constant-capacitance model measured at rest would hold them."""
 
     def __init__(self, model, related, output, side, rising):
         super().__init__(model, related, output, side)
-        tabled = solver.ArcModel(model, related, output, side)
         start = 0.0 if rising else self.vdd
-        states = solver.initial_state(tabled, start, tabled.guess(0 if rising else 1))
-        self.fixed = tabled.evaluate(tabled.start(start, states), np.zeros(1), want_jacobian=False).cap[0]
+        states = solver.initial_state(self, start, self.guess(0 if rising else 1))
+        voltage = self.start(start, states)[0]
 
-    def evaluate(self, voltages, load, want_jacobian=True, time=None):
-        point = super().evaluate(voltages, load, want_jacobian, time)
-        point.cap[:] = self.fixed
-        point.cap[:, -1, -1] += load
-        return point
+        # a spline whose coefficients are all equal is that constant everywhere
+        def constant(number, _, coefficients):
+            tables, nodes = self.branches[number][0], self.branches[number][1]
+            frame = voltage[nodes] if tables.network == "pull_down" else self.vdd - voltage[nodes]
+            value, _ = tables.combined.evaluate(frame[None], gradient=False)
+            coefficients[:, 1:] = value[0, 1:]
+            return coefficients
+
+        own_tables(self, constant)
 
 
 class DoubledInternal(solver.ArcModel):
-    def evaluate(self, voltages, load, want_jacobian=True, time=None):
-        point = super().evaluate(voltages, load, want_jacobian, time)
+    def __init__(self, model, related, output, side):
+        super().__init__(model, related, output, side)
         index = self.nodes.index(INTERNAL)
-        point.cap[:, index, index] *= 2.0
-        return point
+        self.wire[index, index] *= 2.0
+
+        def doubled(_, scatter, coefficients):
+            rows, columns, quantities = scatter[:3]
+            coefficients[:, quantities[(rows == index) & (columns == index)]] *= 2.0
+            return coefficients
+
+        own_tables(self, doubled)
 
 
 @pytest.fixture(scope="module")
