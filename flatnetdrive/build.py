@@ -465,7 +465,8 @@ def benchmark(kit_name, corner_name, log=print):
     refine_time = time.perf_counter() - start
     _, tables_time, _ = _liberty_corner(kit.name, corner_name, cells, index, write=plan[corner_name])
     compiled, loaded = kernel_start()
-    per_case, arc_name, cases = lumped_solve_cost(kit, corner_name, cells[0], index)
+    lumped = {cell: lumped_solve_cost(kit, corner_name, cell, index) for cell in cells}
+    per_case = sum(cost * cases for cost, _, cases in lumped.values()) / sum(cases for _, _, cases in lumped.values())
     figures = dict(cells=len(cells), written=plan[corner_name], session_s=session, sessions_s=stats["sessions_s"],
                    branch_tables=stats["branch_tables"], segments=stats["segments"],
                    nominal_index_s=refine_time, liberty_corner_s=tables_time, kernel_compile_s=compiled,
@@ -477,8 +478,10 @@ def benchmark(kit_name, corner_name, log=print):
         f"Liberty tables of the corner {tables_time:.1f} s")
     log(f"solver kernel in a fresh process: {compiled:.1f} s to compile into an empty cache, {loaded:.2f} s "
         f"to load from it; Liberty tables with the kernel's load {tables_time + loaded:.1f} s")
-    log(f"lumped-load solve: {per_case * 1e3:.3f} ms per case ({cells[0]} {arc_name}, {cases} cases of its "
-        f"index, both edges, one batch)")
+    costs = ", ".join(f"{cell} {arc_name} {cost * 1e3:.2f} ms over {cases}"
+                      for cell, (cost, arc_name, cases) in lumped.items())
+    log(f"lumped-load solve per case, each cell's first combinational arc over its index with both edges in "
+        f"one batch: {costs}; {per_case * 1e3:.2f} ms over them all")
     left = left_out_text(excluded[corner_name])
     log(f"wrote {', '.join(plan[corner_name])} into the {corner_name} Liberty" if plan[corner_name]
         else f"wrote no {corner_name} Liberty, every cell is left out")

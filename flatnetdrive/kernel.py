@@ -4,6 +4,7 @@ import numpy as np
 from numba import njit
 
 OK = 0
+ONE, TWO, THREE, FOUR, FIVE, SIX, SEVEN = (np.uint64(k) for k in range(1, 8))
 STEPS_EXHAUSTED = 1
 SINGULAR = 2
 
@@ -119,7 +120,7 @@ class Packed:
 
 
 @leaf
-def table_point(coefficients, offset, dim, quantities, low, high, step, count, stride, x, value, grad,
+def table_point(coefficients, offset, dim, quantities, low, high, step, count, stride, t, x, value, grad,
                 graded, work, width):
     """Value of every quantity and the gradient of the first `graded` at one point of a uniform
     cubic B-spline table, continued linearly past its axes (then every quantity is graded).
@@ -135,33 +136,33 @@ def table_point(coefficients, offset, dim, quantities, low, high, step, count, s
         if k >= dim:
             work[k, 0] = 1.0
             continue
-        inside = min(max(x[k], low[k]), high[k])
+        inside = min(max(x[k], low[t, k]), high[t, k])
         work[k, 8] = x[k] - inside
         if work[k, 8] != 0.0:
             beyond = True
-        position = (inside - low[k]) / step[k]
-        cell = min(int(position), count[k] - 2)
-        t = position - cell
-        t2 = t * t
-        t3 = t2 * t
-        work[k, 0] = (1.0 - 3.0 * t + 3.0 * t2 - t3) / 6.0
+        position = (inside - low[t, k]) / step[t, k]
+        cell = min(int(position), count[t, k] - 2)
+        share = position - cell
+        t2 = share * share
+        t3 = t2 * share
+        work[k, 0] = (1.0 - 3.0 * share + 3.0 * t2 - t3) / 6.0
         work[k, 1] = (4.0 - 6.0 * t2 + 3.0 * t3) / 6.0
-        work[k, 2] = (1.0 + 3.0 * t + 3.0 * t2 - 3.0 * t3) / 6.0
+        work[k, 2] = (1.0 + 3.0 * share + 3.0 * t2 - 3.0 * t3) / 6.0
         work[k, 3] = t3 / 6.0
-        work[k, 4] = (-3.0 + 6.0 * t - 3.0 * t2) / 6.0 / step[k]
-        work[k, 5] = (-12.0 * t + 9.0 * t2) / 6.0 / step[k]
-        work[k, 6] = (3.0 + 6.0 * t - 9.0 * t2) / 6.0 / step[k]
-        work[k, 7] = 3.0 * t2 / 6.0 / step[k]
-        base += cell * stride[k]
+        work[k, 4] = (-3.0 + 6.0 * share - 3.0 * t2) / 6.0 / step[t, k]
+        work[k, 5] = (-12.0 * share + 9.0 * t2) / 6.0 / step[t, k]
+        work[k, 6] = (3.0 + 6.0 * share - 9.0 * t2) / 6.0 / step[t, k]
+        work[k, 7] = 3.0 * t2 / 6.0 / step[t, k]
+        base += cell * stride[t, k]
     if dim >= 1:
         spans = (4, 1, 1)
-        strides = (stride[0], 0, 0)
+        strides = (stride[t, 0], 0, 0)
     if dim >= 2:
         spans = (4, 4, 1)
-        strides = (stride[0], stride[1], 0)
+        strides = (stride[t, 0], stride[t, 1], 0)
     if dim >= 3:
         spans = (4, 4, 4)
-        strides = (stride[0], stride[1], stride[2])
+        strides = (stride[t, 0], stride[t, 1], stride[t, 2])
     if beyond:
         graded = quantities
 
@@ -197,7 +198,7 @@ def table_point(coefficients, offset, dim, quantities, low, high, step, count, s
                     value[q] += grad[k, q] * work[k, 8]
 
 
-@leaf
+@njit(cache=True, _nrt=False, fastmath={"contract"})
 def table_inside(coefficients, offset, dim, width, low, high, step, count, stride, t, x, value, grad, work):
     """Every quantity and the gradient of the first at a point inside a table's axes, eight
     quantities at a time from rows padded to a multiple of eight; False, with nothing written,
@@ -249,16 +250,17 @@ def table_inside(coefficients, offset, dim, width, low, high, step, count, strid
             for j in range(spans1):
                 pair = work[0, i] * work[1, j]
                 for m in range(spans2):
-                    row = offset + (base + i * stride0 + j * stride1 + m * stride2) * width + chunk
+                    # an unsigned index skips the wraparound test of a negative one
+                    row = np.uint64(offset + (base + i * stride0 + j * stride1 + m * stride2) * width + chunk)
                     weight = pair * work[2, m]
                     sum0 += weight * coefficients[row]
-                    sum1 += weight * coefficients[row + 1]
-                    sum2 += weight * coefficients[row + 2]
-                    sum3 += weight * coefficients[row + 3]
-                    sum4 += weight * coefficients[row + 4]
-                    sum5 += weight * coefficients[row + 5]
-                    sum6 += weight * coefficients[row + 6]
-                    sum7 += weight * coefficients[row + 7]
+                    sum1 += weight * coefficients[row + ONE]
+                    sum2 += weight * coefficients[row + TWO]
+                    sum3 += weight * coefficients[row + THREE]
+                    sum4 += weight * coefficients[row + FOUR]
+                    sum5 += weight * coefficients[row + FIVE]
+                    sum6 += weight * coefficients[row + SIX]
+                    sum7 += weight * coefficients[row + SEVEN]
                     if chunk == 0:
                         first = coefficients[row]
                         slope0 += work[0, 4 + i] * work[1, j] * work[2, m] * first
@@ -297,8 +299,8 @@ def table_points(coefficients, dim, quantities, low, high, step, count, stride, 
         graded = 1
         if not table_inside(coefficients, 0, dim, width, low, high, step, count, stride, 0, points[p], value,
                             grad, work):
-            table_point(coefficients, 0, dim, quantities, low[0], high[0], step[0], count[0], stride[0],
-                        points[p], value, grad, 1, work, width)
+            table_point(coefficients, 0, dim, quantities, low, high, step, count, stride, 0, points[p], value,
+                        grad, 1, work, width)
             graded = quantities
         for q in range(quantities):
             values[p, q] = value[q]
@@ -368,9 +370,8 @@ def evaluate_point(table_dim, table_quantities, table_low, table_high, table_ste
             x[k] = vdd - voltage[node] if flip else voltage[node]
         if not table_inside(coefficients, table_offset[t], dim, width, table_low, table_high, table_step,
                             table_count, table_stride, t, x, value, grad, work):
-            table_point(coefficients, table_offset[t], dim, table_quantities[t], table_low[t], table_high[t],
-                        table_step[t], table_count[t], table_stride[t], x, value, grad, 1 if want_jacobian else 0,
-                        work, width)
+            table_point(coefficients, table_offset[t], dim, table_quantities[t], table_low, table_high, table_step,
+                        table_count, table_stride, t, x, value, grad, 1 if want_jacobian else 0, work, width)
         flow = -value[0] if flip else value[0]
         outer = branch_nodes[b, 1]
         inner = branch_inner[b]
@@ -497,7 +498,8 @@ def simulate_cases(table_dim, table_quantities, table_low, table_high, table_ste
                    newton_iterations, newton_tolerance):
     """Trapezoidal integration with Newton iteration and truncation-error step control, case by
     case. Returns the point offsets per case, the accepted points (time, voltages, supply and
-    input charge), the leakage at the start and a status per case."""
+    input charge), the leakage at the start, and per case a status and the counts of attempted
+    steps and table evaluations."""
     batch = loads.shape[0]
     size = wire.shape[0]
     states = size - driven
@@ -509,6 +511,8 @@ def simulate_cases(table_dim, table_quantities, table_low, table_high, table_ste
     offsets = np.zeros(batch + 1, np.int64)
     leakage = np.zeros(batch)
     status = np.zeros(batch, np.int64)
+    attempts = np.zeros(batch, np.int64)
+    evaluations = np.zeros(batch, np.int64)
 
     value = np.zeros(quantity_count)
     grad = np.zeros((3, quantity_count))
@@ -578,6 +582,7 @@ def simulate_cases(table_dim, table_quantities, table_low, table_high, table_ste
 
         finished = False
         for _ in range(max_steps):
+            attempts[case] += 1
             h = step
             upcoming = np.inf
             for k in range(times.shape[0]):
@@ -605,6 +610,7 @@ def simulate_cases(table_dim, table_quantities, table_low, table_high, table_ste
             singular = False
             pull_up1 = 0.0
             for _ in range(newton_iterations):
+                evaluations[case] += 1
                 pull_up1 = evaluate_point(
                     table_dim, table_quantities, table_low, table_high, table_step, table_count, table_stride,
                     table_offset, coefficients, branch_table, branch_pull_up, branch_nodes, branch_inner,
@@ -699,7 +705,8 @@ def simulate_cases(table_dim, table_quantities, table_low, table_high, table_ste
             status[case] = STEPS_EXHAUSTED
         offsets[case + 1] = count
 
-    return offsets, out_time[:count], out_voltage[:count], out_supply[:count], out_input[:count], leakage, status
+    return (offsets, out_time[:count], out_voltage[:count], out_supply[:count], out_input[:count], leakage, status,
+            attempts, evaluations)
 
 
 @njit(cache=True)

@@ -299,6 +299,8 @@ class Waveforms:
     supply_charge: list   # per case, charge drawn from the supply up to each point
     input_charge: list    # per case, charge into the driven input up to each point
     leakage: np.ndarray   # per case, static supply current at the start
+    attempts: np.ndarray = None      # per case, steps attempted, rejected ones included
+    evaluations: np.ndarray = None   # per case, evaluations of every branch table
 
 
 def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=None, max_steps=MAX_STEPS,
@@ -318,7 +320,7 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
     final_level = _writable(final_level, (batch,))
     until = np.full(batch, np.nan) if until is None else _writable(until, (batch,))
     packed = arc.packed
-    offsets, time, voltage, supply, charge, leakage, status = kernel.simulate_cases(
+    offsets, time, voltage, supply, charge, leakage, status, attempts, evaluations = kernel.simulate_cases(
         *packed.arrays(), packed.quantities, arc.driven, _writable(arc.levels, np.shape(arc.levels)),
         _writable(times, times.shape), _writable(values, values.shape),
         _writable(waveform.restart, (batch,)), load, initial, float(settle_level), final_level,
@@ -335,7 +337,8 @@ def simulate(arc, waveform, load, initial, settle_level, final_level, tolerance=
         raise SolverError("; ".join(named(case) for case in failed))
     parts = [slice(offsets[case], offsets[case + 1]) for case in range(batch)]
     return Waveforms([time[part] for part in parts], [voltage[part] for part in parts],
-                     [supply[part] for part in parts], [charge[part] for part in parts], leakage)
+                     [supply[part] for part in parts], [charge[part] for part in parts], leakage, attempts,
+                     evaluations)
 
 
 def _writable(values, shape):
