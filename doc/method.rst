@@ -268,10 +268,10 @@ failed Newton iteration    step cut to 0.25 times and taken again
 first step                 the ramp's duration / 50, at most 1 ps and at least 10 fs
 breakpoints                start and end of the ramp, landed on exactly
 end of a case              ramp ended and output within 0.5% of vdd from its final rail
-step-count limit           20,000 step attempts per batch, after which the solve fails
+step-count limit           20,000 step attempts per case, after which the solve fails and names the case
 ========================== ==========================================================================
 
-The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call over numpy arrays for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time, step and Newton iterations, so a case gives the same result alone and in any batch (``tests/test_solver_batch.py``). While the whole batch iterated until its last case converged, a case's steps followed its companions', and one point solved alone and in a table differed by up to 0.25% (0.18 ps on sky130_fd_sc_hd__buf_8) or 0.63 ps (sky130_fd_sc_hd__nand2_1 at tt_025C_1v40), which is the solver's own step error.
+The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time, step and Newton iterations, so a case gives the same result alone and in any batch (``tests/test_solver_batch.py``). While the whole batch iterated until its last case converged, a case's steps followed its companions', and one point solved alone and in a table differed by up to 0.25% (0.18 ps on sky130_fd_sc_hd__buf_8) or 0.63 ps (sky130_fd_sc_hd__nand2_1 at tt_025C_1v40), which is the solver's own step error.
 
 Every state starts an edge at its voltage in the ngspice operating point of the cell state that the edge starts from, which the cell-state run records at the gmin of the timing runs (see "Node voltages"). A stack node that both of its branches leave off floats, and its voltage is set by leakage that the current tables cannot resolve. a21oi_2's pull-up node a_27_297 with A1 = A2 = 1 and B1 = 0 sits at 0.598 V at tt_n40C_1v40, because the B1 device passes a low level only down to its threshold. Solved from the tables, the node stopped at 0.120 V, and the A1 and A2 rises were 9.8% and 6.6% slow (see "Error budget at the bottom of the supply range").
 
@@ -280,6 +280,17 @@ The operating-point check solves the states from the tables instead, with the ou
 The supply charge and the input charge are summed over the accepted steps by the step's own rule: the mean of the capacitances at both ends for the charges, and the trapezoidal rule for the pull-up channel current, so that the sums hold across the corners of the input ramp.
 
 For a Liberty edge the input ramps from rail to rail, starting at 5 ps, over the slew times ``slew_derate_from_library`` divided by the share of the swing between the slew thresholds.
+
+Compiled kernel
+---------------
+
+The integration, the Newton step, the step control and the table evaluation run in one numba function per batch (``flatnetdrive/kernel.py``), which takes the cases one after another. The arc's branch tables, node layout, wiring and load are packed into flat arrays once per arc, and the coefficients of every branch table of a cell once per cell model. The input is a piecewise-linear waveform per case, of which a ramp is the two-corner case. The Python side keeps the arc's construction, the start states, the pseudo-transient DC solve and the measurement of delay and slew on the returned waveforms. A case that reaches the step-count limit, or meets a singular matrix, is named with its load and input in the error, and no other case of the batch is reported with it.
+
+A table point inside the axes is summed eight quantities at a time from coefficient rows padded to a multiple of eight (the 7 and 13 quantities of two- and three-axis branches become 8 and 16), with fused multiply-adds, and only the current gets its gradient. A point past an axis takes the general path, where every quantity is graded and continued linearly. The functions that allocate nothing are compiled without numba's reference counting: its atomic increments on every array argument took most of a table evaluation. Both paths are tested against the spline's own definition (scipy's ``NdBSpline`` from the table's knots and coefficients) on two- and three-axis tables whose corners all differ, at random points inside, in the last interval of every axis, past each edge and past every corner, to 1e-12 of the table's largest value (``tests/test_kernel.py``).
+
+The compiled solver reproduces the numpy solver that it replaced to within 6.4e-12 of every delay, transition, energy and input charge over 18 arcs (sg13g2_inv_4 and sg13g2_mux2_1 at typ_1p20V_25C, a21oi_2 and buf_8 at tt_025C_1v80 and ebufn_4 at tt_n40C_1v40, twelve slews and loads on both edges, and the disable arcs), solved by both from the same models.
+
+The kernel is compiled once and cached beside its source (``__pycache__``). The build compiles it in its first process before the workers fork, so they start with it, and the output-capacitance check does the same. ``flatnetdrive benchmark`` measures the start in a fresh process, once into an empty cache and once from it.
 
 
 Error budget at the bottom of the supply range

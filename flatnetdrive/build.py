@@ -448,6 +448,8 @@ def benchmark(kit_name, corner_name, log=print):
     plan, excluded = corner_plan(kit, pending, cells, [corner_name])
     paths, truths = _prepare(kit, cells)
 
+    # the kernel's start is timed apart, in a fresh process, so no step below pays it
+    kernel.warm()
     stats = {}
     start = time.perf_counter()
     models = csm.characterise(kit, corner, paths, truths, cache=False, stats=stats)
