@@ -13,7 +13,9 @@ from .netlist import (POSITIVE, SUPPLIES, NetlistError, find_stages, instance_ne
 from .solver import ArcModel, output_current
 from .tables import Table
 
-GRID_DIVISIONS = 40          # current-table step, vdd / 40
+# the solver's grid, vdd / 40 or the kit's current step where that is finer; the charges are
+# sampled onto it, so a coarser current sweep leaves them as they are
+GRID_DIVISIONS = 40
 CURRENT_SPAN = (-0.2, 1.2)
 CHARGE_HELD = 7              # held values per channel axis of the charge ramps
 CHARGE_SPAN = (-0.1, 1.1)
@@ -63,8 +65,20 @@ def grid(vdd, divisions, span):
     return np.linspace(span[0] * vdd, span[1] * vdd, count)
 
 
-def current_axis(vdd):
-    return grid(vdd, GRID_DIVISIONS, CURRENT_SPAN)
+def current_axis(vdd, divisions=GRID_DIVISIONS):
+    return grid(vdd, divisions, CURRENT_SPAN)
+
+
+def axis_divisions(count):
+    """Divisions of the supply of a current axis that holds `count` points."""
+    divisions = (count - 1) / (CURRENT_SPAN[1] - CURRENT_SPAN[0])
+    if count < 4 or abs(divisions - round(divisions)) > 1e-9:
+        raise ValueError(f"a current axis of {count} points is no whole division of the supply")
+    return int(round(divisions))
+
+
+def solver_divisions(divisions):
+    return max(divisions, GRID_DIVISIONS)
 
 
 def charge_axis(vdd):
@@ -103,7 +117,12 @@ class BranchTables:
     def __post_init__(self):
         self.roles = tuple(self.roles)
         self.rows = self.roles + ("rail",)
-        axis = current_axis(self.vdd)
+        self.current = np.asarray(self.current, float)
+        if len(set(self.current.shape)) != 1 or self.current.ndim != len(self.roles):
+            raise ValueError(f"{self.key}: current table of shape {self.current.shape} is not one axis "
+                             f"per role of {self.roles}")
+        self.divisions = axis_divisions(self.current.shape[0])
+        axis = current_axis(self.vdd, self.divisions)
         self.current_table = Table([axis] * len(self.roles), self.current)
         self.charge_tables = {}
         missing = [role for role in self.roles if role not in self.charges]
@@ -129,14 +148,19 @@ class BranchTables:
             else:
                 self.charge_tables[role] = Table(axes, values)
 
-        # current and every capacitance on the current grid, so that the solver reads a
+        # current and every capacitance on the solver's grid, so that the solver reads a
         # branch with one evaluation: quantity 0 is the current, 1 + column * rows + row a charge
-        grid_axes = [axis] * len(self.roles)
-        combined = [self.current[..., None]]
+        divisions = solver_divisions(self.divisions)
+        solver_axis = current_axis(self.vdd, divisions)
+        grid_axes = [solver_axis] * len(self.roles)
+        if divisions == self.divisions:
+            combined = [self.current[..., None]]
+        else:
+            combined = [self.current_table.on_grid(grid_axes)]
         # past the ramps' span the capacitances hold their edge values; carried on linearly,
         # a21oi_2's C(Y, Y) turned negative at 1.23 vdd, where a 10 ps B1 edge into 0.5 fF
         # drives Y, and the solver stalled
-        held = [np.clip(axis, CHARGE_SPAN[0] * self.vdd, CHARGE_SPAN[1] * self.vdd)] * len(self.roles)
+        held = [np.clip(solver_axis, CHARGE_SPAN[0] * self.vdd, CHARGE_SPAN[1] * self.vdd)] * len(self.roles)
         for role in self.roles:
             combined.append(self.charge_tables[role].on_grid(held))
         self.combined = Table(grid_axes, np.concatenate(combined, axis=-1))
@@ -636,7 +660,7 @@ class SummaryDeck(_Deck):
 
     def __init__(self, kit, corner):
         super().__init__(kit, corner)
-        self.axis = current_axis(self.vdd)
+        self.axis = current_axis(self.vdd, kit.current_divisions)
 
     def add_summary(self, number, stage, pin, side, feeders=()):
         tag = f"s{number}"
@@ -667,7 +691,7 @@ class SummaryDeck(_Deck):
         models, osdi = self.kit.model_files()
         header = ngspice.deck_header(f"flatnetdrive stage summary {self.kit.name} {self.corner.name}",
                                      list(models) + list(osdi))
-        step = self.vdd / GRID_DIVISIONS
+        step = self.vdd / self.kit.current_divisions
         sweep = f"{self.axis[0]:.9g} {self.axis[-1]:.9g} {step:.9g}"
         options = (f".options reltol={self.kit.reltol} abstol=1e-12 vntol=1e-9 method=gear itl1=500 itl2=200 "
                    f"gmin={SUMMARY_GMIN:g}")
@@ -697,6 +721,7 @@ class BranchDeck:
         self.kind = kind
         self.held = held
         self.vdd = corner.vdd
+        self.axis = current_axis(self.vdd, kit.current_divisions)
         self.lines = []
         self.vectors = []
         self.copies = {}          # branch key -> list of (tag, drives)
@@ -730,10 +755,9 @@ class BranchDeck:
                               f"{finger.model} {finger.params}")
 
     def add_currents(self, number, branch):
-        axis = current_axis(self.vdd)
         copies = []
         if branch.floating:
-            for k, held in enumerate(axis):
+            for k, held in enumerate(self.axis):
                 tag = f"b{number}c{k}"
                 self.lines.append(f"V{tag}G {tag}_gh 0 {self._level(branch, held):.9g}")
                 drives = {"gate": f"{tag}_gh", "outer": self._drive(branch, "sweepa"),
@@ -793,9 +817,8 @@ class BranchDeck:
         if self.kind == "currents":
             sources += ["VSWEEPA sweepa 0 0", "VSWEEPB sweepb 0 0",
                         "ESWEEPAM sweepam 0 vhi sweepa 1", "ESWEEPBM sweepbm 0 vhi sweepb 1"]
-            axis = current_axis(self.vdd)
-            step = self.vdd / GRID_DIVISIONS
-            sweep = f"{axis[0]:.9g} {axis[-1]:.9g} {step:.9g}"
+            step = self.vdd / self.kit.current_divisions
+            sweep = f"{self.axis[0]:.9g} {self.axis[-1]:.9g} {step:.9g}"
             control = [f"dc VSWEEPA {sweep} VSWEEPB {sweep}", _raw_write("currents")]
         elif self.kind == "crossings":
             control = [f"ac lin 1 {CROSSING_FREQUENCY:g} {CROSSING_FREQUENCY:g}", _raw_write("crossings")]
@@ -837,7 +860,7 @@ class BranchDeck:
 
 def _current_tables(deck, tables):
     data = tables["currents.raw"]
-    axis = current_axis(deck.vdd)
+    axis = deck.axis
     count = len(axis)
     inner = data["v(sweepa)"]
     outer = data["v(sweepb)"]

@@ -44,6 +44,7 @@ class Kit:
     slew_top_ns: dict = field(default_factory=dict)
     section_includes: bool = False
     gmin: float = None
+    current_divisions: int = 40
 
     def options(self, **settings):
         """The `.options` line of a deck, with the project's gmin."""
@@ -222,7 +223,9 @@ _KITS = {
         slew_range_ns=(0.01, 2.6), load_min_pf=0.0005, max_transition_ns=1.3,
         shipped_pattern="{library}_{corner}.lib",
         verilog_files=("{library}.v", "sg13g2_udp.v"),
-        process_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}),
+        process_sections={"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
+        # current sweep step, vdd / 40
+        current_divisions=40),
     "sky130hd": dict(
         name="sky130hd", pdk="sky130A", library="sky130_fd_sc_hd",
         lib_name="flatnetdrive_sky130hd", nominal="tt_025C_1v80",
@@ -230,6 +233,8 @@ _KITS = {
         shipped_pattern="{library}__{corner}.lib",
         verilog_files=("primitives.v", "{library}.v"),
         process_sections={"tt": "tt", "ss": "ss", "ff": "ff"},
+        # current sweep step, vdd / 40
+        current_divisions=40,
         # the stack nodes of a dc sweep stall at 1e-6 and fall back to gmin and source stepping
         reltol="1e-5",
         # the kit's own ngspice settings; without hsa every device instance takes tens of
