@@ -5,6 +5,7 @@ from . import budget as budgets
 from . import build as builder
 from . import kits, netlist, ngspice, solver
 from . import outcap as outcaps
+from . import stepstudy
 
 
 def main(argv=None):
@@ -42,6 +43,13 @@ def main(argv=None):
     outcap.add_argument("--pending", default=str(kits.ROOT / "signoff" / "pending"),
                         help="pending list whose left-out cells are measured without failing the check")
 
+    study = commands.add_parser("step-study", help="moves of the Liberty entries, output-capacitance points and "
+                                                   "bench figures between the builds of two current steps")
+    study.add_argument("coarse", help="build folder of the coarser step")
+    study.add_argument("fine", help="build folder of the step half as large")
+    study.add_argument("--kit", required=True, choices=kits.KIT_NAMES)
+    study.add_argument("--corner", required=True, action="append")
+
     pending = commands.add_parser("pending", help="print signoff/pending and refuse accuracy-gate and "
                                                    "output-capacitance miss rows")
     pending.add_argument("--file", default=str(kits.ROOT / "signoff" / "pending"))
@@ -51,6 +59,12 @@ def main(argv=None):
         return _pending(args.file)
     if args.command == "budget":
         return _budget(args.points)
+    if args.command == "step-study":
+        try:
+            return stepstudy.run(args.coarse, args.fine, args.kit, args.corner)
+        except (stepstudy.StudyError, kits.KitError) as error:
+            print(f"flatnetdrive: {error}", file=sys.stderr)
+            return 2
     if args.command == "outcap":
         return _outcap(args.kit, args.corner, args.pending, args.jobs)
     if args.command == "benchmark":
