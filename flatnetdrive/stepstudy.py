@@ -48,7 +48,7 @@ class Comparison:
 
     @property
     def passed(self):
-        return all(move.tenths <= 1.0 for move in self.moves)
+        return bool(self.moves) and all(move.tenths <= 1.0 for move in self.moves)
 
 
 def arc_limits(kit_name, root=kits.ROOT):
@@ -382,15 +382,22 @@ def study_table(comparison, labels=("coarse", "fine")):
         lines.append(f"  {count} index points of {len(comparison.unmatched)} tables are in one build only "
                      f"and not compared")
     worst = comparison.worst()
+    if worst is None:
+        raise StudyError(f"{comparison.kit} {comparison.corner}: nothing was compared")
     verdict = "within" if comparison.passed else "past"
     lines.append(f"  largest move {worst.tenths:.3f} ({worst.kind}, {worst.entry}): {verdict} a tenth of its bound")
     return "\n".join(lines)
 
 
+def _label(root):
+    path = Path(root).resolve()
+    return path.parent.name if path.name == "build" else path.name
+
+
 def run(coarse_root, fine_root, kit_name, corners, log=print):
     """Print the study of each corner; 0 when every move is within a tenth of its bound, 1 when
     one is past it."""
-    labels = tuple(Path(root).resolve().parent.name or str(root) for root in (coarse_root, fine_root))
+    labels = tuple(_label(root) for root in (coarse_root, fine_root))
     comparisons = [compare(coarse_root, fine_root, kit_name, corner) for corner in corners]
     for comparison in comparisons:
         log(study_table(comparison, labels))

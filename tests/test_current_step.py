@@ -83,7 +83,8 @@ def spice_runs(monkeypatch):
     return decks
 
 
-def test_changed_step_reruns_the_current_sweeps(kit, corner, inverter_netlist, spice_runs):
+def test_changed_step_reruns_the_current_sweeps(kit, corner, inverter_netlist, build_folder, spice_runs):
+    # an empty cache of its own, so that no earlier run at either step is found
     paths = {CELL: inverter_netlist}
     characterise_cells(kit, corner, paths)
     spice_runs.clear()
