@@ -138,6 +138,38 @@ Current tables
 
 The current tables come from one nested DC sweep of two shared sources, ``VSWEEPA`` (inner loop) and ``VSWEEPB`` (outer loop), each over the 57-point axis. A rail branch has its outer node on ``VSWEEPA`` and its gate on ``VSWEEPB``, so one copy gives its whole 2-D table. A floating branch has its outer node on ``VSWEEPA`` and its inner node on ``VSWEEPB``, and one copy for each of the 57 gate values, held by a source of its own, gives its 3-D table. The table is the current of the ammeter at the outer node, with the sign of the branch's coordinates, and the solver gives the inner node the same current. The junction leakage of a floating branch to its bulk (picoamperes, against microamperes in the channel) is therefore not carried by the model, while the cell-state runs measure the leakage of the whole cell. The sweep must return the full 57 x 57 grid, or the build stops.
 
+The step of the current axis is set per kit by ``current_divisions`` in ``flatnetdrive/kits.py`` (the supply divided by that number), and the stage summary sweep takes the same step. Both kits run at 1/40 of the supply (57 points from -0.2 to 1.2 times the supply). The solver reads each branch from one table that holds the current and every charge, on a grid of 1/40 of the supply or of the current step where that is finer. A coarser current table would be sampled onto that grid from its own spline, so a coarser sweep leaves the charges as they are.
+
+Current step
+------------
+
+The step should be the coarsest at which halving it moves no Liberty entry, bench figure or output-capacitance point by more than a tenth of its bound. ``flatnetdrive step-study COARSE FINE --kit K --corner C`` compares the build folders of two steps and prints the largest move of every table kind, output-capacitance class and bench figure in tenths of its bound, with the entry. A delay or transition entry, and a held disable figure, is bounded by 5% of the finer build's value or 2 ps, whichever is larger, and an output-capacitance point by its class bound. Entries are matched by cell, arc, table and index point, and index points that refinement placed in one build only are counted and left out. A missing file, a table present in one build only or a value that is not a finite number stops the study.
+
+Each kit was built at its nominal corner and its coldest low-supply corner with every cell written, at current steps of 1/20, 1/40 and 1/80 of the supply, and at 1/40 with the solver's grid at 1/80 to separate the current step from the grid (branch ``current-step`` at 815b7fb, ``flatnetdrive build``, ``flatnetdrive outcap`` and ``benches/disable.py`` per build). The table gives the largest move of each pair in tenths of its bound.
+
+================ ============================ ============ ============ ============ ============
+corner           kind                         1/20 - 1/40  1/40 - 1/80  current only grid only
+================ ============================ ============ ============ ============ ============
+tt_025C_1v80     Liberty                      1.87         2.39         1.54         3.11
+tt_025C_1v80     output capacitance           2.30         3.74         1.13         3.81
+tt_025C_1v80     disable bench                0.06         0.13         0.02         0.15
+tt_n40C_1v40     Liberty, away from the jump  1.97         1.79         1.08         1.76
+tt_n40C_1v40     output capacitance           1.28         3.02         0.63         2.98
+tt_n40C_1v40     disable bench                0.56         0.09         0.01         0.09
+typ_1p20V_25C    Liberty                      1.23         0.84         0.53         0.84
+typ_1p20V_25C    output capacitance           0.06         0.06         0.06         0.06
+typ_0p96V_m40C   Liberty                      no model     1.04         0.80         1.06
+typ_0p96V_m40C   output capacitance           no model     0.08         0.08         0.08
+================ ============================ ============ ============ ============ ============
+
+"Current only" is the step halved from 1/40 to 1/80 with the grid at 1/80 in both builds, and "grid only" the grid halved with the current step at 1/40. At 1/20 sg13g2_mux2_1's DC state did not settle at typ_0p96V_m40C, so that corner has no model at that step. At tt_n40C_1v40 ebufn_4's disable cell_fall jumps from about 68.5 to 46.4 ps at an input slew near 18.2 ps, and the jump moves with the step, so entries beside it moved by 95 to 106 tenths in every pair; they are left out of that row and stand in signoff/pending.
+
+By the rule IHP's step is 1/40: halving it moves at most 0.80 tenths, and 1/20 moves 1.23. sky130 misses the rule at 1/40, by 1.54 tenths on the current alone, and 1/80 is the coarsest step not rejected, but no 1/160 build confirmed it. The sweeps of a sky130 corner took 101, 159 and 871 s at 1/20, 1/40 and 1/80 (IHP 64, 100 and 383 s; the build's log, two corners at a time on two cores), so 1/80 would add about an hour to a 2-core build. sky130 keeps 1/40, and the miss stands in signoff/pending. Halving the solver's grid moves entries by up to 3.81 tenths of their bounds (a21oi_2's output capacitance at tt_025C_1v80) and is the only move past a tenth at typ_0p96V_m40C. A grid of 1/80 makes a three-axis table eight times larger (about 195 MB), so the charges need a read on their own finer axes, and that miss also stands in signoff/pending.
+
+The output capacitance of nand2_1 and a21oi_2 at tt_n40C_1v40, which misses its bound there, is the same at every step (a21oi_2 with A1 = 1, A2 = 0, B1 = 1 at 0.7 V reads 5.0085, 5.0087 and 5.0086 fF at 1/20, 1/40 and 1/80 against 4.648 fF in ngspice), so the current step is not the cause of that miss.
+
+The five low-supply points of ``flatnetdrive budget`` lie within their bound at 1/40 and at 1/80 from the operating point (1/80: 34.1, 171.6, 240.7, 147.4 and 110.1 ps against ngspice's 33.9, 172.0, 239.8, 146.4 and 109.8 ps).
+
 
 Charge tables
 =============
@@ -290,7 +322,7 @@ A table point inside the axes is summed eight quantities at a time from coeffici
 
 The compiled solver reproduces the numpy solver that it replaced to within 6.4e-12 of every delay, transition, energy and input charge over 18 arcs (sg13g2_inv_4 and sg13g2_mux2_1 at typ_1p20V_25C, a21oi_2 and buf_8 at tt_025C_1v80 and ebufn_4 at tt_n40C_1v40, twelve slews and loads on both edges, and the disable arcs), solved by both from the same models.
 
-The kernel is compiled once and cached beside its source (``__pycache__``). The build compiles it in its first process before the workers fork, so they start with it, and the output-capacitance check does the same. ``flatnetdrive benchmark`` measures the start in a fresh process, once into an empty cache and once from it.
+The kernel is compiled once and cached under the user's cache folder (``$XDG_CACHE_HOME`` or ``~/.cache``, then ``flatnetdrive/numba/``) in a folder named by a hash of the kernel's source, so a copy of the project in another folder, as signoff makes for a fault build, loads it instead of compiling it again (a fault build compiled it in 46.5 s while the cache lay beside the source). Where that folder cannot be written, numba's own cache beside the source is used. The build compiles the kernel in its first process before the workers fork, so they start with it, and the output-capacitance check does the same. ``flatnetdrive benchmark`` measures the start in a fresh process, once into an empty cache and once from it.
 
 
 Error budget at the bottom of the supply range

@@ -410,7 +410,7 @@ def kernel_start():
             "print(time.perf_counter() - start)")
     figures = []
     with tempfile.TemporaryDirectory() as folder:
-        env = dict(os.environ, NUMBA_CACHE_DIR=folder)
+        env = dict(os.environ, XDG_CACHE_HOME=folder)
         for _ in range(2):
             done = subprocess.run([sys.executable, "-c", code], env=env, cwd=kits.ROOT, capture_output=True,
                                   text=True)
