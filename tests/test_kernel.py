@@ -1,4 +1,5 @@
 import itertools
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -145,3 +146,29 @@ def test_garbled_added_current_fails(inverter_network, added):
     network.added_current = added
     with pytest.raises(solver.SolverError, match="added current"):
         network.evaluate(np.zeros((1, network.size)), np.zeros(1), time=np.zeros(1))
+
+
+def test_kernel_cache_follows_the_source_content(tmp_path, monkeypatch):
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "cache"))
+    source = Path(kernel.__file__).read_bytes()
+    copy = tmp_path / "copy" / "kernel.py"
+    copy.parent.mkdir()
+    copy.write_bytes(source)
+    changed = tmp_path / "changed" / "kernel.py"
+    changed.parent.mkdir()
+    changed.write_bytes(source + b"\n")
+
+    original = kernel._ContentLocator(kernel.warm, kernel.__file__).get_cache_path()
+    assert kernel._ContentLocator(kernel.warm, str(copy)).get_cache_path() == original
+    assert kernel._ContentLocator(kernel.warm, str(changed)).get_cache_path() != original
+    assert original.startswith(str(tmp_path / "cache"))
+
+
+def test_kernel_cache_falls_back_where_it_cannot_write(tmp_path, monkeypatch):
+    blocked = tmp_path / "blocked"
+    blocked.write_text("a file, not a folder")
+    monkeypatch.setenv("XDG_CACHE_HOME", str(blocked))
+    assert kernel._ContentLocator.from_function(kernel.warm, kernel.__file__) is None
+    monkeypatch.setenv("XDG_CACHE_HOME", str(tmp_path / "cache"))
+    assert kernel._ContentLocator.from_function(kernel.warm, kernel.__file__) is not None
+    assert kernel._ContentLocator.from_function(kernel.warm, str(tmp_path / "other.py")) is None
