@@ -230,6 +230,12 @@ Findings
      - serious
      - Built. The check runs at every corner of both kits with the bounds of 251f448, and ``make test`` runs it before pytest, so CI fails on a miss of a written cell. ``flatnetdrive pending`` fails on a row of the project's own keys that carries such a miss. The charge ramps run at a fixed 5 ps step, the crossings of drain and source are measured by an AC analysis, the channel tables are read along the drain-source voltage, and the held gate values fall on both rails ("Charge tables"). a21oi_2 and nand2_1 still miss at tt_n40C_1v40, by 4.35 and 4.34 times the bound, and are left out there by their ``present`` rows with the figures.
      - ``flatnetdrive outcap`` at 185fc91 on the build at 912773c: every written cell passes at all 22 corners, the worst being a21oi_2 at tt_n40C_1v60 (0.91 of the bound). ``tests/test_charge_ramps.py`` holds a segment's tables alone, in the session and in the reversed session to 1e-3 of their largest value. ``tests/test_output_cap.py`` and ``tests/test_pending.py``.
+   * - R36
+     - The build took most of the CI budget before the wire half had started.
+     - At accb035 ``.ci/run`` took 45 min 28 s on 2 cores (build 30 min 0 s). In one sky130 corner on one core the current sweep and the charge ramps took about 60 s each, and the numpy solver's table evaluation 76 s of self time in 240,750 calls.
+     - serious
+     - Built in part. The solver's integration, Newton step, step control and table evaluation run in one numba kernel per batch ("Characterisation method", "Compiled kernel"), which writes the same Liberty files byte for byte at both nominal corners. The Liberty tables of a corner came down from 57.8 to 9.8 s (IHP) and from 56.0 to 9.0 s (sky130), and a lumped-load case from 7.65 and 8.06 ms to 0.85 and 0.79 ms on average. The kernel compiles in about 45 s once per cache and is kept by the content of its source, so fault copies load it. The sessions are unchanged, and the Liberty, solve, characterisation, build and CI rows that are still over stand in signoff/pending with these figures.
+     - ``flatnetdrive benchmark`` per kit before and after ("Run times"), ``tests/test_kernel.py`` (the compiled table against the spline's own definition, the step-count limit naming its case, the cache key) and the model tests against ngspice, which now solve through the kernel.
    * - R37
      - The pulled disable bench compared a held-current table with a pulled voltage, two different quantities, as the issue that built the bench asked for.
      - ebufn_4 1 to Z at tt_125C_1v40: 23.8 ps pulled against 55.5 ps in the table and 56.6 ps held in ngspice, so the stretch row ``disable_pull`` read 5.65 to 15.83 times the bound at every corner and stood in signoff/pending as a miss.
@@ -260,6 +266,12 @@ Findings
      - serious
      - Built. ngspice's readings at a third and at three times the check frequency must lie within a tenth of the class bound of the reading at it. Elsewhere the point is compared at the nearest flat frequency of a sweep from 100 kHz to 1 GHz, taken from three ``ac dec 40`` sweeps a factor of three apart, and the report names that frequency.
      - ``flatnetdrive outcap`` at 185fc91: 34 of the 1,320 points were compared off 10 MHz, from 0.25 MHz (a21oi_2 at tt_025C_1v40) to 84 MHz (sg13g2_nor2_2 at typ_0p96V_125C). ``tests/test_output_cap.py`` tests the rule just inside and past a tenth of the bound and the choice of the nearest flat frequency.
+   * - R42
+     - The restated budget rows had no permitted lever and did not add up.
+     - 22 corners at 75 s and 8 s is 15.2 min on 2 cores against a 14 min row, and the current step was held at 1/40 of the supply without a measured reason.
+     - serious
+     - Built as a measurement. The step is a setting per kit, and ``flatnetdrive step-study`` compares the builds of two steps entry by entry in tenths of each bound. The rule allows 1/40 for IHP and rejects it for sky130 (1.54 tenths on the current alone), while 1/80 costs about 870 s a sky130 corner against 160 s. Halving the solver's grid, onto which the charges are sampled, moves entries by up to 3.81 tenths. sky130 keeps 1/40, and both misses stand in signoff/pending with their figures.
+     - The study of "Characterisation method", "Current step" (branch ``current-step`` at 815b7fb), ``tests/test_step_study.py`` and ``tests/test_current_step.py``.
 
 Second review of the plan
 =========================

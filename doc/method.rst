@@ -795,6 +795,23 @@ Build report
 Run times
 =========
 
+The solver's compiled kernel was timed against the numpy solver it replaced by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C``, at commit 88c198c before and at commit 11463e0 after, each benchmark on a core of its own while other builds and a ``.ci/run`` used the remaining cores, so the session times read high and vary by up to 30% with the load. The sessions run the same decks before and after. The lumped-load case is each cell's first combinational arc solved over its committed index with both edges in one batch, after a first solve has loaded the kernel; the figures before come from the same solve at commit 88c198c.
+
+===================================== ============== ============== ============== ==============
+step                                  IHP before     IHP after      sky130 before  sky130 after
+===================================== ============== ============== ============== ==============
+sessions of the corner, uncached      89.9 s         102.4 s        125.1 s        162.7 s
+nominal index                         113.5 s        15.3 s         119.5 s        12.5 s
+Liberty tables of the corner          57.8 s         9.8 s          56.0 s         9.0 s
+kernel compiled in a fresh process                   42.9 s                        46.2 s
+kernel loaded in a fresh process                     1.50 s                        1.25 s
+lumped-load case, inverter            2.92 ms        0.32 ms        2.56 ms        0.31 ms
+lumped-load case, mean of the cells   7.65 ms        0.85 ms        8.06 ms        0.79 ms
+lumped-load case, slowest cell        25.74 ms       2.94 ms        19.00 ms       1.65 ms
+===================================== ============== ============== ============== ==============
+
+The slowest cells are sg13g2_mux2_1 (three stages, four floating branches on three-axis tables) and, before, ebufn_4 and, after, a21oi_2. The Liberty tables of a corner with the kernel's load take 11.3 s (IHP) and 10.2 s (sky130) against the architecture's 8 s, and a lumped-load case meets the 0.5 ms of the architecture on the inverters only. Both misses stand in signoff/pending. Of a solve, about three table evaluations are made per accepted step (2.8 for sg13g2_inv_4, 3.2 for sg13g2_mux2_1, 3.5 for a21oi_2), and about a quarter of the attempted steps are rejected. A three-axis table of 13 quantities takes about 0.85 us per point on this host, and the memory of such a table (26 MB on the 57-point grid) makes its points slower when the trajectory crosses many cells. The Liberty tables of the corner written by both solvers are the same file, byte for byte, at both nominal corners.
+
 ``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C``, each on a core of its own, for IHP at commit 875759b while other jobs ran on the remaining cores, and for sky130 at commit f57c4c0 on a quiet machine. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
 
 =================================== ============== ==============
