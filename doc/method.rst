@@ -6,7 +6,7 @@ flatnetdrive describes a standard cell by the currents and charges of its transi
 
 The method follows "The future is frozen: cryogenic CMOS for high-performance computing", section "Standard cells characterization". Every cell is characterised again at each supply and temperature instead of being derated from the nominal corner.
 
-The build covers cells whose arcs cross one stage or a chain of stages, each taking the previous stage's output and otherwise only cell inputs. Every cell is characterised at every corner. sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1 are written at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd, less a21oi_2 and nand2_1 at tt_n40C_1v40. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
+The build covers cells whose arcs cross one stage or a chain of stages, each taking the previous stage's output and otherwise only cell inputs. Every cell is characterised at every corner. sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1 are written at all eleven corners of ihp-sg13g2, and sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the nine typical corners of sky130hd, less a21oi_2, nand2_1 and ebufn_4 at tt_n40C_1v40. The corners are read from the kit's locked limits file under ``signoff/``. The IHP corners are listed below, and the sky130 corners are tt at 1.80, 1.60 and 1.40 V and -40, 25 and 125 C, with ss_100C_1v60 and ss_n40C_1v40.
 
 =================== ======= ====== ===========
 corner              process supply temperature
@@ -501,7 +501,7 @@ A disabled output is never read from its voltage, because it does not move on a 
 
 The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
 
-signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient at the project's gmin, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. The held delays are compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) gates the row ``disable``. The pulled delays are printed as figures of ngspice alone, because a held-current table is never compared with a pulled voltage. The pulled comparison of the model needs the solver under the same pull and load, which comes with the solver's linear load. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. At a corner that signoff/pending leaves out whole the bench prints the ngspice delays alone, and its message names the corner, the pending row and its reason. ``signoff run signoff/sky130hd.toml`` on the build of this change gave the figures below, in ps, with the held ratio to the bound.
+signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient at the project's gmin, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. The held delays are compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) gates the row ``disable``. At tt_n40C_1v40 ebufn_4 is left out, because its disable delay with A = 1 misses ngspice by about 25 ps at input slews between about 18.25 and 18.65 ps. There the current into the held Z comes back after a dip to a second maximum near 10% of its enabled value, about 69 ps after TE_B's threshold, and the last 10% crossing jumps by about 24 ps where that maximum sinks below 10%, at 18.24 ps in the model and between 18.6 and 18.7 ps in ngspice. The model's maximum lies about 0.08% of the enabled current below ngspice's (``tests/test_disable_jump.py``). The bench's row names the eight tt corners where ebufn_4 is written. The pulled delays are printed as figures of ngspice alone, because a held-current table is never compared with a pulled voltage. The pulled comparison of the model needs the solver under the same pull and load, which comes with the solver's linear load. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. At a corner that signoff/pending leaves out whole the bench prints the ngspice delays alone, and its message names the corner, the pending row and its reason. ``signoff run signoff/sky130hd.toml`` on the build of this change gave the figures below, in ps, with the held ratio to the bound.
 
 =============== ============ ============ ============ ============ ===== =========== ===========
 corner          model 0 to Z held 0 to Z  model 1 to Z held 1 to Z  held  pull 0 to Z pull 1 to Z
@@ -811,6 +811,8 @@ lumped-load case, slowest cell        25.74 ms       2.94 ms        19.00 ms    
 ===================================== ============== ============== ============== ==============
 
 The slowest cells are sg13g2_mux2_1 (three stages, four floating branches on three-axis tables) and, before, ebufn_4 and, after, a21oi_2. The Liberty tables of a corner with the kernel's load take 11.3 s (IHP) and 10.2 s (sky130) against the architecture's 8 s, and a lumped-load case meets the 0.5 ms of the architecture on the inverters only. Both misses stand in signoff/pending. Of a solve, about three table evaluations are made per accepted step (2.8 for sg13g2_inv_4, 3.2 for sg13g2_mux2_1, 3.5 for a21oi_2), and about a quarter of the attempted steps are rejected. A three-axis table of 13 quantities takes about 0.85 us per point on this host, and the memory of such a table (26 MB on the 57-point grid) makes its points slower when the trajectory crosses many cells. The Liberty tables of the corner written by both solvers are the same file, byte for byte, at both nominal corners.
+
+No change of the sessions was taken for the characterisation row. Single runs of the sky130 decks of tt_025C_1v80 (the build's own decks, each on a core of its own) show where its session goes. The charge deck took 78.7 s: reading and expanding its netlist of 1,221 device instances 8.5 s (subcircuit and parameter expansion alone 4.5 s), the DC line under the ramps 25 s (113 points at 6.6 Newton iterations each) and the ramp transient about 44 s. The current sweep took 72.2 s, the stage summary 14 s and the crossing run 5 s. A vntol of 1e-6 instead of 1e-9 left the current sweep at 71.0 s and the charge deck at 78.2 s, and a reltol of 1e-4 or an abstol of 1e-9 left the DC line at 746 and 708 iterations against 749, so the iterations are not set by those tolerances, and no tolerance was loosened.
 
 ``flatnetdrive benchmark`` runs in one process. The figures below were printed by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C``, each on a core of its own, for IHP at commit 875759b while other jobs ran on the remaining cores, and for sky130 at commit f57c4c0 on a quiet machine. The nominal index is timed as ``flatnetdrive index`` refines it, and the Liberty tables of a corner are timed from that index in one pass, as the build makes them.
 

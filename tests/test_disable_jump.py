@@ -4,8 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import arc_bound, characterise_cells, listed
-from flatnetdrive import arcs, kits
+from conftest import arc_bound, characterise_cells
+from flatnetdrive import arcs, build, kits
 
 EBUFN = "sky130_fd_sc_hd__ebufn_4"
 CORNER = "tt_n40C_1v40"
@@ -22,9 +22,18 @@ spec.loader.exec_module(disable)
 # delay drops by about 24 ps at the slew where that maximum sinks below 10%, near 18.65 ps in
 # ngspice and near 18.24 ps in the model, so the jump is the cell's own and only its slew is
 # missed. 18.2 ps lies below both, 18.3 ps between them and 18.8 ps above both.
+def left_out(slew, name):
+    """A slew at which the model misses: it must fail while signoff/pending leaves the cell out
+    of the corner's Liberty."""
+    row = build.leaving_row(build.read_pending(kits.ROOT / "signoff" / "pending"), "sky130hd", EBUFN, CORNER)
+    if row is None:
+        return pytest.param(slew, id=name)
+    return pytest.param(slew, id=name, marks=pytest.mark.xfail(strict=True, reason=f"{row[0]}: {row[1]}"))
+
+
 SLEWS = [
     pytest.param(18.2e-12, id="below"),
-    listed("disable-jump-sky130", 18.3e-12, name="between"),
+    left_out(18.3e-12, "between"),
     pytest.param(18.8e-12, id="above"),
 ]
 
