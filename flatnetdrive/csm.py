@@ -165,10 +165,6 @@ class BranchTables:
             combined.append(self.charge_tables[role].on_grid(held))
         self.combined = Table(grid_axes, np.concatenate(combined, axis=-1))
 
-    @property
-    def sign(self):
-        return 1.0 if self.network == "pull_down" else -1.0
-
     def arrays(self, prefix):
         out = {f"{prefix}current": self.current}
         for role, values in self.charges.items():

@@ -37,10 +37,13 @@ class _ContentLocator(caching._SourceFileBackedLocatorMixin, caching._CacheLocat
 
 (getattr(caching, "CacheImpl", None) or caching._CacheImpl)._locator_classes.insert(0, _ContentLocator)
 
+# status of a case
 OK = 0
-ONE, TWO, THREE, FOUR, FIVE, SIX, SEVEN = (np.uint64(k) for k in range(1, 8))
 STEPS_EXHAUSTED = 1
 SINGULAR = 2
+
+# unsigned offsets within a coefficient row
+ONE, TWO, THREE, FOUR, FIVE, SIX, SEVEN = (np.uint64(k) for k in range(1, 8))
 
 
 # functions that allocate nothing run without the runtime's reference counts, whose atomic
@@ -154,6 +157,21 @@ class Packed:
 
 
 @leaf
+def axis_weights(work, k, share, step):
+    """The four B-spline weights of axis k at `share` of its cell, then their slopes."""
+    t2 = share * share
+    t3 = t2 * share
+    work[k, 0] = (1.0 - 3.0 * share + 3.0 * t2 - t3) / 6.0
+    work[k, 1] = (4.0 - 6.0 * t2 + 3.0 * t3) / 6.0
+    work[k, 2] = (1.0 + 3.0 * share + 3.0 * t2 - 3.0 * t3) / 6.0
+    work[k, 3] = t3 / 6.0
+    work[k, 4] = (-3.0 + 6.0 * share - 3.0 * t2) / 6.0 / step
+    work[k, 5] = (-12.0 * share + 9.0 * t2) / 6.0 / step
+    work[k, 6] = (3.0 + 6.0 * share - 9.0 * t2) / 6.0 / step
+    work[k, 7] = 3.0 * t2 / 6.0 / step
+
+
+@leaf
 def table_point(coefficients, offset, dim, quantities, low, high, step, count, stride, t, x, value, grad,
                 graded, work, width):
     """Value of every quantity and the gradient of the first `graded` at one point of a uniform
@@ -176,17 +194,7 @@ def table_point(coefficients, offset, dim, quantities, low, high, step, count, s
             beyond = True
         position = (inside - low[t, k]) / step[t, k]
         cell = min(int(position), count[t, k] - 2)
-        share = position - cell
-        t2 = share * share
-        t3 = t2 * share
-        work[k, 0] = (1.0 - 3.0 * share + 3.0 * t2 - t3) / 6.0
-        work[k, 1] = (4.0 - 6.0 * t2 + 3.0 * t3) / 6.0
-        work[k, 2] = (1.0 + 3.0 * share + 3.0 * t2 - 3.0 * t3) / 6.0
-        work[k, 3] = t3 / 6.0
-        work[k, 4] = (-3.0 + 6.0 * share - 3.0 * t2) / 6.0 / step[t, k]
-        work[k, 5] = (-12.0 * share + 9.0 * t2) / 6.0 / step[t, k]
-        work[k, 6] = (3.0 + 6.0 * share - 9.0 * t2) / 6.0 / step[t, k]
-        work[k, 7] = 3.0 * t2 / 6.0 / step[t, k]
+        axis_weights(work, k, position - cell, step[t, k])
         base += cell * stride[t, k]
     if dim >= 1:
         spans = (4, 1, 1)
@@ -248,17 +256,7 @@ def table_inside(coefficients, offset, dim, width, low, high, step, count, strid
             return False
         position = (x[k] - low[t, k]) / step[t, k]
         cell = min(int(position), count[t, k] - 2)
-        share = position - cell
-        t2 = share * share
-        t3 = t2 * share
-        work[k, 0] = (1.0 - 3.0 * share + 3.0 * t2 - t3) / 6.0
-        work[k, 1] = (4.0 - 6.0 * t2 + 3.0 * t3) / 6.0
-        work[k, 2] = (1.0 + 3.0 * share + 3.0 * t2 - 3.0 * t3) / 6.0
-        work[k, 3] = t3 / 6.0
-        work[k, 4] = (-3.0 + 6.0 * share - 3.0 * t2) / 6.0 / step[t, k]
-        work[k, 5] = (-12.0 * share + 9.0 * t2) / 6.0 / step[t, k]
-        work[k, 6] = (3.0 + 6.0 * share - 9.0 * t2) / 6.0 / step[t, k]
-        work[k, 7] = 3.0 * t2 / 6.0 / step[t, k]
+        axis_weights(work, k, position - cell, step[t, k])
         base += cell * stride[t, k]
     spans0 = 4 if dim > 0 else 1
     spans1 = 4 if dim > 1 else 1

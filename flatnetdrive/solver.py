@@ -42,9 +42,6 @@ class Ramp:
         moving = (t >= start) & (t < start + duration)
         return np.where(moving, (v1 - v0) / duration, 0.0)
 
-    def breakpoints(self):
-        return [self.start, self.start + self.duration]
-
     def pieces(self):
         """Corner times and voltages per case, (cases, 2) each, held before and after."""
         return np.stack([self.start, self.start + self.duration], 1), np.stack([self.v0, self.v1], 1)
@@ -148,10 +145,6 @@ class ArcModel:
         voltage[0, 1:self.driven] = self.levels
         voltage[0, self.driven:] = states
         return voltage
-
-    def _frame(self, tables, voltages, nodes):
-        x = voltages[:, nodes]
-        return x if tables.network == "pull_down" else self.vdd - x
 
     @property
     def packed(self):
