@@ -43,9 +43,10 @@ The command line is
     flatnetdrive benchmark --kit K --corner X
     flatnetdrive budget [--points F]
     flatnetdrive outcap [--kit K] [--corner X] [--jobs N] [--pending F]
+    flatnetdrive step-study COARSE FINE --kit K --corner X [--corner X ...]
     flatnetdrive pending [--file F]
 
-`--kit`, `--cell`, `--corner` and `--write` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. Every requested cell is characterised at every requested corner, and each corner's Liberty holds the cells that `signoff/pending` does not leave out there. A corner whose cells are all left out gets no Liberty file. A cell named by `--write` is written into the Liberty of every built corner whatever `signoff/pending` says, which is how the fault builds of the signoff configurations write the cell that their patch touches. The build log and `build/reports/build_KIT.json` list the cells characterised and written at each corner, and the pending row of each cell left out. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises every cell of the kit at one corner without the run cache, refines the nominal index, tabulates every cell and writes the corner's Liberty with the cells that `signoff/pending` does not leave out, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. It then starts the solver's compiled kernel in a fresh process, once into an empty cache and once from that cache, and prints both times, and it solves each cell's first combinational arc over its index with both edges in one batch and prints the cost of a lumped-load case per cell and over them all. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every cell's model at every corner of each kit with an ngspice AC analysis of the extracted cell, one corner to a worker process, prints per corner the verdict of each cell class and the worst point of each cell, writes `build/reports/outcap.json`, and exits with 1 when a written cell misses its class bound or a point cannot be measured. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at a corner are measured and printed with their pending row, and their misses do not fail it. `make test` runs it after the build and before pytest. `flatnetdrive pending` is the command behind `make pending`. It exits with 1 when the list holds a row of an accuracy gate, or a row of the project's own keys that carries an output-capacitance miss (a key part that starts with `output-cap` or `outcap`, or a reason that cites `flatnetdrive outcap`), because a cell that misses that check is left out by its `KIT:liberty:CELL/CORNER/present` row instead.
+`--kit`, `--cell`, `--corner` and `--write` of `build` may be repeated. With no `--kit`, every kit with a file `signoff/KIT.toml` is built, and `--jobs` defaults to the number of cores the process may run on. Every requested cell is characterised at every requested corner, and each corner's Liberty holds the cells that `signoff/pending` does not leave out there. A corner whose cells are all left out gets no Liberty file. A cell named by `--write` is written into the Liberty of every built corner whatever `signoff/pending` says, which is how the fault builds of the signoff configurations write the cell that their patch touches. The build log and `build/reports/build_KIT.json` list the cells characterised and written at each corner, and the pending row of each cell left out. `flatnetdrive index` refines the Liberty index of every arc at the kit's nominal corner and writes `lib/KIT/index.json`, which is committed and from which `build` starts every corner's tables. It must be run again when a cell or an arc is added. `flatnetdrive benchmark` characterises every cell of the kit at one corner without the run cache, refines the nominal index, tabulates every cell and writes the corner's Liberty with the cells that `signoff/pending` does not leave out, all in one process, and prints the time of each of the three steps, the time of each session, and the numbers of segments and of distinct branch tables measured. It then starts the solver's compiled kernel in a fresh process, once into an empty cache and once from that cache, and prints both times, and it solves each cell's first combinational arc over its index with both edges in one batch and prints the cost of a lumped-load case per cell and over them all. Run under `taskset -c 0`, it gives the budget figures of one core. `flatnetdrive budget` splits the model's error at each point of `tests/cases/low_supply_points.toml` (or of `--points`) into start state, currents, charges and solver step, by substituting each in turn and solving the point again against one ngspice transient, and prints the table of "Characterisation method". `flatnetdrive outcap` compares the output capacitance of every cell's model at every corner of each kit with an ngspice AC analysis of the extracted cell, one corner to a worker process, prints per corner the verdict of each cell class and the worst point of each cell, writes `build/reports/outcap.json`, and exits with 1 when a written cell misses its class bound or a point cannot be measured. Cells that `signoff/pending` (or the file given by `--pending`) leaves out at a corner are measured and printed with their pending row, and their misses do not fail it. `make test` runs it after the build and before pytest. `flatnetdrive step-study` compares two build folders made with different current steps (each with its corner's Liberty, `reports/outcap.json` and, for sky130, the disable bench's printed figures in `reports/disable/CORNER.txt`), prints the largest move of every Liberty table kind, output-capacitance class and bench figure in tenths of its bound with the entry, and exits with 1 when a move is past a tenth and with 2 when an input is missing or garbled. `flatnetdrive pending` is the command behind `make pending`. It exits with 1 when the list holds a row of an accuracy gate, or a row of the project's own keys that carries an output-capacitance miss (a key part that starts with `output-cap` or `outcap`, or a reason that cites `flatnetdrive outcap`), because a cell that misses that check is left out by its `KIT:liberty:CELL/CORNER/present` row instead.
 
 ## Present state
 
@@ -55,7 +56,7 @@ All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 a
 
 | path | contents |
 |---|---|
-| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver` with its compiled `kernel`, `liberty`, `transient`, `budget`, `outcap`, `build`, `cli`) |
+| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver` with its compiled `kernel`, `liberty`, `transient`, `budget`, `outcap`, `stepstudy`, `build`, `cli`) |
 | `flatnetdrive/decks/` | ngspice deck templates for the free- and forced-output operating points of every cell state, the stage summary, the segment current sweeps and charge ramps of a session, the transistor-level edges of an arc, and the AC analysis of the output capacitance |
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
