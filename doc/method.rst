@@ -320,7 +320,7 @@ The integration, the Newton step, the step control and the table evaluation run 
 
 A table point inside the axes is summed eight quantities at a time from coefficient rows padded to a multiple of eight (the 7 and 13 quantities of two- and three-axis branches become 8 and 16), with fused multiply-adds, and only the current gets its gradient. A point past an axis takes the general path, where every quantity is graded and continued linearly. The functions that allocate nothing are compiled without numba's reference counting: its atomic increments on every array argument took most of a table evaluation. Both paths are tested against the spline's own definition (scipy's ``NdBSpline`` from the table's knots and coefficients) on two- and three-axis tables whose corners all differ, at random points inside, in the last interval of every axis, past each edge and past every corner, to 1e-12 of the table's largest value (``tests/test_kernel.py``).
 
-The compiled solver reproduces the numpy solver that it replaced to within 6.4e-12 of every delay, transition, energy and input charge over 18 arcs (sg13g2_inv_4 and sg13g2_mux2_1 at typ_1p20V_25C, a21oi_2 and buf_8 at tt_025C_1v80 and ebufn_4 at tt_n40C_1v40, twelve slews and loads on both edges, and the disable arcs), solved by both from the same models.
+The compiled solver reproduces the numpy solver that it replaced to within 6.4e-12 of every delay, transition, energy and input charge over 18 arcs (sg13g2_inv_4 and sg13g2_mux2_1 at typ_1p20V_25C, a21oi_2 and buf_8 at tt_025C_1v80 and ebufn_4 at tt_n40C_1v40, twelve slews and loads on both edges, and the disable arcs), solved by both from the models of the build at 912773c in one comparison script run against commit 88c198c and against commit ff6b968.
 
 The kernel is compiled once and cached under the user's cache folder (``$XDG_CACHE_HOME`` or ``~/.cache``, then ``flatnetdrive/numba/``) in a folder named by a hash of the kernel's source, so a copy of the project in another folder, as signoff makes for a fault build, loads it instead of compiling it again (a fault build compiled it in 46.5 s while the cache lay beside the source). Where that folder cannot be written, numba's own cache beside the source is used. The build compiles the kernel in its first process before the workers fork, so they start with it, and the output-capacitance check does the same. ``flatnetdrive benchmark`` measures the start in a fresh process, once into an empty cache and once from it.
 
@@ -795,7 +795,7 @@ Build report
 Run times
 =========
 
-The solver's compiled kernel was timed against the numpy solver it replaced by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C``, at commit 88c198c before and at commit 11463e0 after, each benchmark on a core of its own while other builds and a ``.ci/run`` used the remaining cores, so the session times read high and vary by up to 30% with the load. The sessions run the same decks before and after. The lumped-load case is each cell's first combinational arc solved over its committed index with both edges in one batch, after a first solve has loaded the kernel; the figures before come from the same solve at commit 88c198c.
+The solver's compiled kernel was timed against the numpy solver it replaced by ``taskset -c N flatnetdrive benchmark --kit KIT --corner C``, at commit 88c198c before and at commit 11463e0 after, each benchmark on a core of its own while other builds and a ``.ci/run`` used the remaining cores, so the session times read high and vary by up to 30% with the load. The sessions run the same decks before and after (the 16 sky130 decks of both benchmarks are the same files but for the worktree's path). The lumped-load case is each cell's first combinational arc solved over its committed index with both edges in one batch, after a first solve has loaded the kernel; the figures before come from the same solve at commit 88c198c.
 
 ===================================== ============== ============== ============== ==============
 step                                  IHP before     IHP after      sky130 before  sky130 after
