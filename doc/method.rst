@@ -900,6 +900,23 @@ pytest, 797 tests                   10 min 22 s
 
 The tests of that run still ran the output-capacitance check at every corner a second time. They now read the report that the command writes before them.
 
+With the compiled solver, at commit 11463e0 in the same job, the whole job took 45 min 20 s, against the architecture's 46 min, while single ngspice runs and benchmarks used other cores of the host for part of it.
+
+=================================== ============== ==================================================
+step                                time           detail
+=================================== ============== ==================================================
+Python environment, pending list    1 min 27 s     numba installed from PyPI
+build, 2 workers, empty run cache   27 min 9 s     IHP 673 s, sky130 953 s (sessions 153 to 184 s,
+                                                   Liberty 2.0 to 9.6 s a sky130 corner and 9.6 to
+                                                   10.1 s an IHP corner), the kernel compiled in 42.0 s
+``flatnetdrive outcap``             2 min 17 s     22 corners
+pytest, 853 tests                   6 min 51 s
+``signoff run`` IHP                 4 min 18 s     the fault build and its checks 141 s
+``signoff run`` sky130              3 min 18 s     the fault build and its checks 92 s
+=================================== ============== ==================================================
+
+The fault builds load the kernel from the cache that the build compiled, because the cache is named by the kernel's source and not by its folder.
+
 
 Results
 =======
