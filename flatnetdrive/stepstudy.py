@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits
+from . import kits, libreader
 from .outcap import BOUNDS
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -78,95 +78,23 @@ def finite(text, where):
 
 # liberty reading
 
-TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"\\]+', re.S)
-
-
-def tokens(text, path):
-    words = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise StudyError(f"{path}: cannot read Liberty at character {position}")
-        position = match.end()
-        word = match.group(0)
-        if not (word.isspace() or word.startswith("/*") or word == "\\\n"):
-            words.append(word[1:-1] if word.startswith('"') else word)
-    return words
-
-
-def parse_groups(text, path):
-    """Nested groups as (kind, args, attributes, children); complex attributes keep their args."""
-    words = tokens(text, path)
-    position = 0
-
-    def take(symbol):
-        nonlocal position
-        if position >= len(words) or words[position] != symbol:
-            seen = words[position] if position < len(words) else "the end"
-            raise StudyError(f"{path}: expected {symbol!r}, found {seen!r}")
-        position += 1
-
-    def body(group):
-        nonlocal position
-        while position < len(words) and words[position] != "}":
-            name = words[position]
-            position += 1
-            if position < len(words) and words[position] == ":":
-                position += 1
-                if position >= len(words) or words[position] in ";{}":
-                    raise StudyError(f"{path}: attribute {name} has no value")
-                group[2][name] = words[position]
-                position += 1
-                take(";")
-            elif position < len(words) and words[position] == "(":
-                position += 1
-                args = []
-                while position < len(words) and words[position] != ")":
-                    if words[position] != ",":
-                        args.append(words[position])
-                    position += 1
-                take(")")
-                if position < len(words) and words[position] == "{":
-                    position += 1
-                    child = (name, args, {}, [])
-                    body(child)
-                    take("}")
-                    group[3].append(child)
-                else:
-                    take(";")
-                    group[2].setdefault(name, []).append(args)
-            else:
-                raise StudyError(f"{path}: statement {name!r} is neither an attribute nor a group")
-
-    top = ("file", [], {}, [])
-    body(top)
-    if position != len(words):
-        raise StudyError(f"{path}: unbalanced '}}'")
-    libraries = [g for g in top[3] if g[0] == "library"]
-    if len(libraries) != 1:
-        raise StudyError(f"{path}: expected one library group, found {len(libraries)}")
-    return libraries[0]
-
-
 def numbers(args, where):
     return [finite(word.strip(), where) for arg in args for word in arg.split(",")]
 
 
 def table_entries(group, where):
     """Entries of one table by (slew, load); a scalar table has the one key (None, None)."""
-    attributes = group[2]
-    values = attributes.get("values")
+    values = group.complex.get("values")
     if not values or len(values) != 1:
         raise StudyError(f"{where} has no single values attribute")
-    if group[1] == ["scalar"]:
+    if group.args == ["scalar"]:
         found = numbers(values[0], where)
         if len(found) != 1:
             raise StudyError(f"{where} is scalar but holds {len(found)} values")
         return {(None, None): found[0]}
     axes = []
     for name in ("index_1", "index_2"):
-        lists = attributes.get(name)
+        lists = group.complex.get(name)
         if not lists or len(lists) != 1:
             raise StudyError(f"{where} has no single {name}")
         axis = numbers(lists[0], f"{where} {name}")
@@ -181,37 +109,37 @@ def table_entries(group, where):
 
 
 def arc_label(pin, timing):
-    attributes = timing[2]
-    related, kind = attributes.get("related_pin"), attributes.get("timing_type", "combinational")
+    related, kind = timing.simple.get("related_pin"), timing.simple.get("timing_type", "combinational")
     if not related:
         raise StudyError(f"pin {pin} has a timing group without related_pin")
-    when = attributes.get("when")
+    when = timing.simple.get("when")
     return f"{related}->{pin}" + (f" when {when}" if when else "") + f" {kind}"
 
 
 def liberty_tables(path):
     """Every timing table of a Liberty file by (cell, arc, table), in seconds."""
     path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"Liberty not found: {path}")
-    library = parse_groups(path.read_text(errors="replace"), path)
-    unit = re.fullmatch(r"1(ps|ns)", library[2].get("time_unit", ""))
+    try:
+        library = libreader.read_liberty(path)
+    except libreader.LibertyReadError as error:
+        raise StudyError(str(error)) from None
+    unit = re.fullmatch(r"1(ps|ns)", library.simple.get("time_unit", ""))
     if not unit:
-        raise StudyError(f"{path}: time_unit {library[2].get('time_unit')!r} is not 1ps or 1ns")
+        raise StudyError(f"{path}: time_unit {library.simple.get('time_unit')!r} is not 1ps or 1ns")
     scale = 1e-12 if unit.group(1) == "ps" else 1e-9
-    load_unit = library[2].get("capacitive_load_unit", [])
+    load_unit = library.complex.get("capacitive_load_unit", [])
     if len(load_unit) != 1 or len(load_unit[0]) != 2 or load_unit[0][1].lower() not in ("ff", "pf"):
         raise StudyError(f"{path}: capacitive_load_unit {load_unit} is missing or unknown")
     load_scale = finite(load_unit[0][0], f"{path}: capacitive_load_unit") * (
         1e-15 if load_unit[0][1].lower() == "ff" else 1e-12)
     found = {}
-    for cell in (g for g in library[3] if g[0] == "cell"):
-        name = cell[1][0] if cell[1] else None
-        for pin in (g for g in cell[3] if g[0] == "pin"):
-            for timing in (g for g in pin[3] if g[0] == "timing"):
-                arc = arc_label(pin[1][0], timing)
-                for table in (g for g in timing[3] if g[0] in TABLES):
-                    key = (name, arc, table[0])
+    for cell in library.find("cell"):
+        name = cell.args[0] if cell.args else None
+        for pin in cell.find("pin"):
+            for timing in pin.find("timing"):
+                arc = arc_label(pin.args[0], timing)
+                for table in (g for g in timing.groups if g.kind in TABLES):
+                    key = (name, arc, table.kind)
                     if key in found:
                         raise StudyError(f"{path}: {' '.join(key)} is written twice")
                     entries = table_entries(table, f"{path}: {' '.join(key)}")

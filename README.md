@@ -56,7 +56,7 @@ All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 a
 
 | path | contents |
 |---|---|
-| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver` with its compiled `kernel`, `liberty`, `transient`, `budget`, `outcap`, `stepstudy`, `build`, `cli`) |
+| `flatnetdrive/` | the package (`kits`, `netlist`, `tables`, `csm`, `ngspice`, `arcs`, `solver` with its compiled `kernel`, `liberty` with its reader `libreader`, `transient`, `budget`, `outcap`, `stepstudy`, `build`, `cli`) |
 | `flatnetdrive/decks/` | ngspice deck templates for the free- and forced-output operating points of every cell state, the stage summary, the segment current sweeps and charge ramps of a session, the transistor-level edges of an arc, and the AC analysis of the output capacitance |
 | `signoff/` | the signoff configurations and the locked limits of both kits, and `pending` |
 | `lib/` | the committed Liberty samples, written by `flatnetdrive build --kit KIT`, and each kit's `index.json`, written by `flatnetdrive index --kit KIT` |
