@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from flatnetdrive import libreader
+from flatnetdrive import libreader, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130hd"
@@ -45,19 +45,11 @@ def number(text, where):
 
 def read_figures(log, names):
     """The values that the deck printed as `name = number`, each exactly once or repeated equal."""
-    if not log.is_file():
-        raise BenchError(f"deck log not found: {log}")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match.group(1) in names:
-            value = number(match.group(2), f"{log}: {match.group(1)}")
-            if found.setdefault(match.group(1), value) != value:
-                raise BenchError(f"{log}: {match.group(1)} printed twice with different values")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{log} lacks {', '.join(missing)}; the deck failed or printed them otherwise")
-    return found
+    try:
+        return ngspice.printed_figures(log, names)
+    except ngspice.SpiceError as error:
+        raise BenchError(f"{error}; the deck failed or printed them otherwise" if " lacks " in str(error)
+                         else str(error)) from None
 
 
 # liberty reading

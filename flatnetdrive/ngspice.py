@@ -233,6 +233,30 @@ def parse_wrdata(path, deck=None, log=None):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
+def printed_figures(path, names):
+    """The values that a run printed as `name = number`, each once or repeated equal."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"printed figures not found: {path}")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"{path}: {match.group(1)}: {match.group(2)!r} is not a number") from None
+        if not np.isfinite(value):
+            raise SpiceError(f"{path}: {match.group(1)}: {match.group(2)!r} is not a finite number")
+        if found.setdefault(match.group(1), value) != value:
+            raise SpiceError(f"{path}: {match.group(1)} printed twice with different values")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
 def parse_raw(path, deck=None, log=None):
     """Columns of a binary raw file written by `write` with filetype=binary, complex for an
     ac analysis."""

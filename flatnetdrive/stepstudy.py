@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kits, libreader
+from . import kits, libreader, ngspice
 from .outcap import BOUNDS
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -242,21 +242,11 @@ def outcap_moves(coarse, fine):
 # bench figures
 
 def bench_figures(path, names):
-    """The `name = number` lines of a bench's printed output, each once."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"bench figures not found: {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise StudyError(f"{path}: {match.group(1)} printed twice")
-            found[match.group(1)] = finite(match.group(2), f"{path}: {match.group(1)}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise StudyError(f"{path} lacks {', '.join(missing)}")
-    return found
+    """The `name = number` lines of a bench's printed output."""
+    try:
+        return ngspice.printed_figures(path, names)
+    except ngspice.SpiceError as error:
+        raise StudyError(f"bench figures: {error}") from None
 
 
 def bench_moves(coarse_root, fine_root, kit, corner, limits):

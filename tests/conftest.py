@@ -20,6 +20,21 @@ def build_folder(tmp_path, monkeypatch):
     return folder
 
 
+@pytest.fixture
+def spice_runs(monkeypatch):
+    """The text of every deck that ngspice runs during a test."""
+    decks = []
+    original = ngspice.subprocess.run
+
+    def counting(command, *args, **kwargs):
+        if command[:2] == ["ngspice", "-b"]:
+            decks.append(open(command[2]).read())
+        return original(command, *args, **kwargs)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", counting)
+    return decks
+
+
 @pytest.fixture(scope="session")
 def kit():
     return kits.load_kit(KIT)

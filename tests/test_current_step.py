@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CELL, characterise_cells
-from flatnetdrive import csm, kits, ngspice
+from flatnetdrive import csm, kits
 
 VDD = 1.2
 
@@ -67,20 +67,6 @@ def test_current_table_with_unequal_axes_is_refused():
     current = np.zeros((29, 57))
     with pytest.raises(ValueError, match="one axis per role"):
         csm.BranchTables("b", "pull_down", ("gate", "outer"), VDD, current, ramp_charges())
-
-
-@pytest.fixture
-def spice_runs(monkeypatch):
-    decks = []
-    original = ngspice.subprocess.run
-
-    def counting(command, *args, **kwargs):
-        if command[:2] == ["ngspice", "-b"]:
-            decks.append(open(command[2]).read())
-        return original(command, *args, **kwargs)
-
-    monkeypatch.setattr(ngspice.subprocess, "run", counting)
-    return decks
 
 
 def test_changed_step_reruns_the_current_sweeps(kit, corner, inverter_netlist, build_folder, spice_runs):

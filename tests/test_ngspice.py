@@ -290,3 +290,22 @@ def test_run_refuses_a_deck_off_the_project_gmin(tmp_path, build_folder):
     with pytest.raises(SpiceError, match="sets no gmin"):
         ngspice.run("* no gmin\nV1 a 0 1\n.end\n", "kit", ["out.txt"], binary=str(binary))
     assert run_count(tmp_path) == 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1\nb = 2\nb = 3\n", "printed twice with different values"),
+    ("a = 1\nb = 2x\n", "is not a number"),
+    ("a = 1\nb = inf\n", "is not a finite number"),
+    ("a = 1\n", "lacks b"),
+])
+def test_printed_figures_refuse_garbled_output(tmp_path, text, message):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(ngspice.SpiceError, match=message):
+        ngspice.printed_figures(tmp_path / "run.log", ("a", "b"))
+
+
+def test_printed_figures_take_equal_repeats(tmp_path):
+    (tmp_path / "run.log").write_text("a = 1\nnoise\n b = 2 \nb = 2\n")
+    assert ngspice.printed_figures(tmp_path / "run.log", ("a", "b")) == {"a": 1.0, "b": 2.0}
+    with pytest.raises(ngspice.SpiceError, match="not found"):
+        ngspice.printed_figures(tmp_path / "absent.log", ("a",))

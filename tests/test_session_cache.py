@@ -1,5 +1,3 @@
-import subprocess
-
 import pytest
 
 from conftest import characterise_cells
@@ -16,20 +14,6 @@ def requests(monkeypatch):
         return original(text, *args, **kwargs)
 
     monkeypatch.setattr(ngspice, "run", recording)
-    return decks
-
-
-@pytest.fixture
-def runs(monkeypatch):
-    decks = []
-    original = subprocess.run
-
-    def counting(command, *args, **kwargs):
-        if command[:2] == ["ngspice", "-b"]:
-            decks.append(open(command[2]).read())
-        return original(command, *args, **kwargs)
-
-    monkeypatch.setattr(ngspice.subprocess, "run", counting)
     return decks
 
 
@@ -60,8 +44,8 @@ def test_changed_netlist_changes_only_its_own_session(kit, corner, stacked_netli
     assert len(segments) == 4 and all("l=0.26u" in deck for deck in segments)
 
 
-def test_unchanged_netlists_rerun_nothing(kit, corner, stacked_netlists, runs):
+def test_unchanged_netlists_rerun_nothing(kit, corner, stacked_netlists, spice_runs):
     characterise_cells(kit, corner, dict(stacked_netlists))
-    runs.clear()
+    spice_runs.clear()
     characterise_cells(kit, corner, dict(stacked_netlists))
-    assert runs == []
+    assert spice_runs == []
