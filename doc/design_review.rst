@@ -513,4 +513,7 @@ Bringing sky130_fd_sc_hd__ebufn_4 into the build raised the cases below.
      - Adding ebufn_4 to the sky130 session changed the order of the branches in the ramp deck, and with it the charge tables of the other four cells (M7). The nominal loads of the other sky130 arcs moved in their fifth digit, a21oi_2's B1 arc with A1 = A2 = 0 gained a load point, and one a21oi_2 output-capacitance point moved from 9.427 to 9.998 fF.
      - The index was written again by ``flatnetdrive index --kit sky130hd``. Since the charge ramps run at a fixed step (R35) a segment's tables no longer depend on the deck, and the row ``flatnetdrive:miss:charge-ramp-order`` is gone.
      - ``tests/test_index.py``, ``flatnetdrive outcap``.
-
+   * - T8
+     - OpenSTA adds Z's capacitance to the net that ebufn_4 drives, while its tables take only the load outside the cell, so a timed path through it into a light load fails the 10% bound.
+     - Listed as ``flatnetdrive:bench:timed-paths``.
+     - None yet.

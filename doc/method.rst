@@ -305,7 +305,7 @@ step-count limit           20,000 step attempts per case, after which the solve 
 
 The last Newton evaluation lies within 1 uV of the accepted state and serves as the start of the next step. After a breakpoint the step is at least the ramp's duration / 50 again. A solve is one call for a batch of cases, such as every slew and load of a Liberty table with both input edges, and each case keeps its own time, step and Newton iterations, so a case gives the same result alone and in any batch (``tests/test_solver_batch.py``). While the whole batch iterated until its last case converged, a case's steps followed its companions', and one point solved alone and in a table differed by up to 0.25% (0.18 ps on sky130_fd_sc_hd__buf_8) or 0.63 ps (sky130_fd_sc_hd__nand2_1 at tt_025C_1v40), which is the solver's own step error.
 
-Every state starts an edge at its voltage in the ngspice operating point of the cell state that the edge starts from, which the cell-state run records at the gmin of the timing runs (see "Node voltages"). A stack node that both of its branches leave off floats, and its voltage is set by leakage that the current tables cannot resolve. a21oi_2's pull-up node a_27_297 with A1 = A2 = 1 and B1 = 0 sits at 0.598 V at tt_n40C_1v40, because the B1 device passes a low level only down to its threshold. Solved from the tables, the node stopped at 0.120 V, and the A1 and A2 rises were 9.8% and 6.6% slow (see "Error budget at the bottom of the supply range").
+Every state starts an edge at its voltage in the ngspice operating point of the cell state that the edge starts from, which the cell-state run records at the gmin of the timing runs (see "Node voltages"). The enable edges of a three-state cell are the exception and start from a short pull of the disabled output (see "Three-state cell"). A stack node that both of its branches leave off floats, and its voltage is set by leakage that the current tables cannot resolve. a21oi_2's pull-up node a_27_297 with A1 = A2 = 1 and B1 = 0 sits at 0.598 V at tt_n40C_1v40, because the B1 device passes a low level only down to its threshold. Solved from the tables, the node stopped at 0.120 V, and the A1 and A2 rises were 9.8% and 6.6% slow (see "Error budget at the bottom of the supply range").
 
 The operating-point check solves the states from the tables instead, with the output forced. It uses the DC state of the arc's stages from a start with the nodes of each stage at that stage's output level, which alternates with the shortest count of stages from the stage to the output, starting from the output's level in the truth table. It is found by pseudo-transient continuation: Newton steps of (C/h - G) dV = I with h growing threefold from 1 ps to 1 s, until a step of at least 1 ms changes no node by more than 1 nV, or the current into every free node is below 0.1 pA, in at most 200 iterations. A stack node that both of its branches leave floating settles where their leakage currents balance. The tables cannot resolve those currents (a21oi_2's pull-down stack nodes with A1 and A2 low carry about 10 fA), and Newton swung such a node between 0.07 and 0.25 V for good, so the current floor ends the solve there. At 0.1 pA a node of 1 fF moves by less than 0.1 mV per microsecond.
 
@@ -495,11 +495,11 @@ group                        sense        edge       from
 ``three_state_disable``      positive     ``fall``   TE_B rising with A = 1 (1 to Z)
 ============================ ============ ========== ========================================
 
-An enable edge starts with Z at the rail opposite to the one it is driven to, as signoff's own runs do. The stack node behind Z's on devices keeps the history of how Z got there, because once Z has been pulled past the devices' threshold the node is stranded and only leakage moves it. Its start is therefore taken from a transient in the disabled-output run of the session: the cell drives Z to its level, TE_B disables it at 0.3 ns, a conductance of 0.4 mS pulls Z to the opposite rail from 0.6 to 2.1 ns, and every node is read at 2.2 ns. That is the kind of history signoff's enable runs have (a pull of a few kOhm for about 1.5 ns). At tt_n40C_1v40 with A = 1 it leaves a_320_309 at 0.89 V and Z at 15 mV, while the DC operating point with Z forced to 0 V puts a_320_309 near 0.45 V, and started from that operating point the model's enable rise at 23.3 ps into 0.5 fF was 115.4 ps against signoff's 106.1 ps in ngspice (+8.8%). Started from the transient it gives 104.8 ps. The enable tables are solved and refined like any other arc.
+An enable edge starts with Z at the rail opposite to the one it is driven to, as signoff's own runs do. The stack node behind Z's on devices keeps the history of how Z got there, because once Z has been pulled past the devices' threshold the node is stranded and only leakage moves it. Its start is therefore taken from a transient in the disabled-output run of the session: the cell drives Z to its level, TE_B disables it at 0.3 ns, a conductance of 0.4 mS pulls Z to the opposite rail from 0.6 to 2.1 ns, and every node is read at 2.2 ns. That is the kind of history signoff's enable runs have (a pull of a few kOhm for about 1.5 ns). At tt_n40C_1v40 with A = 1 it leaves a_320_309 at 0.89 V and Z at 15 mV, while the DC operating point with Z forced to 0 V puts a_320_309 near 0.45 V, and started from that operating point the model's enable rise at 23.3 ps into 0.5 fF was 115.4 ps against signoff's 106.1 ps in ngspice (+8.8%). Started from the transient it gives 104.8 ps. The enable tables therefore describe a Z that was pulled across shortly before the edge. An enable after Z has rested at the opposite rail long enough for the stack node to settle starts from the operating point, and there the edge comes later than the tables give and fails the 5% or 2 ps bound. The enable tables are solved and refined like any other arc.
 
 A disabled output is never read from its voltage, because it does not move on a lumped load and a floating Z drifts with leakage. The disable edge is solved instead with Z held at half the supply by a source, where the enabled driver carries its full current (213.7 uA with A = 1 and 637 uA with A = 0 at tt_025C_1v80, against 7.7 pA at the driven rail). The current that the cell delivers into the source is the channel current into Z less the charge that the moving nodes draw through their capacitance to it. The disable delay runs from TE_B crossing its input threshold to the last instant at which that current falls through 10% of its value before the edge, and a current that never falls to 10%, or rises past it again, stops the build. A held output takes no load, so the delay depends on the input slew alone. The table is written over the load index of the enable arc of the same state with equal values along each row, and its transition tables are the scalar 0 that Liberty takes for an edge that ends in high impedance. No ``internal_power`` is written for the disable groups.
 
-The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
+The capacitance of Z is the charge over the swing with the driver off. At each high-impedance vector a source ramps Z from 0 V to the supply and back in 1 ns, and the charge of each ramp, less the leakage read on the plateaus, is divided by the supply. Z's ``capacitance`` is the largest over the vectors of the mean of the rising and falling ramps, because a bus sees the driver in either state. The on devices of the output stage stay attached to Z with the driver off (the a_27_47 pull-up devices with A = 1, the pull-down devices with A = 0), so their channels and the stack node behind them count: at tt_025C_1v80 the charge over the swing is 8.07 and 8.24 fF (rise and fall) with A = 0 and 9.76 and 8.84 fF with A = 1, so Z carries 9.30 fF. OpenSTA also adds this capacitance to the load of the net that the same cell drives, where the tables take only the load outside the cell, so OpenSTA times ebufn_4 late and a timed path through it into a light load fails the 10% bound. ``tests/test_three_state.py`` compares the mean of each state with an AC analysis at nine output voltages across the swing with TE_B high, whose mean is the same quantity, to 15%. The falling ramp strands a_320_309 above the rail once the pull-up devices turn off, which is why rise and fall differ by up to 10%. The pin's ``three_state`` is the sum of products of the vectors at which the output is high impedance (``TE_B``), and its ``function`` treats those vectors as free, so it reads ``A``.
 
 signoff does not simulate disable arcs, so the bench ``disable`` of the sky130 configuration times them on the transistors (``benches/disable.sp``, run by ``benches/disable.py``). At one point between the index points (75 ps, 7 fF) it runs ebufn_4 with A = 0 and A = 1 twice in one transient at the project's gmin, once with Z held at half the supply, timed by the criterion above, and once with Z pulled by 10 kOhm to the opposite rail with the load, timed to Z leaving its level by 10% of the supply. The held delays are compared with the corner's written ``three_state_disable`` tables, and the worst of both edges over max(5%, 2 ps) gates the row ``disable``. At tt_n40C_1v40 ebufn_4 is left out, because its disable delay with A = 1 misses ngspice by about 25 ps at input slews between about 18.25 and 18.65 ps. There the current into the held Z comes back after a dip to a second maximum near 10% of its enabled value, about 69 ps after TE_B's threshold, and the last 10% crossing jumps by about 24 ps where that maximum sinks below 10%, at 18.24 ps in the model and between 18.6 and 18.7 ps in ngspice. The model's maximum lies about 0.08% of the enabled current below ngspice's (``tests/test_disable_jump.py``). The bench's row names the eight tt corners where ebufn_4 is written. The pulled delays are printed as figures of ngspice alone, because a held-current table is never compared with a pulled voltage. The pulled comparison of the model needs the solver under the same pull and load, which comes with the solver's linear load. The bench runs only the corner that signoff names, and the row ``disable`` names the nine tt corners where ebufn_4 is written, so no written corner stands in for a left-out one. At a corner that signoff/pending leaves out whole the bench prints the ngspice delays alone, and its message names the corner, the pending row and its reason. ``signoff run signoff/sky130hd.toml`` on the build of this change gave the figures below, in ps, with the held ratio to the bound.
 
@@ -716,7 +716,7 @@ Two cells miss at tt_n40C_1v40 and are left out of that corner's Liberty by thei
 Liberty index
 =============
 
-The tables are indexed by input slew and total output capacitance. Each arc starts from 7 geometric points per axis and is refined until the bilinear value at the centre of every table cell lies within half of signoff's bound of the solved value. The absolute floor of the bound matters where a delay is small.
+The tables are indexed by input slew and by the lumped capacitance outside the cell. Each arc starts from 7 geometric points per axis and is refined until the bilinear value at the centre of every table cell lies within half of signoff's bound of the solved value. The absolute floor of the bound matters where a delay is small.
 
 =========================== ================================================================================
 item                        value

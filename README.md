@@ -50,7 +50,7 @@ The command line is
 
 ## Present state
 
-All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1) are characterised and written at all eleven IHP corners, and the five sky130 cells (sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, the three-state sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1) are characterised at all eleven sky130 corners and written at the nine tt corners, less a21oi_2 and nand2_1 at tt_n40C_1v40, where their output capacitance misses its class bound, and ebufn_4 there, whose disable delay misses ngspice near an input slew of 18.3 ps. `flatnetdrive outcap` compares the output capacitance of every cell with an AC analysis at every corner of both kits, and every written cell lies within its class bound. ebufn_4 carries its enable and disable arcs and the capacitance of Z with the driver off, and its disable delay is compared with ngspice by the bench `disable` of the sky130 configuration. The stack nodes of the multi-input cells, the internal nodes of the buffers and the select inverter's output of the mux are states of the model, and every state starts an edge from the cell's own operating point in ngspice. Every ngspice run of the project, and every simulation of signoff, takes one gmin (1e-20) from `[spice] options` of the signoff configurations, small enough for the leakage to be the cell's and for a floating stack node to start where signoff's own runs start it. The IHP configuration ends with `SIGNOFF PASS`, its length fault on the mux included. The two ss corners of sky130 miss signoff's reference median and are left out by rows of `signoff/pending`, each with its measured error. At some sky130 states at -40 C signoff's own leakage run, whose `.option` line follows the project's with `abstol=1e-9` and `vntol=1e-5`, still differs from the written figure by more than its factor, and those states stand in `signoff/pending` with a reason that starts with `tool:`, so the sky130 configuration ends with `SIGNOFF OPEN`. The rows of `signoff/pending` that are not signoff's (the steps not built yet and the project's measured misses) still stand, so nothing is released. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
+All five IHP cells (sg13g2_inv_4, sg13g2_nor2_2, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_buf_1) are characterised and written at all eleven IHP corners, and the five sky130 cells (sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, the three-state sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1) are characterised at all eleven sky130 corners and written at the nine tt corners, less a21oi_2 and nand2_1 at tt_n40C_1v40, where their output capacitance misses its class bound, and ebufn_4 there, whose disable delay misses ngspice near an input slew of 18.3 ps. `flatnetdrive outcap` compares the output capacitance of every cell with an AC analysis at every corner of both kits, and every written cell lies within its class bound. ebufn_4 carries its enable and disable arcs and the capacitance of Z with the driver off, and its disable delay is compared with ngspice by the bench `disable` of the sky130 configuration. The stack nodes of the multi-input cells, the internal nodes of the buffers and the select inverter's output of the mux are states of the model. On a combinational arc every state starts an edge from the cell's own operating point in ngspice, while an enable edge of ebufn_4 starts from the short pull of Z described in "Characterisation method". Every ngspice run of the project, and every simulation of signoff, takes one gmin (1e-20) from `[spice] options` of the signoff configurations, small enough for the leakage to be the cell's and for a floating stack node to start where signoff's own runs start it. The IHP configuration ends with `SIGNOFF PASS`, its length fault on the mux included. The two ss corners of sky130 miss signoff's reference median and are left out by rows of `signoff/pending`, each with its measured error. At some sky130 states at -40 C signoff's own leakage run, whose `.option` line follows the project's with `abstol=1e-9` and `vntol=1e-5`, still differs from the written figure by more than its factor, and those states stand in `signoff/pending` with a reason that starts with `tool:`, so the sky130 configuration ends with `SIGNOFF OPEN`. The rows of `signoff/pending` that are not signoff's (the steps not built yet and the project's measured misses) still stand, so nothing is released. The Liberty of each kit's nominal corner is committed under `lib/`, and signoff's `rebuilt` check compares it with the one just built.
 
 ## Layout
 
